@@ -1,0 +1,1 @@
+.param mm=1 tia_wire=1
