@@ -1,5 +1,7 @@
 # METRA build: leaf netlists from xschem, then the benches through signoff.
 
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/metra.toml
 CORNER ?= typical
@@ -8,7 +10,7 @@ CELLS := $(basename $(notdir $(SCHEMATICS)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists lane test signoff pending plots clean
+.PHONY: all netlists lane test check signoff pending plots clean
 .SECONDARY:
 
 all: netlists
@@ -39,3 +41,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# Everything CI runs: netlists, measurement tests, the whole sign-off, then the open list
+check: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,36 @@
+* METRA lane: front end, amplifier chain, offset loop, five samplers, clock buffers and demux
+
+.subckt metra_lane iin iref ck0 ck90 ck180 ck270
++ t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5
++ t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
++ agc0 agc1 agc2 agc3 cal
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g6 vdd vss
+
+* BIAS
+* The reference current enters the diode of the nbias mirror directly.
+xbias iref pbias vdd vss bias
+
+* FRONT END AND AMPLIFIER CHAIN
+xfe iin agc0 agc1 agc2 agc3 cal offp offn fep fen iref pbias vdd vss metra_fe
+xamp fep fen sp sn iref vdd vss metra_amp
+xdcoc sp sn offp offn iref pbias vdd vss dcoc
+
+* CLOCK BUFFERS
+xcb0 ck0 ckb0 vdd vss clk_buf
+xcb90 ck90 ckb90 vdd vss clk_buf
+xcb180 ck180 ckb180 vdd vss clk_buf
+xcb270 ck270 ckb270 vdd vss clk_buf
+
+* SAMPLERS
+xsa0 sp sn ckb0 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 q0 qb0 vdd vss sampler_slice
+xsa1 sp sn ckb90 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 q1 qb1 vdd vss sampler_slice
+xsa2 sp sn ckb180 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 q2 qb2 vdd vss sampler_slice
+xsa3 sp sn ckb270 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q3 qb3 vdd vss sampler_slice
+* Monitor sampler, ahead of its threshold DAC and delayed clock, which are not built yet.
+* It loads the last stage and clock buffer as the monitor will.
+xsam sp sn ckb0 vss vss vss vss vss vss qm qbm vdd vss sampler_slice
+
+* DEMUX
+xdmx q0 q1 q2 q3 ckb0 ckb90 ckb180 ckb270
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g6 vdd vss demux
+.ends metra_lane
