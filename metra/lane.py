@@ -15,13 +15,14 @@ UI = 1 / 25.6e9
 PERIOD = 4 * UI
 WORD_BITS = 16
 AMPLITUDE = 100e-6
-SENT_BITS = 224
+SENT_BITS = 192
 TAIL_UI = 32
-LEAD_UI = 8
+LEAD_UI = 4
 EDGE = 0.25 * UI
 CLOCK_EDGE = 10e-12
 CLOCK_SOURCE_OHMS = 50
 STEP = 0.5e-12
+MAX_STEP = 2e-12
 DRIFT_LIMIT_MV = 1.0
 LANE_MISMATCH_SEED = 7101
 REFERENCE = 50e-6
@@ -103,7 +104,10 @@ def deck(title, current, clock_delays, stop, saves, data_file):
     lines += ["", "* LANE: trims and AGC at code 0, cal low", f"xlane {ports} metra_lane", "",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saves)}",
-              f"tran {STEP} {stop}",
+              # Gear integration and a 2 ps step ceiling halve the run time of the flop-heavy demux against
+              # the trapezoidal default.
+              "option method=gear",
+              f"tran {STEP} {stop} 0 {MAX_STEP}",
               f"wrdata {data_file} {' '.join(saves)}",
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,0 +1,198 @@
+Sampler slice: decision time, offset trim range and input loads
+
+.include ../spice/params.spice
+.include ../spice/sampler.sp
+
+.param vcm=0.5 vofs=0 vodd=0 veven=0 clock_start=0
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param period=156.25p edge=16.7p
+
+* SUPPLY
+* The clock buffers and the demux flop have their own supply, so Vdd reads the slice alone.
+Vdd vdd 0 {vdd}
+Vdd_other vdd_other 0 {vdd}
+
+* CLOCK
+* A 10 ps (20 to 80 %) bench edge through 100 ohm into the clock buffer. Vclk_meter reads
+* the charge the slice draws on each edge. The demux flop on q is clocked 3 UI later.
+Vclk clock_in 0 PULSE({clock_start*vdd} {vdd} 40p {edge} {edge} {period/2-edge} {period})
+Rclk clock_in clock_r 100
+xclock clock_r clock_buffered vdd_other 0 clk_buf
+Vclk_meter clock_buffered clk 0
+Vretime retime_in 0 PULSE(0 {vdd} {40p+3*period/4} {edge} {edge} {period/2-edge} {period})
+Rretime retime_in retime_r 100
+xretime retime_r retime_clk vdd_other 0 clk_buf
+
+* INPUT
+* The difference is vofs+vodd at odd clock edges and vofs+veven at even ones, changing at the
+* clock's low phase with 10 ps edges, 100 ohm a side.
+Vinp inp_source 0 PULSE({vcm+(vofs+vodd)/2} {vcm+(vofs+veven)/2} {100p+period/2} 10p 10p {period-10p} {2*period}) AC 1
+Vinn inn_source 0 PULSE({vcm-(vofs+vodd)/2} {vcm-(vofs+veven)/2} {100p+period/2} 10p 10p {period-10p} {2*period})
+Rinp inp_source inp 100
+Rinn inn_source inn 100
+
+* TRIM CODE
+Vt0 t0 0 {b0*vdd}
+Vt1 t1 0 {b1*vdd}
+Vt2 t2 0 {b2*vdd}
+Vt3 t3 0 {b3*vdd}
+Vt4 t4 0 {b4*vdd}
+Vt5 t5 0 {b5*vdd}
+
+* DEVICE UNDER TEST
+xdut inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 sampler_slice
+
+* OUTPUT LOAD
+* q goes to its demux flop as in the lane, and qb is left open.
+xflop q retime_clk retimed vdd_other 0 dff
+
+.control
+set lo_start = -0.12
+set hi_start = 0.12
+
+* TRIP POINT AT EACH TRIM CODE
+* Bisection on the input offset over +-120 mV in 12 steps. Each run makes four decisions,
+* alternating a 40 mV preset with the trial input, and reads the last one. The trip point is
+* the mean of the searches after a preset 1 and a preset 0, and their difference is the
+* hysteresis.
+foreach code 0 31 -32
+  let unsigned = $code
+  if unsigned < 0
+    let unsigned = unsigned + 64
+  end
+  let bit0 = unsigned - 2*floor(unsigned/2)
+  let bit1 = floor(unsigned/2) - 2*floor(unsigned/4)
+  let bit2 = floor(unsigned/4) - 2*floor(unsigned/8)
+  let bit3 = floor(unsigned/8) - 2*floor(unsigned/16)
+  let bit4 = floor(unsigned/16) - 2*floor(unsigned/32)
+  let bit5 = floor(unsigned/32)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  alterparam b4 = $&bit4
+  alterparam b5 = $&bit5
+  alterparam veven = 0
+  set trips = ( )
+  foreach preset 0.04 -0.04
+    alterparam vodd = $preset
+    set lo = $lo_start
+    set hi = $hi_start
+    repeat 12
+      let middle = ($lo + $hi)/2
+      set mid = "$&middle"
+      alterparam vofs = $mid
+      reset
+      tran 0.5p 650p
+      let last = length(v(q)) - 1
+      if v(q)[$&last] > 0.5*v(vdd)[$&last]
+        set hi = "$mid"
+      else
+        set lo = "$mid"
+      end
+    end
+    let trip = ($lo + $hi)/2
+    set trips = ( $trips $&trip )
+  end
+  let trip = ($trips[1] + $trips[2])/2
+  let spread = abs($trips[1] - $trips[2])
+  if $code = 0
+    set trip_zero = "$&trip"
+    set hysteresis = "$&spread"
+  end
+  if $code = 31
+    set trip_top = "$&trip"
+  end
+  if $code = -32
+    set trip_bottom = "$&trip"
+  end
+end
+
+* DECISION TIME AT 5 MV ABOUT THE TRIP POINT
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 0
+alterparam b3 = 0
+alterparam b4 = 0
+alterparam b5 = 0
+alterparam vofs = $trip_zero
+alterparam vodd = 0.005
+alterparam veven = -0.005
+reset
+tran 0.5p 1000p
+let half = 0.5*v(vdd)[0]
+meas tran clock3 when v(clk)=$&half rise=3
+meas tran clock4 when v(clk)=$&half rise=4
+meas tran clock5 when v(clk)=$&half rise=5
+meas tran clock6 when v(clk)=$&half rise=6
+let low_level = 0.2*v(vdd)[0]
+let high_level = 0.8*v(vdd)[0]
+meas tran clock_low when v(clk)=$&low_level rise=5
+meas tran clock_high when v(clk)=$&high_level rise=5
+let clock_edge = 1e12*(clock_high - clock_low)
+set clock_edge = "$&clock_edge"
+meas tran q3 when v(q)=$&half rise=1 td=$&clock3
+meas tran q4 when v(q)=$&half fall=1 td=$&clock4
+meas tran q5 when v(q)=$&half rise=1 td=$&clock5
+meas tran q6 when v(q)=$&half fall=1 td=$&clock6
+let decision = 1e12*max(max(q3 - clock3, q4 - clock4), max(q5 - clock5, q6 - clock6))
+set decision = "$&decision"
+let rise_from = clock5 - 40p
+let rise_to = clock5 + 38p
+meas tran clock_charge integ i(Vclk_meter) from=$&rise_from to=$&rise_to
+meas tran supply avg i(Vdd) from=$&clock3 to=$&clock5
+let clock_cap = 1e15*clock_charge/v(vdd)[0]
+set clock_cap = "$&clock_cap"
+let power = -1e6*supply*v(vdd)[0]
+set power = "$&power"
+
+* KICK-BACK
+alterparam vodd = 0
+alterparam veven = 0
+reset
+tran 0.5p 650p
+meas tran kick_high max v(inp) from=370p to=530p
+meas tran kick_low min v(inp) from=370p to=530p
+let difference = v(inp) - v(inn)
+meas tran kick_diff_high max difference from=370p to=530p
+meas tran kick_diff_low min difference from=370p to=530p
+let kick = 1e3*(kick_high - kick_low)
+set kick = "$&kick"
+let kick_diff = 1e3*(kick_diff_high - kick_diff_low)
+set kick_diff = "$&kick_diff"
+
+* INPUT CAPACITANCE A SIDE
+* Clock held low (precharge), then high with 40 mV of input (decided).
+alterparam vofs = 0
+reset
+ac lin 1 1G 1G
+let input_low = 1e15*imag(-i(Vinp))/(2*pi*1e9)
+set input_low = "$&input_low"
+alterparam clock_start = 1
+alterparam vofs = 0.04
+reset
+ac lin 1 1G 1G
+let input_high = 1e15*imag(-i(Vinp))/(2*pi*1e9)
+set input_high = "$&input_high"
+
+let offset = 1e3*$trip_zero
+let step = 1e3*($trip_top - $trip_bottom)/63
+let positive = 1e3*abs($trip_top - $trip_zero)
+let negative = 1e3*abs($trip_bottom - $trip_zero)
+let input_cap = max($input_low, $input_high)
+echo "decision_ps = $decision"
+echo "trim_step_mv = $&step"
+echo "trim_pos_mv = $&positive"
+echo "trim_neg_mv = $&negative"
+echo "offset_mv = $&offset"
+let hysteresis = 1e3*$hysteresis
+echo "hysteresis_mv = $&hysteresis"
+echo "cin_ff = $&input_cap"
+echo "cin_precharge_ff = $input_low"
+echo "cin_clk_ff = $clock_cap"
+echo "kickback_mv = $kick"
+echo "kickback_diff_mv = $kick_diff"
+echo "power_uw = $power"
+echo "clock_edge_ps = $clock_edge"
+.endc
+.end

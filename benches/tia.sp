@@ -1,0 +1,68 @@
+METRA front end: transimpedance, bandwidth and input resistance from the photodiode
+.include ../spice/params.spice
+.include ../spice/metra_fe.sp
+.include ../benches/parts/photodiode.sp
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref vdd nbias 50u
+Rref vdd nbias 1Meg
+xbias nbias pbias vdd 0 bias
+
+* PHOTODIODE AND PAD
+xpd iin 0 photodiode
+Iph iin 0 dc 0 ac 1
+
+* FRONT END
+Vagc agc 0 0
+Vcal cal 0 0
+xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 metra_fe
+
+* FIRST CHERRY-HOOPER STAGE AS LOAD
+xch1 outp outn chp chn nbias vdd 0 ch_stage scale=1
+
+* The offset loop is closed around the S2D and CH1 here, in place of the whole chain, so offp
+* and offn sit at the level the DCOC gives. Its corner is far below the frequencies measured.
+xoff chp chn offp offn nbias pbias vdd 0 dcoc
+
+.control
+op
+let idd_ma = -i(vdd)*1000
+let out_cm = (v(outp)+v(outn))/2
+let out_offset_mv = (v(outp)-v(outn))*1000
+print idd_ma out_cm out_offset_mv
+
+ac dec 50 1e4 1e11
+let zt = db(v(outp)-v(outn))
+meas ac zt_dbohm find zt at=1e8
+let zt_3db = zt_dbohm-3
+meas ac bw when zt=zt_3db fall=last
+meas ac hp when zt=zt_3db rise=1
+let bw_ghz = bw/1e9
+let hp_corner_mhz = hp/1e6
+print bw_ghz hp_corner_mhz
+meas ac zt_peak_db max zt from=1e8 to=1e11
+let zin = mag(v(iin))
+meas ac zin_ohm find zin at=1e8
+
+* 1 mApp: the mean current of 0.5 mA is returned by the mean-current loop
+alter iph dc=0.5m
+op
+ac dec 50 1e6 1e11
+let zin = mag(v(iin))
+meas ac zin_1mapp_ohm find zin at=1e8
+
+* Doubled wire loads on the TIA input and RGC nodes
+alter iph dc=0
+alterparam tia_wire=2
+reset
+op
+ac dec 50 1e6 1e11
+let zt = db(v(outp)-v(outn))
+meas ac zt_wire2_dbohm find zt at=1e8
+let zt_3db = zt_wire2_dbohm-3
+meas ac bw2 when zt=zt_3db fall=last
+let bw_wire2_ghz = bw2/1e9
+print bw_wire2_ghz
+.endc
+.end
