@@ -48,3 +48,8 @@ check: netlists
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Plots for the datasheet; the eye needs a lane run at typical first (make lane)
+plots:
+	$(PYTHON) doc/plots/channel_loss.py
+	$(PYTHON) doc/plots/lane_eye.py

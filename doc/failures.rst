@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures are from schematic runs.
+
+Front end
+---------
+
+- **Dummy half's current 31 % high, mean-current loop saturated.** The quarter-size dummy had
+  one-fin reference devices of its own. Fixed by sharing the mirror rails (``nmir``, ``pmir``)
+  between the two halves.
+- **±10 mV between the signal and dummy levels ate the offset pair's range.** The 16-fin OTA in
+  ``dc_cancel`` had too much mismatch. Fixed with 64-fin OTA devices and a 200 uA offset tail.
+- **Input resistance spread of 9 to 32 ohm.** The booster's current-source load left saturation at
+  slow. Fixed with a diode load and a small source.
+- **No headroom for lvt current sources at slow.** At the reference's density they need about
+  0.2 V. Fixed with local slvt diodes at 5 uA a fin.
+- **Bandwidth loss at slow from data fed back through the DCOC.** Fixed with an input RC on the DCOC
+  and 2 pF on its outputs.
+- **Feed-forward shelf to about 10 MHz in the offset loop.** Miller compensation in the DCOC left a
+  -7 dB feed-forward floor, and a nulling resistor served one corner only. Fixed with capacitors to
+  ground.
+- **169 pA/sqrt(Hz) input noise and 16.8 GHz at slow.** The large sink and load gates hung directly
+  on small diodes, multiplying the mirror noise and coupling data into the rails. Fixed with RC
+  filters on those gates (29 pA/sqrt(Hz), 21 GHz).
+- **Input device at 1.38 mA at slow.** Fixed by raising the sink from 340 to 380 fins.
+- **AGC steps of 5 to 9 dB.** Fixed by resizing the switches to 12, 16, 20 and 28 fins.
+
+Amplifier chain
+---------------
+
+- **Stage gain below 0 dB at slow.** lvt pairs at 10 to 15 uA a fin have too little gm for a 0.2 V
+  load drop. Fixed with slvt pairs at about 2 uA a fin.
+- **CH1 gain collapse at slow.** A 0.34 V first-stage node put the input pair in triode. Fixed by
+  holding the first load's drop near 0.18 V.
+- **CH3 saturated at -263 mV in the first bench.** The offset pair was held at a fixed level.
+  Fixed by closing the offset loop in the bench.
+
+Samplers
+--------
+
+- **No output edge at the decision point.** The SR latch loaded the StrongARM differently in its
+  two states. Fixed by driving the bottom device of each NAND stack.
+- **+1.7 mV offset at trim code 0 with mismatch off.** The sign bit's single capacitor and the
+  magnitude bits had different driver strengths. Fixed with a mirrored six-segment sign bit.
+- **43 ps decision at slow.** lvt devices and a slow first latch edge. Fixed with slvt devices, a
+  16-fin tail and 4 and 5-fin latch devices (30.7 ps).
+
+Demux and clocks
+----------------
+
+- **Hold slack of a plain ck0 shift register equals the flop's clock-to-q,** 19.7 ps at fast,
+  under 20 ps. Fixed with interleaved ck180 flops, so each shift step has half a period of setup
+  and hold.
+- **Divider hold of 22.5 ps at typical.** Both flops of the Johnson counter share one edge. Fixed
+  with four inverters of hold delay in each path (42 ps at typical, 32 ps at fast).
+
+Lane
+----
+
+- **Lane run did not finish in 30 minutes at typical.** The demux's 50 transmission-gate flops set
+  a sub-picosecond time step nearly all the time; a 0.6 ns profile took 130 s with the demux and
+  21 s without it. Gear integration with a 2 ps step ceiling brought the profile to 55 s, and the
+  demux is being made cheaper to simulate.

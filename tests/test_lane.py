@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from metra import lane, prbs
+
+
+def level_at(points, when):
+    times, values = zip(*points)
+    return float(np.interp(when, times, values))
+
+
+# PHOTOCURRENT
+def test_photocurrent_starts_at_the_pattern_mean():
+    bits = prbs.prbs7(127)
+    points = lane.photocurrent(bits, 10 * lane.UI)
+    assert level_at(points, 0) == pytest.approx(64 / 127 * lane.AMPLITUDE)
+    assert level_at(points, 9 * lane.UI) == pytest.approx(64 / 127 * lane.AMPLITUDE)
+
+
+def test_photocurrent_carries_each_bit_at_its_centre():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0])
+    start = 5 * lane.UI
+    points = lane.photocurrent(bits, start)
+    centres = [level_at(points, start + (n + 0.5) * lane.UI) for n in range(len(bits))]
+    assert centres == pytest.approx(list(bits * lane.AMPLITUDE))
+
+
+def test_photocurrent_edges_are_real_and_centred_on_the_bit_boundary():
+    bits = np.array([0, 1, 1, 0])
+    start = 5 * lane.UI
+    points = lane.photocurrent(bits, start)
+    rise = start + lane.UI
+    assert level_at(points, rise) == pytest.approx(lane.AMPLITUDE / 2)
+    assert level_at(points, rise - lane.EDGE / 4) == pytest.approx(lane.AMPLITUDE / 4)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_pulse_is_one_ui_of_full_amplitude():
+    start = 10 * lane.UI
+    points = lane.pulse_current(start)
+    assert level_at(points, start + lane.UI / 2) == pytest.approx(lane.AMPLITUDE)
+    assert level_at(points, start - lane.UI / 2) == 0
+    assert level_at(points, start + 1.5 * lane.UI) == 0
+    assert level_at(points, start) == pytest.approx(lane.AMPLITUDE / 2)
+    assert level_at(points, start + lane.UI) == pytest.approx(lane.AMPLITUDE / 2)
+
+
+# CROSSINGS
+def test_crossings_find_the_right_edge_and_interpolate():
+    time = np.arange(0, 100e-12, 1e-12)
+    square = np.where((time >= 20.5e-12) & (time < 60.5e-12), 0.7, 0.0)
+    assert lane.first_crossing(time, square, 0.35, 0.0) == pytest.approx(20.5e-12, abs=1e-15)
+    assert lane.first_crossing(time, square, 0.35, 0.0, rising=False) == pytest.approx(60.5e-12, abs=1e-15)
+    ramp = np.clip((time - 10e-12) / 20e-12, 0, 1) * 0.7
+    assert lane.first_crossing(time, ramp, 0.35, 0.0) == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_crossing_after_a_time_skips_earlier_edges():
+    time = np.arange(0, 200e-12, 1e-12)
+    clock = np.where(np.arange(time.size) % 100 < 50, 0.0, 0.7)
+    assert lane.first_crossing(time, clock, 0.35, 0.0) == pytest.approx(49.5e-12, abs=1e-15)
+    assert lane.first_crossing(time, clock, 0.35, 60e-12) == pytest.approx(149.5e-12, abs=1e-15)
+
+
+def test_missing_crossing_fails():
+    time = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(lane.LaneError, match="no rising crossing"):
+        lane.first_crossing(time, np.zeros_like(time), 0.35, 0.0)
+
+
+# DECK
+def test_deck_needs_the_signoff_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(lane.LaneError, match="SIGNOFF_HEADER"):
+        lane.deck("t", [(0, 0)], (0, 0, 0, 0), 1e-9, ["v(x)"], "out.data")
+
+
+def test_deck_ties_trims_agc_and_cal_low(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = lane.deck("t", [(0, 0)], (1e-12, 2e-12, 3e-12, 4e-12), 1e-9, ["v(x)"], "out.data")
+    call = next(line for line in text.split("\n") if line.startswith("xlane "))
+    nodes = call.split()[1:-1]
+    ports = lane.lane_ports()
+    assert len(nodes) == len(ports)
+    for port, node in zip(ports, nodes):
+        expected = "vss" if port.startswith(("t", "agc", "cal")) and port not in ("vss",) else port
+        assert node == expected
+    assert text.index(".option seed=") < text.index(".include")
+
+
+# PULSE CENTRE
+def trapezoid(time, left, right, edge, height, baseline):
+    rise = np.clip((time - left) / edge + 0.5, 0, 1)
+    fall = np.clip((right - time) / edge + 0.5, 0, 1)
+    return baseline + height * np.minimum(rise, fall)
+
+
+def test_pulse_centre_is_midway_between_half_height_crossings():
+    time = np.arange(0, 600e-12, 0.25e-12)
+    wave = trapezoid(time, 300e-12, 360e-12, 20e-12, 0.28, -0.002)
+    # a peak off centre must not move the answer
+    wave += 0.01 * np.exp(-((time - 350e-12) / 3e-12) ** 2)
+    assert lane.pulse_centre(time, wave, 200e-12) == pytest.approx(330e-12, abs=0.3e-12)
+
+
+def test_pulse_centre_ignores_a_later_negative_echo():
+    time = np.arange(0, 800e-12, 0.25e-12)
+    wave = trapezoid(time, 300e-12, 340e-12, 10e-12, 0.2, 0.0) - trapezoid(time, 500e-12, 540e-12, 10e-12, 0.06, 0.0)
+    assert lane.pulse_centre(time, wave, 200e-12) == pytest.approx(320e-12, abs=0.3e-12)
+
+
+def test_inverted_or_missing_pulse_fails():
+    time = np.arange(0, 600e-12, 0.25e-12)
+    with pytest.raises(lane.LaneError, match="peaks at only"):
+        lane.pulse_centre(time, -trapezoid(time, 300e-12, 360e-12, 20e-12, 0.28, 0.0), 200e-12)
+    with pytest.raises(lane.LaneError, match="peaks at only"):
+        lane.pulse_centre(time, np.zeros_like(time), 200e-12)
