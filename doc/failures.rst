@@ -25,6 +25,11 @@ Front end
   filters on those gates (29 pA/sqrt(Hz), 21 GHz).
 - **Input device at 1.38 mA at slow.** Fixed by raising the sink from 340 to 380 fins.
 - **AGC steps of 5 to 9 dB.** Fixed by resizing the switches to 12, 16, 20 and 28 fins.
+- **No operating point at fast with the offset loop closed around the chain.** The mean-current
+  loop's return device (160 fins, in weak inversion) had an unbounded current, so while ngspice
+  searched for the operating point it could drive the TIA input to the rail. Fixed with 100 ohm of
+  source degeneration on that device and a stacked OTA in ``dc_cancel``, which also cut the loop's
+  systematic error from 10.6 mV to 2.6 mV mean at the S2D output (30 draws at fast).
 
 Amplifier chain
 ---------------
