@@ -16,6 +16,7 @@ Iph iin 0 dc 0 ac 1
 * FRONT END
 Vagc agc 0 0
 Vcal cal 0 0
+.csparam cal_high={vdd}
 xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 metra_fe
 
 * FIRST CHERRY-HOOPER STAGE AS LOAD
@@ -51,6 +52,17 @@ op
 ac dec 50 1e6 1e11
 let zin = mag(v(iin))
 meas ac zin_1mapp_ohm find zin at=1e8
+
+* Calibration with the light on: cal steers the S2D to its pair on the dummy level, and the
+* signal's path to the output must fall by more than the 48 dB that a 5 mV residual at 1 mApp needs.
+alter vcal dc=$&cal_high
+op
+ac dec 50 1e6 1e11
+let zt = db(v(outp)-v(outn))
+meas ac zt_cal_dbohm find zt at=1e8
+let cal_rejection_db = ac1.zt_dbohm - zt_cal_dbohm
+print cal_rejection_db
+alter vcal dc=0
 
 * Doubled wire loads on the TIA input and RGC nodes
 alter iph dc=0

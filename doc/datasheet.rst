@@ -52,12 +52,120 @@ built yet.
 Lane
 ----
 
-DATASHEET_LANE
+The lane bench sends 192 bits of PRBS7 at 100 uApp (zeros at 0 uA, edges of a quarter UI) from
+the photodiode through the pad and trace, starting from the pattern's mean so the slow loops start
+settled, with 32 UI after the last bit. The bits after the demux are compared in whole 16-bit words
+with those sent. Trims and AGC are at code 0, ``cal`` is low, and the four clock phases come from
+the bench with 10 ps edges through 50 ohm, placed from the lane's own pulse response.
+
+.. list-table:: Lane bench, whole sign-off run, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Bit errors / bits compared
+     - 0 / 176
+     - 0 / 176
+     - 0 / 176
+     - 0 / at least 127
+   * - Eye height at the sampler input (mVppd)
+     - 471
+     - 184
+     - 489
+     - at least 60 (slow)
+   * - Eye width at the sampler input (UI)
+     - 0.844
+     - 0.828
+     - 0.832
+     - at least 0.55 (slow)
+   * - Energy per bit (pJ)
+     - 0.260
+     - 0.223
+     - 0.307
+     - at most 0.8 (typical)
+   * - Photodiode to sampler input, pulse centre (ps)
+     - 112.5
+     - 114.0
+     - 109.1
+     -
+   * - Largest slow-loop drift over the compared bits (mV)
+     - 0.002
+     - 0.001
+     - 0.008
+     - at most 1 (the bench refuses more)
+
+Supply power at typical is about 6.7 mW (0.260 pJ/bit at 25.6 Gb/s), against the plan's 15.8 mW.
+The monitor sampler is present as a load only, and the monitor clock, AGC sense and logic draw
+nothing yet.
+
+.. image:: img/lane_eye_typical.png
 
 Blocks
 ------
 
-DATASHEET_BLOCKS
+.. list-table:: Block benches, whole sign-off run, schematic, worst corner
+   :header-rows: 1
+
+   * - Block and figure
+     - Value
+     - Corner
+     - Limit
+   * - TIA with S2D, transimpedance (``tia``)
+     - 50.06 dBOhm
+     - slow
+     - at least 48
+   * - TIA with S2D, -3 dB bandwidth (``tia``)
+     - 20.9 GHz
+     - slow
+     - at least 16
+   * - Same two with the TIA's input and RGC wire loads doubled (``tia``)
+     - 50.06 dBOhm, 20.8 GHz
+     - slow
+     - at least 48, 16
+   * - TIA input resistance, dark and 0.5 mA mean (``tia``)
+     - 29.3, 29.0 ohm
+     - slow
+     - 20 to 30
+   * - S2D fall for photocurrent with ``cal`` high, 0.5 mA mean (``tia``)
+     - 48.6 dB
+     - slow
+     - at least 48
+   * - Cherry-Hooper chain, gain (``amp``)
+     - 21.4 dB
+     - slow
+     - at least 16
+   * - Cherry-Hooper chain, -3 dB bandwidth (``amp``)
+     - 27.8 GHz
+     - slow
+     - at least 22
+   * - Stage bandwidth with its real load, CH1, CH2, CH3 (``amp``)
+     - 46.1, 48.6, 55.6 GHz
+     - slow
+     - at least 36
+   * - Stage peaking (``amp``)
+     - 0 dB
+     - every corner
+     - at most 0.1
+   * - Sampler decision at 5 mV (``sampler``)
+     - 30.7 ps
+     - slow
+     - at most 40
+   * - Trim range at codes +31 and -32 (``sampler``)
+     - 56.7, 57.5 mV
+     - slow
+     - at least 45
+   * - Demux setup and hold slack, every flop (``demux``)
+     - 41.1, 23.5 ps
+     - slow
+     - at least 20
+
+The TIA's input resistance is 20.6 ohm at typical and 18.2 ohm at fast (``tia`` bench run with
+``--corner typical,fast``), outside the plan's ±20 % there; the specification's row holds it at
+slow only. The mean trim step is 1.8 mV at slow and 2.5 mV at fast (``sampler``), above the plan's
+1.5 mV, so that the range holds at slow.
 
 Channel
 -------

@@ -26,7 +26,7 @@ Findings
      - Each sampler is retimed on the phase three UI after its own. S1 then replaces the common
        ``ck1g6`` load with a capture on ck0.
      - ``demux`` bench (setup and hold slack at every flop, SR outputs at 5 mV and 150 mV) at every
-       corner; lane PRBS7 at typical.
+       corner: worst 41.1 ps setup and 23.5 ps hold, at slow. Lane PRBS7 error-free at every corner.
    * - R2
      - Monitor bits retimed at a fixed phase capture the neighbouring cycle at some settings.
      - serious
@@ -40,15 +40,15 @@ Findings
      - The photocurrent starts at its pattern mean (50.4 uA), 224 bits are sent with 32 UI after
        the last, and at least 127 are compared in whole words. The bench prints each loop's drift
        and refuses a run over 1 mV.
-     - ``lane`` bench, drift figures ``drift_*_mv``. The runs started on a 0 and on a 1, and the
-       copy started at 0 A, are still open.
+     - ``lane`` bench at every corner: largest drift 0.008 mV. The runs started on a 0 and on a 1,
+       and the copy started at 0 A, are still open (``lane-patterns``).
    * - R4
      - A type-0 offset loop leaves the light's mean at the samplers.
      - serious
      - Mean-current loop (``dc_cancel``) into ``iin`` and an integrating DCOC on the S2D offset
        pair.
      - Front-end scratch runs at 0 and 504 uA mean (CH1 output moves under 0.2 mV). A bench row is
-       still open (``bench-offset``).
+       still open (``bench-offset``). The lane's loop drift is under 0.01 mV at every corner.
    * - R5
      - Offset calibration reads the data when light is on at power-up.
      - serious
@@ -64,8 +64,8 @@ Findings
      - serious
      - TIA input 25 ohm, trace 25 ohm; ``tia`` bench fed by the photodiode and pad on ``iin``,
        loaded by CH1.
-     - ``tia`` bench at slow: transimpedance, bandwidth, input resistance (dark and 0.5 mA mean),
-       and bandwidth again with the TIA wire loads doubled.
+     - ``tia`` bench at slow: 50.06 dBOhm and 20.9 GHz, input resistance 29.3 ohm dark and
+       29.0 ohm at 0.5 mA mean, and 20.8 GHz with the TIA wire loads doubled.
    * - R8
      - The RGC input device carries the photocurrent at 1 mApp.
      - serious
@@ -75,8 +75,8 @@ Findings
      - Three flat stages at 32 GHz chain to about 21 GHz with CH3's real load.
      - serious
      - Each stage at least 36 GHz at slow with its real load, Q 0.65 to 0.707.
-     - ``amp`` bench at slow, S2D as source, CH3 loaded by five samplers and the DCOC sense, each
-       stage's bandwidth and peaking printed and held by rows.
+     - ``amp`` bench, S2D as source, CH3 loaded by five samplers and the DCOC sense: chain 21.4 dB
+       and 27.8 GHz at slow, stages 46.1 to 55.6 GHz, no peaking at any corner.
    * - R10
      - A 5-bit monitor delay cannot meet both step and span.
      - blocking
@@ -100,16 +100,18 @@ Findings
      - blocking
      - SA0 and SA1 are retimed a second time (on ck90 and ck180), all four are captured on ck0,
        and the shift, divide and load all run from ck0.
-     - ``demux`` bench rows ``demux_setup`` and ``demux_hold`` at every corner.
+     - ``demux`` bench rows ``demux_setup`` and ``demux_hold`` at every corner (41.1 ps and
+       23.5 ps at slow).
    * - S2
      - The ``cal`` mute ties the S2D's main inputs, but with light present the TIA still drives
        them, leaving about 62 mV at the samplers against a 45 mV trim range.
      - serious
      - With ``cal`` high the S2D's tail current is steered to a matched pair whose gates both sit
        on the dummy level, so the signal pair carries no current.
-     - Front-end scratch run: transimpedance with ``cal`` high is -12.5 dBOhm at 100 MHz against
-       53.8 dBOhm with it low (typical). The offset bench with 1 mApp light is open
-       (``bench-offset``); the AGC hold during calibration belongs to the logic.
+     - ``tia`` bench row ``tia_cal_rejection`` at every corner, with 0.5 mA mean light: the S2D
+       output falls 48.6 dB at slow (66.3 dB typical), against the 48 dB that leaves 5 mV at 1 mApp.
+       The offset bench with 1 mApp light is open (``bench-offset``); the AGC hold during
+       calibration belongs to the logic (``logic-rtl``).
    * - S3
      - Monitor bits reach ``ck1g6`` with no defined phase or bit alignment, so the eye scan can
        compare with the wrong bit.

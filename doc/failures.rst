@@ -60,10 +60,24 @@ Demux and clocks
 - **Divider hold of 22.5 ps at typical.** Both flops of the Johnson counter share one edge. Fixed
   with four inverters of hold delay in each path (42 ps at typical, 32 ps at fast).
 
+- **Lane operating point not found with a 10-transistor flop and a dynamic divider.** Their storage
+  nodes float at DC. The slave latch, closed while the clocks start low, was kept static.
+- **Demux bench stalled with a 2 ps step ceiling** at the first clock edge (timestep too small, with
+  trapezoidal and gear integration). Fixed with a 1 ps ceiling.
+
 Lane
 ----
 
-- **Lane run did not finish in 30 minutes at typical.** The demux's 50 transmission-gate flops set
-  a sub-picosecond time step nearly all the time; a 0.6 ns profile took 130 s with the demux and
-  21 s without it. Gear integration with a 2 ps step ceiling brought the profile to 55 s, and the
-  demux is being made cheaper to simulate.
+- **Lane run did not finish in 30 minutes at typical.** The demux's 50 flops, then of 20
+  transistors each, set a sub-picosecond time step nearly all the time; a 0.6 ns profile took
+  130 s with the demux and 21 s without it. Gear integration with a 1 ps step ceiling and a
+  14-transistor flop bring a whole lane run to 9.9 to 11.0 minutes a corner. The 10-minute budget
+  is still missed (``lane-cpu-time``).
+- **Lane stalled at 1.59 ns with a 2 ps step ceiling** (timestep too small on the reference node).
+  Fixed with the 1 ps ceiling.
+- **28 bit errors of 176 at typical in the first whole lane run,** with a 471 mV eye at the sampler
+  input. All were zeros read as ones or ones as zeros near transitions: the samplers decided about
+  0.3 UI after the eye's centre. The phase was placed at the peak of a saturated, flat-topped pulse
+  response, which sits late, and the clock's delay was measured from the node behind the source
+  resistance, which misses half the source's ramp. Fixed by taking the midpoint of the pulse's
+  half-height crossings and the delay from the source's own edge: 0 errors at every corner.

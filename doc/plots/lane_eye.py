@@ -7,6 +7,7 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
+matplotlib.rcParams["lines.antialiased"] = False
 import matplotlib.pyplot as plt
 import numpy as np
 
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from metra import lane, measure  # noqa: E402
 
 SETTLE_BITS = 16
+PLOTTED_BITS = 96
 
 
 def figure(text, name):
@@ -37,12 +39,12 @@ def main():
     # Two UI around each bit centre, from the settled bits to the end of the data
     start = lane.LEAD_UI * lane.UI + latency
     span = np.linspace(-lane.UI, lane.UI, 161)
-    plt.figure(figsize=(6, 4), dpi=100)
-    for bit in range(SETTLE_BITS, lane.SENT_BITS):
+    plt.figure(figsize=(6, 4), dpi=80)
+    for bit in range(SETTLE_BITS, SETTLE_BITS + PLOTTED_BITS):
         centre = start + (bit + 0.5) * lane.UI
         if centre + lane.UI > time[-1]:
             break
-        plt.plot(span / lane.UI, np.interp(centre + span, time, vdiff), color="tab:blue", linewidth=0.5, alpha=0.4)
+        plt.plot(span / lane.UI, np.interp(centre + span, time, vdiff), color="tab:blue", linewidth=0.6)
     plt.xlabel("time from bit centre (UI)")
     plt.ylabel("sampler input (mV differential)")
     height, width = figure(log, "eye_height_mv"), figure(log, "eye_width_ui")

@@ -13,9 +13,29 @@ METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G
 
 ## Results
 
-Figures are from the schematic (transistors, estimated wire loads, one fixed mismatch draw) unless marked model. Each names the bench and corner that made it, run with `signoff sim signoff/metra.toml BENCH --corner CORNER`.
+All figures below come from one whole `signoff run signoff/metra.toml` (the run that CI makes), on the schematic, and each row names its bench and the corner of its worst value. No figure comes from a model yet.
 
-RESULTS_TABLE
+| Figure | Limit | Worst | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 100 uApp, through pad and trace | 0 | 0 of 176 bits at each corner | typical, slow, fast | `lane` | schematic |
+| Eye height at the sampler input | at least 60 mVppd | 184 mVppd (471 at typical) | slow | `lane` | schematic |
+| Eye width at the sampler input | at least 0.55 UI | 0.828 UI (0.844 at typical) | slow | `lane` | schematic |
+| Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.260 pJ/bit | typical | `lane` | schematic |
+| Slow-loop drift over the compared bits | at most 1 mV | 0.008 mV | fast | `lane` | schematic |
+| TIA with S2D, transimpedance | at least 48 dBOhm | 50.06 dBOhm | slow | `tia` | schematic |
+| TIA with S2D, -3 dB bandwidth | at least 16 GHz | 20.9 GHz (20.8 with doubled TIA wire loads) | slow | `tia` | schematic |
+| TIA input resistance, dark and at 0.5 mA mean | 20 to 30 ohm | 29.3 and 29.0 ohm | slow | `tia` | schematic |
+| S2D fall for photocurrent with `cal` high, 0.5 mA mean light | at least 48 dB | 48.6 dB | slow | `tia` | schematic |
+| Cherry-Hooper chain, gain | at least 16 dB | 21.4 dB | slow | `amp` | schematic |
+| Cherry-Hooper chain, -3 dB bandwidth | at least 22 GHz | 27.8 GHz | slow | `amp` | schematic |
+| Each stage's bandwidth with its real load | at least 36 GHz | 46.1 GHz (CH1) | slow | `amp` | schematic |
+| Sampler decision at 5 mV | at most 40 ps | 30.7 ps | slow | `sampler` | schematic |
+| Trim range, each sign | at least 45 mV | 56.7 mV | slow | `sampler` | schematic |
+| Demux setup and hold slack, every flop | at least 20 ps | 41.1 and 23.5 ps | slow | `demux` | schematic |
+
+The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows are the plan's budgets, held as the project's own rows; the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 11.0 minutes a corner in the whole sign-off run, against a budget of 10.
+
+![Lane eye at the sampler input, typical corner](doc/img/lane_eye_typical.png)
 
 Rows not met yet, and every cell, bench and fault not built yet, are listed with their reasons in `signoff/pending`.
 
