@@ -33,7 +33,7 @@ All figures below come from one whole `signoff run signoff/metra.toml` (the run 
 | Trim range, each sign | at least 45 mV | 56.7 mV | slow | `sampler` | schematic |
 | Demux setup and hold slack, every flop | at least 20 ps | 41.1 and 23.5 ps | slow | `demux` | schematic |
 
-The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows are the plan's budgets, held as the project's own rows; the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 11.0 minutes a corner in the whole sign-off run, against a budget of 10.
+The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows are the plan's budgets, held as the project's own rows; the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 11.5 minutes a corner in the whole sign-off run, against a budget of 10.
 
 ![Lane eye at the sampler input, typical corner](doc/img/lane_eye_typical.png)
 
