@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(SCHEMATICS)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists lane test check signoff pending plots clean
+.PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start
 .SECONDARY:
 
 all: netlists
@@ -53,3 +53,19 @@ check: netlists
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
 	$(PYTHON) doc/plots/lane_eye.py
+
+# Review finding R3, outside CI: the lane with its pattern starting on a 1 (the lane bench starts
+# on a 0), and a copy whose photocurrent starts at 0 A, which the lane bench must refuse.
+COLD := build/cold_start
+lane-patterns: netlists
+	signoff sim $(CONFIG) lane_first_one --corner $(CORNER)
+
+lane-cold-start:
+	rm -rf $(COLD) && mkdir -p $(COLD)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(COLD)
+	patch -d $(COLD) -p1 < tests/cases/lane_cold_start.patch
+	$(MAKE) -C $(COLD) netlists
+	cd $(COLD) && if signoff sim $(CONFIG) lane --corner $(CORNER) > run.log 2>&1; then \
+	    echo "lane-cold-start: the lane accepted a run started at 0 A"; exit 1; fi
+	grep -q "did not start settled" $(COLD)/run.log || (cat $(COLD)/run.log; exit 1)
+	@echo "lane-cold-start: the lane refused the run started at 0 A"

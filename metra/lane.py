@@ -1,5 +1,6 @@
 """Lane bench: PRBS7 photocurrent through the pad and trace into the transistor lane, bits compared after the demux."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -26,6 +27,7 @@ MAX_STEP = 1e-12
 DRIFT_LIMIT_MV = 1.0
 LANE_MISMATCH_SEED = 7101
 REFERENCE = 50e-6
+PRBS7_MEAN = 64 / 127
 
 LEVELS = ["spice/metra_fe.sp", "spice/metra_amp.sp", "spice/sampler.sp", "spice/demux.sp", "spice/metra_lane.sp"]
 PARTS = ["benches/parts/photodiode.sp", "benches/parts/trace.sp"]
@@ -51,8 +53,8 @@ def lane_ports():
 
 
 def photocurrent(bits, start):
-    """PWL points: the pattern mean until start, then the bits with linear edges of EDGE."""
-    mean = AMPLITUDE * float(np.mean(bits))
+    """PWL points: the PRBS7 mean (64 ones in 127 bits) until start, then the bits with linear edges of EDGE."""
+    mean = AMPLITUDE * PRBS7_MEAN
     points = [(0.0, mean), (start - EDGE, mean)]
     level = mean
     for index, bit in enumerate(bits):
@@ -166,14 +168,25 @@ def place_clocks(folder, vdd):
     return latency, clock_delay
 
 
-def main():
+def pattern(first_bit):
+    """SENT_BITS of PRBS7, from the first place in the sequence where the bit is first_bit."""
+    if first_bit not in (0, 1):
+        raise LaneError(f"the pattern can start on 0 or 1, not {first_bit}")
+    lead = int(np.argmax(prbs.prbs7(127) == first_bit))
+    return prbs.prbs7(SENT_BITS + lead)[lead:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--first-bit", type=int, default=0, help="start the pattern on this bit (R3 runs both)")
+    args = parser.parse_args(argv)
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
 
     latency, clock_delay = place_clocks(folder, vdd)
 
     # PRBS7 RUN
-    bits = prbs.prbs7(SENT_BITS)
+    bits = pattern(args.first_bit)
     start = LEAD_UI * UI
     stop = start + (SENT_BITS + TAIL_UI) * UI
     # SA k samples bit 4n+k at the centre of its eye at the sampler input.

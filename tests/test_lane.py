@@ -117,3 +117,20 @@ def test_inverted_or_missing_pulse_fails():
         lane.pulse_centre(time, -trapezoid(time, 300e-12, 360e-12, 20e-12, 0.28, 0.0), 200e-12)
     with pytest.raises(lane.LaneError, match="peaks at only"):
         lane.pulse_centre(time, np.zeros_like(time), 200e-12)
+
+
+# PATTERN
+def test_pattern_starts_on_the_bit_asked_for_and_stays_prbs7():
+    whole = prbs.prbs7(400)
+    for first in (0, 1):
+        bits = lane.pattern(first)
+        assert bits[0] == first and len(bits) == lane.SENT_BITS
+        lead = next(index for index in range(127) if np.array_equal(whole[index:index + lane.SENT_BITS], bits))
+        assert lead < 127
+    with pytest.raises(lane.LaneError):
+        lane.pattern(2)
+
+
+def test_start_level_is_the_long_run_mean_not_the_sent_bits_mean():
+    bits = np.zeros(10, dtype=np.uint8)
+    assert level_at(lane.photocurrent(bits, 5 * lane.UI), 0) == pytest.approx(50.39e-6, rel=1e-3)
