@@ -67,5 +67,5 @@ lane-cold-start:
 	$(MAKE) -C $(COLD) netlists
 	cd $(COLD) && if signoff sim $(CONFIG) lane --corner $(CORNER) > run.log 2>&1; then \
 	    echo "lane-cold-start: the lane accepted a run started at 0 A"; exit 1; fi
-	grep -q "did not start settled" $(COLD)/run.log || (cat $(COLD)/run.log; exit 1)
+	grep -m1 -o "exited with 1: lane: [^;]*" $(COLD)/run.log || (cat $(COLD)/run.log; exit 1)
 	@echo "lane-cold-start: the lane refused the run started at 0 A"

@@ -40,8 +40,12 @@ Findings
      - The photocurrent starts at its pattern mean (50.4 uA), 224 bits are sent with 32 UI after
        the last, and at least 127 are compared in whole words. The bench prints each loop's drift
        and refuses a run over 1 mV.
-     - ``lane`` bench at every corner: largest drift 0.008 mV. The runs started on a 0 and on a 1,
-       and the copy started at 0 A, are still open (``lane-patterns``).
+     - ``lane`` bench at every corner (pattern starting on a 0): 0 errors, largest drift
+       0.008 mV. ``make lane-patterns`` (starting on a 1) at typical: 0 errors in 176 bits.
+       ``make lane-cold-start`` applies a planted cold start to a copy: at typical the lane refuses
+       the run, but through the bit comparison (63 errors of 144 bits), not its drift figure, which
+       stays under 0.1 mV because the loops integrate on very large capacitors. Still open
+       (``lane-patterns``).
    * - R4
      - A type-0 offset loop leaves the light's mean at the samplers.
      - serious

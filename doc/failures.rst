@@ -81,3 +81,10 @@ Lane
   response, which sits late, and the clock's delay was measured from the node behind the source
   resistance, which misses half the source's ramp. Fixed by taking the midpoint of the pulse's
   half-height crossings and the delay from the source's own edge: 0 errors at every corner.
+- **A lane started at 0 A was not refused for its drift.** The mean-current and offset loops
+  integrate on 300 pF and 40 nF, so their states move under 0.1 mV in a 7.5 ns run even from a cold
+  start (``make lane-cold-start``, typical), well inside the 1 mV drift limit. The run still fails,
+  with 63 bit errors of 144, because the TIA's mean is not yet returned. The drift check now runs
+  before the comparison, over the whole sent pattern; a loop-error figure that catches an
+  unsettled start is still to come.
+

@@ -202,6 +202,18 @@ def main(argv=None):
     wave = measure.read_wrdata(data, saves)
     time = wave["time"]
 
+    # SLOW LOOPS
+    # Drift is read over the whole sent pattern, which holds the compared bits, and before the bits are
+    # compared, so a run whose loops did not start settled is refused for that reason.
+    drifts = {name: measure.drift_mv(time, wave[f"v({node})"], start, start + SENT_BITS * UI, 16, UI)
+              for name, node in LOOP_NODES.items()}
+    for name, value in drifts.items():
+        print(f"drift_{name}_mv = {value:.3f}")
+    worst = max(drifts, key=lambda name: abs(drifts[name]))
+    if abs(drifts[worst]) > DRIFT_LIMIT_MV:
+        raise LaneError(f"the {worst} loop drifted {drifts[worst]:.3f} mV over the sent bits, more than "
+                        f"{DRIFT_LIMIT_MV} mV, so the loops did not start settled")
+
     # WORDS AFTER THE DEMUX
     loads = []
     after = 0.0
@@ -221,7 +233,7 @@ def main(argv=None):
         words.append(sum(int(level) << n for n, level in enumerate(levels)))
     result = measure.compare_bits(bits, words, word_bits=WORD_BITS, min_bits=127)
 
-    # EYE, ENERGY AND DRIFT OVER THE COMPARED BITS
+    # EYE AND ENERGY OVER THE COMPARED BITS
     first = result["first_bit"]
     compared_start = start + first * UI
     compared_stop = compared_start + result["compared"] * UI
@@ -231,8 +243,6 @@ def main(argv=None):
     # The reference source hangs on vdd, so the supply current holds it too.
     current = -wave["i(vdd)"]
     energy = measure.energy_pj_per_bit(time, [(vdd, current)], compared_start, compared_stop, result["compared"])
-    drifts = {name: measure.drift_mv(time, wave[f"v({node})"], compared_start, compared_stop, 16, UI)
-              for name, node in LOOP_NODES.items()}
 
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
@@ -241,12 +251,6 @@ def main(argv=None):
     print(f"eye_height_mv = {eye['height_mv']:.2f}")
     print(f"eye_width_ui = {eye['width_ui']:.3f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
-    for name, value in drifts.items():
-        print(f"drift_{name}_mv = {value:.3f}")
-    worst = max(drifts, key=lambda name: abs(drifts[name]))
-    if abs(drifts[worst]) > DRIFT_LIMIT_MV:
-        raise LaneError(f"the {worst} loop drifted {drifts[worst]:.3f} mV over the compared bits, more than "
-                        f"{DRIFT_LIMIT_MV} mV, so the loops did not start settled")
 
 
 if __name__ == "__main__":
