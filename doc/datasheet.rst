@@ -72,14 +72,14 @@ the bench with 10 ps edges through 50 ohm, placed from the lane's own pulse resp
      - 0 / 176
      - 0 / at least 127
    * - Eye height at the sampler input (mVppd)
-     - 471
+     - 472
      - 184
-     - 489
+     - 490
      - at least 60 (slow)
    * - Eye width at the sampler input (UI)
-     - 0.844
-     - 0.828
-     - 0.832
+     - 0.869
+     - 0.833
+     - 0.854
      - at least 0.55 (slow)
    * - Energy per bit (pJ)
      - 0.260
@@ -91,9 +91,9 @@ the bench with 10 ps edges through 50 ohm, placed from the lane's own pulse resp
      - 114.0
      - 109.1
      -
-   * - Largest slow-loop drift over the compared bits (mV)
-     - 0.002
-     - 0.001
+   * - Largest slow-loop drift over the sent bits (mV)
+     - 0.006
+     - 0.003
      - 0.008
      - at most 1 (the bench refuses more)
 

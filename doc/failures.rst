@@ -71,7 +71,7 @@ Lane
 - **Lane run did not finish in 30 minutes at typical.** The demux's 50 flops, then of 20
   transistors each, set a sub-picosecond time step nearly all the time; a 0.6 ns profile took
   130 s with the demux and 21 s without it. Gear integration with a 1 ps step ceiling and a
-  14-transistor flop bring a whole lane run to 9.9 to 11.5 minutes a corner. The 10-minute budget
+  14-transistor flop bring a whole lane run to 9.9 to 12.6 minutes a corner. The 10-minute budget
   is still missed (``lane-cpu-time``).
 - **Lane stalled at 1.59 ns with a 2 ps step ceiling** (timestep too small on the reference node).
   Fixed with the 1 ps ceiling.

@@ -14,9 +14,9 @@ Attempt 2 (gear integration, 1 ps step ceiling)
 
 Attempt 3 (14-transistor flop in place of the 20-transistor one)
   The demux fell from 1,090 to 790 devices and its own bench from 13.5 to under 6 minutes a corner.
-  In two whole sign-off runs the lane took 9.9 to 10.8 minutes at slow, 10.5 to 10.9 at typical
-  and 11.0 to 11.5 at fast (wall time of each corner's command, one ngspice each, other benches
-  beside them).
+  In three whole sign-off runs the lane took 9.9 to 11.4 minutes at slow, 10.5 to 11.7 at typical
+  and 11.0 to 12.6 at fast (wall time of each corner's command, one ngspice each, other benches
+  beside them on eight cores).
 
 Next step
   Dropping the 12 half-step shift flops (to 38 flops) needs another hold fix for the shift chain,

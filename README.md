@@ -18,10 +18,10 @@ All figures below come from one whole `signoff run signoff/metra.toml` (the run 
 | Figure | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 100 uApp, through pad and trace | 0 | 0 of 176 bits at each corner | typical, slow, fast | `lane` | schematic |
-| Eye height at the sampler input | at least 60 mVppd | 184 mVppd (471 at typical) | slow | `lane` | schematic |
-| Eye width at the sampler input | at least 0.55 UI | 0.828 UI (0.844 at typical) | slow | `lane` | schematic |
+| Eye height at the sampler input | at least 60 mVppd | 184 mVppd (472 at typical) | slow | `lane` | schematic |
+| Eye width at the sampler input | at least 0.55 UI | 0.833 UI (0.869 at typical) | slow | `lane` | schematic |
 | Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.260 pJ/bit | typical | `lane` | schematic |
-| Slow-loop drift over the compared bits | at most 1 mV | 0.008 mV | fast | `lane` | schematic |
+| Slow-loop drift over the sent bits | at most 1 mV | 0.008 mV | fast | `lane` | schematic |
 | TIA with S2D, transimpedance | at least 48 dBOhm | 50.06 dBOhm | slow | `tia` | schematic |
 | TIA with S2D, -3 dB bandwidth | at least 16 GHz | 20.9 GHz (20.8 with doubled TIA wire loads) | slow | `tia` | schematic |
 | TIA input resistance, dark and at 0.5 mA mean | 20 to 30 ohm | 29.3 and 29.0 ohm | slow | `tia` | schematic |
@@ -33,7 +33,7 @@ All figures below come from one whole `signoff run signoff/metra.toml` (the run 
 | Trim range, each sign | at least 45 mV | 56.7 mV | slow | `sampler` | schematic |
 | Demux setup and hold slack, every flop | at least 20 ps | 41.1 and 23.5 ps | slow | `demux` | schematic |
 
-The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows are the plan's budgets, held as the project's own rows; the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 11.5 minutes a corner in the whole sign-off run, against a budget of 10.
+The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows come from the plan and its reviews and are held as the project's own rows, and the drift limit is the lane bench's own (it refuses a run that drifts more); the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 12.6 minutes a corner in the whole sign-off run, against a budget of 10.
 
 ![Lane eye at the sampler input, typical corner](doc/img/lane_eye_typical.png)
 
