@@ -42,6 +42,25 @@ def test_marked_net_takes_the_doubling_parameter():
     assert found["outp"] == "0.15f*cap_scale"
 
 
+def test_transistors_get_junctions_from_their_fin_count():
+    text = netlist.convert(RAW, SCHEMATIC, "pair")
+    line = next(line for line in text.split("\n") if line.startswith("N1 "))
+    area = re.search(r"asej=\{\((.*?)\)\*(\S+?)\}", line)
+    perimeter = re.search(r"pdej=\{\((.*?)\)\*(\S+?)\}", line)
+    assert area[1].strip() == "8" and perimeter[1].strip() == "8"
+    # 27 nm fin pitch by 33 nm of source or drain, and that rectangle's outline
+    assert float(area[2]) == pytest.approx(891e-18, rel=1e-3)
+    assert float(perimeter[2]) == pytest.approx(120e-9, rel=1e-3)
+    assert "adej=" in line and "psej=" in line
+
+
+def test_junctions_written_by_hand_or_a_transistor_without_fins_fail():
+    with pytest.raises(netlist.NetlistError, match="junction geometry"):
+        netlist.convert(RAW.replace("l=21n nfin={ 8 }", "l=21n asej=1e-15 nfin={ 8 }", 1), SCHEMATIC, "pair")
+    with pytest.raises(netlist.NetlistError, match="no nfin"):
+        netlist.convert(RAW.replace("nfin={ 8 } ", "", 1), SCHEMATIC, "pair")
+
+
 def test_cell_parameters_reach_the_subcircuit_line():
     text = netlist.convert(RAW, SCHEMATIC.replace("G {}", 'G {params="scale=1"}'), "pair")
     assert ".subckt pair inp inn outp outn vdd vss scale=1" in text
@@ -93,6 +112,9 @@ def test_leaf_devices_carry_spread_and_mismatch(schematic):
             fins = re.search(r"nfin=\{ (\S+) \}", line)
             assert fins, line
             assert f"delvtrand={{mm*vt_sigma_2fin*sqrt(2/ {fins[1]} )*agauss(0,1,1)}}" in line, line
+            for key, per_fin in (("asej", netlist.JUNCTION_AREA), ("adej", netlist.JUNCTION_AREA),
+                                 ("psej", netlist.JUNCTION_PERIMETER), ("pdej", netlist.JUNCTION_PERIMETER)):
+                assert f"{key}={{({fins[1]})*{per_fin:.4g}}}" in line, line
         elif re.match(r"(?i)^r", line):
             assert line.endswith("*res_scale}"), line
         elif re.match(r"(?i)^c", line):
