@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(SCHEMATICS)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start
+.PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start crossings
 .SECONDARY:
 
 all: netlists
@@ -69,3 +69,22 @@ lane-cold-start:
 	    echo "lane-cold-start: the lane accepted a run started at 0 A"; exit 1; fi
 	grep -m1 -o "exited with 1: lane: [^;]*" $(COLD)/run.log || (cat $(COLD)/run.log; exit 1)
 	@echo "lane-cold-start: the lane refused the run started at 0 A"
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench, the model and the
+# lane at four crossings, every run in its own folder. make -j crossings runs them side by side.
+CROSS := build/crossings
+CROSSING_BENCHES := tia noise loops amp sampler demux delay model lane
+CROSSING_slow_cold := --corner slow --at temp=0
+CROSSING_fast_hot_low := --corner fast --at temp=110 --at vdd=0.665
+CROSSING_slow_low_passives := --corner slow --at res_scale=0.85 --at cap_scale=0.85
+CROSSING_fast_high_passives := --corner fast --at res_scale=1.15 --at cap_scale=1.15
+CROSSING_NAMES := slow_cold fast_hot_low slow_low_passives fast_high_passives
+CROSSING_LOGS := $(foreach name,$(CROSSING_NAMES),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(name)/$(bench).log))
+
+# A run that misses a row or fails is recorded, not stopped on.
+$(CROSS)/%.log: | netlists
+	@mkdir -p $(@D)
+	-signoff sim $(CONFIG) $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) --out $(CROSS)/$*.run > $@ 2>&1
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) -m metra.crossings $(CROSS) doc/corners_results.rst
