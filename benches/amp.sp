@@ -10,6 +10,8 @@ Vdd_amp vdd_amp 0 {vdd}
 Iref vdd nbias 50u
 Rref vdd nbias 1Meg
 xbias nbias pbias vdd 0 bias
+* The chain's tails mirror the constant-gm diode, so gm times R follows the resistor spread.
+xgm ngm pgm vdd 0 gm_bias
 
 * PHOTODIODE AND PAD
 Cpd iin 0 150f
@@ -28,7 +30,7 @@ xfe iin agc agc agc agc cal offp offn fep fen nbias pbias vdd 0 metra_fe
 xdcoc outp outn offp offn nbias pbias vdd 0 dcoc
 
 * AMPLIFIER CHAIN
-xamp fep fen outp outn nbias vdd_amp 0 metra_amp
+xamp fep fen outp outn ngm vdd_amp 0 metra_amp
 
 * LOAD
 * Five sampler slices as in the lane, their clocks held as the four phases stand at one
@@ -48,7 +50,13 @@ xsa2 outp outn ck180 0 0 0 0 0 0 q2 qb2 vdd 0 sampler_slice
 xsa3 outp outn ck270 0 0 0 0 0 0 q3 qb3 vdd 0 sampler_slice
 xsam outp outn ckm 0 0 0 0 0 0 qm qbm vdd 0 sampler_slice
 
+* PASSIVE SPREAD
+* Printed with the figures, so a run at a crossing of the corners says which spread it had.
+.csparam res_spread={res_scale}
+.csparam cap_spread={cap_scale}
+
 .control
+print res_spread cap_spread
 op
 let power_mw = -i(vdd_amp)*v(vdd_amp)*1000
 let in_cm_v = (v(fep)+v(fen))/2

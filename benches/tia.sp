@@ -26,7 +26,13 @@ xch1 outp outn chp chn nbias vdd 0 ch_stage scale=1
 * and offn sit at the level the DCOC gives. Its corner is far below the frequencies measured.
 xoff chp chn offp offn nbias pbias vdd 0 dcoc
 
+* PASSIVE SPREAD
+* Printed with the figures, so a run at a crossing of the corners says which spread it had.
+.csparam res_spread={res_scale}
+.csparam cap_spread={cap_scale}
+
 .control
+print res_spread cap_spread
 op
 let idd_ma = -i(vdd)*1000
 let out_cm = (v(outp)+v(outn))/2
@@ -43,6 +49,8 @@ let bw_ghz = bw/1e9
 let hp_corner_mhz = hp/1e6
 print bw_ghz hp_corner_mhz
 meas ac zt_peak_db max zt from=1e8 to=1e11
+let zt_peaking_db = zt_peak_db-zt_dbohm
+print zt_peaking_db
 let zin = mag(v(iin))
 meas ac zin_ohm find zin at=1e8
 

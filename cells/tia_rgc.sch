@@ -4,131 +4,166 @@ K {}
 V {}
 S {}
 E {}
-C {sym/pfet.sym} 0 0 0 0 {name=Npref model=pmos_lvt l=21n nfin=(8*scale)}
-T {pbias copy, shared with the dummy} 40 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=nmir}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sym/nfet.sym} 400 0 0 0 {name=Nnref model=nmos_slvt l=21n nfin=(16*scale)}
-T {slvt diode near 5 uA a fin for the sink} 440 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=nmir}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=nmir}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sym/nfet.sym} 800 0 0 0 {name=Nnpref model=nmos_lvt l=21n nfin=(8*scale)}
-T {nbias copy, shared with the dummy} 840 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=pmir}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=nbias}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {sym/pfet.sym} 1200 0 0 0 {name=Nppref model=pmos_slvt l=21n nfin=(16*scale)}
-T {slvt diode for low-headroom PMOS sources} 1240 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=pmir}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=pmir}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-C {sym/res.sym} 1600 0 0 0 {name=Rfn value=10k}
-T {filters mirror noise, about 1.6 MHz} 1640 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=nmir}
-C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=nmirf}
-C {sym/cap.sym} 2000 0 0 0 {name=Cfn value=10p}
-T {bias filter} 2040 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=nmirf}
-C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=vss}
-C {sym/res.sym} 0 300 0 0 {name=Rfp value=10k}
-T {filters mirror noise, about 1.6 MHz} 40 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 270 0 0 {name=l21 lab=pmir}
-C {lab_pin.sym} 0 330 0 0 {name=l22 lab=pmirf}
-C {sym/cap.sym} 400 300 0 0 {name=Cfp value=10p}
-T {bias filter} 440 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 270 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 400 330 0 0 {name=l24 lab=pmirf}
-C {sym/nfet.sym} 800 300 0 0 {name=Nsink model=nmos_slvt l=21n nfin=(380*scale)}
-T {input bias at or above 1.5 mA, 0.2 V headroom} 840 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l25 lab=iin wire=tia}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=nmirf}
-C {lab_pin.sym} 820 330 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 820 300 0 0 {name=l28 lab=vss}
-C {sym/nfet.sym} 1200 300 0 0 {name=Nin model=nmos_slvt l=21n nfin=(188*scale)}
-T {common gate, gm(1+A) sets 25 ohm} 1240 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=x wire=tia}
-C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=y wire=tia}
-C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=iin wire=tia}
-C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=vss}
-C {sym/nfet.sym} 1600 300 0 0 {name=Nboost model=nmos_slvt l=21n nfin=(160*scale)}
-T {booster in weak inversion, sets iin near 0.2 V} 1640 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l33 lab=y wire=tia}
-C {lab_pin.sym} 1580 300 0 0 {name=l34 lab=iin wire=tia}
-C {lab_pin.sym} 1620 330 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 1620 300 0 0 {name=l36 lab=vss}
-C {sym/pfet.sym} 2000 300 0 0 {name=Nbdio model=pmos_slvt l=21n nfin=(100*scale)}
-T {diode load, gain as a ratio of gm} 2040 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 270 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1980 300 0 0 {name=l38 lab=y wire=tia}
-C {lab_pin.sym} 2020 330 0 0 {name=l39 lab=y wire=tia}
-C {lab_pin.sym} 2020 300 0 0 {name=l40 lab=vdd}
-C {sym/pfet.sym} 0 600 0 0 {name=Nload model=pmos_slvt l=21n nfin=(380*scale)}
-T {returns the input device current} 40 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=pmirf}
-C {lab_pin.sym} 20 630 0 0 {name=l43 lab=x wire=tia}
-C {lab_pin.sym} 20 600 0 0 {name=l44 lab=vdd}
-C {sym/nfet.sym} 400 600 0 0 {name=Ninvn model=nmos_slvt l=21n nfin=(40*scale)}
-T {shunt stage, NMOS half} 440 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 380 600 0 0 {name=l46 lab=x wire=tia}
-C {lab_pin.sym} 420 630 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l48 lab=vss}
-C {sym/pfet.sym} 800 600 0 0 {name=Ninvp model=pmos_slvt l=21n nfin=(300*scale)}
-T {PMOS half, wider to lift out near 0.4 V} 840 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 780 600 0 0 {name=l50 lab=x wire=tia}
-C {lab_pin.sym} 820 630 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 820 600 0 0 {name=l52 lab=vdd}
-C {sym/res.sym} 1200 600 0 0 {name=Rf value=(300/scale)}
-T {shunt feedback, highest gain} 1240 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 570 0 0 {name=l53 lab=out}
-C {lab_pin.sym} 1200 630 0 0 {name=l54 lab=x wire=tia}
-C {sym/pfet.sym} 1600 600 0 0 {name=Nbsrc model=pmos_slvt l=21n nfin=(12*scale)}
-T {current source lifts booster gain} 1640 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1580 600 0 0 {name=l56 lab=pmirf}
-C {lab_pin.sym} 1620 630 0 0 {name=l57 lab=y wire=tia}
-C {lab_pin.sym} 1620 600 0 0 {name=l58 lab=vdd}
-C {sym/nfet.sym} 2000 600 0 0 {name=Nagc0 model=nmos_slvt l=21n nfin=(12*scale)}
-T {AGC step 1, about 3 dB} 2040 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 1980 600 0 0 {name=l60 lab=agc0}
-C {lab_pin.sym} 2020 630 0 0 {name=l61 lab=x wire=tia}
-C {lab_pin.sym} 2020 600 0 0 {name=l62 lab=vss}
-C {sym/nfet.sym} 0 900 0 0 {name=Nagc1 model=nmos_slvt l=21n nfin=(16*scale)}
-T {AGC step 2, about 3 dB} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 870 0 0 {name=l63 lab=out}
-C {lab_pin.sym} -20 900 0 0 {name=l64 lab=agc1}
-C {lab_pin.sym} 20 930 0 0 {name=l65 lab=x wire=tia}
-C {lab_pin.sym} 20 900 0 0 {name=l66 lab=vss}
-C {sym/nfet.sym} 400 900 0 0 {name=Nagc2 model=nmos_slvt l=21n nfin=(20*scale)}
-T {AGC step 3, about 3 dB} 440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 380 900 0 0 {name=l68 lab=agc2}
-C {lab_pin.sym} 420 930 0 0 {name=l69 lab=x wire=tia}
-C {lab_pin.sym} 420 900 0 0 {name=l70 lab=vss}
-C {sym/nfet.sym} 800 900 0 0 {name=Nagc3 model=nmos_slvt l=21n nfin=(28*scale)}
-T {AGC step 4, about 3 dB} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 870 0 0 {name=l71 lab=out}
-C {lab_pin.sym} 780 900 0 0 {name=l72 lab=agc3}
-C {lab_pin.sym} 820 930 0 0 {name=l73 lab=x wire=tia}
-C {lab_pin.sym} 820 900 0 0 {name=l74 lab=vss}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=iin}
-C {opin.sym} -400 40 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=agc0}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=agc1}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=agc2}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=agc3}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=pbias}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=nmir}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=pmir}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+N -140 -520 3160 -520 {}
+N -140 470 3160 470 {}
+C {sym/pfet.sym} 0 -400 0 0 {name=Npref model=pmos_lvt l=21n nfin=(32*scale)}
+T {pgm copy, 80 uA} 30 -480 0 0 0.18 0.18 {}
+N 20 -400 20 -430 {}
+C {sym/nfet.sym} 0 150 0 0 {name=Nnref model=nmos_slvt l=21n nfin=(16*scale)}
+T {slvt diode, 5 uA a fin} 30 190 0 0 0.18 0.18 {}
+N 20 150 20 180 {}
+C {sym/res.sym} 220 -150 0 0 {name=Rfn value=50k}
+T {mirror noise filter, 1.6 MHz} 235 -160 0 0 0.18 0.18 {}
+C {sym/cap.sym} 440 -150 0 0 {name=Cfn value=2p}
+T {filter} 455 -160 0 0 0.18 0.18 {}
+C {sym/pfet.sym} 660 -400 0 0 {name=Nppref model=pmos_slvt l=21n nfin=(16*scale)}
+T {slvt diode, 5 uA a fin} 690 -480 0 0 0.18 0.18 {}
+N 680 -400 680 -430 {}
+C {sym/nfet.sym} 660 150 0 0 {name=Nnpref model=nmos_lvt l=21n nfin=(8*scale)}
+T {ngm copy, 80 uA} 690 190 0 0 0.18 0.18 {}
+N 680 150 680 180 {}
+C {sym/res.sym} 880 -150 0 0 {name=Rfp value=50k}
+T {mirror noise filter} 895 -160 0 0 0.18 0.18 {}
+C {sym/cap.sym} 1100 -150 0 0 {name=Cfp value=2p}
+T {filter} 1115 -160 0 0 0.18 0.18 {}
+C {sym/pfet.sym} 1320 -400 0 0 {name=Nbsrc model=pmos_slvt l=21n nfin=(32*scale)}
+T {source, lifts booster gain} 1350 -480 0 0 0.18 0.18 {}
+N 1340 -400 1340 -430 {}
+C {sym/nfet.sym} 1320 150 0 0 {name=Nsink model=nmos_slvt l=21n nfin=(140*scale)}
+T {input bias, few fins for low gm and noise} 1350 190 0 0 0.18 0.18 {}
+N 1340 150 1340 180 {}
+C {sym/pfet.sym} 1540 -400 0 0 {name=Nload model=pmos_slvt l=21n nfin=(164*scale)}
+T {returns the input device current} 1570 -480 0 0 0.18 0.18 {}
+N 1560 -400 1560 -430 {}
+C {sym/nfet.sym} 1540 150 0 0 {name=Nin model=nmos_slvt l=21n nfin=(444*scale)}
+T {common gate, low density for gm, gm(1+A) sets Rin} 1570 190 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1560 150 0 1 {name=lbNin lab=vss}
+C {sym/pfet.sym} 1760 -400 0 0 {name=Nbdio model=pmos_slvt l=21n nfin=(224*scale)}
+T {diode load, gain as a ratio} 1790 -480 0 0 0.18 0.18 {}
+N 1780 -400 1780 -430 {}
+C {sym/nfet.sym} 1760 150 0 0 {name=Nboost model=nmos_slvt l=21n nfin=(740*scale)}
+T {booster, weak inversion, gain for a low input current} 1790 190 0 0 0.18 0.18 {}
+N 1780 150 1780 180 {}
+C {sym/pfet.sym} 1980 -400 0 0 {name=Ninvp model=pmos_slvt l=21n nfin=(508*scale)}
+T {shunt stage, gm for loop gain} 2010 -480 0 0 0.18 0.18 {}
+N 2000 -400 2000 -430 {}
+C {sym/nfet.sym} 1980 150 0 0 {name=Ninvn model=nmos_slvt l=21n nfin=(168*scale)}
+T {shunt stage, NMOS half} 2010 190 0 0 0.18 0.18 {}
+N 2000 150 2000 180 {}
+C {sym/res.sym} 2200 -150 0 0 {name=Rf value=(510/scale)}
+T {shunt feedback, highest gain, large for low noise} 2215 -160 0 0 0.18 0.18 {}
+C {sym/nfet.sym} 2420 150 0 0 {name=Nagc0 model=nmos_slvt l=21n nfin=(12*scale)}
+T {AGC step 1, about 4 dB} 2450 190 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2440 150 0 1 {name=lbNagc0 lab=vss}
+C {sym/nfet.sym} 2640 150 0 0 {name=Nagc1 model=nmos_slvt l=21n nfin=(16*scale)}
+T {AGC step 2, about 3.5 dB} 2670 190 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2660 150 0 1 {name=lbNagc1 lab=vss}
+C {sym/nfet.sym} 2860 150 0 0 {name=Nagc2 model=nmos_slvt l=21n nfin=(20*scale)}
+T {AGC step 3, about 3.5 dB} 2890 190 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2880 150 0 1 {name=lbNagc2 lab=vss}
+C {sym/nfet.sym} 3080 150 0 0 {name=Nagc3 model=nmos_slvt l=21n nfin=(28*scale)}
+T {AGC step 4, about 3.5 dB} 3110 190 0 0 0.18 0.18 {}
+C {lab_pin.sym} 3100 150 0 1 {name=lbNagc3 lab=vss}
+N 20 -430 20 -520 {}
+N 20 180 20 470 {}
+N 440 -120 440 470 {}
+N 680 -430 680 -520 {}
+N 680 180 680 470 {}
+N 1100 -180 1100 -520 {}
+N 1340 -430 1340 -520 {}
+N 1340 180 1340 470 {}
+N 1560 -430 1560 -520 {}
+N 1780 -430 1780 -520 {}
+N 1780 180 1780 470 {}
+N 2000 -430 2000 -520 {}
+N 2000 180 2000 470 {}
+N 20 -370 20 -350 {}
+N 20 120 20 -95 {}
+N -20 150 -20 -95 {}
+N 220 -180 220 -350 {}
+N 260 -350 260 -95 {}
+N -40 -350 260 -350 {}
+N -20 -95 260 -95 {}
+N -20 -400 -20 -340 {}
+N -80 -340 -20 -340 {}
+N 220 -120 220 -85 {}
+N 440 -180 440 -350 {}
+N 1300 150 1300 -85 {}
+N 1350 -350 1350 -85 {}
+N 440 -350 1350 -350 {}
+N 220 -85 1350 -85 {}
+N 680 -370 680 -340 {}
+N 640 -400 640 -340 {}
+N 680 120 680 -95 {}
+N 880 -180 880 -340 {}
+N 920 -340 920 -95 {}
+N 580 -340 920 -340 {}
+N 680 -95 920 -95 {}
+N 640 150 640 -95 {}
+N 580 -95 640 -95 {}
+N 880 -120 880 -75 {}
+N 1100 -120 1100 -75 {}
+N 1300 -400 1300 -340 {}
+N 1520 -400 1520 -340 {}
+N 1570 -340 1570 -75 {}
+N 1300 -340 1570 -340 {}
+N 880 -75 1570 -75 {}
+N 1340 -370 1340 -330 {}
+N 1520 150 1520 -95 {}
+N 1780 -370 1780 -330 {}
+N 1740 -400 1740 -330 {}
+N 1780 120 1780 -95 {}
+N 1820 -330 1820 -95 {}
+N 1280 -330 1820 -330 {}
+N 1520 -95 1820 -95 {}
+C {lab_pin.sym} 1280 -330 0 0 {name=l_y lab=y wire=tia}
+N 1340 120 1340 -65 {}
+N 1560 180 1560 215 {}
+N 1740 150 1740 -65 {}
+N 1790 -65 1790 215 {}
+N 1280 -65 1790 -65 {}
+N 1560 215 1790 215 {}
+N 1560 -370 1560 -350 {}
+N 1560 120 1560 -85 {}
+N 1960 -400 1960 -350 {}
+N 1960 150 1960 -85 {}
+N 2200 -120 2200 -85 {}
+N 2440 180 2440 215 {}
+N 2660 180 2660 215 {}
+N 2880 180 2880 215 {}
+N 3100 180 3100 215 {}
+N 3140 -350 3140 215 {}
+N 1500 -350 3140 -350 {}
+N 1560 -85 3140 -85 {}
+N 2440 215 3140 215 {}
+C {lab_pin.sym} 1500 -350 0 0 {name=l_x lab=x wire=tia}
+N 2000 -370 2000 -340 {}
+N 2000 120 2000 -95 {}
+N 2200 -180 2200 -340 {}
+N 2440 120 2440 -95 {}
+N 2660 120 2660 -95 {}
+N 2880 120 2880 -95 {}
+N 3100 120 3100 -95 {}
+N 3150 -340 3150 -95 {}
+N 1940 -340 3150 -340 {}
+N 2000 -95 3150 -95 {}
+N 2400 150 2400 -75 {}
+N 2340 -75 2400 -75 {}
+N 2620 150 2620 -75 {}
+N 2560 -75 2620 -75 {}
+N 2840 150 2840 -75 {}
+N 2780 -75 2840 -75 {}
+N 3060 150 3060 -75 {}
+N 3000 -75 3060 -75 {}
+C {ipin.sym} 1280 -65 0 1 {name=p_iin lab=iin wire=tia}
+C {opin.sym} 1940 -340 0 1 {name=p_out lab=out}
+C {ipin.sym} 2340 -75 0 1 {name=p_agc0 lab=agc0}
+C {ipin.sym} 2560 -75 0 1 {name=p_agc1 lab=agc1}
+C {ipin.sym} 2780 -75 0 1 {name=p_agc2 lab=agc2}
+C {ipin.sym} 3000 -75 0 1 {name=p_agc3 lab=agc3}
+C {ipin.sym} 580 -95 0 1 {name=p_ngm lab=ngm}
+C {ipin.sym} -80 -340 0 1 {name=p_pgm lab=pgm}
+C {iopin.sym} -40 -350 0 1 {name=p_nmir lab=nmir}
+C {iopin.sym} 580 -340 0 1 {name=p_pmir lab=pmir}
+C {iopin.sym} -140 -520 0 1 {name=pvdd lab=vdd}
+C {iopin.sym} -140 470 0 1 {name=pvss lab=vss}

@@ -7,12 +7,14 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g6 vdd vss
 
 * BIAS
-* The reference current enters the diode of the nbias mirror directly.
+* The reference current enters the diode of the nbias mirror directly. The chain's tails take a
+* constant-gm bias of their own, so that gm times R holds over the resistor spread.
 xbias iref pbias vdd vss bias
+xgm ngm pgm vdd vss gm_bias
 
 * FRONT END AND AMPLIFIER CHAIN
 xfe iin agc0 agc1 agc2 agc3 cal offp offn fep fen iref pbias vdd vss metra_fe
-xamp fep fen sp sn iref vdd vss metra_amp
+xamp fep fen sp sn ngm vdd vss metra_amp
 xdcoc sp sn offp offn iref pbias vdd vss dcoc
 
 * CLOCK BUFFERS
