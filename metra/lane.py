@@ -1,10 +1,8 @@
-"""Lane bench: PRBS7 photocurrent through the pad and trace into the transistor lane, bits compared after the demux."""
+"""The transistor lane: PRBS7 photocurrent through the pad and trace, bits compared after the demux."""
 
-import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -31,8 +29,11 @@ PRBS7_MEAN = 64 / 127
 
 LEVELS = ["spice/metra_fe.sp", "spice/metra_amp.sp", "spice/sampler.sp", "spice/demux.sp", "spice/metra_lane.sp"]
 PARTS = ["benches/parts/photodiode.sp", "benches/parts/trace.sp"]
+LANE_LEVEL = ROOT / "spice/metra_lane.sp"
 # Slow loop states, as seen from the bench
 LOOP_NODES = {"dcoc_p": "xlane.offp", "dcoc_n": "xlane.offn", "mean_current": "xlane.xfe.xdc.vctrl"}
+# Lane control inputs that the bench ties low: trims, AGC, cal and the monitor's codes
+TIED_LOW = re.compile(r"^(t\d_\d|agc\d|cal|thr\d+|mtrim\d|mph\d|mdly\d|medge|dsel\d)$")
 
 
 class LaneError(Exception):
@@ -46,10 +47,19 @@ def setting(name):
     return value
 
 
-def lane_ports():
-    trims = [f"t{k}_{bit}" for k in range(4) for bit in range(6)]
-    return ["iin", "iref", "ck0", "ck90", "ck180", "ck270", *trims, "agc0", "agc1", "agc2", "agc3", "cal",
-            *[f"d{n}" for n in range(WORD_BITS)], "ck1g6", "vdd", "vss"]
+def lane_ports(level=LANE_LEVEL):
+    """Ports of metra_lane, in order, from its level file."""
+    text = Path(level).read_text()
+    found = re.search(r"(?ms)^\.subckt\s+metra_lane\s+(.*?)\n(?!\+)", text)
+    if not found:
+        raise LaneError(f"{level} holds no .subckt metra_lane")
+    return found[1].replace("\n+", " ").split()
+
+
+def lane_call(held=()):
+    """The lane instance, control inputs tied to vss except those in held, which keep their own nodes."""
+    nodes = [port if (port in held or not TIED_LOW.match(port)) else "vss" for port in lane_ports()]
+    return f"xlane {' '.join(nodes)} metra_lane"
 
 
 def photocurrent(bits, start):
@@ -66,67 +76,84 @@ def photocurrent(bits, start):
     return points
 
 
-def pulse_current(start):
-    return [(0.0, 0.0), (start - EDGE / 2, 0.0), (start + EDGE / 2, AMPLITUDE),
-            (start + UI - EDGE / 2, AMPLITUDE), (start + UI + EDGE / 2, 0.0)]
-
-
 def pwl(points):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
-def deck(title, current, clock_delays, stop, saves, data_file):
+def prelude(title):
+    """Title, the lane's mismatch draw, models, cells and levels, supply and reference."""
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
-    lines = [title,
-             # Before the header, so this fixed draw wins over the header's default seed.
-             f".option seed={LANE_MISMATCH_SEED}",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             f'.include "{ROOT / "spice/params.spice"}"',
-             *[f'.include "{ROOT / path}"' for path in LEVELS + PARTS],
-             "",
-             "* SUPPLY AND REFERENCE",
-             "Vdd vdd 0 {vdd}",
-             "Vss vss 0 0",
-             f"Iref vdd iref {REFERENCE}",
-             "Rref vdd iref 1meg",
-             "",
-             "* PHOTODIODE, PAD AND TRACE",
-             "xpd pd 0 photodiode",
-             f"Ipd pd 0 PWL({pwl(current)})",
-             "xtrace pd iin 0 trace",
-             "",
-             "* CLOCK PHASES"]
-    for phase, delay in zip((0, 90, 180, 270), clock_delays):
+    return [title,
+            # Before the header, so this fixed draw wins over the header's default seed.
+            f".option seed={LANE_MISMATCH_SEED}",
+            f'.include "{header}"',
+            f'.include "{netlist}"',
+            f'.include "{ROOT / "spice/params.spice"}"',
+            *[f'.include "{ROOT / path}"' for path in LEVELS + PARTS],
+            "",
+            "* SUPPLY AND REFERENCE",
+            "Vdd vdd 0 {vdd}",
+            "Vss vss 0 0",
+            f"Iref vdd iref {REFERENCE}",
+            "Rref vdd iref 1meg",
+            ""]
+
+
+def photodiode(current, extra=""):
+    return ["* PHOTODIODE, PAD AND TRACE",
+            "xpd pd 0 photodiode",
+            f"Ipd pd 0 PWL({pwl(current)}){extra}",
+            "xtrace pd iin 0 trace",
+            ""]
+
+
+def clocks(delays):
+    lines = ["* CLOCK PHASES"]
+    for phase, delay in zip((0, 90, 180, 270), delays):
         lines += [f"Vck{phase} cks{phase} 0 PULSE(0 {{vdd}} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
                   f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
                   f"Rck{phase} cks{phase} ck{phase} {CLOCK_SOURCE_OHMS}"]
-    ports = " ".join(lane_ports())
-    ports = re.sub(r"\b(t\d_\d|agc\d|cal)\b", "vss", ports)
-    lines += ["", "* LANE: trims and AGC at code 0, cal low", f"xlane {ports} metra_lane", "",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(saves)}",
-              # Gear integration with a 1 ps step ceiling runs the flop-heavy demux about twice as fast as
-              # the trapezoidal default. A 2 ps ceiling stalled once on a clock edge.
-              "option method=gear",
-              f"tran {STEP} {stop} 0 {MAX_STEP}",
-              f"wrdata {data_file} {' '.join(saves)}",
-              ".endc", ".end", ""]
+    return lines + [""]
+
+
+def deck(title, current, clock_delays, stop, saves, data_file):
+    lines = [*prelude(title), *photodiode(current), *clocks(clock_delays),
+             "* LANE: trims and AGC at code 0, cal low", lane_call(), "",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"save {' '.join(saves)}",
+             # Gear integration with a 1 ps step ceiling runs the flop-heavy demux about twice as fast as
+             # the trapezoidal default. A 2 ps ceiling stalled once on a clock edge.
+             "option method=gear",
+             f"tran {STEP} {stop} 0 {MAX_STEP}",
+             f"wrdata {data_file} {' '.join(saves)}",
+             ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run(folder, name, text, expected):
+    """One ngspice run; fails on an error in its log or a missing data file. Returns the log's text."""
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(text)
-    expected.unlink(missing_ok=True)
+    for file in expected:
+        file.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)|[Aa]borted|Timestep too small", line)]
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = [line for line in output.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)|[Aa]borted|Timestep too small|[Nn]o convergence", line)]
     if done.returncode or bad:
         raise LaneError(f"ngspice failed on {path.name}: {(bad or [f'exit {done.returncode}'])[0].strip()}; see {log}")
-    if not expected.is_file():
-        raise LaneError(f"ngspice wrote no {expected.name}; see {log}")
+    for file in expected:
+        if not file.is_file():
+            raise LaneError(f"ngspice wrote no {file.name}; see {log}")
+    return output
+
+
+def operating_point_steps(log_text):
+    """How ngspice reached its operating point, from its notes in the log."""
+    return {"gmin_stepping": int(bool(re.search(r"(?i)gmin stepping", log_text))),
+            "source_stepping": int(bool(re.search(r"(?i)source stepping", log_text))),
+            "singular_warnings": len(re.findall(r"(?i)singular matrix", log_text))}
 
 
 def first_crossing(time, value, level, after, rising=True):
@@ -139,33 +166,17 @@ def first_crossing(time, value, level, after, rising=True):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def pulse_centre(time, vdiff, after):
-    """Midpoint of the half-height crossings of a pulse response, which a saturated, flat-topped pulse keeps at
-    its eye centre where its peak does not."""
-    baseline = float(np.median(vdiff[time < after]))
-    height = float(np.max(vdiff[time >= after])) - baseline
-    if height <= 0.01:
-        raise LaneError(f"the pulse response at the sampler input peaks at only {height * 1e3:.1f} mV")
-    level = baseline + height / 2
-    rise = first_crossing(time, vdiff, level, after)
-    fall = first_crossing(time, vdiff, level, rise, rising=False)
-    return (rise + fall) / 2
-
-
-def place_clocks(folder, vdd):
-    """Sampling phase from the lane's own pulse response, and the clock's delay from the source's edge through
-    its source resistance and buffer to the sampler."""
-    start = 10 * UI
-    probe = folder / "pulse.data"
-    saves = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ckb0)"]
-    run(folder, "pulse", deck("METRA lane pulse response", pulse_current(start), (0.0, UI, 2 * UI, 3 * UI),
-                              start + 16 * UI, saves, probe), probe)
+def clock_delay(folder, vdd):
+    """Delay from a clock source's edge through its source resistance and buffer to the sampler, with the
+    photocurrent at its mean. The second edge is read, clear of the start of the run."""
+    probe = folder / "clock.data"
+    saves = ["v(xlane.ckb0)"]
+    mean = AMPLITUDE * PRBS7_MEAN
+    run(folder, "clock", deck("METRA lane clock delay", [(0.0, mean), (1e-9, mean)], (0.0, UI, 2 * UI, 3 * UI),
+                              1.6 * PERIOD, saves, probe), [probe])
     wave = measure.read_wrdata(probe, saves)
-    time = wave["time"]
-    latency = pulse_centre(time, wave["v(xlane.sp)"] - wave["v(xlane.sn)"], start) - (start + UI / 2)
-    # The second edge, clear of the start of the run; the source's ramp is centred CLOCK_EDGE/2 after its delay.
-    clock_delay = first_crossing(time, wave["v(xlane.ckb0)"], vdd / 2, PERIOD / 2) - PERIOD
-    return latency, clock_delay
+    # The source's ramp is centred CLOCK_EDGE/2 after its delay.
+    return first_crossing(wave["time"], wave["v(xlane.ckb0)"], vdd / 2, PERIOD / 2) - PERIOD
 
 
 def pattern(first_bit):
@@ -176,31 +187,22 @@ def pattern(first_bit):
     return prbs.prbs7(SENT_BITS + lead)[lead:]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--first-bit", type=int, default=0, help="start the pattern on this bit (R3 runs both)")
-    args = parser.parse_args(argv)
-    folder = Path(setting("SIGNOFF_DIR"))
-    vdd = float(setting("SIGNOFF_VDD"))
+def prbs_run(folder, vdd, bits, latency, delay):
+    """The transistor lane on bits, SA k clocked latency after the centre of bit 4n+k at the input.
 
-    latency, clock_delay = place_clocks(folder, vdd)
-
-    # PRBS7 RUN
-    bits = pattern(args.first_bit)
+    Returns the figures, the sampler-input waveform and the start of the compared bits.
+    """
     start = LEAD_UI * UI
     stop = start + (SENT_BITS + TAIL_UI) * UI
-    # SA k samples bit 4n+k at the centre of its eye at the sampler input.
-    delays = []
-    for k in range(4):
-        edge = start + (k + 0.5) * UI + latency - clock_delay
-        delays.append(edge % PERIOD)
+    delays = [(start + (k + 0.5) * UI + latency - delay) % PERIOD for k in range(4)]
     loops = [f"v({node})" for node in LOOP_NODES.values()]
     digital = [f"v(d{n})" for n in range(WORD_BITS)] + ["v(ck1g6)"]
     saves = ["v(xlane.sp)", "v(xlane.sn)", "i(vdd)", *digital, *loops]
     data = folder / "lane.data"
-    run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data), data)
+    log = run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data), [data])
     wave = measure.read_wrdata(data, saves)
     time = wave["time"]
+    figures = {f"op_{name}": value for name, value in operating_point_steps(log).items()}
 
     # SLOW LOOPS
     # Drift is read over the whole sent pattern, which holds the compared bits, and before the bits are
@@ -208,7 +210,7 @@ def main(argv=None):
     drifts = {name: measure.drift_mv(time, wave[f"v({node})"], start, start + SENT_BITS * UI, 16, UI)
               for name, node in LOOP_NODES.items()}
     for name, value in drifts.items():
-        print(f"drift_{name}_mv = {value:.3f}")
+        figures[f"drift_{name}_mv"] = value
     worst = max(drifts, key=lambda name: abs(drifts[name]))
     if abs(drifts[worst]) > DRIFT_LIMIT_MV:
         raise LaneError(f"the {worst} loop drifted {drifts[worst]:.3f} mV over the sent bits, more than "
@@ -239,23 +241,16 @@ def main(argv=None):
     compared_stop = compared_start + result["compared"] * UI
     vdiff = wave["v(xlane.sp)"] - wave["v(xlane.sn)"]
     window = bits[first:first + result["compared"]]
-    eye = measure.eye(time, vdiff, UI, compared_start + UI / 2 + latency, window)
+    sampling = compared_start + UI / 2 + latency
+    eye = measure.eye(time, vdiff, UI, sampling, window)
+    centre = measure.eye_centre_ui(time, vdiff, UI, sampling, window)
     # The reference source hangs on vdd, so the supply current holds it too.
     current = -wave["i(vdd)"]
     energy = measure.energy_pj_per_bit(time, [(vdd, current)], compared_start, compared_stop, result["compared"])
 
-    print(f"latency_ps = {latency * 1e12:.2f}")
-    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
-    print(f"bit_errors = {result['errors']}")
-    print(f"bits_compared = {result['compared']}")
-    print(f"eye_height_mv = {eye['height_mv']:.2f}")
-    print(f"eye_width_ui = {eye['width_ui']:.3f}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (LaneError, measure.MeasureError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    figures.update({"bit_errors": result["errors"], "bits_compared": result["compared"],
+                    "eye_height_mv": eye["height_mv"], "eye_width_ui": eye["width_ui"],
+                    # Positive when the samplers sit after the eye's centre
+                    "phase_error_ui": -centre, "energy_pj_per_bit": energy})
+    return {"figures": figures, "time": time, "vdiff": vdiff, "first_bit": first,
+            "compared": result["compared"], "start": start}

@@ -305,6 +305,29 @@ def eye(time, vdiff, ui, t_first, bits, phases=64):
     return result
 
 
+def eye_centre_ui(time, vdiff, ui, t_first, bits, phases=64):
+    """Centre of the eye's horizontal opening, in UI from t_first, read as eye() reads the width.
+
+    It is the midpoint of the two crossings at the best phase's midway threshold, which can sit away from the
+    best phase when the eye is lopsided.
+    """
+    opened = eye(time, vdiff, ui, t_first, bits, phases)
+    if opened["height_mv"] <= 0:
+        raise MeasureError("eye centre: the eye is closed")
+    time, vdiff = _waveform(time, vdiff, "eye centre")
+    ui = float(ui)
+    bits = np.asarray(bits)
+    ones = bits == 1
+    centres = sample_times(t_first, ui, bits.size)
+    best = opened["best_phase_ui"] * ui
+    samples = np.interp(centres + best, time, vdiff)
+    threshold = (samples[ones].min() + samples[~ones].max()) / 2
+    steps = np.arange(phases + 1) * ui / phases
+    right = _span_end(_margins(time, vdiff, centres[:-1], ones[:-1], best + steps, threshold))
+    left = _span_end(_margins(time, vdiff, centres[1:], ones[1:], best - steps, threshold))
+    return opened["best_phase_ui"] + (right - left) / (2 * phases)
+
+
 # SUPPLY ENERGY AND DRIFT
 
 def energy_pj_per_bit(time, supplies, t_start, t_stop, bits):

@@ -36,16 +36,6 @@ def test_photocurrent_edges_are_real_and_centred_on_the_bit_boundary():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_pulse_is_one_ui_of_full_amplitude():
-    start = 10 * lane.UI
-    points = lane.pulse_current(start)
-    assert level_at(points, start + lane.UI / 2) == pytest.approx(lane.AMPLITUDE)
-    assert level_at(points, start - lane.UI / 2) == 0
-    assert level_at(points, start + 1.5 * lane.UI) == 0
-    assert level_at(points, start) == pytest.approx(lane.AMPLITUDE / 2)
-    assert level_at(points, start + lane.UI) == pytest.approx(lane.AMPLITUDE / 2)
-
-
 # CROSSINGS
 def test_crossings_find_the_right_edge_and_interpolate():
     time = np.arange(0, 100e-12, 1e-12)
@@ -90,33 +80,28 @@ def test_deck_ties_trims_agc_and_cal_low(monkeypatch, tmp_path):
     assert text.index(".option seed=") < text.index(".include")
 
 
-# PULSE CENTRE
-def trapezoid(time, left, right, edge, height, baseline):
-    rise = np.clip((time - left) / edge + 0.5, 0, 1)
-    fall = np.clip((right - time) / edge + 0.5, 0, 1)
-    return baseline + height * np.minimum(rise, fall)
+# LANE PORTS
+def test_lane_ports_follow_the_level_file(tmp_path):
+    level = tmp_path / "lane.sp"
+    level.write_text("* lane\n.subckt metra_lane iin iref\n+ t0_0 agc0 cal\n+ thr7 mph1 det m3 d0 vdd vss\nxbias iref a "
+                     "vdd vss bias\n.ends metra_lane\n")
+    ports = lane.lane_ports(level)
+    assert ports == ["iin", "iref", "t0_0", "agc0", "cal", "thr7", "mph1", "det", "m3", "d0", "vdd", "vss"]
+    assert [port for port in ports if lane.TIED_LOW.match(port)] == ["t0_0", "agc0", "cal", "thr7", "mph1"]
 
 
-def test_pulse_centre_is_midway_between_half_height_crossings():
-    time = np.arange(0, 600e-12, 0.25e-12)
-    wave = trapezoid(time, 300e-12, 360e-12, 20e-12, 0.28, -0.002)
-    # a peak off centre must not move the answer
-    wave += 0.01 * np.exp(-((time - 350e-12) / 3e-12) ** 2)
-    assert lane.pulse_centre(time, wave, 200e-12) == pytest.approx(330e-12, abs=0.3e-12)
+def test_lane_ports_without_the_lane_fail(tmp_path):
+    level = tmp_path / "lane.sp"
+    level.write_text(".subckt metra_fe iin out vdd vss\n.ends\n")
+    with pytest.raises(lane.LaneError, match="no .subckt metra_lane"):
+        lane.lane_ports(level)
 
 
-def test_pulse_centre_ignores_a_later_negative_echo():
-    time = np.arange(0, 800e-12, 0.25e-12)
-    wave = trapezoid(time, 300e-12, 340e-12, 10e-12, 0.2, 0.0) - trapezoid(time, 500e-12, 540e-12, 10e-12, 0.06, 0.0)
-    assert lane.pulse_centre(time, wave, 200e-12) == pytest.approx(320e-12, abs=0.3e-12)
-
-
-def test_inverted_or_missing_pulse_fails():
-    time = np.arange(0, 600e-12, 0.25e-12)
-    with pytest.raises(lane.LaneError, match="peaks at only"):
-        lane.pulse_centre(time, -trapezoid(time, 300e-12, 360e-12, 20e-12, 0.28, 0.0), 200e-12)
-    with pytest.raises(lane.LaneError, match="peaks at only"):
-        lane.pulse_centre(time, np.zeros_like(time), 200e-12)
+def test_held_ports_keep_their_own_nodes(monkeypatch, tmp_path):
+    call = lane.lane_call(held=["agc0", "agc1", "agc2", "agc3"]).split()
+    ports = lane.lane_ports()
+    for port, node in zip(ports, call[1:-1]):
+        assert node == (port if port.startswith("agc") or not lane.TIED_LOW.match(port) else "vss")
 
 
 # PATTERN

@@ -411,3 +411,30 @@ def test_drift_rejects_bad_input():
             measure.drift_mv(time, volts, *arguments)
     with pytest.raises(MeasureError):
         measure.drift_mv(time, volts[:-1], 100 * UI, 1100 * UI, 100, UI)
+
+
+# EYE CENTRE
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(0.3, 0.1), (0.1, 0.3)])
+def test_eye_centre_is_midway_between_the_crossings_in_either_order(rise_delay, fall_delay):
+    # The opening runs from the later edge of one boundary to the earlier edge of the next: -0.2 to +0.6 UI
+    bits = prbs7(254)
+    t_first = 2e-10
+    time, volts = trapezoid(np.where(bits == 1, 0.06, -0.06), t_first, rise=0.1 * UI, rise_delay=rise_delay * UI,
+                            fall_delay=fall_delay * UI)
+    assert measure.eye_centre_ui(time, volts, UI, t_first, bits) == pytest.approx(0.2, abs=0.02)
+
+
+def test_eye_centre_of_an_early_eye_is_negative():
+    bits = prbs7(254)
+    t_first = 2e-10
+    time, volts = trapezoid(np.where(bits == 1, 0.06, -0.06), t_first, rise=0.2 * UI, rise_delay=-0.35 * UI,
+                            fall_delay=-0.35 * UI)
+    assert measure.eye_centre_ui(time, volts, UI, t_first, bits) == pytest.approx(-0.35, abs=0.02)
+
+
+def test_eye_centre_of_a_closed_eye_fails():
+    bits = prbs7(254)
+    time, volts = trapezoid(np.where(bits == 1, 0.06, -0.06), 2e-10, rise=0.1 * UI)
+    with pytest.raises(MeasureError, match="closed"):
+        measure.eye_centre_ui(time, -volts, UI, 2e-10, bits)
