@@ -46,15 +46,26 @@ xdut inp inn clk t0 t1 t2 t3 t4 t5 q qb vdd 0 sampler_slice
 * q goes to its demux flop as in the lane, and qb is left open.
 xflop q retime_clk retimed vdd_other 0 dff
 
+* OPERATING POINT
+* Bench buffers and flop start from their state with the clocks low, as the slice does.
+.nodeset v(xclock.x1)=0.7 v(clock_buffered)=0 v(clk)=0
+.nodeset v(xretime.x1)=0.7 v(retime_clk)=0
+.nodeset v(xflop.ckb)=0.7 v(xflop.m)=0 v(xflop.mb)=0.7 v(xflop.sl)=0.7 v(xflop.sf)=0.7 v(retimed)=0
+* Each trim plate sits at vdd with its bit clear and at 0 with it set.
+.nodeset v(xdut.xtrim.platep0)={vdd*(1-b0)} v(xdut.xtrim.platep1)={vdd*(1-b1)} v(xdut.xtrim.platep2)={vdd*(1-b2)}
+.nodeset v(xdut.xtrim.platep3)={vdd*(1-b3)} v(xdut.xtrim.platep4)={vdd*(1-b4)} v(xdut.xtrim.platep5)={vdd}
+.nodeset v(xdut.xtrim.platen0)={vdd*(1-b5)} v(xdut.xtrim.platen1)={vdd*(1-b5)} v(xdut.xtrim.platen2)={vdd*(1-b5)}
+.nodeset v(xdut.xtrim.platen3)={vdd*(1-b5)} v(xdut.xtrim.platen4)={vdd*(1-b5)} v(xdut.xtrim.platen5)={vdd*(1-b5)}
+
 .control
-set lo_start = -0.12
-set hi_start = 0.12
+set lo_start = -0.2
+set hi_start = 0.2
 
 * TRIP POINT AT EACH TRIM CODE
-* Bisection on the input offset over +-120 mV in 12 steps. Each run makes four decisions,
-* alternating a 40 mV preset with the trial input, and reads the last one. The trip point is
-* the mean of the searches after a preset 1 and a preset 0, and their difference is the
-* hysteresis.
+* Bisection on the input offset over +-200 mV in 13 steps, wide enough for code -32 at fast.
+* Each run makes four decisions, alternating a 40 mV preset with the trial input, and reads the
+* last one. The trip point is the mean of the searches after a preset 1 and a preset 0, and their
+* difference is the hysteresis.
 foreach code 0 31 -32
   let unsigned = $code
   if unsigned < 0
@@ -78,7 +89,7 @@ foreach code 0 31 -32
     alterparam vodd = $preset
     set lo = $lo_start
     set hi = $hi_start
-    repeat 12
+    repeat 13
       let middle = ($lo + $hi)/2
       set mid = "$&middle"
       alterparam vofs = $mid

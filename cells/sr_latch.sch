@@ -4,58 +4,93 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=set_n}
-C {ipin.sym} -400 -360 0 0 {name=p2 lab=reset_n}
-C {opin.sym} -400 -320 0 0 {name=p3 lab=q}
-C {opin.sym} -400 -280 0 0 {name=p4 lab=qb}
-C {iopin.sym} -400 -240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p6 lab=vss}
-T {set_n low sets q, reset_n low clears it, both high hold} -400 -560 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 0 0 0 {name=N1 model=pmos_slvt l=21n nfin=4}
-T {4 fins: first SR edge in about 10 ps at slow} 40 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=q}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=set_n}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sym/pfet.sym} 240 0 0 0 {name=N2 model=pmos_slvt l=21n nfin=4}
-T {4 fins: first SR edge in about 10 ps at slow} 280 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 260 30 0 0 {name=l6 lab=q}
-C {lab_pin.sym} 220 0 0 0 {name=l7 lab=qb}
-C {lab_pin.sym} 260 0 0 0 {name=l8 lab=vdd}
-C {sym/nfet.sym} 480 0 0 0 {name=N3 model=nmos_slvt l=21n nfin=5}
-T {stacked pull-down, sized for two in series} 520 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=q}
-C {lab_pin.sym} 500 30 0 0 {name=l10 lab=stackq}
-C {lab_pin.sym} 460 0 0 0 {name=l11 lab=qb}
-C {lab_pin.sym} 500 0 0 0 {name=l12 lab=vss}
-C {sym/nfet.sym} 720 0 0 0 {name=N4 model=nmos_slvt l=21n nfin=5}
-T {bottom input: same load in either state, no hysteresis} 760 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 740 -30 0 0 {name=l13 lab=stackq}
-C {lab_pin.sym} 740 30 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 700 0 0 0 {name=l15 lab=set_n}
-C {lab_pin.sym} 740 0 0 0 {name=l16 lab=vss}
-C {sym/pfet.sym} 960 0 0 0 {name=N5 model=pmos_slvt l=21n nfin=4}
-T {mirror of the q gate} 1000 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 980 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 980 30 0 0 {name=l18 lab=qb}
-C {lab_pin.sym} 940 0 0 0 {name=l19 lab=reset_n}
-C {lab_pin.sym} 980 0 0 0 {name=l20 lab=vdd}
-C {sym/pfet.sym} 1200 0 0 0 {name=N6 model=pmos_slvt l=21n nfin=4}
-T {mirror of the q gate} 1240 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1220 30 0 0 {name=l22 lab=qb}
-C {lab_pin.sym} 1180 0 0 0 {name=l23 lab=q}
-C {lab_pin.sym} 1220 0 0 0 {name=l24 lab=vdd}
-C {sym/nfet.sym} 1440 0 0 0 {name=N7 model=nmos_slvt l=21n nfin=5}
-T {stacked pull-down, sized for two in series} 1480 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1460 -30 0 0 {name=l25 lab=qb}
-C {lab_pin.sym} 1460 30 0 0 {name=l26 lab=stackqb}
-C {lab_pin.sym} 1420 0 0 0 {name=l27 lab=q}
-C {lab_pin.sym} 1460 0 0 0 {name=l28 lab=vss}
-C {sym/nfet.sym} 1680 0 0 0 {name=N8 model=nmos_slvt l=21n nfin=5}
-T {bottom input: same load in either state, no hysteresis} 1720 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1700 -30 0 0 {name=l29 lab=stackqb}
-C {lab_pin.sym} 1700 30 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} 1660 0 0 0 {name=l31 lab=reset_n}
-C {lab_pin.sym} 1700 0 0 0 {name=l32 lab=vss}
+N -100 -380 200 -380 {}
+N 200 -380 300 -380 {}
+N 300 -380 700 -380 {}
+N 700 -380 800 -380 {}
+N 800 -380 1000 -380 {}
+N -100 200 300 200 {}
+N 300 200 700 200 {}
+N 700 200 1000 200 {}
+N 200 -260 220 -260 {}
+N 220 -290 220 -260 {}
+N 200 -290 220 -290 {}
+N 280 -260 300 -260 {}
+N 280 -290 280 -260 {}
+N 280 -290 300 -290 {}
+N 300 -30 320 -30 {}
+N 320 -30 320 0 {}
+N 300 0 320 0 {}
+N 280 -120 300 -120 {}
+N 200 -380 200 -290 {}
+N 300 -380 300 -290 {}
+N 200 -230 200 -200 {}
+N 200 -200 250 -200 {}
+N 250 -200 300 -200 {}
+N 300 -230 300 -200 {}
+N 300 -200 300 -180 {}
+N 300 -180 300 -150 {}
+N 300 -90 300 -75 {}
+N 300 -75 300 -60 {}
+N 300 0 300 200 {}
+N 160 -260 160 -140 {}
+N 160 -140 160 -30 {}
+N 160 -30 260 -30 {}
+N 340 -260 340 -220 {}
+N 340 -220 340 -120 {}
+N 780 -260 800 -260 {}
+N 780 -290 780 -260 {}
+N 780 -290 800 -290 {}
+N 700 -260 720 -260 {}
+N 720 -290 720 -260 {}
+N 700 -290 720 -290 {}
+N 680 -30 700 -30 {}
+N 680 -30 680 0 {}
+N 680 0 700 0 {}
+N 700 -120 720 -120 {}
+N 800 -380 800 -290 {}
+N 700 -380 700 -290 {}
+N 800 -230 800 -200 {}
+N 700 -200 750 -200 {}
+N 750 -200 800 -200 {}
+N 700 -230 700 -220 {}
+N 700 -220 700 -200 {}
+N 700 -200 700 -150 {}
+N 700 -90 700 -75 {}
+N 700 -75 700 -60 {}
+N 700 0 700 200 {}
+N 840 -260 840 -140 {}
+N 840 -140 840 -30 {}
+N 740 -30 840 -30 {}
+N 660 -260 660 -180 {}
+N 660 -180 660 -120 {}
+N 300 -180 660 -180 {}
+N 340 -220 700 -220 {}
+N 80 -140 160 -140 {}
+N 840 -140 920 -140 {}
+N 250 -240 250 -200 {}
+N 750 -240 750 -200 {}
+C {ipin.sym} 80 -140 0 0 {name=p7 lab=set_n}
+C {ipin.sym} 920 -140 2 0 {name=p8 lab=reset_n}
+C {opin.sym} 250 -240 3 0 {name=p9 lab=q}
+C {opin.sym} 750 -240 3 0 {name=p10 lab=qb}
+C {iopin.sym} -100 -380 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -100 200 2 0 {name=p2 lab=vss}
+T {NAND SR latch: set_n low sets q, reset_n low clears it, both high hold} -100 -500 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 180 -260 0 0 {name=N1 model=pmos_slvt l=21n nfin=6}
+C {sym/pfet.sym} 320 -260 0 1 {name=N2 model=pmos_slvt l=21n nfin=1}
+C {sym/nfet.sym} 320 -120 0 1 {name=N3 model=nmos_slvt l=21n nfin=8}
+C {sym/nfet.sym} 280 -30 0 0 {name=N4 model=nmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 280 -120 0 0 {name=l3 lab=vss}
+C {sym/pfet.sym} 820 -260 0 1 {name=N5 model=pmos_slvt l=21n nfin=6}
+C {sym/pfet.sym} 680 -260 0 0 {name=N6 model=pmos_slvt l=21n nfin=1}
+C {sym/nfet.sym} 680 -120 0 0 {name=N7 model=nmos_slvt l=21n nfin=1}
+C {sym/nfet.sym} 720 -30 0 1 {name=N8 model=nmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 720 -120 2 0 {name=l4 lab=vss}
+C {lab_wire.sym} 300 -75 0 0 {name=l5 lab=stackq}
+C {lab_wire.sym} 700 -75 0 0 {name=l6 lab=stackqb}
+T {6 fins on each input: outp and outn see the same load} 0 -330 0 0 0.17 0.17 {}
+T {keepers, 1 fin: hold the state and yield at once} 330 -320 0 0 0.17 0.17 {}
+T {8 fins: q falls fast once qb rises} 340 -110 0 0 0.17 0.17 {}
+T {1 fin: qb only holds, and q sees a small gate} 740 -110 0 0 0.17 0.17 {}
+T {bottom input, 4 fins: same load in either state} 30 40 0 0 0.17 0.17 {}
