@@ -57,7 +57,13 @@ xflop q retime_clk retimed vdd_other 0 dff
 .nodeset v(xdut.xtrim.platen0)={vdd*(1-b5)} v(xdut.xtrim.platen1)={vdd*(1-b5)} v(xdut.xtrim.platen2)={vdd*(1-b5)}
 .nodeset v(xdut.xtrim.platen3)={vdd*(1-b5)} v(xdut.xtrim.platen4)={vdd*(1-b5)} v(xdut.xtrim.platen5)={vdd*(1-b5)}
 
+* PASSIVE SPREAD
+* Printed with the figures, so a run at a crossing of the corners says which spread it had.
+.csparam res_spread={res_scale}
+.csparam cap_spread={cap_scale}
+
 .control
+print res_spread cap_spread
 set lo_start = -0.2
 set hi_start = 0.2
 

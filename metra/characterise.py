@@ -469,7 +469,7 @@ def monitor_delay(folder, vdd):
 
 # ALL BLOCKS
 
-def characterise(folder, vdd, report=print):
+def characterise(folder, vdd, report=print, with_delay_table=False):
     paths = slice_devices()
     devices = {k: [delvt_name(path, f"xlane.xsa{k}") for path in paths] for k in range(SAMPLERS)}
     # A transistor of the last instance kept in the front-only level, read in both decks to prove one draw
@@ -483,7 +483,10 @@ def characterise(folder, vdd, report=print):
 
     missing = monitor_cells()
     table = None
-    if missing is None:
+    if not with_delay_table:
+        # Several CPU minutes a corner, and the delay bench measures the same block on transistors.
+        report("the monitor clock delay table is not characterised in this run: it is asked for with --delay-table")
+    elif missing is None:
         report("the monitor clock delay table is not characterised: spice/monitor_clock.sp is not built yet")
     elif missing:
         report(f"the monitor clock delay table is not characterised: the netlists lack {', '.join(missing)}")

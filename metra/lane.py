@@ -27,7 +27,8 @@ LANE_MISMATCH_SEED = 7101
 REFERENCE = 50e-6
 PRBS7_MEAN = 64 / 127
 
-LEVELS = ["spice/metra_fe.sp", "spice/metra_amp.sp", "spice/sampler.sp", "spice/demux.sp", "spice/metra_lane.sp"]
+LEVELS = ["spice/metra_fe.sp", "spice/metra_amp.sp", "spice/sampler.sp", "spice/demux.sp", "spice/monitor_clock.sp",
+          "spice/metra_lane.sp"]
 PARTS = ["benches/parts/photodiode.sp", "benches/parts/trace.sp"]
 LANE_LEVEL = ROOT / "spice/metra_lane.sp"
 # Slow loop states, as seen from the bench

@@ -93,8 +93,8 @@ def show(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def model_main(folder, vdd):
-    blocks = characterise.characterise(folder, vdd)
+def model_main(folder, vdd, delay_table):
+    blocks = characterise.characterise(folder, vdd, with_delay_table=delay_table)
     fitted = fit(blocks)
     save(folder, fitted)
     figures, _ = model_figures(blocks, fitted)
@@ -138,12 +138,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--first-bit", type=int, default=0, help="start the lane's pattern on this bit")
+    parser.add_argument("--delay-table", action="store_true", help="characterise the monitor clock's delay table too")
     args = parser.parse_args(argv)
     try:
         folder = Path(lane.setting("SIGNOFF_DIR"))
         vdd = float(lane.setting("SIGNOFF_VDD"))
         if args.bench == "model":
-            model_main(folder, vdd)
+            model_main(folder, vdd, args.delay_table)
         else:
             lane_main(folder, vdd, args.first_bit)
     except (lane.LaneError, measure.MeasureError, model.ModelError) as error:

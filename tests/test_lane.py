@@ -66,7 +66,7 @@ def test_deck_needs_the_signoff_header(monkeypatch):
         lane.deck("t", [(0, 0)], (0, 0, 0, 0), 1e-9, ["v(x)"], "out.data")
 
 
-def test_deck_ties_trims_agc_and_cal_low(monkeypatch, tmp_path):
+def test_deck_ties_trims_agc_cal_and_monitor_codes_low(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     text = lane.deck("t", [(0, 0)], (1e-12, 2e-12, 3e-12, 4e-12), 1e-9, ["v(x)"], "out.data")
@@ -75,7 +75,7 @@ def test_deck_ties_trims_agc_and_cal_low(monkeypatch, tmp_path):
     ports = lane.lane_ports()
     assert len(nodes) == len(ports)
     for port, node in zip(ports, nodes):
-        expected = "vss" if port.startswith(("t", "agc", "cal")) and port not in ("vss",) else port
+        expected = "vss" if port.startswith(("t", "agc", "cal", "mph", "mdly")) and port not in ("vss",) else port
         assert node == expected
     assert text.index(".option seed=") < text.index(".include")
 
