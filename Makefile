@@ -49,10 +49,12 @@ check: netlists
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Plots for the datasheet; the eye needs a lane run at typical first (make lane)
+# Plots for the datasheet, from a whole sign-off run's bench folders (make signoff first)
+RUNS ?= build/signoff/metra/spec
 plots:
 	$(PYTHON) doc/plots/channel_loss.py
-	$(PYTHON) doc/plots/lane_eye.py
+	$(PYTHON) doc/plots/eye_overlay.py $(RUNS)/lane/typical doc/img/model_eye_overlay_typical.png
+	$(PYTHON) doc/plots/bathtub.py $(RUNS)/model/slow doc/img/model_bathtub_slow.png
 
 # Review finding R3, outside CI: the lane with its pattern starting on a 1 (the lane bench starts
 # on a 0), and a copy whose photocurrent starts at 0 A, which the lane bench must refuse.
@@ -73,13 +75,14 @@ lane-cold-start:
 # Crossings of the specification's ranges, outside CI: each block's shortest bench, the model and the
 # lane at four crossings, every run in its own folder. make -j crossings runs them side by side.
 CROSS := build/crossings
-CROSSING_BENCHES := tia noise loops amp sampler demux delay model lane
+CROSSING_BENCHES := lane model delay demux sampler loops amp noise tia
 CROSSING_slow_cold := --corner slow --at temp=0
 CROSSING_fast_hot_low := --corner fast --at temp=110 --at vdd=0.665
 CROSSING_slow_low_passives := --corner slow --at res_scale=0.85 --at cap_scale=0.85
 CROSSING_fast_high_passives := --corner fast --at res_scale=1.15 --at cap_scale=1.15
 CROSSING_NAMES := slow_cold fast_hot_low slow_low_passives fast_high_passives
-CROSSING_LOGS := $(foreach name,$(CROSSING_NAMES),$(foreach bench,$(CROSSING_BENCHES),$(CROSS)/$(name)/$(bench).log))
+# The lanes come first, because they take longest.
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach name,$(CROSSING_NAMES),$(CROSS)/$(name)/$(bench).log))
 
 # A run that misses a row or fails is recorded, not stopped on.
 $(CROSS)/%.log: | netlists

@@ -9,9 +9,9 @@ METRA slow loops: low-frequency corner, settling after a light step and DC shift
 Vdd vdd 0 {vdd}
 Iref vdd nbias 50u
 Rref vdd nbias 1Meg
-* Reference pin capacitance. Without it the time step collapses at nbias in some slow-corner
-* transients, although nothing moves there.
-Cpin nbias 0 1p
+* Reference pin and its decoupling. With 1 pF the time step collapsed at nbias in the light-step
+* transients at typical, although nothing moves there.
+Cpin nbias 0 10p
 xbias nbias pbias vdd 0 bias
 * The chain's tails take the constant-gm bias, as in the lane.
 xgm ngm pgm vdd 0 gm_bias

@@ -88,3 +88,83 @@ Lane
   before the comparison, over the whole sent pattern; a loop-error figure that catches an
   unsettled start is still to come.
 
+Junction capacitance and the redesign for it
+--------------------------------------------
+
+- **No junction capacitance at all in the first lane.** The kit's BSIM-CMG cards carry no junction
+  geometry, so without ``asej``, ``adej``, ``psej`` and ``pdej`` on each instance no drain or source
+  had any. Fixed in the netlister, from the fin count. Every block then slowed: the TIA with S2D
+  fell from 20.9 to 12.5 GHz at slow, the chain from 27.8 to 17.7 GHz, each stage from 46 to
+  28 GHz, the sampler's decision rose from 30.7 to 51 ps and its trim range fell to 27.6 mV, and the
+  demux's load-flop hold fell to 19.2 ps.
+- **TIA at 12.5 GHz at slow.** The RGC's current transfer set the limit, not the shunt stage: the
+  booster's output node carried about 29 fF against 1.6 mS, a slow second-order input with the
+  250 fF of photodiode and pad. Fixed with a low-density 444-fin input device, fewer sink and load
+  fins and a wider inverter (16.7 GHz).
+- **S2D rejection with ``cal`` high fell to 47.7 dB.** Leakage of the 200-fin main tail carried
+  signal. Fixed with a 100-fin tail at twice the density (53 dB at slow).
+- **S2D output level of 0.60 V cut CH1's gain from 6.4 to 3.2 dB**, leaving the chain at
+  16.06 dB. Fixed with a common 110 ohm resistor above the loads (0.49 V at slow).
+- **``gm_bias`` 35 % low with the lane's mismatch draw.** The constant-gm loop amplifies its diode's
+  offset. Fixed with devices four times wider at the same density (18 % low).
+- **Noise bench read about 7 % low.** A sweep of 20 points a decade stops at 17.8 GHz. Fixed with a
+  linear grid that ends at 19.2 GHz.
+- **Chain stages at 28 to 31 GHz at slow.** Pairs at 2 uA a fin gave too little gm for their drain
+  junctions. Fixed with pairs near 5 uA a fin and stage scales of 1, 1.25 and 1.5 (39 to 41 GHz).
+- **Sampler decision of 51 ps and trim range of 27.6 mV at slow.** Fixed with a 64-fin tail,
+  smaller latch and precharge devices, 3-fin slvt trim units with 6-fin plate drivers (37.9 ps and
+  49 mV). A 1-fin first-stage precharge gave 24 mV of hysteresis, 3 and 4-fin trim units with a
+  2-fin precharge showed memory of the last decision, and a larger tail shrinks the trim range.
+- **Retime hold of 18.8 ps and load-flop hold of 19.2 ps at slow** once the sampler was faster and
+  ``ck1g6`` came late. Fixed with a two-stage clock buffer and a stronger divider output.
+
+Slow loops in 68 pF
+-------------------
+
+- **Offset loop peaking of 9 dB with a two-stage Miller integrator.** Its right-half-plane zero
+  fell on the crossover. Fixed with a 20 uA second stage and a nulling resistor in ``dc_cancel``,
+  and a single-stage ``dcoc``.
+- **DCOC railed at slow, sampler DC at -56 mV.** slvt PMOS devices at 110 C carry about 0.1 uA a fin
+  with no gate drive. Fixed with lvt devices in the DCOC.
+- **Degenerating the first OTA stage gave 21 to 40 mV between the signal and dummy levels.** It
+  multiplies the mirror's mismatch. Reverted.
+- **A 0.5 mA light step settled in 21.5 us at slow.** The mean-current loop slews while the DCOC
+  integrates the saturated error. Fixed with a 0.65 uA DCOC tail (13.3 us).
+- **A 30 uA standing sink no longer covered the offset between the TIA halves** after the TIA
+  redesign. Fixed with 100 uA.
+- **Time step collapsed in the loops bench** with evaluating StrongARMs on static clocks, and at the
+  constant-gm rail in slow transients. Fixed with the sampler clocks held low and gear integration.
+
+Monitor clock
+-------------
+
+- **A 16-step segment added less than 16 fine steps.** Channel charge of the load capacitors flowed
+  through 1-fin enable drivers. Fixed with drivers sized to their load.
+- **Clock pulses lost at code 127 at slow.** Nodes loaded with 16-fin pairs could not swing in half
+  a period. Fixed by spreading each segment over three nodes.
+- **A NAND phase select had 14 ps between its paths.** Replaced by a transmission-gate tree (1 to
+  2 ps).
+- **17 reversals at fast at segment boundaries.** A segment was worth 16 fine steps at fast but
+  17.5 at slow. Fixed with fine line drivers of 2^j fins and 32-fin segments.
+
+Model and lane bench
+--------------------
+
+- **No operating point with two StrongARMs evaluating** in the characterisation deck, and a
+  fallback transient of about 10 CPU minutes. Fixed by holding every clock low.
+- **Each whole-lane operating point cost about 30 CPU s.** Fixed by taking the pulse response from
+  one ``.ac`` and an inverse FFT, and the AGC and DC-sweep runs from a front-only level.
+- **``.noise`` produced no data** after a ``save`` list. Fixed by dropping the ``save``.
+- **Lane and front-only decks drew different mismatch** when a level file changed between the two
+  runs. Now caught by reading one device's draw in both.
+- **Model eye 4 to 16 % taller than the transistor eye.** The transistor lane shows about twice the
+  model's first post-cursor; the samplers' data-dependent kickback and the precharge-only sampler
+  load of the AC deck are the likely causes. Inside the 20 % row.
+
+Operating point
+---------------
+
+- **No plain-Newton operating point in any bench.** The kit's BSIM-CMG model has no voltage
+  limiting, so Newton from zero fails even on one diode fed by a current source. Nodesets at the
+  clocks-low state fixed the demux bench and all but one operating point of the sampler bench; the
+  front end, loops and lane still reach theirs through gmin stepping (``operating-point``).

@@ -3,9 +3,8 @@
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
+# Before pyplot, so its backend is set first
+from plotting import finish
 import matplotlib.pyplot as plt
 import numpy as np
 
@@ -38,10 +37,7 @@ def main():
     plt.title(f"Model bathtub at 100 uApp, {folder.name}: {fitted.noise_rms * 1e6:.2f} uArms input noise, "
               f"{fitted.jitter_rms * 1e12:.1f} ps rms jitter", fontsize=9)
     plt.legend(fontsize=8)
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    plt.savefig(output)
+    finish(output)
 
 
 if __name__ == "__main__":

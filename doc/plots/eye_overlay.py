@@ -1,13 +1,10 @@
 """Transistor eye at the sampler input with the model's over it: python3 doc/plots/eye_overlay.py RUN_FOLDER [PNG]"""
 
-import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-matplotlib.rcParams["lines.antialiased"] = False
+# Before pyplot, so its backend is set first
+from plotting import finish, logged_figure
 import matplotlib.pyplot as plt
 import numpy as np
 
@@ -21,10 +18,7 @@ PLOTTED_BITS = 96
 
 
 def figure(text, name):
-    found = re.search(rf"(?m)^{name} = (\S+)$", text)
-    if not found:
-        raise SystemExit(f"eye_overlay: the run's log has no {name}")
-    return float(found[1])
+    return logged_figure(text, name, "eye_overlay")
 
 
 def main():
@@ -57,10 +51,7 @@ def main():
     plt.ylabel("sampler input (mV differential)")
     plt.title(f"Lane eye at the sampler input, {folder.name}: transistors and model", fontsize=10)
     plt.legend(fontsize=8, loc="upper right")
-    plt.grid(alpha=0.3)
-    plt.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    plt.savefig(output)
+    finish(output)
 
 
 if __name__ == "__main__":
