@@ -26,33 +26,35 @@ Findings
      - Each sampler is retimed on the phase three UI after its own. S1 then replaces the common
        ``ck1g6`` load with a capture on ck0.
      - ``demux`` bench (setup and hold slack at every flop, SR outputs at 5 mV and 150 mV) at every
-       corner: worst 41.1 ps setup and 23.5 ps hold, at slow. Lane PRBS7 error-free at every corner.
+       corner: worst 27.4 ps setup and 28.6 ps hold, at slow. Lane PRBS7 error-free at every corner.
    * - R2
      - Monitor bits retimed at a fixed phase capture the neighbouring cycle at some settings.
      - serious
      - Monitor 1:4 on its own delayed clock and divider.
-     - Open: the monitor sampler and its clock are not built (``monitor-sampler``,
-       ``monitor-clock``).
+     - The monitor's clock (phase select and 7-bit delay) is built and measured by ``delay``; its
+       1:4 and capture come with the logic (``monitor-sampler``).
    * - R3
      - The lane transient starts with the slow loops at the operating point of the first bit, far
        from the pattern mean.
      - blocking
-     - The photocurrent starts at its pattern mean (50.4 uA), 224 bits are sent with 32 UI after
+     - The photocurrent starts at its pattern mean (50.4 uA), 192 bits are sent with 32 UI after
        the last, and at least 127 are compared in whole words. The bench prints each loop's drift
        and refuses a run over 1 mV.
      - ``lane`` bench at every corner (pattern starting on a 0): 0 errors, largest drift
-       0.008 mV. ``make lane-patterns`` (starting on a 1) at typical: 0 errors in 176 bits.
+       0.021 mV. On the first lane, ``make lane-patterns`` (starting on a 1) at typical: 0 errors
+       in 176 bits.
        ``make lane-cold-start`` applies a planted cold start to a copy: at typical the lane refuses
        the run, but through the bit comparison (63 errors of 144 bits), not its drift figure, which
-       stays under 0.1 mV because the loops integrate on very large capacitors. Still open
-       (``lane-patterns``).
+       stayed under 0.1 mV because those loops integrated on very large capacitors. Both runs are
+       still to be repeated with the new loops and at slow and fast (``lane-patterns``).
    * - R4
      - A type-0 offset loop leaves the light's mean at the samplers.
      - serious
      - Mean-current loop (``dc_cancel``) into ``iin`` and an integrating DCOC on the S2D offset
        pair.
-     - Front-end scratch runs at 0 and 504 uA mean (CH1 output moves under 0.2 mV). A bench row is
-       still open (``bench-offset``). The lane's loop drift is under 0.01 mV at every corner.
+     - ``loops`` bench at every corner, both loops closed, five samplers as load: the sampler-input
+       DC moves at most 0.10 mV between dark and 0.5 mA mean (row ``loops_dc_shift``). The lane's
+       loop drift is under 0.03 mV at every corner.
    * - R5
      - Offset calibration reads the data when light is on at power-up.
      - serious
@@ -68,8 +70,8 @@ Findings
      - serious
      - TIA input 25 ohm, trace 25 ohm; ``tia`` bench fed by the photodiode and pad on ``iin``,
        loaded by CH1.
-     - ``tia`` bench at slow: 50.06 dBOhm and 20.9 GHz, input resistance 29.3 ohm dark and
-       29.0 ohm at 0.5 mA mean, and 20.8 GHz with the TIA wire loads doubled.
+     - ``tia`` bench at slow, with junctions: 49.71 dBOhm and 16.63 GHz, input resistance 25.4 ohm
+       dark and 25.2 ohm at 0.5 mA mean, and 16.62 GHz with the TIA wire loads doubled.
    * - R8
      - The RGC input device carries the photocurrent at 1 mApp.
      - serious
@@ -79,19 +81,22 @@ Findings
      - Three flat stages at 32 GHz chain to about 21 GHz with CH3's real load.
      - serious
      - Each stage at least 36 GHz at slow with its real load, Q 0.65 to 0.707.
-     - ``amp`` bench, S2D as source, CH3 loaded by five samplers and the DCOC sense: chain 21.4 dB
-       and 27.8 GHz at slow, stages 46.1 to 55.6 GHz, no peaking at any corner.
+     - ``amp`` bench, S2D as source, CH3 loaded by five samplers and the DCOC sense, with
+       junctions: chain 20.3 dB and 25.2 GHz at slow, stages 38.4 to 41.3 GHz, no peaking at any
+       corner.
    * - R10
      - A 5-bit monitor delay cannot meet both step and span.
      - blocking
-     - 6-bit delay over several stages.
-     - Open: the monitor clock is not built (``monitor-clock``, ``bench-delay``).
+     - 7-bit delay (M2): a fine cell of 15 binary steps and seven 16-step segments in thermometer
+       order, no node adding more than 20 ps at slow.
+     - ``delay`` at every corner over every phase select and code: span 99.3 ps at least (fast),
+       no reversal, largest step 1.71 ps at slow.
    * - R11
      - No noise target; the stretch rows are out of reach as planned.
      - serious (stretch)
      - Noise budget by source; dummy half low-passed.
-     - Open: ``bench-noise``. The front end's first cut is about 3.5 times over its noise budget
-       (scratch runs).
+     - ``noise`` at every corner with the ten largest sources: 4.42 uArms at slow, over the 2 uArms
+       budget and the stretch row's 3.5 (see L6 and M5).
    * - R12
      - The loops are not waited for after a change.
      - minor
@@ -104,8 +109,8 @@ Findings
      - blocking
      - SA0 and SA1 are retimed a second time (on ck90 and ck180), all four are captured on ck0,
        and the shift, divide and load all run from ck0.
-     - ``demux`` bench rows ``demux_setup`` and ``demux_hold`` at every corner (41.1 ps and
-       23.5 ps at slow).
+     - ``demux`` bench rows ``demux_setup`` and ``demux_hold`` at every corner (27.4 ps and
+       28.6 ps at slow).
    * - S2
      - The ``cal`` mute ties the S2D's main inputs, but with light present the TIA still drives
        them, leaving about 62 mV at the samplers against a 45 mV trim range.
@@ -113,7 +118,7 @@ Findings
      - With ``cal`` high the S2D's tail current is steered to a matched pair whose gates both sit
        on the dummy level, so the signal pair carries no current.
      - ``tia`` bench row ``tia_cal_rejection`` at every corner, with 0.5 mA mean light: the S2D
-       output falls 48.6 dB at slow (66.3 dB typical), against the 48 dB that leaves 5 mV at 1 mApp.
+       output falls 53.2 dB at slow (70.6 dB typical), against the 48 dB that leaves 5 mV at 1 mApp.
        The offset bench with 1 mApp light is open (``bench-offset``); the AGC hold during
        calibration belongs to the logic (``logic-rtl``).
    * - S3
@@ -131,3 +136,130 @@ Findings
        neighbouring phase selects find the same data crossing; one netlist is tested against all
        three corner models.
      - Open: the monitor and the logic are not built. The rule is in the ``logic-rtl`` row.
+
+Review of the first lane
+------------------------
+
+The first lane as landed was read again with its logs, and its noise, loop settling and capacitors
+were measured in short runs. The findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, or state
+   * - L1
+     - The loops integrate on about 80 nF (2 x 40 nF in the DCOC, 300 pF in the mean-current loop,
+       five 10 pF bias filters), which no die holds.
+     - blocking
+     - Both loops redrawn as low-gm integrators (27 pF and 30 pF), bias filters 2 pF behind 50 kOhm.
+     - ``tests/test_capacitors.py`` sums every IP capacitor of one lane at its instance scales and
+       fails above 100 pF: 68.3 pF. Bench ``loops`` at every corner: corner 0.22 to 0.85 MHz, peaking at most 0.37 dB, settled to 1 mV in 3.1 to 10.7 us after a step to 50.4 uA and 4.0 to 13.3 us after a step to 0.5 mA, and 0.10 mV of DC shift at most (``signoff sim`` runs).
+   * - L2
+     - The netlister wrote no junction area or perimeter, so no drain or source had junction
+       capacitance (about 40 fF missing on the TIA input alone).
+     - serious
+     - ``metra/netlist.py`` writes ``asej``, ``adej``, ``psej`` and ``pdej`` on every transistor from
+       its fin count, one fin pitch by one gate pitch less the gate length (ASAP7 Design Rule Manual,
+       Tables 3.3.1 and 3.4.1).
+     - ``tests/test_netlists.py`` checks every transistor of every built netlist. Every bench was
+       re-run: the TIA fell from 20.9 to 12.5 GHz at slow, the chain from 27.8 to 17.7 GHz, the
+       sampler's decision rose from 30.7 to 51 ps, before the redesigns below.
+   * - L3
+     - Peaking and input resistance were held at slow only, and every gain followed the absolute
+       resistor value.
+     - serious
+     - ``gm_bias``, a constant-gm core on a resistor that follows ``res_scale``, biases the TIA
+       halves, the S2D and the chain. Rows at every corner for peaking and input resistance.
+     - ``tia`` at every corner: peaking at most 0.31 dB. Input resistance is 25.4, 21.6 and 17.7 ohm at slow, typical and fast, so the fast
+       corner is missed and listed (``tia_input_resistance``, three attempts recorded). Chain gain
+       24.0, 20.1 and 25.5 dB at typical, slow and fast (``amp``).
+   * - L4
+     - Crossed corners were never run.
+     - serious
+     - ``make crossings`` runs each block's shortest bench, the model and the lane at the four
+       crossings.
+     - ``make crossings`` ran once, and ``doc/corners.rst`` records every result, failures too.
+       Missed there: the model's error rate at slow and 0 C and at fast, 110 C and 0.665 V (already
+       listed as ``model_error_rate``), and the TIA's transimpedance with slow devices and passives
+       at 0.85 (listed as ``crossing-tia-low-passives``).
+   * - L5
+     - The sampling phase sat about 0.1 UI late.
+     - moderate
+     - The lane places its phase at the model's eye centre.
+     - ``lane`` prints ``phase_error_ui``: -0.047, -0.022 and -0.068 UI at typical, slow and fast, where the first lane sat about 0.1 UI late.
+   * - L6
+     - Input noise 5.9 uArms at typical and 6.8 at slow; the error rate at 100 uApp near 3e-4 at
+       slow.
+     - serious
+     - TIA input redesigned for noise (three attempts recorded); the model states the error rate at
+       every corner.
+     - Bench ``noise`` at every corner with the ten largest sources: 4.03, 4.42 and 4.18 uArms to 19.2 GHz at typical, slow and fast, where the first lane had 5.9 and 6.8 at typical and slow; at slow the TIA's sink, load, booster and input device take 47 % and the mean-current loop's devices about 20 %. The model's row
+       ``model_error_rate`` is met at typical and fast and missed at slow (listed).
+   * - L7
+     - A lane run takes 10 to 12.6 CPU minutes, so CI passes 30 minutes unless the long runs start
+       first.
+     - moderate
+     - One ngspice a corner, the model's characterisation in about 3 CPU minutes.
+     - CI's wall time is given with each landing. A lane with its model takes 12 to 20 CPU minutes a corner (736 to 1218 s in single runs beside other work), over the plan's 10 plus 3; open (``lane-cpu-time``).
+   * - L8
+     - Every leaf was drawn as a grid of labelled devices.
+     - minor
+     - Every leaf redrawn with supplies at the top and bottom, signal left to right, devices in
+       their topology and each size's reason beside it.
+     - Each redrawn cell was netlisted against its old netlist and rendered in xschem.
+   * - L9
+     - ``benches/demux.sp`` was about 2,000 lines of typed-out stimulus and unrolled measurement.
+     - minor
+     - A command bench (``metra/demux_bench.py``) drives real StrongARM and SR outputs at 5 mV and 150 mV from the project's PRBS code and measures every flop's setup and hold slack in product code.
+     - ``tests/test_demux_bench.py``. On the same netlists the new bench reads 41.11 and 28.35 ps at typical against the old deck's 41.13 and 28.36, and 48.83 and 29.14 ps at fast against 48.83 and 29.15. At slow its hold is 18.30 ps against 19.17, because the old deck read one ``ck1g6`` edge and added whole periods where the new bench reads each edge. The old deck also printed a failed word check at slow that no row read.
+   * - L10
+     - Every lane reached its operating point only through gmin stepping, with singular-matrix
+       warnings at the trim DAC's MOS capacitors.
+     - serious
+     - The trim DAC's plates and the flops' and latches' storage nodes have nodesets at the clocks-low state. The kit's BSIM-CMG has no voltage limiting, so plain Newton from zero fails even on one diode fed by a current source: what the solver lacks there is a starting point, not a DC path.
+     - The ``demux`` bench reaches its operating point without stepping at every corner and crossing, the ``sampler`` bench at 75 of its 76. The front end, loops, model and lane still go through gmin stepping, and the lane prints ``op_gmin_stepping`` (1 at every corner). Open (``operating-point``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, or state
+   * - M1
+     - A 7-bit threshold DAC with the zero trim inside it cannot reach the eye it scans.
+     - serious
+     - 8-bit threshold of at least 300 mV each side and a separate 6-bit zero trim.
+     - Open: the threshold DAC comes with the logic (``monitor-sampler``).
+   * - M2
+     - With a 1 UI span the codes per UI cannot be measured at fast.
+     - serious
+     - 7-bit delay spanning at least 2 UI at every corner.
+     - ``delay`` at every corner, project row ``delay_span_two_ui``: 99.3 ps at fast, 103.9 at typical and 122.8 at slow, with 40 to 50 codes a UI.
+   * - M3
+     - Picking the capture edge by fewest mismatches can keep an edge with under 20 ps of margin.
+     - serious
+     - Per phase select, the edge whose best bit offset does not jump in the span is used.
+     - Open: the monitor capture and the logic come next (``monitor-sampler``, ``logic-rtl``).
+   * - M4
+     - A full transistor sweep of the monitor does not fit CI.
+     - serious
+     - Capture margin by arithmetic from the bench's own delay table and a few measured latencies;
+       the full sweep as a make target.
+     - Open with the monitor capture (``monitor-sampler``).
+   * - M5
+     - A 3.5 uArms front end leaves the sensitivity near 105 uApp and the error rate near 1e-11.
+     - serious (stretch)
+     - Targets of 2.5 uArms at slow and an eye of 0.6 of the swing; error rate held at 1e-12 at
+       every corner.
+     - Not reached, three attempts recorded. ``noise`` at slow: 4.42 uArms for the front end into CH1; the model: 7.24 uArms for the whole lane to the sampler input, and an eye of 0.53 of the swing (192 of 361 mVpp). The model's error rate at 100 uApp is 1e-12.8 at typical, 1e-13.7 at fast and 1e-5.3 at slow (``model_error_rate``, listed).

@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs
+from . import lane, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 DEMUX = ROOT / "spice/demux.sp"
@@ -230,19 +229,10 @@ def deck(header, netlist, bits, ports, saves, data_file):
 
 def run(folder, text, expected):
     """Runs the deck, and returns how many times the operating point needed gmin or source stepping."""
-    path, log = folder / "demux.sp", folder / "demux.log"
-    path.write_text(text)
-    expected.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    bad = [line for line in output.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)|[Aa]borted|Timestep too small", line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed on {path.name}: {(bad or [f'exit {done.returncode}'])[0].strip()}; "
-                         f"see {log}")
-    if not expected.is_file():
-        raise BenchError(f"ngspice wrote no {expected.name}; see {log}")
+    try:
+        output = lane.run(folder, "demux", text, [expected])
+    except lane.LaneError as error:
+        raise BenchError(str(error)) from error
     return len(re.findall(r"(?im)^\s*Note: Starting (?:dynamic |true )?(?:gmin|source) stepping", output))
 
 

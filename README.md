@@ -1,6 +1,6 @@
 # METRA
 
-METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G optical module, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 110 °C junction. Photocurrent from a PIN photodiode arrives over an organic-package trace at a regulated-cascode shunt-feedback TIA. Three active-feedback Cherry-Hooper stages with no peaking give just enough gain for four quarter-rate StrongARM samplers to do the large-signal work, and a transistor 1:4 demux hands 16 bits at 1.6 GHz to the logic.
+METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G optical module, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 110 °C junction. Photocurrent from a PIN photodiode arrives over an organic-package trace at a regulated-cascode shunt-feedback TIA. Three active-feedback Cherry-Hooper stages with no peaking give just enough gain for four quarter-rate StrongARM samplers to do the large-signal work, and a transistor 1:4 demux hands 16 bits at 1.6 GHz to the logic. A constant-gm bias holds every gain stage's gm times R over the resistor spread, and a fifth StrongARM on a phase-selected, 7-bit delayed clock is the eye monitor. A Wiener model fitted from block runs at each corner states the eye, the error rate and the sensitivity.
 
 ```
  photodiode  pad   trace 25 ohm       TIA halves           S2D               Cherry-Hooper x3        samplers           demux
@@ -8,36 +8,52 @@ METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G
  150 fF  │        2 dB @ 12.8 GHz ▲ dummy RGC-SF ─ LP ─►  cal pair  ├─► CH1 ─► CH2 ─► CH3 ──┬──┼► SA1 + SR ├─ 1:4 ─► d<15:0>, ck1g6
                                   │                       offset pair ◄── DCOC ◄────────────┘  ├► SA2 + SR │   @ 1.6 GHz
         mean-current loop ────────┘                                                            ├► SA3 + SR ┘
-                                                                                               └► monitor SA (threshold DAC and delayed clock to come)
+   constant-gm bias ─► TIA, S2D, chain                                                         └► monitor SA ◄─ phase select ◄─ 7-bit delay ◄─ mph, mdly
 ```
 
 ## Results
 
-All figures below come from one whole `signoff run signoff/metra.toml` (the run that CI makes), on the schematic, and each row names its bench and the corner of its worst value. No figure comes from a model yet.
+Every figure below comes from the schematic (transistors with junctions and estimated wire loads) or from the model fitted to it, and names its bench and the corner of its worst value. They are from one whole `signoff run signoff/metra.toml`, the run that CI makes, except the `loops` rows, which come from `signoff sim` runs of the same bench after its reference-pin fix (see `doc/failures.rst`).
 
 | Figure | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 100 uApp, through pad and trace | 0 | 0 of 176 bits at each corner | typical, slow, fast | `lane` | schematic |
-| Eye height at the sampler input | at least 60 mVppd | 184 mVppd (472 at typical) | slow | `lane` | schematic |
-| Eye width at the sampler input | at least 0.55 UI | 0.833 UI (0.869 at typical) | slow | `lane` | schematic |
-| Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.260 pJ/bit | typical | `lane` | schematic |
-| Slow-loop drift over the sent bits | at most 1 mV | 0.008 mV | fast | `lane` | schematic |
-| TIA with S2D, transimpedance | at least 48 dBOhm | 50.06 dBOhm | slow | `tia` | schematic |
-| TIA with S2D, -3 dB bandwidth | at least 16 GHz | 20.9 GHz (20.8 with doubled TIA wire loads) | slow | `tia` | schematic |
-| TIA input resistance, dark and at 0.5 mA mean | 20 to 30 ohm | 29.3 and 29.0 ohm | slow | `tia` | schematic |
-| S2D fall for photocurrent with `cal` high, 0.5 mA mean light | at least 48 dB | 48.6 dB | slow | `tia` | schematic |
-| Cherry-Hooper chain, gain | at least 16 dB | 21.4 dB | slow | `amp` | schematic |
-| Cherry-Hooper chain, -3 dB bandwidth | at least 22 GHz | 27.8 GHz | slow | `amp` | schematic |
-| Each stage's bandwidth with its real load | at least 36 GHz | 46.1 GHz (CH1) | slow | `amp` | schematic |
-| Sampler decision at 5 mV | at most 40 ps | 30.7 ps | slow | `sampler` | schematic |
-| Trim range, each sign | at least 45 mV | 56.7 mV | slow | `sampler` | schematic |
-| Demux setup and hold slack, every flop | at least 20 ps | 41.1 and 23.5 ps | slow | `demux` | schematic |
+| Eye height at the sampler input | at least 60 mVppd | 185 mVppd (426 at typical) | slow | `lane` | schematic |
+| Eye width at the sampler input | at least 0.55 UI | 0.792 UI (0.851 at typical) | fast | `lane` | schematic |
+| Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.340 pJ/bit (0.451 at fast) | typical | `lane` | schematic |
+| Model against transistor eye height, same bits and phase | at most 20 % | 17.3 % (4.0 at slow, 12.8 at fast) | typical | `lane` | model and schematic |
+| Sampling phase against the transistor eye's centre | | -0.068 UI | fast | `lane` | schematic |
+| Slow-loop drift over the sent bits | at most 1 mV | 0.021 mV | fast | `lane` | schematic |
+| Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 192 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
+| Model error rate at 100 uApp, best phase, worst sampler | at most 1e-12 | 1e-5.3 at slow, missed (1e-12.8 typical, 1e-13.7 fast) | slow | `model` | model, 7.24 uArms and 0.5 ps rms assumed |
+| Model sensitivity at 1e-12 (stretch) | at most 60 uApp | 175 uApp (96 at typical) | slow | `model` | model, same noise and jitter |
+| Input-referred noise to 19.2 GHz, front end into CH1 (stretch) | at most 3.5 uArms | 4.42 uArms (4.03 at typical) | slow | `noise` | schematic |
+| TIA with S2D, transimpedance | at least 48 dBOhm | 49.71 dBOhm | slow | `tia` | schematic |
+| TIA with S2D, -3 dB bandwidth | at least 16 GHz | 16.63 GHz (16.62 with doubled TIA wire loads) | slow | `tia` | schematic |
+| TIA transimpedance peaking | at most 1 dB | 0.31 dB | slow | `tia` | schematic |
+| TIA input resistance, dark and at 0.5 mA mean | 20 to 30 ohm | 17.7 ohm, missed (25.4 at slow, 21.6 at typical) | fast | `tia` | schematic |
+| S2D fall for photocurrent with `cal` high, 0.5 mA mean light | at least 48 dB | 53.2 dB | slow | `tia` | schematic |
+| Lane's low-frequency corner and its peaking, both loops closed | at most 1 MHz and 1 dB | 0.85 MHz, 0.37 dB | fast, slow | `loops` | schematic |
+| Sampler-input DC settled to 1 mV after a light step from dark to 50.4 uA and to 0.5 mA | at most 20 us | 10.7 and 13.3 us | slow | `loops` | schematic |
+| Sampler-input DC shift, dark to 0.5 mA mean | at most 1 mV | 0.10 mV | slow | `loops` | schematic |
+| IP capacitors of one lane, wire loads excluded | at most 100 pF | 68.3 pF | | `tests/test_capacitors.py` | netlists |
+| Cherry-Hooper chain, gain | at least 16 dB | 20.3 dB | slow | `amp` | schematic |
+| Cherry-Hooper chain, -3 dB bandwidth | at least 22 GHz | 25.2 GHz | slow | `amp` | schematic |
+| Each stage's bandwidth with its real load, peaking | at least 36 GHz, at most 0.1 dB | 38.4 GHz (CH1), 0 dB | slow | `amp` | schematic |
+| Sampler decision at 5 mV | at most 40 ps | 37.9 ps | slow | `sampler` | schematic |
+| Trim range, each sign | at least 45 mV | 49.0 mV | slow | `sampler` | schematic |
+| Demux setup and hold slack, every flop | at least 20 ps | 27.4 and 28.6 ps | slow | `demux` | schematic |
+| Monitor delay span, each phase select | at least 39.06 ps (1 UI), and 78.125 ps (2 UI) | 99.3 ps | fast | `delay` | schematic |
+| Monitor delay steps that go backwards | none | 0 | every corner | `delay` | schematic |
+| Largest monitor delay step | at most 3 ps | 1.71 ps | slow | `delay` | schematic |
 
-The limits of the stage bandwidth, sampler, trim, demux, input resistance and `cal` rows come from the plan and its reviews and are held as the project's own rows, and the drift limit is the lane bench's own (it refuses a run that drifts more); the others are the specification's. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase placed from its own pulse response. The trims, AGC and phase that the logic will find on the model come with the logic. A lane run takes 9.9 to 12.6 minutes a corner in the whole sign-off run, against a budget of 10.
+The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase at the model's eye centre. The trims, AGC and phase that the logic will find on the model come with the logic. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
-![Lane eye at the sampler input, typical corner](doc/img/lane_eye_typical.png)
+![Lane eye at the sampler input at typical, transistors with the model over it](doc/img/model_eye_overlay_typical.png)
 
-Rows not met yet, and every cell, bench and fault not built yet, are listed with their reasons in `signoff/pending`.
+![Model bathtub at slow](doc/img/model_bathtub_slow.png)
+
+Rows not met yet, and every cell, bench and fault not built yet, are listed with their reasons in `signoff/pending`. The crossings of the specification's ranges (slow transistors cold, fast transistors hot at low supply, and each with the passives at the other extreme) were run once by `make crossings`; `doc/corners.rst` records every result.
 
 ## Sign-off
 
@@ -51,19 +67,21 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 |---|---|
 | Run the lane at typical and print its figures | `make lane` |
 | Run the tests: build, measurement tests, the whole sign-off, then the open list | `make check` |
+| Run each block's shortest bench, the model and the lane at the four crossings, and tabulate them | `make -j4 crossings` |
+| Redraw the datasheet's plots from a whole sign-off run | `make plots` |
 
-`.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `tia`, `amp`, `sampler`, `demux`.
+`.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, and the device symbols they use (`cells/sym/`) |
-| `spice/` | hand-written levels above the leaves: front end, amplifier chain, sampler slice, demux, lane |
+| `spice/` | hand-written levels above the leaves: front end, amplifier chain, sampler slice, demux, monitor clock, lane |
 | `benches/` | ngspice benches, and the bench parts (photodiode, trace) in `benches/parts/` |
-| `metra/` | the leaf netlister, the lane bench, the channel and the measurement code |
-| `tests/` | tests of the measurement code, the channel and the netlists |
+| `metra/` | the leaf netlister, the block characterisation and fitted model, the lane, demux and delay benches, the channel and the measurement code |
+| `tests/` | tests of the measurement code, the model, the channel, the netlists and the capacitor budget; planted faults in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `doc/` | datasheet, design review, design failures, plots and their scripts |
 
-Each leaf netlist is built by xschem and then `metra/netlist.py`, which adds an estimated 0.15 fF wire load to every net but the supplies (doubled on the TIA's input and RGC nodes when `tia_wire=2`). Every resistor and capacitor of the IP is written times `res_scale` or `cap_scale`, and every transistor carries a threshold offset of `vt_sigma_2fin` scaled by sqrt(2/nfin), drawn with a fixed seed.
+Each leaf netlist is built by xschem and then `metra/netlist.py`, which writes every transistor's junction area and perimeter from its fin count (ASAP7 Design Rule Manual, Tables 3.3.1 and 3.4.1) and adds an estimated 0.15 fF wire load to every net but the supplies (doubled on the TIA's input and RGC nodes when `tia_wire=2`). Every resistor and capacitor of the IP is written times `res_scale` or `cap_scale`, and every transistor carries a threshold offset of `vt_sigma_2fin` scaled by sqrt(2/nfin), drawn with a fixed seed.
