@@ -456,7 +456,11 @@ Crossings
 ---------
 
 Each block's shortest bench, the model and the lane were run once at the crossings of the
-specification's ranges (``make crossings``). ``doc/corners.rst`` gives every result.
+specification's ranges (``make crossings``), and ``doc/corners.rst`` gives every result. The lane
+is error-free at all four. The TIA's transimpedance misses 48 dBOhm with slow transistors and
+passives at 0.85 (45.4) and with fast transistors at 110 °C and 0.665 V (47.6), and the chain's
+gain misses 16 dB with slow transistors and passives at 0.85 (14.2). These are listed in
+``signoff/pending``.
 
 Not measured yet
 ----------------

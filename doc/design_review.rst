@@ -184,9 +184,10 @@ were measured in short runs. The findings and what was done about them:
      - ``make crossings`` runs each block's shortest bench, the model and the lane at the four
        crossings.
      - ``make crossings`` ran once, and ``doc/corners.rst`` records every result, failures too.
-       Missed there: the model's error rate at slow and 0 C and at fast, 110 C and 0.665 V (already
-       listed as ``model_error_rate``), and the TIA's transimpedance with slow devices and passives
-       at 0.85 (listed as ``crossing-tia-low-passives``).
+       Every bench ran and the lane was error-free at all four. Missed there and listed: the TIA's
+       transimpedance with slow devices and passives at 0.85 (45.4 dBOhm) and with fast devices at
+       110 C and 0.665 V (47.6 dBOhm), the chain's gain with slow devices and passives at 0.85
+       (14.2 dB), and the model's error rate wherever it misses at the slow corner too.
    * - L5
      - The sampling phase sat about 0.1 UI late.
      - moderate

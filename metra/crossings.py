@@ -10,7 +10,8 @@ CROSSINGS = {
     "slow_low_passives": "slow transistors, 110 C, 0.665 V, passives -15 %",
     "fast_high_passives": "fast transistors, 0 C, 0.735 V, passives +15 %",
 }
-ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (\S+)$")
+ROW = re.compile(r"^row (\S+), (met|missed) on the (\w+): (\S+) (\S+) \((.*)\) at (.+)$")
+UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
 FAILURE = re.compile(r"SIGNOFF (ERROR|FAIL)|exited with|[Tt]raceback|ngspice failed|^\S+: error")
 
 
@@ -25,9 +26,13 @@ def read_run(log):
     rows, failure = [], None
     for line in log.read_text().split("\n"):
         found = ROW.match(line.strip())
+        unmeasured = UNMEASURED.match(line.strip())
         if found:
             rows.append({"row": found[1], "status": found[2], "value": found[4], "unit": found[5],
                          "limit": found[6]})
+        elif unmeasured:
+            rows.append({"row": unmeasured[1], "status": f"not measured: {unmeasured[2]}", "value": "", "unit": "",
+                         "limit": ""})
         elif failure is None and FAILURE.search(line):
             failure = line.strip()
     if not rows and failure is None:

@@ -2,8 +2,9 @@ import pytest
 
 from metra import crossings
 
-MET = "row tia_bandwidth, met on the schematic: 17.2 GHz (at least 16) at slow_temp_0.0"
-MISSED = "row tia_transimpedance, missed on the schematic: 47.5 dBOhm (at least 48) at slow_temp_0.0"
+MET = "row tia_bandwidth, met on the schematic: 17.2 GHz (at least 16) at slow temp=0.0"
+MISSED = "row tia_transimpedance, missed on the schematic: 47.5 dBOhm (at least 48) at slow cap_scale=0.85 res_scale=0.85"
+UNMEASURED = "row loops_corner, not measured: 1 of 1 runs gave no value: at slow temp=0.0, ngspice: Timestep too small"
 
 
 def write_runs(folder, logs):
@@ -21,6 +22,13 @@ def test_rows_keep_their_status_value_and_limit(tmp_path):
     assert [(row["row"], row["status"], row["value"], row["unit"]) for row in rows] == [
         ("tia_bandwidth", "met", "17.2", "GHz"), ("tia_transimpedance", "missed", "47.5", "dBOhm")]
     assert rows[1]["limit"] == "at least 48"
+
+
+def test_a_row_with_no_value_is_recorded_as_not_measured(tmp_path):
+    log = tmp_path / "loops.log"
+    log.write_text(f"{UNMEASURED}\n")
+    rows, _ = crossings.read_run(log)
+    assert rows[0]["row"] == "loops_corner" and rows[0]["status"].startswith("not measured: 1 of 1 runs")
 
 
 def test_a_run_that_failed_is_recorded_as_such(tmp_path):

@@ -53,7 +53,7 @@ The specification's rows are the PRBS7, sampler-input eye, energy, model agreeme
 
 ![Model bathtub at slow](doc/img/model_bathtub_slow.png)
 
-Rows not met yet, and every cell, bench and fault not built yet, are listed with their reasons in `signoff/pending`. The crossings of the specification's ranges (slow transistors cold, fast transistors hot at low supply, and each with the passives at the other extreme) were run once by `make crossings`; `doc/corners.rst` records every result.
+Rows not met yet, and every cell, bench and fault not built yet, are listed with their reasons in `signoff/pending`. The crossings of the specification's ranges (slow transistors cold, fast transistors hot at low supply, and each with the passives at the other extreme) were run once by `make crossings`, and `doc/corners.rst` records every result: the lane is error-free at all four, while the TIA's transimpedance misses at two and the chain's gain at one (listed).
 
 ## Sign-off
 
