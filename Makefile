@@ -10,7 +10,8 @@ CELLS := $(basename $(notdir $(SCHEMATICS)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-.PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start crossings
+.PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start crossings \
+	model-params monitor-sweep
 .SECONDARY:
 
 all: netlists
@@ -55,6 +56,8 @@ plots:
 	$(PYTHON) doc/plots/channel_loss.py
 	$(PYTHON) doc/plots/eye_overlay.py $(RUNS)/lane/typical doc/img/model_eye_overlay_typical.png
 	$(PYTHON) doc/plots/bathtub.py $(RUNS)/model/slow doc/img/model_bathtub_slow.png
+	$(PYTHON) doc/plots/training_trace.py $(RUNS)/logic/typical doc/img/logic_training_trace_typical.png
+	$(PYTHON) doc/plots/eye_scan.py $(RUNS)/logic/typical doc/img/logic_eye_scan_typical.png
 
 # Review finding R3, outside CI: the lane with its pattern starting on a 1 (the lane bench starts
 # on a 0), and a copy whose photocurrent starts at 0 A, which the lane bench must refuse.
@@ -91,3 +94,14 @@ $(CROSS)/%.log: | netlists
 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) -m metra.crossings $(CROSS) doc/corners_results.rst
+
+# Parameter files of the real-number models (rnm/params), outside CI: bench model_params at each corner,
+# with the monitor clock's whole delay table measured. The logic bench reads these files.
+model-params: netlists
+	$(PYTHON) -m metra.params --out build/model_params
+
+# The monitor's capture on transistors at every phase select, delay code and capture edge, outside CI
+# (review finding M4); the monitor bench computes the same margins from its delay table and latencies.
+MONITOR_CORNER ?= typical
+monitor-sweep: netlists
+	signoff sim $(CONFIG) monitor_sweep --corner $(MONITOR_CORNER) --out build/monitor_sweep

@@ -22,7 +22,7 @@ Iph iin 0 dc 0 ac 1
 * Highest TIA gain, no calibration
 Vagc agc 0 0
 Vcal cal 0 0
-xfe iin agc agc agc agc cal offp offn fep fen nbias pbias vdd 0 metra_fe
+xfe iin agc agc agc agc cal offp offn fep fen nbias pbias vdd 0 0 0 det metra_fe
 
 * OFFSET LOOP
 * The DCOC senses CH3 and drives the front end's offset pair, as in the lane, so the chain is

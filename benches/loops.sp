@@ -25,7 +25,7 @@ Iph iin 0 dc 0 ac 1 pwl(0 0 {step_at} 0 {step_at+1n} {light_a})
 * FRONT END, HIGHEST GAIN, NO CALIBRATION
 Vagc agc 0 0
 Vcal cal 0 0
-xfe iin agc agc agc agc cal offp offn fep fen nbias pbias vdd 0 metra_fe
+xfe iin agc agc agc agc cal offp offn fep fen nbias pbias vdd 0 0 0 det metra_fe
 
 * AMPLIFIER CHAIN AND OFFSET LOOP
 xamp fep fen sp sn ngm vdd 0 metra_amp

@@ -16,7 +16,7 @@ Iph iin 0 dc 0 ac 1
 * FRONT END, LOADED BY CH1 WITH THE OFFSET LOOP CLOSED
 Vagc agc 0 0
 Vcal cal 0 0
-xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 metra_fe
+xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 0 0 det metra_fe
 xch1 outp outn chp chn nbias vdd 0 ch_stage scale=1
 xoff chp chn offp offn nbias pbias vdd 0 dcoc
 

@@ -17,7 +17,7 @@ Iph iin 0 dc 0 ac 1
 Vagc agc 0 0
 Vcal cal 0 0
 .csparam cal_high={vdd}
-xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 metra_fe
+xfe iin agc agc agc agc cal offp offn outp outn nbias pbias vdd 0 0 0 det metra_fe
 
 * FIRST CHERRY-HOOPER STAGE AS LOAD
 xch1 outp outn chp chn nbias vdd 0 ch_stage scale=1

@@ -3,9 +3,10 @@ METRA datasheet
 
 METRA is one 25.6 Gb/s NRZ optical receive lane on the ASAP7 predictive FinFET kit, at 0.7 V ±5 %
 and 0 to 110 °C junction. It takes photocurrent from a PIN photodiode through a package trace and
-delivers 16 bits at 1.6 GHz to the logic. This issue of the datasheet covers the transistor data
-path, the monitor's clock delay, and the model fitted from block runs at each corner. The monitor's
-threshold DAC and capture, the AGC sense and the logic are not built yet.
+delivers 16 bits at 1.6 GHz to the logic, which makes the 32-bit word at 800 MHz. This edition of the
+datasheet covers the transistor data path, the monitor's clock delay, threshold DAC and capture,
+the AGC sense, the model fitted from block runs at each corner, and the logic, which trains the
+lane on that model.
 
 Every figure names the bench and corner that made it and says whether it comes from the schematic
 or the model. A bench is run with ``signoff sim signoff/metra.toml BENCH --corner CORNER``; the
@@ -38,7 +39,13 @@ Ports of ``metra_lane``
      - data sampler trims, 6-bit two's complement each (``tK_5`` is the sign, code 0 is untrimmed)
    * - ``agc0`` .. ``agc3``
      - in
-     - TIA feedback switches, all low for the highest gain
+     - TIA feedback switches, thermometer, all low for the highest gain
+   * - ``dsel0``, ``dsel1``
+     - in
+     - detector threshold select, 0 the lowest level
+   * - ``det``
+     - out
+     - AGC comparator, high when the TIA output swing is above the selected level; not clocked
    * - ``cal``
      - in
      - steers the S2D to its calibration pair for offset calibration
@@ -58,14 +65,19 @@ Ports of ``metra_lane``
 Lane
 ----
 
-The lane bench first characterises the blocks at its corner and fits the model, then places the
-sampling phase at the model's eye centre. It sends 192 bits of PRBS7 at 100 uApp (zeros at 0 uA,
+The lane bench first characterises the blocks at its corner, with the lane's own mismatch draw, fits
+the model and writes its parameter file, with the detector's trips and the monitor delay measured on
+transistors (four fine codes of each segment, the rest interpolated). The logic then brings the lane
+up on that model (offset calibration, wait for light, AGC, PRBS lock) and scans its eye with the
+monitor. The data samplers start at the pulse's peak, and the bench, in place of the clock path's
+phase interpolator, moves them to the scan's eye centre. It sends 192 bits of PRBS7 at 100 uApp (zeros at 0 uA,
 edges of a quarter UI) from the photodiode through the pad and trace, starting from the pattern's
 mean so the slow loops start settled, with 32 UI after the last bit. The bits after the demux are
-compared in whole 16-bit words with those sent. Trims, AGC and the monitor's codes are at 0, ``cal``
-is low, and the four clock phases come from the bench with 10 ps edges through 50 ohm.
+compared in whole 16-bit words with those sent. The trims, AGC code and monitor codes are those the
+logic found, ``cal`` is low, and the four clock phases come from the bench with 10 ps edges through
+50 ohm.
 
-.. list-table:: Bench ``lane``, schematic, with the model's figures from the same run
+.. list-table:: Bench ``lane``, schematic with the logic's codes, and the model's figures from the same run (``signoff sim`` runs at each corner before this datasheet)
    :header-rows: 1
 
    * - Figure
@@ -79,39 +91,59 @@ is low, and the four clock phases come from the bench with 10 ps edges through 5
      - 0 / 176
      - 0 / at least 127
    * - Eye height at the sampler input (mVppd)
-     - 426
-     - 185
-     - 490
+     - 426.6
+     - 183.6
+     - 478.9
      - at least 60 (slow)
    * - Eye width at the sampler input (UI)
-     - 0.851
-     - 0.877
-     - 0.792
+     - 0.855
+     - 0.876
+     - 0.790
      - at least 0.55 (slow)
    * - Model's eye height on the same bits and phase (mVppd)
-     - 500
-     - 192
-     - 553
+     - 493.1
+     - 190.8
+     - 544.7
      -
    * - Model against transistors, eye height (%)
-     - 17.3
-     - 4.0
-     - 12.8
+     - 15.6
+     - 3.9
+     - 13.7
      - at most 20
+   * - Trims the logic found (t0, t1, t2, t3)
+     - 5, 3, 4, 3
+     - 22, 16, 14, 15
+     - 3, 2, 2, 2
+     -
+   * - AGC code the logic found
+     - 0000
+     - 0000
+     - 0000
+     -
+   * - Eye scan's codes per UI and centre (phase select, delay code)
+     - 49; 0, 41
+     - 41; 0, 43
+     - 50; 0, 28
+     -
+   * - Sampling instant after the pulse's start, from the logic's scan (ps), and the model's eye centre
+     - 115.5; 116.0
+     - 125.1; 124.1
+     - 109.3; 110.2
+     -
    * - Sampling phase against the transistor eye's centre (UI)
-     - -0.047
-     - -0.022
-     - -0.068
+     - -0.063
+     - 0.002
+     - -0.094
      -
    * - Energy per bit (pJ)
-     - 0.340
-     - 0.296
-     - 0.451
+     - 0.345
+     - 0.301
+     - 0.457
      - at most 0.8 (typical)
    * - Largest slow-loop drift over the sent bits (mV)
-     - 0.010
-     - 0.003
-     - 0.021
+     - 0.006
+     - 0.002
+     - 0.013
      - at most 1 (the bench refuses more)
    * - Operating point reached through gmin stepping
      - yes
@@ -119,8 +151,9 @@ is low, and the four clock phases come from the bench with 10 ps edges through 5
      - yes
      -
 
-Supply power at typical is about 8.7 mW (0.340 pJ/bit at 25.6 Gb/s), with the monitor's clock delay
-at about 0.17 mW of it. The model's eye is taller than the transistors' by 4 to 17 %: the
+Supply power at typical is about 8.8 mW (0.345 pJ/bit at 25.6 Gb/s), with the monitor's clock delay
+at about 0.17 mW and the AGC sense at about 0.09 mW of it; the logic's power comes with its flow.
+The model's eye is taller than the transistors' by 4 to 16 %: the
 transistor lane shows about twice the model's first post-cursor, which the samplers' kickback and
 the precharge-only sampler load of the model's ``.ac`` deck would explain.
 
@@ -277,7 +310,7 @@ Slow loops
 
 The mean-current loop (``dc_cancel``, a two-stage Miller integrator on 27 pF) returns the light's
 mean into the input, and the offset loop (``dcoc``, a single-stage integrator on 30 pF) drives the
-S2D's offset pair from CH3's output. The IP's capacitors total 68.3 pF for one lane
+S2D's offset pair from CH3's output. The IP's capacitors total 71.6 pF for one lane
 (``tests/test_capacitors.py``), wire loads excluded.
 
 .. list-table:: Bench ``loops``, schematic, ``signoff sim`` runs after the reference-pin fix
@@ -441,6 +474,260 @@ buffer into the monitor's StrongARM.
      - 226
      - 287
      -
+
+Monitor threshold and capture
+-----------------------------
+
+The monitor slice (``spice/monitor_slice.sp``) is a StrongARM with a second input pair
+(``strongarm_ref``) fed by the threshold DAC (``thr_dac``): two complementary 8-bit R-2R ladders of
+80 kohm legs, each leg driven by an inverter, so the slice trips where the input's difference
+equals the ladders' difference. Code 128 gives exactly zero. The monitor's own 6-bit zero trim is a
+``trim_dac`` on the first stage, as in the data samplers.
+
+.. list-table:: Bench ``monitor``, schematic (``signoff sim`` runs at each corner before this datasheet)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Threshold below zero, code 0 (mV)
+     - 368.0
+     - 378.9
+     - 379.2
+     - at least 300
+   * - Threshold above zero, code 255 (mV)
+     - 359.8
+     - 369.0
+     - 370.4
+     - at least 300
+   * - Largest step over 256 codes (mV)
+     - 2.89
+     - 2.98
+     - 3.20
+     - at most 4
+   * - Steps that go backwards
+     - 0
+     - 0
+     - 0
+     - none
+   * - Monitor offset at code 128, the bench's own draw (mV)
+     - -19.9
+     - -20.8
+     - -19.9
+     -
+   * - Zero-trim step (mV a code)
+     - 5.16
+     - 3.72
+     - 6.84
+     -
+
+The threshold is measured as the DAC's DC output at all 256 codes on transistors, tied to the
+sampler input by the slice's trip at codes 0, 128 and 255. The decision at 5 mV takes 39.5 ps at slow
+at code 128 (37.6 ps for a data sampler).
+
+The monitor's own 1:4 (``spice/monitor_capture.sp``) retimes each decision half a monitor clock
+after the sampler, shifts it through half steps, divides its clock by four and loads the 4-bit
+word, which one of two edges of ``ck1g6`` half a period apart captures (``medge``, through
+``clk_sel``). The margin from a word change to the edge the logic's rule keeps is computed at every
+phase select, code and divider state from the monitor's delay and latency measured on transistors.
+
+.. list-table:: Bench ``monitor``, capture part, schematic and arithmetic (the same runs)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Capture margin of the chosen edge (ps)
+     - 16.6
+     - -2.5
+     - 19.4
+     - at least 20 (missed)
+   * - 1:4 flop setup / hold slack (ps)
+     - 40.3 / 42.2
+     - 22.8 / 26.6
+     - 49.9 / 40.2
+     -
+   * - Monitor latency, sampling clock to the word at the capture flop (ps)
+     - 351.5
+     - 397.1
+     - 326.1
+     -
+
+The margin is missed because the monitor's divider starts in any of four states against the data
+divider: in 10 of the 16 cases a corner neither edge's word jumps over the delay span, so the rule
+has nothing to choose by and may keep the nearer edge. Three attempts are recorded in
+``doc/attempts``. The monitor slice and the capture are not in ``metra_lane`` yet: with either in
+the lane, its operating point does not converge (``doc/failures.rst``), so the lane keeps a plain
+slice on the monitor clock as its load.
+
+AGC sense and overload
+----------------------
+
+The detector (``amp_det``) amplifies the signal TIA output against its own 40 ns mean in two AC
+coupled stages (gain about 13), rectifies it with a pair of followers onto a 2.2 pF hold capacitor,
+and drops the held peak by a resistor string fed from the reference mirror. The comparator
+(``agc_comp``) picks a tap by ``dsel`` and compares it with a replica level; ``det`` is not clocked.
+The dummy TIA half takes the signal half's AGC code, so the mean-current loop needs no extra
+current at low gain.
+
+.. list-table:: Detector trip levels at the TIA output, mVpp, schematic (``metra.agc_sense`` runs before this datasheet)
+   :header-rows: 1
+
+   * - ``dsel``
+     - Typical
+     - Slow
+     - Fast
+   * - 0 (light, and the AGC's lower level)
+     - 16.0
+     - 25.2
+     - 11.3
+   * - 1
+     - 24.1
+     - 39.7
+     - 16.6
+   * - 2
+     - 36.8
+     - 64.2
+     - 24.4
+   * - 3 (the AGC's upper level)
+     - 56.8
+     - 105.8
+     - 35.4
+   * - Swing at 100 uApp, AGC 0000
+     - 34.7
+     - 32.8
+     - 32.1
+
+The ``overload`` bench sends PRBS7 at 1 mApp (zeros at 0 mA) through the photodiode, pad and trace
+into the front end with CH1 as its load, after fitting the slow model, writing its parameter file
+and running the logic's bring-up on it for the AGC code. The eye is read at the S2D output over 160
+bits, and the input resistance by ``.ac`` at 0 and 1 mA mean.
+
+.. list-table:: Bench ``overload``, slow, schematic with the logic's AGC code (``signoff sim`` run before this datasheet)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - AGC code the logic found at 1 mApp
+     - 1111
+     -
+   * - S2D output eye width (UI)
+     - 0.817
+     - at least 0.6
+   * - S2D output eye height (mVppd)
+     - 36.7
+     -
+   * - TIA output swing (mVpp)
+     - 119.5
+     -
+   * - Input resistance, dark / 1 mA mean (ohm)
+     - 26.8 / 21.4
+     - 20 to 30
+
+At 1 mA mean the mean-current loop's control sits at 3 mV: its return device tops out near 0.92 mA
+at slow, short of the 1.12 mA needed, and the input device carries the rest
+(``mean-current-range``). With ``--agc-code`` the eye at slow is 0.78 to 0.83 UI at every code, and
+0.82 and 0.86 UI at typical and fast at 1111.
+
+Offset over mismatch
+--------------------
+
+The ``offset`` bench draws 30 named mismatch sets of the four data samplers and the monitor slice
+at typical, characterises each sampler's trip point and trim step on transistors, runs the logic's
+``offset_cal`` in Icarus on those characterised samplers, and measures each trip point again on
+transistors at the codes the logic found.
+
+.. list-table:: Bench ``offset``, typical, schematic with the logic's codes (``signoff sim`` run before this datasheet)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Samplers in the run
+     - 150
+     - at least 150
+   * - Worst residual offset after trim (mV)
+     - 3.75 (the monitor; 3.25 for the data samplers)
+     - at most 10
+   * - Samplers the extremes did not bracket
+     - 0
+     -
+   * - Untrimmed offset, mean / sigma (mV)
+     - 0.89 / 9.48
+     -
+   * - Residual sigma (mV)
+     - 1.48
+     -
+
+The decisions in the Icarus run carry 4.3 mV rms of noise: the model's 23.0 mV at the sampler input
+at typical scaled by the transimpedance ratio of AGC 1111 to 0000, because calibration runs at the
+lowest gain. With the full 23 mV the worst residual is 19.25 mV: an early successive-approximation
+step decides wrongly and the search cannot recover. The noise at the samplers with ``cal`` high has
+not been measured (``offset-noise``). The monitor is the threshold-DAC slice at code 128. The trim
+DAC also shows up to 9 mV of decision memory at negative codes. The run takes about 25 CPU minutes
+on a loaded machine.
+
+Logic
+-----
+
+The logic (``rtl/``, described in ``doc/logic.rst``) deserialises the word, checks PRBS7 and
+PRBS31, calibrates the five samplers' offsets, runs the AGC, scans the eye with the monitor and
+sequences the bring-up, each step with a time-out and a fail code. It closes its loops around
+real-number models of the lane (``rnm/``) that read each corner's parameter file, written by the
+model bench's fit (``make model-params``).
+
+.. list-table:: Bench ``logic``, one RTL around the model of each corner (``signoff sim`` run before this datasheet, on the parameter files of ``make model-params``)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Failed checks and assertions, all 27 cases (192 checks)
+     - 0
+     - 0
+     - 0
+     - none (row ``logic_failures``)
+   * - Trims found at 100 uApp (t0, t1, t2, t3, monitor)
+     - 5, 3, 3, 4, 2
+     - 21, 14, 14, 16, 11
+     - 3, 2, 3, 2, 1
+     -
+   * - AGC code at 100 uApp
+     - 0000
+     - 0000
+     - 0000
+     -
+   * - Codes per UI measured by the eye scan
+     - 50
+     - 41
+     - 50
+     -
+   * - Eye centre (phase select, delay code) and the data samplers' correction (ps)
+     - 0, 43; -0.02
+     - 0, 44; 1.57
+     - 0, 29; -1.99
+     -
+   * - Eye width (codes) and height (threshold codes)
+     - 36, 160
+     - 28, 64
+     - 40, 192
+     -
+
+Every wait of the logic and the models' loop lag are scaled by 1/256 in this bench to fit CI; the
+case ``double_wait`` checks that twice each wait gives the same codes. The threshold axis of the scan
+uses the parameter file's design value of 2.3 mV a code, because the monitor slice is not in the lane
+yet; the monitor bench measures 2.9 to 3.2 mV a code. The bench takes about 3.8 CPU minutes.
+
+.. image:: img/logic_training_trace_typical.png
+
+.. image:: img/logic_eye_scan_typical.png
 
 Channel
 -------

@@ -31,8 +31,12 @@ Findings
      - Monitor bits retimed at a fixed phase capture the neighbouring cycle at some settings.
      - serious
      - Monitor 1:4 on its own delayed clock and divider.
-     - The monitor's clock (phase select and 7-bit delay) is built and measured by ``delay``; its
-       1:4 and capture come with the logic (``monitor-sampler``).
+     - The monitor's clock is measured by ``delay``. Its own 1:4, divider and two capture edges
+       (``spice/monitor_capture.sp``) are measured by ``monitor`` (latency, 1:4 setup and hold of
+       at least 22.8 ps at slow), and a partial transistor sweep at typical (phase select 1, codes
+       0, 32, 64 and 127, both edges) captured every word correctly. The eye scan compares the
+       monitor with the data bit at its best offset (``eye_scan``; logic bench). The capture is not
+       in the lane yet (``monitor-in-lane``).
    * - R3
      - The lane transient starts with the slow loops at the operating point of the first bit, far
        from the pattern mean.
@@ -59,12 +63,16 @@ Findings
      - Offset calibration reads the data when light is on at power-up.
      - serious
      - ``cal`` mutes the S2D; ``offset_cal`` tries both trim extremes first. See also S2.
-     - Open: the logic is not built (``logic-rtl``, ``logic-bench``).
+     - Logic bench, case ``prbs7_bringup`` (light on through calibration): trims within 10 mV of the
+       dark trims at every corner model; case ``unbracketed_offset``: fail code 1 and that
+       sampler's trim left at 0. The logic bench (``signoff sim`` run) gives 0 failed checks of 192 in 27 cases.
    * - R6
      - The PRBS checker seeds with zeros on a dead input and locks.
      - serious
      - Seed only from a window with transitions; lock time-out in the sequencer.
-     - Open: the logic is not built.
+     - Logic bench, cases ``all_zero`` and ``all_one`` at every corner model: lock time-out with
+       fail code 4 and no lock. The planted fault ``logic_prbs_seed`` (seeding on all-zero words)
+       is caught by these cases.
    * - R7
      - A 50 ohm input with 250 fF cannot reach 16 GHz from the photodiode.
      - serious
@@ -76,7 +84,11 @@ Findings
      - The RGC input device carries the photocurrent at 1 mApp.
      - serious
      - Input device biased at 1.5 mA or more; the mean-current loop returns the mean.
-     - ``tia`` bench row ``tia_input_resistance_1mapp`` at slow. The ``overload`` bench is open.
+     - ``tia`` bench row ``tia_input_resistance_1mapp`` at slow. ``overload`` at slow through the
+       trace, PRBS7 at 1 mApp with the AGC code the logic finds on the slow model: AGC code 1111, S2D output eye
+       0.817 UI wide (row ``overload_eye_width``, at least 0.6), input resistance 26.8 ohm dark and
+       21.4 ohm at 1 mA mean (rows ``overload_input_resistance_0ma`` and ``_1ma``). The dummy half
+       now follows the AGC code (``doc/failures.rst``).
    * - R9
      - Three flat stages at 32 GHz chain to about 21 GHz with CH3's real load.
      - serious
@@ -100,8 +112,10 @@ Findings
    * - R12
      - The loops are not waited for after a change.
      - minor
-     - The sequencer and AGC loop wait a stated number of cycles.
-     - Open: the logic is not built.
+     - The sequencer and AGC loop wait a register-set number of cycles after each change (default
+       16,384 word cycles, 20.5 us, over the loops bench's 13.3 us at slow).
+     - Logic bench, case ``double_wait``: the same codes with twice each wait, on the models with
+       their loop lag (run with every wait and the loops' time scaled by 1/256 to fit CI).
    * - S1
      - Retiming each sampler three UI after its own clock and loading all on one ``ck1g6`` edge
        leaves all four registers holding one group for only 39 ps, less than 20 ps setup plus
@@ -119,15 +133,16 @@ Findings
        on the dummy level, so the signal pair carries no current.
      - ``tia`` bench row ``tia_cal_rejection`` at every corner, with 0.5 mA mean light: the S2D
        output falls 53.2 dB at slow (70.6 dB typical), against the 48 dB that leaves 5 mV at 1 mApp.
-       The offset bench with 1 mApp light is open (``bench-offset``); the AGC hold during
-       calibration belongs to the logic (``logic-rtl``).
+       The sequencer holds the AGC at 1111 and the threshold at zero through calibration. The
+       ``offset`` bench measures the samplers alone with zero input, not with 1 mApp light.
    * - S3
      - Monitor bits reach ``ck1g6`` with no defined phase or bit alignment, so the eye scan can
        compare with the wrong bit.
      - serious
      - Two monitor capture edges half a ``ck1g6`` period apart; after each phase or delay change
        the logic picks the edge and bit offset with the fewest mismatches at zero threshold.
-     - Open: the monitor and the logic are not built. The rule is in the ``monitor-sampler`` row.
+     - Built (``monitor_capture``, ``eye_scan``). The edge rule of M3 replaces fewest mismatches.
+       The capture margin of the chosen edge misses 20 ps (M3).
    * - S4
      - The eye scan takes its codes per UI from a delay table fitted at one corner, but the logic
        cannot know its die's corner.
@@ -135,7 +150,9 @@ Findings
      - The logic measures the codes per UI on the running lane, from the codes at which
        neighbouring phase selects find the same data crossing; one netlist is tested against all
        three corner models.
-     - Open: the monitor and the logic are not built. The rule is in the ``logic-rtl`` row.
+     - ``eye_scan`` measures the codes per UI from the two crossings that one phase select's span
+       holds. Logic bench, case ``eye_scan``, one RTL on the typical, slow and fast models: codes
+       per UI within 3 codes of each model's delay table, the scan spanning at least one UI.
 
 Review of the first lane
 ------------------------
@@ -241,7 +258,9 @@ Review of the revised plan
      - A 7-bit threshold DAC with the zero trim inside it cannot reach the eye it scans.
      - serious
      - 8-bit threshold of at least 300 mV each side and a separate 6-bit zero trim.
-     - Open: the threshold DAC comes with the logic (``monitor-sampler``).
+     - ``thr_dac`` (two complementary 8-bit R-2R ladders) into a reference pair of
+       ``strongarm_ref``, beside its own ``trim_dac``. ``monitor`` at every corner: at least 368.0 mV
+       below and 359.8 mV above zero, largest step 3.20 mV (fast), no reversal.
    * - M2
      - With a 1 UI span the codes per UI cannot be measured at fast.
      - serious
@@ -251,13 +270,19 @@ Review of the revised plan
      - Picking the capture edge by fewest mismatches can keep an edge with under 20 ps of margin.
      - serious
      - Per phase select, the edge whose best bit offset does not jump in the span is used.
-     - Open: the monitor capture and the logic come next (``monitor-sampler``, ``logic-rtl``).
+     - Built in ``eye_scan``. ``monitor`` computes the chosen edge's margin at every phase select,
+       code and divider state from its own delay and latency on transistors: 16.6 ps at typical,
+       -2.5 ps at slow and 19.4 ps at fast against 20. The monitor's divider starts in any of four
+       states, and in 10 of 16 cases neither edge jumps over the span, so the rule has nothing to
+       choose by. Three attempts recorded; open (``metra:spec:capture_margin``).
    * - M4
      - A full transistor sweep of the monitor does not fit CI.
      - serious
      - Capture margin by arithmetic from the bench's own delay table and a few measured latencies;
        the full sweep as a make target.
-     - Open with the monitor capture (``monitor-sampler``).
+     - ``monitor`` computes the margins by arithmetic (about 2 to 3 CPU minutes a corner). The full
+       sweep is ``make monitor-sweep`` (about 39 CPU hours a corner); only part of it ran
+       (``doc/monitor_sweep.rst``).
    * - M5
      - A 3.5 uArms front end leaves the sensitivity near 105 uApp and the error rate near 1e-11.
      - serious (stretch)

@@ -31,6 +31,16 @@ Front end
   source degeneration on that device and a stacked OTA in ``dc_cancel``, which also cut the loop's
   systematic error from 10.6 mV to 2.6 mV mean at the S2D output (30 draws at fast).
 
+- **Overload eye closed at AGC 1111 at typical and fast.** The dummy half was held at its highest
+  gain, so its output sat about 62 mV below its inverter input across the whole feedback resistor.
+  The mean-current loop holds the signal half at that level, and at low gain the signal half's
+  feedback resistance needed more current for the same drop than its input device carried: at 1111
+  the loop cut the input device off (0.64 mA at 0000), and at slow the input resistance rose to
+  42.8 ohm. Fixed by giving the dummy the signal half's AGC code, so its quarter-size switches
+  shrink its drop with the signal half's. The input device now carries 0.56 mA at 1111 at typical,
+  and the overload eye at 1 mApp is 0.78 to 0.83 UI at slow at every code (``overload``,
+  ``--agc-code`` runs).
+
 Amplifier chain
 ---------------
 
@@ -168,3 +178,45 @@ Operating point
   limiting, so Newton from zero fails even on one diode fed by a current source. Nodesets at the
   clocks-low state fixed the demux bench and all but one operating point of the sampler bench; the
   front end, loops and lane still reach theirs through gmin stepping (``operating-point``).
+
+AGC sense
+---------
+
+- **The lowest detector level sat above the 100 uApp swing.** The first detector tripped at 37, 49
+  and 26 mVpp at typical, slow and fast for its lowest threshold, while 100 uApp gives 33 to 35 mVpp
+  at the TIA output, so bring-up never saw light at typical and slow. The single preamp (gain 3.4)
+  left a large rectifier dead zone, and it compared ``sig`` with ``dum``, whose static offset (6 to
+  9 mV) was rectified as swing: in the dark, det was already high at typical. Fixed with a second
+  preamp stage, AC coupling between the stages, ``sig`` compared with its own 40 ns mean, and a new
+  threshold string. The levels are now 16, 24, 37 and 57 mVpp at typical (25 to 106 at slow, 11 to
+  35 at fast), so the lowest is under the 100 uApp swing and the highest above it at every corner.
+- **The lane's operating point failed with the detector in the front end.** With the comparator
+  balanced in the dark, dynamic gmin stepping failed at every corner and true gmin stepping ran for
+  more than 6 CPU minutes. Fixed with nodesets on the comparator's output stage (det low).
+
+Monitor
+-------
+
+- **The monitor slice and its capture stop the lane's operating point converging.** With the
+  threshold-DAC slice, or the monitor's 1:4 and capture, in ``metra_lane``, dynamic gmin stepping
+  fails at every corner, and true gmin stepping, source stepping and a transient operating point
+  each ran for more than 6 CPU minutes without a result; nodesets on the DAC's switch nodes and a
+  1 Tohm shunt on every node did not help. Not fixed: the lane keeps a plain slice for the monitor,
+  and the slice and capture are measured on their own in bench ``monitor`` (``monitor-in-lane``).
+- **The capture edge chosen by the rule can sit under 20 ps from the word change.** The monitor's
+  divider starts in any of four states against the data divider, and in 10 of 16 cases a corner
+  neither edge's word jumps over the delay span, so the rule has nothing to choose by. Three
+  attempts are recorded; the fix proposed is a monitor word load retimed from ``ck1g6``
+  (``metra:spec:capture_margin``).
+- **The characterisation's monitor delay table was wrong.** It read each delay modulo one clock
+  period, while the real delay is 1.3 to 2.6 periods, and it caught code changes in flight: 10
+  reversals and 14 ps steps at typical, where the delay bench shows none. The parameter files now
+  take their table from the delay bench's own deck, with the buffered phases probed.
+
+Logic
+-----
+
+- **The model stopped on the logic's codes before reset.** The lane model reads ``agc`` at time zero
+  and stops on an unknown code, before the reset edge reaches the logic. Worked round in the logic
+  bench, which shows the model 1111 until the logic drives a known code; the model itself still
+  stops on an unknown code.

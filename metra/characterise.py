@@ -20,7 +20,7 @@ NOISE_BAND = 19e9  # brick wall at 0.75 of the bit rate, for the .noise figure
 NOISE_STOP = 100e9  # the samplers see the output's whole band
 AGC_CODES = (0, 1, 3, 7, 15)
 # Cells of the lane's back end, left out of its front-only level
-BACK_CELLS = {"clk_buf", "sampler_slice", "demux", "monitor_clock"}
+BACK_CELLS = {"clk_buf", "sampler_slice", "demux", "monitor_clock", "monitor_slice", "monitor_capture"}
 SAMPLERS = 4
 TRIM_CODES = (0, 8, -8)  # about 10 mV each way at typical, well inside the search
 TRIM_BITS = 6

@@ -53,7 +53,7 @@ class Slot:
     measured: bool
 
 
-def schedule():
+def schedule(fine_codes=tuple(range(FINE_CODES))):
     """Slots in time order, and the instants where the segment bits, the fine bits and the phase select change.
 
     Each segment setting is one window. Inside it every phase select runs one warm-up cycle and then the sixteen
@@ -67,7 +67,7 @@ def schedule():
         segment_changes.append((time, segment))
         time += LEAD
         for phase in range(PHASES):
-            for index, fine in enumerate([0, *range(FINE_CODES)]):
+            for index, fine in enumerate([fine_codes[0], *fine_codes]):
                 fine_changes.append((time - FINE_ADVANCE, fine))
                 phase_changes.append((time - PERIOD / 4, phase))
                 slots.append(Slot(time, phase, FINE_CODES * segment + fine, index > 0))
@@ -103,8 +103,8 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def deck(header, netlist, vdd, data_file):
-    slots, segment_changes, fine_changes, phase_changes, stop = schedule()
+def deck(header, netlist, vdd, data_file, fine_codes=tuple(range(FINE_CODES))):
+    slots, segment_changes, fine_changes, phase_changes, stop = schedule(fine_codes)
     lines = ["METRA monitor clock delay",
              f'.include "{header}"',
              f'.include "{netlist}"',

@@ -57,10 +57,60 @@ def lane_ports(level=LANE_LEVEL):
     return found[1].replace("\n+", " ").split()
 
 
-def lane_call(held=()):
-    """The lane instance, control inputs tied to vss except those in held, which keep their own nodes."""
-    nodes = [port if (port in held or not TIED_LOW.match(port)) else "vss" for port in lane_ports()]
+# Lane codes and their ports, least significant bit first
+CODE_PORTS = {
+    **{f"t{k}": [f"t{k}_{bit}" for bit in range(6)] for k in range(4)},
+    "mtrim": [f"mtrim{bit}" for bit in range(6)],
+    "thr": [f"thr{bit}" for bit in range(8)],
+    "mph": ["mph0", "mph1"],
+    "mdly": [f"mdly{bit}" for bit in range(7)],
+    "medge": ["medge"],
+    "agc": [f"agc{bit}" for bit in range(4)],
+    "dsel": ["dsel0", "dsel1"],
+    "cal": ["cal"],
+}
+TRIM_CODES = ("t0", "t1", "t2", "t3", "mtrim")
+# The monitor's zero threshold; every other code is 0 unless set
+DEFAULT_CODES = {"thr": 128}
+
+
+def code_bits(codes):
+    """Port name to bit for each code; a trim may be negative (two's complement)."""
+    bits = {}
+    for name, value in {**DEFAULT_CODES, **codes}.items():
+        if name not in CODE_PORTS:
+            raise LaneError(f"no lane code is named {name}")
+        width = len(CODE_PORTS[name])
+        low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if name in TRIM_CODES else (0, (1 << width) - 1)
+        if not (isinstance(value, (int, np.integer)) and low <= value <= high):
+            raise LaneError(f"code {name} = {value} is outside {low} to {high}")
+        unsigned = int(value) % (1 << width)
+        bits.update({port: (unsigned >> bit) & 1 for bit, port in enumerate(CODE_PORTS[name])})
+    return bits
+
+
+def lane_call(held=(), codes=None):
+    """The lane instance. Control inputs are tied to vdd or vss by their codes (0 unless set), except those
+    in held, which keep their own nodes."""
+    bits = code_bits(codes or {})
+    nodes = []
+    for port in lane_ports():
+        if port in held or not TIED_LOW.match(port):
+            nodes.append(port)
+        else:
+            nodes.append("vdd" if bits.get(port, 0) else "vss")
     return f"xlane {' '.join(nodes)} metra_lane"
+
+
+def trim_nodesets(codes):
+    """Nodesets at 0 V on the trim plates that a set bit pulls low; the slices' own start them high."""
+    lines = []
+    for code, slice_name in [("t0", "xsa0"), ("t1", "xsa1"), ("t2", "xsa2"), ("t3", "xsa3")]:
+        value = int(codes.get(code, 0)) % 64
+        plates = [f"platep{bit}" for bit in range(5) if (value >> bit) & 1]
+        plates += [f"platen{bit}" for bit in range(6)] if value >> 5 else []
+        lines += [f".nodeset v(xlane.{slice_name}.xtrim.{plate})=0" for plate in plates]
+    return lines
 
 
 def photocurrent(bits, start):
@@ -87,6 +137,10 @@ def prelude(title):
     return [title,
             # Before the header, so this fixed draw wins over the header's default seed.
             f".option seed={LANE_MISMATCH_SEED}",
+            # With the detector in the front end, dynamic gmin stepping failed at one corner or another
+            # under the default tolerances, and true gmin stepping ran for more than 6 CPU minutes; these
+            # converge at every corner in about a minute. 10 uV and 10 pA sit far below the lane's signals.
+            ".option vntol=1e-5 abstol=1e-11 gmin=1e-10",
             f'.include "{header}"',
             f'.include "{netlist}"',
             f'.include "{ROOT / "spice/params.spice"}"',
@@ -117,9 +171,10 @@ def clocks(delays):
     return lines + [""]
 
 
-def deck(title, current, clock_delays, stop, saves, data_file):
+def deck(title, current, clock_delays, stop, saves, data_file, codes=None):
+    codes = codes or {}
     lines = [*prelude(title), *photodiode(current), *clocks(clock_delays),
-             "* LANE: trims and AGC at code 0, cal low", lane_call(), "",
+             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"save {' '.join(saves)}",
              # Gear integration with a 1 ps step ceiling runs the flop-heavy demux about twice as fast as
@@ -188,8 +243,8 @@ def pattern(first_bit):
     return prbs.prbs7(SENT_BITS + lead)[lead:]
 
 
-def prbs_run(folder, vdd, bits, latency, delay):
-    """The transistor lane on bits, SA k clocked latency after the centre of bit 4n+k at the input.
+def prbs_run(folder, vdd, bits, latency, delay, codes=None):
+    """The transistor lane on bits with its codes, SA k clocked latency after the centre of bit 4n+k at the input.
 
     Returns the figures, the sampler-input waveform and the start of the compared bits.
     """
@@ -200,7 +255,8 @@ def prbs_run(folder, vdd, bits, latency, delay):
     digital = [f"v(d{n})" for n in range(WORD_BITS)] + ["v(ck1g6)"]
     saves = ["v(xlane.sp)", "v(xlane.sn)", "i(vdd)", *digital, *loops]
     data = folder / "lane.data"
-    log = run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data), [data])
+    log = run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data,
+                                   codes), [data])
     wave = measure.read_wrdata(data, saves)
     time = wave["time"]
     figures = {f"op_{name}": value for name, value in operating_point_steps(log).items()}

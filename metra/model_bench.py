@@ -2,15 +2,18 @@
 transistor lane sampled at the model's eye centre."""
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lane, measure, model
+from . import characterise, delay_bench, lane, measure, model, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
+# The lane's monitor delay table: these fine codes of each segment on transistors, the rest interpolated
+LANE_FINE_CODES = (0, 5, 10, 15)
 
 
 def fit(blocks):
@@ -93,24 +96,95 @@ def show(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def model_main(folder, vdd, delay_table):
-    blocks = characterise.characterise(folder, vdd, with_delay_table=delay_table)
+def measured(module, function, folder, vdd):
+    try:
+        found = importlib.import_module(f"metra.{module}")
+    except ModuleNotFoundError as error:
+        raise model.ModelError(f"metra.{module} is not built, so its figures cannot go in the parameter file") \
+            from error
+    return getattr(found, function)(folder, vdd)
+
+
+def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True):
+    """The corner's parameter file for the real-number models. delay_table is None (the design table, marked
+    as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated)."""
+    corner = lane.setting("SIGNOFF_CORNER")
+    fine = {"full": tuple(range(delay_bench.FINE_CODES)), "coarse": LANE_FINE_CODES}.get(delay_table)
+    if delay_table is not None and fine is None:
+        raise model.ModelError(f"no delay table is called {delay_table!r}")
+    values, design = params.entries(
+        blocks, fitted, corner,
+        delays=params.monitor_delays(folder, vdd, fine) if fine else None,
+        design_delay=fine is None,
+        threshold=measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None,
+        capture=measured("monitor_capture", "capture_figures", folder, vdd) if monitor else None,
+        trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None)
+    path = folder / "params.txt"
+    params.write(path, values, design, f"Written by metra.model_bench at corner {corner}, {vdd:g} V")
+    return path
+
+
+def corner_params(folder, vdd):
+    """The corner's model fitted from the lane's blocks, written as a parameter file with the detector's trips."""
+    blocks = characterise.characterise(folder, vdd, report=lambda text: None)
+    return write_params(folder, vdd, blocks, fit(blocks))
+
+
+def trimmed(blocks, fitted, codes):
+    """The model with each data sampler at the trim code the logic found: trip = offset + code * step."""
+    residual = np.array([offset + codes[f"t{k}"] * step
+                         for k, (offset, step) in enumerate(zip(blocks.offsets, blocks.trim_steps))])
+    return model.WienerModel(pulse=fitted.pulse, step=fitted.step, sweep_current=fitted.sweep_current,
+                             sweep_output=fitted.sweep_output, noise_rms=fitted.noise_rms, offsets=residual,
+                             jitter_rms=fitted.jitter_rms)
+
+
+def show_codes(codes):
+    for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge", "codes_per_ui"]:
+        if name in codes:
+            print(f"logic_{name} = {int(codes[name])}")
+
+
+def model_main(folder, vdd, delay_table, monitor, params_only=False):
+    blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
-    figures, _ = model_figures(blocks, fitted)
+    path = write_params(folder, vdd, blocks, fitted, delay_table, monitor)
+    if params_only:
+        show(model_figures(blocks, fitted)[0])
+        return
+
+    # The logic's bring-up on this corner's model finds the trims the error rate is read at.
+    codes, _ = training.bringup(folder / "training", path, AMPLITUDE, "prbs7", scan=False)
+    untrimmed = model_figures(blocks, fitted)[0]
+    figures, _ = model_figures(blocks, trimmed(blocks, fitted, codes))
     show(figures)
+    print(f"ber_log10_100uapp_untrimmed = {untrimmed['ber_log10_100uapp']:.4f}")
+    # Against the sampler input's level at zero input, which calibration sees with cal high
+    rest = float(fitted.limiter(np.array([0.0]))[0])
+    for k in range(4):
+        print(f"sampler{k}_residual_mv = {(trimmed(blocks, fitted, codes).offsets[k] - rest) * 1e3:.3f}")
+    show_codes(codes)
 
 
 def lane_main(folder, vdd, first_bit):
-    blocks = characterise.characterise(folder, vdd)
+    blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
-    figures, eye = model_figures(blocks, fitted)
-    latency = eye["centre"] * fitted.step - UI / 2
+    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse")
+
+    # LOGIC ON THE CORNER'S MODEL
+    # Bring-up and eye scan find the trims, the AGC code and the eye's centre. The data samplers start at the
+    # pulse's peak, and the bench, in place of the clock path's phase interpolator, moves them by the scan's
+    # correction.
+    found = training.train(folder / "training", path)
+    codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
+    latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
+    figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
     delay = lane.clock_delay(folder, vdd)
 
     bits = lane.pattern(first_bit)
-    result = lane.prbs_run(folder, vdd, bits, latency, delay)
+    result = lane.prbs_run(folder, vdd, bits, latency, delay, codes)
 
     # MODEL ON THE SAME BITS
     # The pattern's first edge is at the run's start, and the model's eye is read on the transistor eye's
@@ -126,6 +200,10 @@ def lane_main(folder, vdd, first_bit):
         raise lane.LaneError(f"the transistor eye is closed ({transistor:.1f} mV)")
 
     show({"model_" + name: value for name, value in figures.items()})
+    show_codes(codes)
+    print(f"logic_codes_per_ui = {found['codes_per_ui']}")
+    print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")
+    print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     show(result["figures"])
@@ -138,16 +216,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--first-bit", type=int, default=0, help="start the lane's pattern on this bit")
-    parser.add_argument("--delay-table", action="store_true", help="characterise the monitor clock's delay table too")
+    parser.add_argument("--delay-table", choices=["full", "coarse"],
+                        help="measure the monitor clock's delay table for the parameter file")
+    parser.add_argument("--monitor", action="store_true",
+                        help="measure the monitor's threshold and capture for the parameter file")
+    parser.add_argument("--params-only", action="store_true",
+                        help="write the parameter file and the untrimmed figures, without the logic's bring-up")
     args = parser.parse_args(argv)
     try:
         folder = Path(lane.setting("SIGNOFF_DIR"))
         vdd = float(lane.setting("SIGNOFF_VDD"))
         if args.bench == "model":
-            model_main(folder, vdd, args.delay_table)
+            model_main(folder, vdd, args.delay_table, args.monitor, args.params_only)
         else:
             lane_main(folder, vdd, args.first_bit)
-    except (lane.LaneError, measure.MeasureError, model.ModelError) as error:
+    except (lane.LaneError, measure.MeasureError, model.ModelError, params.ParamsError,
+            delay_bench.DelayError, training.TrainingError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         sys.exit(1)
 

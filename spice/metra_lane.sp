@@ -3,8 +3,8 @@
 .subckt metra_lane iin iref ck0 ck90 ck180 ck270
 + t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5
-+ agc0 agc1 agc2 agc3 cal mph0 mph1 mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g6 vdd vss
++ agc0 agc1 agc2 agc3 dsel0 dsel1 cal mph0 mph1 mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 det ck1g6 vdd vss
 
 * BIAS
 * The reference current enters the diode of the nbias mirror directly. The chain's tails take a
@@ -13,7 +13,7 @@ xbias iref pbias vdd vss bias
 xgm ngm pgm vdd vss gm_bias
 
 * FRONT END AND AMPLIFIER CHAIN
-xfe iin agc0 agc1 agc2 agc3 cal offp offn fep fen iref pbias vdd vss metra_fe
+xfe iin agc0 agc1 agc2 agc3 cal offp offn fep fen iref pbias vdd vss dsel0 dsel1 det metra_fe
 xamp fep fen sp sn ngm vdd vss metra_amp
 xdcoc sp sn offp offn iref pbias vdd vss dcoc
 
@@ -29,8 +29,9 @@ xsa1 sp sn ckb90 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 q1 qb1 vdd vss sampler_slice
 xsa2 sp sn ckb180 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 q2 qb2 vdd vss sampler_slice
 xsa3 sp sn ckb270 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q3 qb3 vdd vss sampler_slice
 * MONITOR
-* Phase select and delay load the buffered phases as they will in the eye scan. The monitor's
-* threshold DAC, zero trim and 1:4 come with the logic, so its sampler has no trim yet.
+* Phase select and delay load the buffered phases as in the eye scan. The monitor slice with its threshold
+* DAC and zero trim, and the monitor's own 1:4 and capture, are benched on their own (bench monitor): with
+* either in the lane, its operating point no longer converges, so the lane keeps a plain slice here.
 xmck ckb0 ckb90 ckb180 ckb270 mph0 mph1 mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6 ckm vdd vss monitor_clock
 xsam sp sn ckm vss vss vss vss vss vss qm qbm vdd vss sampler_slice
 

@@ -75,9 +75,47 @@ def test_deck_ties_trims_agc_cal_and_monitor_codes_low(monkeypatch, tmp_path):
     ports = lane.lane_ports()
     assert len(nodes) == len(ports)
     for port, node in zip(ports, nodes):
-        expected = "vss" if port.startswith(("t", "agc", "cal", "mph", "mdly")) and port not in ("vss",) else port
+        if port == "thr7":
+            expected = "vdd"  # the monitor's zero threshold, code 128
+        elif lane.TIED_LOW.match(port):
+            expected = "vss"
+        else:
+            expected = port
         assert node == expected
     assert text.index(".option seed=") < text.index(".include")
+    assert ".nodeset" not in text
+
+
+def test_deck_sets_codes_and_their_trim_nodesets(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    codes = {"t1": -3, "t2": 5, "agc": 0b0011}
+    text = lane.deck("t", [(0, 0)], (1e-12, 2e-12, 3e-12, 4e-12), 1e-9, ["v(x)"], "out.data", codes)
+    call = next(line for line in text.split("\n") if line.startswith("xlane "))
+    tied = dict(zip(lane.lane_ports(), call.split()[1:-1]))
+    assert [tied[f"t1_{bit}"] for bit in range(6)] == ["vdd", "vss", "vdd", "vdd", "vdd", "vdd"]
+    assert [tied[f"t2_{bit}"] for bit in range(6)] == ["vdd", "vss", "vdd", "vss", "vss", "vss"]
+    assert [tied[f"agc{bit}"] for bit in range(4)] == ["vdd", "vdd", "vss", "vss"]
+    assert all(tied[f"t0_{bit}"] == "vss" for bit in range(6))
+    nodesets = [line for line in text.split("\n") if line.startswith(".nodeset")]
+    assert ".nodeset v(xlane.xsa2.xtrim.platep0)=0" in nodesets
+    assert ".nodeset v(xlane.xsa2.xtrim.platep2)=0" in nodesets
+    assert ".nodeset v(xlane.xsa2.xtrim.platep1)=0" not in nodesets
+    # -3 is 111101: four magnitude plates and every plate of the sign
+    assert sum("xsa1." in line for line in nodesets) == 4 + 6
+
+
+def test_code_bits_known_answers():
+    bits = lane.code_bits({"t0": -32, "mdly": 100, "thr": 1})
+    assert [bits[f"t0_{bit}"] for bit in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert [bits[f"mdly{bit}"] for bit in range(7)] == [0, 0, 1, 0, 0, 1, 1]
+    assert [bits[f"thr{bit}"] for bit in range(8)] == [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_code_bits_refuse_bad_codes():
+    for codes in ({"t0": 32}, {"t0": -33}, {"agc": 16}, {"mph": -1}, {"thr": 256}, {"trim9": 0}, {"t1": 1.5}):
+        with pytest.raises(lane.LaneError):
+            lane.code_bits(codes)
 
 
 # LANE PORTS
@@ -101,7 +139,8 @@ def test_held_ports_keep_their_own_nodes(monkeypatch, tmp_path):
     call = lane.lane_call(held=["agc0", "agc1", "agc2", "agc3"]).split()
     ports = lane.lane_ports()
     for port, node in zip(ports, call[1:-1]):
-        assert node == (port if port.startswith("agc") or not lane.TIED_LOW.match(port) else "vss")
+        assert node == (port if port.startswith("agc") or not lane.TIED_LOW.match(port)
+                        else "vdd" if port == "thr7" else "vss")
 
 
 # PATTERN

@@ -249,3 +249,18 @@ def test_statistical_eye_is_deepest_midway_between_the_levels():
     middle = 1000.0 * 60e-6 * (0.5 - PRBS7_MEAN)
     assert deepest == pytest.approx(middle, abs=0.0015)
     assert eye[0] > eye[np.argmin(eye)] + 5 and eye[-1] > eye[np.argmin(eye)] + 5
+
+
+def test_trimmed_model_moves_each_trip_by_its_code_and_step():
+    from types import SimpleNamespace
+
+    from metra import model_bench
+    fitted = two_tap(0.25, offsets=(0.010, -0.008, 0.0, 0.004))
+    blocks = SimpleNamespace(offsets=np.array([0.010, -0.008, 0.0, 0.004]),
+                             trim_steps=np.array([-0.003, -0.003, 0.002, 0.004]))
+    trimmed = model_bench.trimmed(blocks, fitted, {"t0": 3, "t1": -3, "t2": 0, "t3": -1})
+    assert trimmed.offsets == pytest.approx([0.001, 0.001, 0.0, 0.0])
+    # A trim in the wrong sense doubles the offset
+    wrong = model_bench.trimmed(blocks, fitted, {"t0": -3, "t1": 3, "t2": 0, "t3": 1})
+    assert wrong.offsets == pytest.approx([0.019, -0.017, 0.0, 0.008])
+    assert trimmed.noise_rms == fitted.noise_rms and trimmed.dc_gain() == pytest.approx(fitted.dc_gain())

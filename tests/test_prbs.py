@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from metra.prbs import prbs7
+from metra.prbs import prbs7, prbs31
 
 
 def runs(bits):
@@ -65,3 +65,17 @@ def test_bad_seed_raises(seed):
 def test_bad_count_raises(count):
     with pytest.raises(ValueError):
         prbs7(count)
+
+
+def test_prbs31_follows_its_recurrence_and_is_balanced():
+    bits = prbs31(5000).astype(int)
+    assert np.array_equal(bits[31:], bits[:-31] ^ bits[3:-28])
+    assert abs(bits.mean() - 0.5) < 0.03
+    # x^31 + x^28 + 1 is not x^31 + x^3 + 1 in this form: the mirrored taps give another sequence
+    assert not np.array_equal(bits[31:], bits[:-31] ^ bits[28:-3])
+
+
+def test_prbs31_refuses_bad_arguments():
+    for count, seed in ((-1, 1), (10, 0), (10, 1 << 31), (2.5, 1)):
+        with pytest.raises(ValueError):
+            prbs31(count, seed)

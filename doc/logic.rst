@@ -1,0 +1,358 @@
+Lane logic
+==========
+
+The logic takes the lane's 16 bits at 1.6 GHz, builds 32-bit words at 800 MHz, and brings the lane
+up: it calibrates the sampler offsets, waits for light, sets the TIA gain, locks a PRBS checker and
+can scan the eye with the monitor sampler. It is synthesisable SystemVerilog in ``rtl/``, one
+module a file, with ``metra_logic`` as the top. Every lane code it drives can be read and
+overridden through a 32-bit register port.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+   * - ``metra_logic``
+     - top, code selection between the sequencer's steps
+   * - ``reset_sync``
+     - reset that asserts asynchronously and releases on the second clock edge
+   * - ``sync2``
+     - two-flop synchroniser for ``det``
+   * - ``rx_deser``
+     - 16 to 32 bits, word clock divided from ``ck1g6``, monitor word of 8 bits beside the data
+   * - ``prbs_check``
+     - PRBS7 or PRBS31 checker, self-seeding, with lock detect, time-out and saturating counts
+   * - ``offset_cal``
+     - trim search of the four data samplers and the monitor, with ``cal`` high
+   * - ``agc_loop``
+     - steps the TIA feedback switches on ``det`` between two detector thresholds
+   * - ``eye_scan``
+     - monitor scan over phase select, delay and threshold, with the codes per UI measured on the
+       lane
+   * - ``bringup_seq``
+     - bring-up steps with their waits, time-outs and fail codes
+   * - ``regs``
+     - register map, code overrides, status and counts
+
+Clocks and reset
+----------------
+
+Everything runs on the 800 MHz word clock ``clk_word`` except the 1:2 in ``rx_deser``, which runs on
+``ck1g6``. ``clk_word`` is a flop in ``rx_deser`` toggling on every rising edge of ``ck1g6``. The
+pair of 16-bit words is loaded when ``clk_word`` falls, so it is stable for a whole ``ck1g6`` period
+before and after the rising edge that captures it. The flow must treat ``clk_word`` as a generated
+clock of ``ck1g6`` divided by 2.
+
+``rst_n`` asserts every flop asynchronously. It is released through two synchronisers in series:
+first in the ``ck1g6`` domain, which starts the divider, then in the ``clk_word`` domain. Every flop
+has a reset, so no output is unknown during or after reset (bench ``reset``). ``det`` comes from
+the lane's comparator with no clock relation and passes ``sync2`` before any use.
+
+Data path
+---------
+
+Bit ``d[4j+k]`` of a 1.6 GHz word is sampler k's decision on stream bit 16n+4j+k. ``rx_deser``
+places the earlier 16-bit word in bits 15:0 of ``word`` and the later one in bits 31:16, so the
+earliest bit is bit 0 and ``word[i]`` is stream bit 32n+i+p. The pairing p (0 or 16) depends on
+where the divider starts after reset. No block needs a fixed pairing because the checker, the
+calibration and the eye scan each work at any bit offset. The monitor's four bits go the same way
+into ``mword``, from the same two ``ck1g6`` cycles.
+
+PRBS checker
+------------
+
+The checker follows the stream's own recurrence, with no inversion:
+
+- PRBS7: bit n is bit n-7 xor bit n-6 (x^7 + x^6 + 1), as ``metra/prbs.py`` generates it.
+- PRBS31: bit n is bit n-31 xor bit n-28 (x^31 + x^28 + 1).
+
+While searching, each received word is predicted from itself and the word before. A word whose 32
+bits all match the prediction, in a 64-bit window holding both levels, seeds the generator. A dead
+input (all zero or all one) never seeds. After a seed the checker compares the received words with
+the generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back
+to searching. Once locked it stays locked while ``enable`` is high and counts every mismatched bit.
+
+Both counts (errors and checked words) saturate at 2^32 - 1 and clear when ``enable`` rises.
+``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without lock. It stays set
+until ``enable`` falls.
+
+Bring-up sequence
+-----------------
+
+The sequencer starts on release of reset and goes through the steps below. Every wait and time-out
+is a register in word-clock cycles. The waits default to 16,384 cycles (20.5 us). That covers the
+slow loops' settling, 13.3 us at slow in the ``loops`` bench (about 10,700 cycles), and the 20 us
+settling limit of the loops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Lane codes
+     - Ends when
+     - Wait or time-out register
+     - Fail code on time-out
+   * - Settle
+     - ``cal`` high, ``agc`` 1111, ``thr`` 128
+     - the wait has passed
+     - ``SETTLE_CYCLES``
+     -
+   * - Calibrate
+     - ``cal`` high, ``agc`` 1111, ``thr`` 128
+     - ``offset_cal`` is done
+     - ``CAL_TIMEOUT``
+     - 1
+   * - Light setup
+     - ``agc`` 0000, ``dsel`` 0
+     - the wait has passed
+     - ``CHANGE_WAIT``
+     -
+   * - Light
+     - ``agc`` 0000, ``dsel`` 0
+     - ``det`` is high for 16 cycles in a row
+     - ``LIGHT_TIMEOUT``
+     - 2
+   * - Light settle
+     - ``agc`` 0000, ``dsel`` 0
+     - the wait has passed
+     - ``CHANGE_WAIT``
+     -
+   * - AGC
+     - from ``agc_loop``
+     - ``agc_loop`` is done
+     - ``AGC_TIMEOUT``, and ``AGC_WAIT`` after each step
+     - 3
+   * - PRBS
+     - unchanged
+     - the checker locks
+     - ``PRBS_TIMEOUT``
+     - 4
+   * - Scan (optional)
+     - monitor codes from ``eye_scan``
+     - ``eye_scan`` is done
+     - ``SCAN_TIMEOUT``
+     - 5
+   * - Ready
+     - unchanged
+     -
+     -
+     -
+
+In the AGC step ``agc_loop`` adds a switch (lower gain) while ``det`` is high at ``dsel`` 3, and
+takes one off only when ``det`` is low at ``dsel`` 0, the level that also detects light. The levels
+are about 3.6 dB apart, so the window between them (about 11 dB) holds an AGC step of 3.3 to 4 dB with
+room to spare and the loop cannot hunt.
+
+``STATUS`` bits 11:8 give the step in the order of the table, from 0 (Settle) to 8 (Ready), and 9
+after a fail.
+
+The scan step runs in bring-up only when ``CONTROL`` bit 8 is set. From Ready, a write of
+``CONTROL`` bit 1 runs it again. The checker stays enabled in Scan and Ready, so the error count
+keeps running.
+
+A fail stops the sequencer with ``fail`` high and ``fail_code`` held, until reset or a write of
+``CONTROL`` bit 0, which starts again from Settle. The codes are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Meaning
+   * - 0
+     - none
+   * - 1
+     - calibration: a sampler not bracketed by trims -32 and +31, or no result in time
+   * - 2
+     - no light
+   * - 3
+     - AGC did not settle
+   * - 4
+     - PRBS lock time-out
+   * - 5
+     - eye scan failed or timed out
+
+An unbracketed sampler keeps trim 0, and its bit is set in ``STATUS`` bits 20:16 (bit 20 is the
+monitor). A step's done is taken only from the second cycle after its start, so a done held from
+an earlier run is not mistaken for the present one.
+
+Register map
+------------
+
+The register port runs on ``clk_word``. A write takes ``reg_wdata`` when ``reg_write`` is high at a
+rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` with no extra cycle. Addresses
+not listed read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - ``ID``
+     - R
+     - 0x4D545241
+     -
+   * - 0x01
+     - ``CONTROL``
+     - R/W
+     - 0 restart, 1 run the eye scan, 2 clear the PRBS counts (each a one-cycle pulse, read as
+       0); 8 eye scan in bring-up; 9 PRBS31 (0 is PRBS7)
+     - 0
+   * - 0x02
+     - ``STATUS``
+     - R
+     - 0 ready, 1 fail, 7:4 fail code, 11:8 sequencer step, 12 ``det`` synchronised, 13 PRBS
+       locked, 14 PRBS timed out, 20:16 unbracketed samplers, 21 to 23 calibration busy, done,
+       fail, 24 and 25 AGC busy, done, 26 to 28 eye scan busy, done, fail
+     -
+   * - 0x03
+     - ``FAIL_CODE``
+     - R
+     - 3:0 fail code
+     -
+   * - 0x04
+     - ``PRBS_ERRORS``
+     - R
+     - bit errors since lock, saturating
+     -
+   * - 0x05
+     - ``PRBS_WORDS``
+     - R
+     - words checked since lock, saturating
+     -
+   * - 0x06
+     - ``SCAN_RESULT``
+     - R
+     - 6:0 codes per UI, 9:8 centre phase select, 22:16 centre delay code
+     -
+   * - 0x07
+     - ``SCAN_POINT``
+     - R
+     - last point: 7:0 threshold, 9:8 phase select, 22:16 delay code
+     -
+   * - 0x08
+     - ``SCAN_ERRORS``
+     - R
+     - 15:0 mismatches of the last point
+     -
+   * - 0x09
+     - ``SCAN_POINTS``
+     - R
+     - points since the scan started
+     -
+   * - 0x0A
+     - ``SCAN_EYE``
+     - R
+     - 6:0 eye width in delay codes, 23:16 eye height in threshold codes
+     -
+   * - 0x10
+     - ``SETTLE_CYCLES``
+     - R/W
+     - wait after reset
+     - 16,384
+   * - 0x11
+     - ``CHANGE_WAIT``
+     - R/W
+     - wait after calibration and after light
+     - 16,384
+   * - 0x12
+     - ``AGC_WAIT``
+     - R/W
+     - 15:0 wait after each AGC step
+     - 16,384
+   * - 0x13
+     - ``CAL_TIMEOUT``
+     - R/W
+     - cycles
+     - 0x00100000
+   * - 0x14
+     - ``LIGHT_TIMEOUT``
+     - R/W
+     - cycles
+     - 0x01000000
+   * - 0x15
+     - ``AGC_TIMEOUT``
+     - R/W
+     - cycles
+     - 0x00100000
+   * - 0x16
+     - ``PRBS_TIMEOUT``
+     - R/W
+     - words, for the sequencer and the checker
+     - 0x00010000
+   * - 0x17
+     - ``SCAN_TIMEOUT``
+     - R/W
+     - cycles
+     - 0x04000000
+   * - 0x18
+     - ``SCAN_WORDS``
+     - R/W
+     - 15:0 words per scan point
+     - 64
+   * - 0x19
+     - ``SCAN_SETTINGS``
+     - R/W
+     - 3:0 phase selects scanned, 14:8 delay step, 23:16 threshold step
+     - 0x0001010F
+   * - 0x20 to 0x2B
+     - code registers
+     - R/W
+     - 31 override, value to force from bit 16 up, code on the lane's port from bit 0 up (read
+       only)
+     - 0, threshold value 128
+
+The code registers are, in address order: ``t0``, ``t1``, ``t2``, ``t3``, ``mtrim``, ``thr``,
+``mph``, ``mdly``, ``medge``, ``agc``, ``dsel`` and ``cal``. With bit 31 clear the lane sees the
+logic's code. With it set the lane sees the forced value and the logic runs on unaware, so an
+override of ``agc`` or ``cal`` during bring-up can make a step fail.
+
+Testbenches
+-----------
+
+``tests/test_rtl.py`` runs each of these with Icarus (``iverilog -g2012``) and fails on any FAIL
+line or a missing PASS line:
+
+- ``tb/unit/prbs_check_tb.sv``: lock on PRBS7 and PRBS31 at 64 bit offsets each, errors counted
+  exactly for flipped bits, no lock and a time-out on all-zero and all-one words in both modes, no
+  lock in the wrong mode, and saturation of both counts. The PRBS7 stream is written by
+  ``metra/prbs.py``, and the time-reversed stream must fail.
+- ``tb/unit/rx_deser_tb.sv``: every data and monitor word holds consecutive stream bits with the
+  earliest in bit 0, and the word clock is ``ck1g6`` divided by 2.
+- ``tb/unit/metra_logic_tb.sv``: the whole top on a noise-free behavioural lane (trims, detector
+  thresholds and AGC gains as integers). It reaches Ready with every trim within one step of its
+  sampler's offset and the expected AGC code, and each of fail codes 1 to 5 is provoked once.
+  Overrides and read-back are checked too.
+
+The same test lints ``rtl/`` with ``verilator --lint-only -Wall`` and synthesises it with Yosys
+(``read_slang``, ``synth``), failing on an error or an inferred latch.
+
+Bench ``reset`` (``signoff/logic.toml``) runs ``tb/reset_tb.sv`` through ``metra/reset_bench.py``.
+The top is held in reset from time zero, released between clock edges, read at every register
+address, reset again asynchronously and released again. All 126 output bits are read at 278
+instants, and the bench prints ``unknown_outputs``, the count of bits that were x or z.
+
+Bench ``logic`` (``signoff/logic.toml``) compiles ``tb/logic_tb.sv`` once, with the unchanged
+``rtl/`` around the lane model ``rnm/lane_model.sv``, and runs it on each corner's parameter file in
+``rnm/params``. Every wait of the logic and the models' loop lag are scaled by 1/256 to fit CI, and
+assertions on every word clock check for unknown outputs, a thermometer AGC code, ready and fail
+never together, ``cal`` only in settle and calibration, no lock on a dead input and ready only with
+lock. The cases are: calibration in the dark (and fail code 2 with no light), bring-up to lock on
+PRBS7 with light on throughout (trims within 10 mV of the dark ones), the eye scan from Ready (codes
+per UI within 3 of the parameter file's delay table, at least one UI covered, one contiguous eye),
+bring-up on PRBS31, AGC at 1 mApp, the same bring-up with twice each wait (the same codes), a sampler
+offset beyond the trim range (fail code 1, that trim left at 0), and all-zero and all-one input
+(fail code 4, no lock). It prints ``failures``, ``cases`` and ``checks``, and writes the training
+trace and the eye scan's points for the plots. The planted fault ``logic_prbs_seed`` lets the checker
+seed on all-zero words, which the dead-input cases catch.
+
+``metra/training.py`` runs the same bench's bring-up and eye scan on one parameter file for the
+benches that need the logic's codes: ``lane`` (trims, AGC and the eye centre, from which the data
+samplers' phase correction is read off the parameter file's delay table), ``model`` (the trims the
+error rate is read at) and ``overload`` (the AGC code at 1 mApp).

@@ -1,0 +1,132 @@
+"""Logic bench: metra_logic around the real-number lane model at each corner, every case self-checked."""
+
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import training
+from .training import ROOT, TrainingError
+
+CORNERS = ["typical", "slow", "fast"]
+TRACE = "training_trace.txt"
+POINTS = "eye_scan_points.txt"
+REPORTED = ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge", "codes_per_ui", "eye_width",
+            "eye_height"]
+
+
+def parameter_notes(values, amplitude_app=100e-6):
+    """Known reasons in a parameter file for cases to fail, for the log."""
+    notes = []
+    swing = amplitude_app * values["agc_zt_ohm"][0]
+    if swing <= values["detector_trip_vpp"][0]:
+        notes.append(f"{amplitude_app * 1e6:.0f} uApp gives {swing * 1e3:.1f} mVpp at agc 0000, not above the lowest "
+                     f"detector trip of {values['detector_trip_vpp'][0] * 1e3:.1f} mVpp, so bring-up ends without light")
+    steps = np.diff(values["delay_s"][0])
+    back = np.nonzero(steps < -1e-12)[0] + 1
+    if back.size:
+        notes.append(f"delay_s at phase select 0 steps back by more than 1 ps at codes {', '.join(map(str, back))}, "
+                     "where the eye scan can see a false crossing")
+    return notes
+
+
+def run_corner(image, folder, params_path, corner, trace=None, points=None):
+    folder = Path(folder) / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    copy, values = training.bench_params(params_path, folder)
+    for note in parameter_notes(values):
+        print(f"{corner}: note: {note}", file=sys.stderr)
+    centre, width = training.model_eye(values)
+    plusargs = [f"+rnm_phase={training.start_phase(values)}", f"+wait={training.BENCH_WAIT}",
+                f"+eye_centre_steps={centre:.3f}", f"+eye_width_steps={width:.3f}"]
+    if trace:
+        plusargs.append(f"+trace={trace}")
+    if points:
+        plusargs.append(f"+points={points}")
+    result = training.parse(training.run_bench(image, copy, folder, "all", plusargs))
+    if result["corner"] != corner:
+        raise TrainingError(f"{params_path} is the parameter file of corner {result['corner']}, not {corner}")
+    codes = result["codes"].get("prbs7")
+    if codes is None:
+        raise TrainingError(f"no codes from the PRBS7 bring-up at {corner}")
+    result["phase_correction_s"] = training.phase_correction(values, codes["mph"], codes["mdly"])
+    return result
+
+
+def run(folder, corners=CORNERS, params_dir=None, rtl=None):
+    folder = Path(folder)
+    params_dir = Path(params_dir) if params_dir else ROOT / "rnm" / "params"
+    files = {corner: params_dir / f"{corner}.txt" for corner in corners}
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise TrainingError(f"no parameter file {', '.join(missing)}")
+    image = training.compile_bench(folder, rtl)
+    for name in [TRACE, POINTS]:
+        (folder / name).unlink(missing_ok=True)
+    results = {}
+    for corner in corners:
+        typical = corner == "typical"
+        results[corner] = run_corner(image, folder, files[corner], corner,
+                                     trace=folder / TRACE if typical else None,
+                                     points=folder / POINTS if typical else None)
+    # A case that stops short leaves no trace or points; its checks have failed already.
+    for name in [TRACE, POINTS]:
+        path = folder / name
+        if "typical" in corners and path.is_file():
+            path.write_text(f"# parameters {source_name(files['typical'])}: {generator(files['typical'])}\n"
+                            + path.read_text())
+    return results
+
+
+def generator(path):
+    first = Path(path).read_text().split("\n", 1)[0]
+    return first[1:].strip() if first.startswith("#") else ""
+
+
+def source_name(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def figures(results):
+    values = {"failures": sum(result["failures"] + result["assertions"] for result in results.values()),
+              "cases": sum(result["cases"] for result in results.values()),
+              "checks": sum(result["checks"] for result in results.values())}
+    for corner, result in results.items():
+        codes = result["codes"]["prbs7"]
+        for name in REPORTED:
+            values[f"{corner}_{name}"] = codes[name]
+        # Without a scan result the centre codes are the reset values
+        if codes["codes_per_ui"] > 0:
+            values[f"{corner}_phase_correction_ps"] = round(result["phase_correction_s"] * 1e12, 3)
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else a temporary folder)")
+    parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
+    parser.add_argument("--params-dir", help="folder of <corner>.txt parameter files in place of rnm/params")
+    parser.add_argument("--rtl", nargs="+", help="RTL files in place of rtl/*.sv")
+    args = parser.parse_args(argv)
+
+    folder = args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_")
+    try:
+        results = run(folder, args.corners, args.params_dir, args.rtl)
+    except (TrainingError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    for corner, result in results.items():
+        for line in result["failed"]:
+            print(f"{corner}: {line}", file=sys.stderr)
+    for name, value in figures(results).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

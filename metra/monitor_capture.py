@@ -1,0 +1,702 @@
+"""Monitor 1:4 and capture: delay table, latency and capture instants on transistors, capture margin by arithmetic."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import delay_bench, demux_bench, lane, measure
+from .characterise import DELAY_CODES, rising_edges
+from .lane import EDGE, PERIOD, ROOT, UI, LaneError
+
+WORD_PERIOD = 4 * PERIOD
+PHASES = 4
+LEVELS = ["spice/params.spice", "spice/sampler.sp", "spice/demux.sp", "spice/monitor_clock.sp",
+          "spice/monitor_capture.sp"]
+CELLS = ("clk_buf", "clk_sel", "dff", "clk_div4", "phase_mux", "dly_fine", "dly_cell", "strongarm", "trim_dac",
+         "sr_latch")
+
+# CODES MEASURED
+# The delay, both edges of ckm, is read at both ends of the span at every phase select, and mid-span at
+# phase select 0, and taken linearly between them. The word change moves one way with the code, so every
+# margin is smallest at an end of the span; the codes between only place the jumps, to a few codes.
+# The chain behind ckm is timed once on a clean clock: its word change follows a falling edge of ckm by a
+# fixed time, so the latency at a setting is that run's latency plus the change of ckm's high time. The
+# data word's load edge comes from a short run of the demux alone. The data samplers are left out of
+# every deck, so the lane clocks carry about one sampler's clock load less than in the lane.
+TABLE_CODES = (0, 64, 127)
+ENDS = (0, 127)
+
+# SCHEDULE
+# A delay setting holds seven periods, and the codes change one UI in. A code change moves every edge
+# inside the line, so an edge is read only once the edges in flight at the change have left (the last
+# moved edge left 700 ps after a change at slow), and only if its falling edge leaves before the next
+# change.
+SETTING_PERIODS = 7
+CODE_SETTLE = 60e-12
+IN_FLIGHT = 720e-12
+EXIT_GUARD = 10e-12
+CHAIN_PERIODS = 13
+EDGE_SWITCH_PERIODS = 7
+
+# STIMULUS
+# The monitor input is a square wave of eight decisions, so every word differs from the last in every
+# bit and each load shows as a change on all four word lines.
+MONITOR_SWING = 0.1
+MONITOR_EDGE = 20e-12
+MONITOR_CLOCK_DELAY = 50e-12
+COMMON_MODE = 0.5
+CODE_SOURCE_OHMS = 100
+WORD_LOAD = "1f"
+SAME_EDGE = 10e-12
+# Repeated edges of one setting agree to this, at the 2 ps step ceiling
+STEADY = 1e-12
+
+
+class CaptureError(LaneError):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    phase: int
+    code: int
+    edge: int = 0      # medge
+
+
+@dataclass
+class Timing:
+    arrival: np.ndarray      # ckm edge after the ckb0 grid, s, by phase select and code, unwrapped along the codes
+    own_phase: np.ndarray    # ckb<phase> edge after ckb0, s, by phase select
+    latency: np.ndarray      # newest decision's ckm edge to the word change, s, by phase select and code
+    skew: float              # first to last word line change, s
+    rise: float              # capture edge after the data word's load edge, medge 0, s
+    fall: float              # the same with medge 1, s
+    load: float              # ck1g6 rising edge after the ckb0 grid, s, modulo PERIOD
+    measured: dict           # (phase, code): rising and falling ckm edge after the ckb0 grid, s
+    words_checked: int
+    setup_slack: float       # smallest over the 1:4's flops, s
+    hold_slack: float
+
+
+# ARITHMETIC
+
+def margin_cases(arrival, latency, rise, fall, own_phase, skew=0.0):
+    """Margin of each capture edge at every phase select and code, for each of the four monitor divider phases.
+
+    The monitor's divider starts in any of its four states against the data divider, so a word change can
+    sit at any whole number of periods from another; every case is taken. The word lines change over skew
+    about the word change, which comes off every margin by half. Returns one dict a phase select and divider
+    phase with the edges' jump codes (None without a jump), their smallest margins (s) and the choice.
+    """
+    arrival, latency = _table(arrival, "arrival"), _table(latency, "latency")
+    own_phase = np.asarray(own_phase, dtype=float)
+    if own_phase.shape != (arrival.shape[0],) or not np.isfinite(own_phase).all():
+        raise CaptureError(f"own_phase needs one finite value a phase select, got {own_phase.shape}")
+    for name, value in (("rise", rise), ("fall", fall)):
+        if not np.isfinite(value):
+            raise CaptureError(f"the {name} capture instant is not finite")
+    if np.any(np.diff(arrival, axis=1) < 0):
+        raise CaptureError("the delay table goes backwards, so the word change does not move one way")
+    if not (np.isfinite(skew) and skew >= 0):
+        raise CaptureError(f"the word's skew must be a non-negative time, got {skew}")
+    offset = float(fall) - float(rise)
+    if not PERIOD < offset % WORD_PERIOD < 3 * PERIOD:
+        raise CaptureError(f"the capture edges are {offset * 1e12:.1f} ps apart, not about half a word period")
+    change = arrival + latency - float(rise)
+    cases = []
+    for phase in range(arrival.shape[0]):
+        eye = eye_distance(arrival[phase] - own_phase[phase])
+        for divider in range(4):
+            times = change[phase] + divider * PERIOD
+            edges = {0: times, 1: times - offset}
+            jumps = {edge: jump_code(value) for edge, value in edges.items()}
+            worst = {edge: float(word_margin(value).min()) - skew / 2 for edge, value in edges.items()}
+            chosen = choose_edge(jumps, eye)
+            if chosen is None:
+                picked, other = min(worst.values()), max(worst.values())
+            else:
+                picked, other = worst[chosen], worst[1 - chosen]
+            cases.append({"phase": phase, "divider": divider, "jumps": jumps, "margins": worst,
+                          "edge": chosen, "margin": picked, "other": other})
+    return cases
+
+
+def _table(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[1] < 2 or not np.isfinite(values).all():
+        raise CaptureError(f"{name} needs a finite table of phase selects by codes, got shape {values.shape}")
+    return values
+
+
+def word_margin(times):
+    """Distance of each word change from the nearest capture edge, edges at whole word periods."""
+    position = np.mod(np.asarray(times, dtype=float), WORD_PERIOD)
+    return np.minimum(position, WORD_PERIOD - position)
+
+
+def jump_code(times):
+    """First code at which the word change has passed a capture edge (edges at whole word periods), or None."""
+    count = np.floor(np.asarray(times, dtype=float) / WORD_PERIOD)
+    moved = np.flatnonzero(np.diff(count) != 0)
+    return int(moved[0] + 1) if moved.size else None
+
+
+def eye_distance(sampling):
+    """Time from each code's sampling instant to the nearest data sampler instant, a whole UI away."""
+    position = np.mod(np.asarray(sampling, dtype=float), UI)
+    return np.minimum(position, UI - position)
+
+
+def choose_edge(jumps, eye):
+    """The edge whose word does not jump in the span, or the jump farthest from the eye; None when the rule
+    cannot tell the edges apart, since neither jumps and both read clean words."""
+    clear = [edge for edge in (0, 1) if jumps[edge] is None]
+    if len(clear) == 1:
+        return clear[0]
+    if len(clear) == 2:
+        return None
+    distance = {edge: eye[jumps[edge]] for edge in (0, 1)}
+    if distance[0] == distance[1]:
+        return None
+    return max(distance, key=distance.get)
+
+
+def summary(cases):
+    if not cases:
+        raise CaptureError("no capture cases")
+    result = {"capture_margin_ps": min(case["margin"] for case in cases) * 1e12,
+              "other_edge_margin_ps": min(case["other"] for case in cases) * 1e12,
+              "capture_ties": sum(case["edge"] is None for case in cases)}
+    for phase in sorted({case["phase"] for case in cases}):
+        result[f"capture_margin_ph{phase}_ps"] = min(case["margin"] for case in cases
+                                                     if case["phase"] == phase) * 1e12
+    return result
+
+
+def interpolate(points, codes=DELAY_CODES):
+    """A value at every code from {code: value}, linear between the measured codes."""
+    measured = sorted(points)
+    if len(measured) < 2 or measured[0] != 0 or measured[-1] != codes - 1:
+        raise CaptureError(f"codes {measured} do not hold both ends of the span")
+    return np.interp(np.arange(codes), measured, [points[code] for code in measured])
+
+
+def unwrap(values):
+    """Delays known modulo PERIOD, made to grow along the list; the delay grows with the code and spans
+    less than a period."""
+    result = [float(values[0])]
+    for value in values[1:]:
+        value = float(value) % PERIOD + np.floor(result[-1] / PERIOD) * PERIOD
+        while value < result[-1]:
+            value += PERIOD
+        result.append(value)
+    if result[-1] - result[0] >= PERIOD:
+        raise CaptureError(f"the delays span {(result[-1] - result[0]) * 1e12:.1f} ps, a period or more")
+    return result
+
+
+# DECKS
+
+def prelude(title, vdd):
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    return [title, f".option seed={lane.LANE_MISMATCH_SEED}",
+            f'.include "{header}"', f'.include "{netlist}"',
+            *[f'.include "{ROOT / path}"' for path in LEVELS], "",
+            f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+            *lane.clocks([0.0, UI, 2 * UI, 3 * UI]),
+            *[f"xcb{phase} ck{phase} ckb{phase} vdd vss clk_buf" for phase in (0, 90, 180, 270)], ""]
+
+
+def control(vectors, stop, data_file):
+    # The delay bench's integration: with a 2 ps ceiling its code steps are within 0.05 ps of a 0.5 ps run.
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+            "option method=trap reltol=2e-3", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
+            f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end", ""]
+
+
+def schedule(settings, periods=SETTING_PERIODS):
+    """Start time of each setting, and the stop time."""
+    starts = [index * periods * PERIOD for index in range(len(settings))]
+    return starts, len(settings) * periods * PERIOD + PERIOD
+
+
+def code_points(settings, starts, level):
+    """PWL points of one control, changed one UI after each setting's start."""
+    points = [(0.0, level(settings[0]))]
+    for index in range(1, len(settings)):
+        before, after = level(settings[index - 1]), level(settings[index])
+        if before != after:
+            change = starts[index] + UI
+            points += [(change - EDGE / 2, before), (change + EDGE / 2, after)]
+    return points
+
+
+def code_sources(settings, starts, vdd, with_edge):
+    controls = [("mph", bit, lambda setting, bit=bit: setting.phase >> bit & 1) for bit in range(2)]
+    controls += [("mdly", bit, lambda setting, bit=bit: setting.code >> bit & 1) for bit in range(7)]
+    if with_edge:
+        controls += [("medge", None, lambda setting: setting.edge)]
+    lines = ["* CODES"]
+    for name, bit, level in controls:
+        node = name if bit is None else f"{name}{bit}"
+        points = [(time, value * vdd) for time, value in code_points(settings, starts, level)]
+        lines += [f"V{node} {node}s 0 PWL({lane.pwl(points)})", f"R{node} {node}s {node} {CODE_SOURCE_OHMS}"]
+    return lines + [""]
+
+
+def monitor_clock_call():
+    return ("xmck ckb0 ckb90 ckb180 ckb270 mph0 mph1 " + " ".join(f"mdly{bit}" for bit in range(7)) +
+            " ckm vdd vss monitor_clock")
+
+
+def square_wave(start, stop):
+    """Positive monitor input less the common mode: four periods high, four low, edges at start + 4n periods."""
+    level = MONITOR_SWING / 2
+    points, time = [(0.0, level)], start
+    while time < stop:
+        points += [(time - MONITOR_EDGE / 2, level), (time + MONITOR_EDGE / 2, -level)]
+        level, time = -level, time + 4 * PERIOD
+    return points
+
+
+def monitor_input(start, stop):
+    square = square_wave(start, stop)
+    return [f"Vminp minps 0 PWL({lane.pwl([(t, COMMON_MODE + v) for t, v in square])})",
+            f"Vminn minns 0 PWL({lane.pwl([(t, COMMON_MODE - v) for t, v in square])})",
+            "Rminp minps minp 100", "Rminn minns minn 100",
+            "xsam minp minn ckm vss vss vss vss vss vss qm qbm vdd vss sampler_slice"]
+
+
+def demux_call():
+    return ["* DEMUX, data held low: the lane's ck1g6",
+            "xdmx vss vss vss vss ckb0 ckb90 ckb180 ckb270 " + " ".join(f"d{n}" for n in range(16)) +
+            " ck1g6 vdd vss demux",
+            *[f"Cword{n} d{n} 0 {WORD_LOAD}" for n in range(16)], ""]
+
+
+DELAY_VECTORS = [f"v(ckb{phase})" for phase in (0, 90, 180, 270)] + ["v(ckm)"]
+
+
+def delay_deck(settings, vdd, data_file):
+    """The monitor clock with its lane loads on ckm: the monitor sampler and the capture's clock buffer."""
+    starts, stop = schedule(settings)
+    lines = [*prelude("METRA monitor clock, both edges at a few codes", vdd),
+             *code_sources(settings, starts, vdd, with_edge=False),
+             monitor_clock_call(),
+             *monitor_input(4 * PERIOD + PERIOD / 2, stop),
+             "xload ckm lck vdd vss clk_buf", "",
+             *control(DELAY_VECTORS, stop, data_file)]
+    return "\n".join(lines), starts, stop
+
+
+# FLOPS OF THE 1:4
+# Data net, clock net and edge (True rising); the divider's two flops take the falling edge of lck.
+FLOPS = {"retime": ("qm", "xcap.lckb", True), "shift0": ("xcap.r", "xcap.lck", True),
+         "half1": ("xcap.s0", "xcap.lckb", True), "shift1": ("xcap.h1", "xcap.lck", True),
+         "half2": ("xcap.s1", "xcap.lckb", True), "shift2": ("xcap.h2", "xcap.lck", True),
+         "half3": ("xcap.s2", "xcap.lckb", True), "shift3": ("xcap.h3", "xcap.lck", True),
+         **{f"load{bit}": (f"xcap.s{3 - bit}", "xcap.ckw", True) for bit in range(4)},
+         "divider_a": ("xcap.xdivider.bd4", "xcap.lck", False), "divider_b": ("xcap.xdivider.ad4", "xcap.lck", False)}
+FLOP_PERIODS = {"xcap.ckw": WORD_PERIOD}
+CHAIN_VECTORS = sorted({"v(ckm)", "v(qm)", "v(ck1g6)", "v(xcap.ckc)", *[f"v(xcap.w{bit})" for bit in range(4)],
+                        *[f"v({net})" for data, clock, _ in FLOPS.values() for net in (data, clock)]})
+
+
+def chain_deck(vdd, data_file):
+    """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high."""
+    stop = CHAIN_PERIODS * PERIOD
+    switch = EDGE_SWITCH_PERIODS * PERIOD
+    lines = ["METRA monitor 1:4 and capture on clean clocks", f".option seed={lane.LANE_MISMATCH_SEED}",
+             f'.include "{lane.setting("SIGNOFF_HEADER")}"', f'.include "{lane.setting("SIGNOFF_NETLIST")}"',
+             *[f'.include "{ROOT / path}"' for path in LEVELS], "",
+             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLOCKS: ckm through the monitor clock's own output buffer, ck1g6 from its source",
+             f"Vckm ckms 0 PULSE(0 {{vdd}} {MONITOR_CLOCK_DELAY:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
+             f"{PERIOD / 2 - lane.CLOCK_EDGE:.6e} {PERIOD:.6e})",
+             f"Rckm ckms ckmi {lane.CLOCK_SOURCE_OHMS}", "xckm ckmi ckm vdd vss clk_buf",
+             f"Vck1g6 ck1g6s 0 PULSE(0 {{vdd}} {2.5 * PERIOD:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
+             f"{WORD_PERIOD / 2 - lane.CLOCK_EDGE:.6e} {WORD_PERIOD:.6e})",
+             f"Rck1g6 ck1g6s ck1g6 {lane.CLOCK_SOURCE_OHMS}", "",
+             # Input edges half a period from the sampling instants
+             *monitor_input(MONITOR_CLOCK_DELAY + PERIOD / 2, stop),
+             f"Vmedge medges 0 PWL(0 0 {switch:.6e} 0 {switch + EDGE:.6e} {{vdd}})",
+             f"Rmedge medges medge {CODE_SOURCE_OHMS}",
+             "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
+             *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",
+             *control(CHAIN_VECTORS, stop, data_file)]
+    return "\n".join(lines), switch, stop
+
+
+LOAD_VECTORS = ["v(ckb0)", "v(ck1g6)"]
+LOAD_PERIODS = 5
+
+
+def load_deck(vdd, data_file):
+    """The demux on the lane clocks, for the data word's load edge against the ckb0 grid."""
+    stop = LOAD_PERIODS * PERIOD
+    lines = [*prelude("METRA data word load edge", vdd), *demux_call(),
+             "* the capture's clock select on ck1g6", "xedge ck1g6 vss ckc vdd vss clk_sel", "",
+             *control(LOAD_VECTORS, stop, data_file)]
+    return "\n".join(lines), stop
+
+
+def subcircuit_names(text):
+    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+
+
+def check_cells():
+    present = subcircuit_names(Path(lane.setting("SIGNOFF_NETLIST")).read_text())
+    missing = [cell for cell in CELLS if cell not in present]
+    if missing:
+        raise CaptureError(f"the netlist lacks {', '.join(missing)}")
+
+
+def simulate(folder, name, text, vectors, stop):
+    data = folder / f"{name}.data"
+    text = text.replace("DATA_FILE", data.name)
+    try:
+        lane.run(folder, name, text, [data])
+        wave = measure.read_wrdata(data, vectors)
+    except (LaneError, measure.MeasureError) as error:
+        raise CaptureError(str(error)) from error
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise CaptureError(f"{name}: the run ends at {wave['time'][-1] * 1e12:.1f} ps, short of {stop * 1e12:.0f} ps")
+    return wave
+
+
+# WAVEFORM MEASUREMENT
+
+def last_before(edges, times, limit, what):
+    """For each time, the index of the last edge before it, which must lie within limit."""
+    edges, times = np.asarray(edges, dtype=float), np.atleast_1d(np.asarray(times, dtype=float))
+    index = np.searchsorted(edges, times, side="right") - 1
+    if np.any(index < 0) or np.any(times - edges[np.maximum(index, 0)] > limit):
+        raise CaptureError(f"no {what} within {limit * 1e12:.0f} ps before {times[0] * 1e12:.1f} ps")
+    return index
+
+
+def falling_edges(time, values, level):
+    return demux_bench.crossings(time, values, level, -1)
+
+
+def word_changes(time, lines, vdd, last=False):
+    """Instants where the word changes: the first crossing on any word line (or the last, with last), the
+    crossings within SAME_EDGE of each other taken as one change."""
+    every = np.sort(np.concatenate([demux_bench.crossings(time, values, vdd / 2) for values in lines]))
+    if every.size == 0:
+        return every
+    starts = np.flatnonzero(np.diff(every) > SAME_EDGE) + 1
+    return every[np.concatenate((starts - 1, [every.size - 1]))] if last else every[np.concatenate(([0], starts))]
+
+
+def state(time, values, when, vdd):
+    return bool(np.interp(when, time, values) > vdd / 2)
+
+
+def inside(times, window):
+    times = np.asarray(times)
+    return times[(times >= window[0]) & (times < window[1])]
+
+
+def grid_offset(grid, edges):
+    """Each edge's time after the last ckb0 edge."""
+    edges = np.atleast_1d(edges)
+    return edges - grid[last_before(grid, edges, PERIOD * 1.01, "ckb0 edge")]
+
+
+def delay_points(wave, settings, starts, vdd):
+    """{(phase, code): (rising, falling)} ckm edges after the ckb0 grid, and each phase's own ckb edge."""
+    time, level = wave["time"], vdd / 2
+    grid = rising_edges(time, wave["v(ckb0)"], level)
+    rising, falling = rising_edges(time, wave["v(ckm)"], level), falling_edges(time, wave["v(ckm)"], level)
+    points = {}
+    for setting, start in zip(settings, starts):
+        change = start + UI
+        next_change = start + SETTING_PERIODS * PERIOD + UI
+        window = (change + CODE_SETTLE + IN_FLIGHT, next_change - PERIOD / 2 - EXIT_GUARD)
+        edges = inside(rising, window)
+        if edges.size == 0:
+            raise CaptureError(f"setting {setting}: no clean monitor clock edge")
+        after = falling[np.searchsorted(falling, edges)]
+        high = after - edges
+        if np.any(high > PERIOD) or np.ptp(high) > STEADY:
+            raise CaptureError(f"setting {setting}: the monitor clock's high time is not steady")
+        offsets = grid_offset(grid, edges)
+        if np.ptp(offsets) > STEADY:
+            raise CaptureError(f"setting {setting}: the monitor clock moves {np.ptp(offsets) * 1e12:.2f} ps "
+                               "within one setting")
+        points[(setting.phase, setting.code)] = (float(offsets.mean()), float(offsets.mean() + high.mean()))
+    own = np.array([float(np.median(grid_offset(grid, rising_edges(time, wave[f"v(ckb{phase})"], level)[1:])))
+                    for phase in (0, 90, 180, 270)])
+    return points, own
+
+
+def chain_points(wave, switch, vdd):
+    """Latency from the newest decision's ckm edge to the word change, ckm's high time, the capture edges
+    after the data load edge with medge 0 and 1, the load edge after the ckb0 grid, and the words checked."""
+    time, level = wave["time"], vdd / 2
+    clock = rising_edges(time, wave["v(ckm)"], level)
+    high = falling_edges(time, wave["v(ckm)"], level)
+    local = rising_edges(time, wave["v(xcap.lck)"], level)
+    loads = rising_edges(time, wave["v(xcap.ckw)"], level)
+    word_clock = rising_edges(time, wave["v(ck1g6)"], level)
+    capture = rising_edges(time, wave["v(xcap.ckc)"], level)
+    lines = [wave[f"v(xcap.w{bit})"] for bit in range(4)]
+    if word_clock.size < 2 or loads.size < 2 or clock.size < 8:
+        raise CaptureError(f"{word_clock.size} ck1g6, {loads.size} word and {clock.size} monitor clock edges")
+
+    latencies = []
+    for change, settled in zip(word_changes(time, lines, vdd), word_changes(time, lines, vdd, last=True)):
+        load = loads[last_before(loads, change, PERIOD / 2, "monitor word clock edge")[0]]
+        shift = local[last_before(local, load, PERIOD, "local monitor clock edge")[0]]
+        newest = last_before(clock, shift, PERIOD / 2, "monitor clock edge")[0] - 1
+        if newest < 3:
+            continue
+        expected = [state(time, wave["v(qm)"], clock[index + 1], vdd) for index in range(newest - 3, newest + 1)]
+        held = [state(time, values, change + PERIOD / 4, vdd) for values in lines]
+        if expected != held:
+            raise CaptureError(f"the word at {change * 1e12:.1f} ps holds {_bits(held)}, the decisions were "
+                               f"{_bits(expected)} (m0 first)")
+        latencies.append((change - clock[newest], settled - clock[newest]))
+    if not latencies:
+        raise CaptureError("no word from four decisions")
+    early, late = min(first for first, _ in latencies), max(last for _, last in latencies)
+    if late - early > SAME_EDGE:
+        raise CaptureError(f"the word lines change over {(late - early) * 1e12:.2f} ps")
+
+    delays = {}
+    for edge, window in ((0, (2 * PERIOD, switch)), (1, (switch + PERIOD, time[-1]))):
+        edges = inside(capture, window)
+        if edges.size == 0:
+            raise CaptureError(f"no capture edge with medge {edge}")
+        delay = edges - word_clock[last_before(word_clock, edges, WORD_PERIOD, "ck1g6 rising edge")]
+        if np.ptp(delay) > STEADY:
+            raise CaptureError(f"the capture edge with medge {edge} moves {np.ptp(delay) * 1e12:.2f} ps")
+        delays[edge] = float(delay.mean())
+    steady = clock[(clock > 2 * PERIOD) & (clock < time[-1] - PERIOD)]
+    high_time = float(np.mean(high[np.searchsorted(high, steady)] - steady))
+    setup, hold = flop_slacks(wave, vdd)
+    return (early + late) / 2, late - early, high_time, delays[0], delays[1], len(latencies), setup, hold
+
+
+def flop_slacks(wave, vdd):
+    """Smallest setup and hold slack over the 1:4's flops, in s, from the data changes after the first two
+    periods and the flop's first clock edge; the flop's own setup and hold are the demux bench's."""
+    time, level = wave["time"], vdd / 2
+    setups, holds = [], []
+    for name, (data, clock, rising) in FLOPS.items():
+        edges = demux_bench.crossings(time, wave[f"v({clock})"], level, 1 if rising else -1)
+        if edges.size < 2:
+            raise CaptureError(f"flop {name}: its clock has {edges.size} edges")
+        edges = np.append(edges, edges[-1] + FLOP_PERIODS.get(clock, PERIOD))
+        changes = demux_bench.crossings(time, wave[f"v({data})"], level)
+        changes = changes[changes > max(2 * PERIOD, edges[0])]
+        if changes.size == 0:
+            raise CaptureError(f"flop {name}: its data never changes")
+        try:
+            setup, hold = demux_bench.flop_slack(changes, edges, demux_bench.FLOP_SETUP, demux_bench.FLOP_HOLD)
+        except measure.MeasureError as error:
+            raise CaptureError(f"flop {name}: {error}") from None
+        setups.append(setup)
+        holds.append(hold)
+    return min(setups), min(holds)
+
+
+def load_point(wave, vdd):
+    """The data word's load edge after the ckb0 grid, modulo a period."""
+    time, level = wave["time"], vdd / 2
+    grid = rising_edges(time, wave["v(ckb0)"], level)
+    loads = rising_edges(time, wave["v(ck1g6)"], level)
+    loads = loads[loads > grid[0]]
+    if loads.size == 0:
+        raise CaptureError("ck1g6 has no rising edge")
+    return float(np.mod(grid_offset(grid, loads), PERIOD).mean())
+
+
+def _bits(states):
+    return "".join(str(int(value)) for value in states)
+
+
+def delay_settings():
+    return [Setting(phase, code) for phase in range(PHASES) for code in TABLE_CODES if phase == 0 or code in ENDS]
+
+
+def build_timing(points, own_phase, chain, load):
+    latency_clean, skew, high_clean, rise, fall, words, setup, hold = chain
+    arrival = np.zeros((PHASES, DELAY_CODES))
+    latency = np.zeros((PHASES, DELAY_CODES))
+    for phase in range(PHASES):
+        codes = sorted(code for select, code in points if select == phase)
+        rising = unwrap([points[(phase, code)][0] for code in codes])
+        high = [points[(phase, code)][1] - points[(phase, code)][0] for code in codes]
+        arrival[phase] = interpolate(dict(zip(codes, rising)))
+        latency[phase] = latency_clean + interpolate(dict(zip(codes, high))) - high_clean
+    return Timing(arrival=arrival, own_phase=np.asarray(own_phase), latency=latency, skew=skew, rise=rise,
+                  fall=fall, load=load, measured=points, words_checked=words, setup_slack=setup, hold_slack=hold)
+
+
+def capture_timing(folder, vdd):
+    check_cells()
+    folder = Path(folder)
+    settings = delay_settings()
+    text, starts, stop = delay_deck(settings, vdd, "DATA_FILE")
+    points, own_phase = delay_points(simulate(folder, "capture_delay", text, DELAY_VECTORS, stop), settings, starts,
+                                     vdd)
+    text, switch, stop = chain_deck(vdd, "DATA_FILE")
+    chain = chain_points(simulate(folder, "capture_chain", text, CHAIN_VECTORS, stop), switch, vdd)
+    text, stop = load_deck(vdd, "DATA_FILE")
+    load = load_point(simulate(folder, "capture_load", text, LOAD_VECTORS, stop), vdd)
+    return build_timing(points, own_phase, chain, load)
+
+
+def capture_figures(folder, vdd):
+    """Capture margin of the chosen edge over every phase select and code, on the transistor timing at the corner."""
+    timing = capture_timing(folder, vdd)
+    cases = margin_cases(timing.arrival, timing.latency, timing.load + timing.rise, timing.load + timing.fall,
+                         timing.own_phase, timing.skew)
+    result = summary(cases)
+    result.update({"monitor_latency_ps": float(timing.latency.mean()) * 1e12,
+                   "monitor_latency_spread_ps": float(np.ptp(timing.latency)) * 1e12,
+                   "monitor_word_skew_ps": timing.skew * 1e12,
+                   "capture_rise_ps": timing.rise * 1e12,
+                   "capture_fall_ps": timing.fall * 1e12,
+                   "capture_load_ps": timing.load * 1e12,
+                   "capture_setup_slack_ps": timing.setup_slack * 1e12,
+                   "capture_hold_slack_ps": timing.hold_slack * 1e12,
+                   "capture_codes_measured": len(timing.measured),
+                   "capture_words_checked": timing.words_checked})
+    return result
+
+
+def capture_parameters(figures):
+    """The parameter file's monitor_latency_s and capture_s from capture_figures' result."""
+    try:
+        return {"monitor_latency_s": figures["monitor_latency_ps"] * 1e-12,
+                "capture_s": [figures["capture_rise_ps"] * 1e-12, figures["capture_fall_ps"] * 1e-12]}
+    except KeyError as error:
+        raise CaptureError(f"the capture figures lack {error}") from None
+
+
+# FULL SWEEP
+# Every phase select, code and edge on transistors, the captured word read at each capture edge. About
+# a CPU minute a setting, so it runs outside CI and can be split by phase select and code.
+
+SWEEP_PERIODS = 14
+# A word change follows a falling edge of ckm by about 100 ps, so one that leaves the capture by 80 ps after
+# the next code change came from a ckm edge that left the line before it.
+CHANGE_AFTER_CODE = 80e-12
+SWEEP_VECTORS = ["v(ckm)", "v(xcap.ckc)", *[f"v(xcap.w{bit})" for bit in range(4)], *[f"v(m{bit})" for bit in range(4)]]
+
+
+def sweep_deck(settings, vdd, data_file):
+    starts, stop = schedule(settings, SWEEP_PERIODS)
+    lines = [*prelude("METRA monitor capture sweep", vdd), *demux_call(),
+             *code_sources(settings, starts, vdd, with_edge=True),
+             monitor_clock_call(),
+             *monitor_input(4 * PERIOD + PERIOD / 2, stop),
+             "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
+             *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",
+             *control(SWEEP_VECTORS, stop, data_file)]
+    return "\n".join(lines), starts, stop
+
+
+def sweep_points(wave, settings, starts, vdd, periods=SWEEP_PERIODS):
+    """Each setting's capture edges: time since the last word change, time to the next, and whether the
+    captured word is the one at the flop's input."""
+    time = wave["time"]
+    words = [wave[f"v(xcap.w{bit})"] for bit in range(4)]
+    captured = [wave[f"v(m{bit})"] for bit in range(4)]
+    changes = word_changes(time, words, vdd)
+    capture = rising_edges(time, wave["v(xcap.ckc)"], vdd / 2)
+    rows = []
+    for setting, start in zip(settings, starts):
+        window = (start + UI + CODE_SETTLE + IN_FLIGHT, start + periods * PERIOD + UI + CHANGE_AFTER_CODE)
+        clean = inside(changes, window)
+        for edge in inside(capture, (clean[0], clean[-1])) if clean.size > 1 else []:
+            before, after = clean[clean < edge][-1], clean[clean > edge][0]
+            expected = [state(time, values, edge - 1e-12, vdd) for values in words]
+            held = [state(time, values, edge + PERIOD, vdd) for values in captured]
+            rows.append({"phase": setting.phase, "code": setting.code, "edge": setting.edge,
+                         "after_change_ps": (edge - before) * 1e12, "before_change_ps": (after - edge) * 1e12,
+                         "correct": expected == held})
+        if not any(row["phase"] == setting.phase and row["code"] == setting.code and row["edge"] == setting.edge
+                   for row in rows):
+            raise CaptureError(f"setting {setting}: no capture edge between two clean word changes")
+    return rows
+
+
+def sweep_summary(rows):
+    """Per phase select and edge: the code where the captured word's age wraps (a jump), the smallest
+    margin, and the wrong captures; then the rule's choice per phase select."""
+    result, chosen = {}, []
+    for phase in sorted({row["phase"] for row in rows}):
+        margins, jumps = {}, {}
+        for edge in (0, 1):
+            own = sorted((row for row in rows if row["phase"] == phase and row["edge"] == edge),
+                         key=lambda row: row["code"])
+            if not own:
+                raise CaptureError(f"phase select {phase}: no captures with medge {edge}")
+            ages = np.array([row["after_change_ps"] for row in own])
+            wraps = np.flatnonzero(np.diff(ages) < -2 * PERIOD * 1e12)
+            jumps[edge] = own[wraps[0] + 1]["code"] if wraps.size else None
+            margins[edge] = min(min(row["after_change_ps"], row["before_change_ps"]) for row in own)
+            result[f"sweep_wrong_ph{phase}_e{edge}"] = sum(not row["correct"] for row in own)
+            result[f"sweep_margin_ph{phase}_e{edge}_ps"] = margins[edge]
+            result[f"sweep_jump_ph{phase}_e{edge}"] = -1 if jumps[edge] is None else jumps[edge]
+        clear = [edge for edge in (0, 1) if jumps[edge] is None]
+        chosen.append(margins[clear[0]] if len(clear) == 1 else min(margins.values()))
+    result["sweep_capture_margin_ps"] = min(chosen)
+    return result
+
+
+def run_sweep(folder, vdd, phases, codes):
+    check_cells()
+    settings = [Setting(phase, code, edge) for phase in phases for edge in (0, 1) for code in codes]
+    text, starts, stop = sweep_deck(settings, vdd, "DATA_FILE")
+    wave = simulate(Path(folder), "capture_sweep", text, SWEEP_VECTORS, stop)
+    rows = sweep_points(wave, settings, starts, vdd)
+    table = ["phase,code,medge,after_change_ps,before_change_ps,correct"]
+    table += [f"{row['phase']},{row['code']},{row['edge']},{row['after_change_ps']:.2f},"
+              f"{row['before_change_ps']:.2f},{int(row['correct'])}" for row in rows]
+    (Path(folder) / "capture_sweep.csv").write_text("\n".join(table) + "\n")
+    return sweep_summary(rows)
+
+
+def code_list(text):
+    codes = sorted({int(word) for word in text.split(",")})
+    if not codes or codes[0] < 0 or codes[-1] >= DELAY_CODES:
+        raise CaptureError(f"codes must lie in 0 to {DELAY_CODES - 1}: {text}")
+    return codes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="every phase select, code and edge on transistors")
+    parser.add_argument("--phases", default="0,1,2,3", help="phase selects of the sweep")
+    parser.add_argument("--codes", default=f"0-{DELAY_CODES - 1}", help="delay codes of the sweep, a list or a range")
+    options = parser.parse_args(argv)
+    folder = Path(lane.setting("SIGNOFF_DIR"))
+    vdd = float(lane.setting("SIGNOFF_VDD"))
+    if options.sweep:
+        first, _, last = options.codes.partition("-")
+        codes = list(range(int(first), int(last) + 1)) if last else code_list(options.codes)
+        phases = code_list(options.phases)
+        if phases[-1] >= PHASES:
+            raise CaptureError(f"phase selects must lie in 0 to {PHASES - 1}: {options.phases}")
+        result = run_sweep(folder, vdd, phases, code_list(",".join(map(str, codes))))
+    else:
+        result = capture_figures(folder, vdd)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, measure.MeasureError, ValueError) as error:
+        print(f"monitor_capture: {error}", file=sys.stderr)
+        sys.exit(1)

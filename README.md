@@ -1,6 +1,6 @@
 # METRA
 
-METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G optical module, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 110 °C junction. Photocurrent from a PIN photodiode arrives over an organic-package trace at a regulated-cascode shunt-feedback TIA. Three active-feedback Cherry-Hooper stages with no peaking give just enough gain for four quarter-rate StrongARM samplers to do the large-signal work, and a transistor 1:4 demux hands 16 bits at 1.6 GHz to the logic. A constant-gm bias holds every gain stage's gm times R over the resistor spread, and a fifth StrongARM on a phase-selected, 7-bit delayed clock is the eye monitor. A Wiener model fitted from block runs at each corner states the eye, the error rate and the sensitivity.
+METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G optical module, designed at transistor level on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 110 °C junction. Photocurrent from a PIN photodiode arrives over an organic-package trace at a regulated-cascode shunt-feedback TIA. Three active-feedback Cherry-Hooper stages with no peaking give just enough gain for four quarter-rate StrongARM samplers to do the large-signal work, and a transistor 1:4 demux hands 16 bits at 1.6 GHz to the logic. A constant-gm bias holds every gain stage's gm times R over the resistor spread, and a fifth StrongARM on a phase-selected, 7-bit delayed clock is the eye monitor. A Wiener model fitted from block runs at each corner states the eye, the error rate and the sensitivity, and real-number SystemVerilog models read its parameters, so that the logic (PRBS checker, offset calibration, AGC, eye scan and bring-up sequencer) trains the lane on the model of its corner before the transistor lane runs on the codes it found.
 
 ```
  photodiode  pad   trace 25 ohm       TIA halves           S2D               Cherry-Hooper x3        samplers           demux
@@ -9,24 +9,25 @@ METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G
                                   │                       offset pair ◄── DCOC ◄────────────┘  ├► SA2 + SR │   @ 1.6 GHz
         mean-current loop ────────┘                                                            ├► SA3 + SR ┘
    constant-gm bias ─► TIA, S2D, chain                                                         └► monitor SA ◄─ phase select ◄─ 7-bit delay ◄─ mph, mdly
+   signal TIA ─► detector ─► comparator ─► det                  logic: 1:2 ─► 32b @ 800 MHz, PRBS7/31, offset_cal, agc_loop, eye_scan, bringup_seq, regs
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junctions and estimated wire loads) or from the model fitted to it, and names its bench and the corner of its worst value. They are from one whole `signoff run signoff/metra.toml`, the run that CI makes, except the `loops` rows, which come from `signoff sim` runs of the same bench after its reference-pin fix (see `doc/failures.rst`).
+Every figure below comes from the schematic (transistors with junctions and estimated wire loads) or from the model fitted to it, and names its bench and the corner of its worst value. The lane, model, monitor, overload, offset, logic and reset rows come from `signoff sim` runs of those benches made after the last change to the design, and the datasheet names each run; the others are from the last whole `signoff run signoff/metra.toml`, except the `loops` rows, which come from `signoff sim` runs of the same bench after its reference-pin fix (see `doc/failures.rst`). CI repeats every one of them.
 
 | Figure | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 100 uApp, through pad and trace | 0 | 0 of 176 bits at each corner | typical, slow, fast | `lane` | schematic |
-| Eye height at the sampler input | at least 60 mVppd | 185 mVppd (426 at typical) | slow | `lane` | schematic |
-| Eye width at the sampler input | at least 0.55 UI | 0.792 UI (0.851 at typical) | fast | `lane` | schematic |
-| Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.340 pJ/bit (0.451 at fast) | typical | `lane` | schematic |
-| Model against transistor eye height, same bits and phase | at most 20 % | 17.3 % (4.0 at slow, 12.8 at fast) | typical | `lane` | model and schematic |
-| Sampling phase against the transistor eye's centre | | -0.068 UI | fast | `lane` | schematic |
-| Slow-loop drift over the sent bits | at most 1 mV | 0.021 mV | fast | `lane` | schematic |
-| Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 192 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
-| Model error rate at 100 uApp, best phase, worst sampler | at most 1e-12 | 1e-5.3 at slow, missed (1e-12.8 typical, 1e-13.7 fast) | slow | `model` | model, 7.24 uArms and 0.5 ps rms assumed |
-| Model sensitivity at 1e-12 (stretch) | at most 60 uApp | 175 uApp (96 at typical) | slow | `model` | model, same noise and jitter |
+| PRBS7 bit errors at 100 uApp, through pad and trace, on the logic's trims, AGC code and phase | 0 | 0 of 176 bits at each corner | typical, slow, fast | `lane` | schematic |
+| Eye height at the sampler input | at least 60 mVppd | 183.6 mVppd (426.6 at typical) | slow | `lane` | schematic |
+| Eye width at the sampler input | at least 0.55 UI | 0.790 UI (0.855 at typical) | fast | `lane` | schematic |
+| Energy per bit, every supply and the reference | at most 0.8 pJ/bit | 0.345 pJ/bit (0.457 at fast) | typical | `lane` | schematic |
+| Model against transistor eye height, same bits and phase | at most 20 % | 15.6 % (3.9 at slow, 13.7 at fast) | typical | `lane` | model and schematic |
+| Sampling phase from the logic's eye scan, against the transistor eye's centre | | -0.094 UI (-0.063 typical, 0.002 slow) | fast | `lane` | schematic |
+| Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
+| Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
+| Model error rate at 100 uApp, best phase, worst sampler at the logic's trim | at most 1e-12 | 1e-5.8 at slow, missed (1e-13.9 typical, 1e-15.0 fast) | slow | `lane` (its model part) | model, 7.24 uArms and 0.5 ps rms assumed |
+| Model sensitivity at 1e-12 (stretch) | at most 60 uApp | 168 uApp (91 at typical) | slow | `lane` (its model part) | model, same noise and jitter |
 | Input-referred noise to 19.2 GHz, front end into CH1 (stretch) | at most 3.5 uArms | 4.42 uArms (4.03 at typical) | slow | `noise` | schematic |
 | TIA with S2D, transimpedance | at least 48 dBOhm | 49.71 dBOhm | slow | `tia` | schematic |
 | TIA with S2D, -3 dB bandwidth | at least 16 GHz | 16.63 GHz (16.62 with doubled TIA wire loads) | slow | `tia` | schematic |
@@ -36,7 +37,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Lane's low-frequency corner and its peaking, both loops closed | at most 1 MHz and 1 dB | 0.85 MHz, 0.37 dB | fast, slow | `loops` | schematic |
 | Sampler-input DC settled to 1 mV after a light step from dark to 50.4 uA and to 0.5 mA | at most 20 us | 10.7 and 13.3 us | slow | `loops` | schematic |
 | Sampler-input DC shift, dark to 0.5 mA mean | at most 1 mV | 0.10 mV | slow | `loops` | schematic |
-| IP capacitors of one lane, wire loads excluded | at most 100 pF | 68.3 pF | | `tests/test_capacitors.py` | netlists |
+| IP capacitors of one lane, wire loads excluded | at most 100 pF | 71.6 pF | | `tests/test_capacitors.py` | netlists |
 | Cherry-Hooper chain, gain | at least 16 dB | 20.3 dB | slow | `amp` | schematic |
 | Cherry-Hooper chain, -3 dB bandwidth | at least 22 GHz | 25.2 GHz | slow | `amp` | schematic |
 | Each stage's bandwidth with its real load, peaking | at least 36 GHz, at most 0.1 dB | 38.4 GHz (CH1), 0 dB | slow | `amp` | schematic |
@@ -46,8 +47,16 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Monitor delay span, each phase select | at least 39.06 ps (1 UI), and 78.125 ps (2 UI) | 99.3 ps | fast | `delay` | schematic |
 | Monitor delay steps that go backwards | none | 0 | every corner | `delay` | schematic |
 | Largest monitor delay step | at most 3 ps | 1.71 ps | slow | `delay` | schematic |
+| Monitor threshold each side of zero | at least 300 mV | 359.8 mV | typical | `monitor` | schematic |
+| Largest monitor threshold step, reversals | at most 4 mV, none | 3.20 mV, 0 | fast | `monitor` | schematic |
+| Monitor capture margin of the chosen edge | at least 20 ps | -2.5 ps, missed (16.6 typical, 19.4 fast) | slow | `monitor` | schematic and arithmetic |
+| Logic bench: failed checks and assertions, one RTL around the three corner models | none | 0 of 192 checks in 27 cases | typical, slow, fast | `logic` | model |
+| Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
+| Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.75 mV (the monitor), 150 | typical | `offset` | schematic with the logic's codes |
+| TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.817 UI | slow | `overload` | schematic |
+| TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
 
-The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, with the trims and AGC at code 0 and the sampling phase at the model's eye centre. The trims, AGC and phase that the logic will find on the model come with the logic. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
+The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, and runs on the trims, AGC code and sampling phase that the logic found on the model of its corner. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
 ![Lane eye at the sampler input at typical, transistors with the model over it](doc/img/model_eye_overlay_typical.png)
 
@@ -69,8 +78,10 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 | Run the tests: build, measurement tests, the whole sign-off, then the open list | `make check` |
 | Run each block's shortest bench, the model and the lane at the four crossings, and tabulate them | `make -j4 crossings` |
 | Redraw the datasheet's plots from a whole sign-off run | `make plots` |
+| Regenerate the real-number models' parameter files (`rnm/params/`) | `make model-params` |
+| Run the monitor's capture on transistors at every setting (about 39 CPU hours a corner) | `make monitor-sweep` |
 
-`.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`.
+`.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`, `monitor`, `overload`, `offset`, `logic`, `reset`. The logic benches need Icarus Verilog (`iverilog`, `vvp`), and the tests also run Verilator's lint and Yosys.
 
 ## Layout of the repository
 
@@ -79,7 +90,10 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 | `cells/` | leaf cells as xschem schematics, and the device symbols they use (`cells/sym/`) |
 | `spice/` | hand-written levels above the leaves: front end, amplifier chain, sampler slice, demux, monitor clock, lane |
 | `benches/` | ngspice benches, and the bench parts (photodiode, trace) in `benches/parts/` |
-| `metra/` | the leaf netlister, the block characterisation and fitted model, the lane, demux and delay benches, the channel and the measurement code |
+| `metra/` | the leaf netlister, the block characterisation and fitted model, the parameter file writer, the benches' scripts, the channel and the measurement code |
+| `rtl/` | the logic, synthesisable SystemVerilog, one module a file (`doc/logic.rst`) |
+| `rnm/` | real-number SystemVerilog models of the lane, and each corner's parameter file (`rnm/params/`, generated by `make model-params`) |
+| `tb/` | SystemVerilog testbenches: the logic bench, the reset test, the offset calibration's bench and unit benches |
 | `tests/` | tests of the measurement code, the model, the channel, the netlists and the capacitor budget; planted faults in `tests/cases/` |
 | `signoff/` | sign-off configuration, locked limits and the open list |
 | `doc/` | datasheet, design review, design failures, plots and their scripts |
