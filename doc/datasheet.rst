@@ -170,7 +170,7 @@ and the clock carries 0.5 ps rms of jitter. Each data sampler's offset and trim 
 lane's own mismatch draw. The error rate is an estimate from the model at the best phase and the
 worst sampler, with that noise and jitter; a transient run proves no low error rate.
 
-.. list-table:: Bench ``model``, model fitted to the schematic
+.. list-table:: The model fitted to the schematic, read at the trims the logic found (the ``lane`` runs of the lane table, model part; bench ``model`` makes the same fit)
    :header-rows: 1
 
    * - Figure
@@ -179,19 +179,19 @@ worst sampler, with that noise and jitter; a transient run proves no low error r
      - Fast
      - Limit
    * - Eye height, noise-free PRBS7 at 100 uApp (mVppd)
-     - 501
-     - 192
-     - 553
+     - 494.3
+     - 190.7
+     - 545.1
      - at least 60
    * - Eye width (UI)
-     - 0.878
+     - 0.879
      - 0.884
      - 0.828
      - at least 0.55
    * - Swing at the sampler input (mVpp)
-     - 387
+     - 393
      - 361
-     - 386
+     - 393
      -
    * - Input-referred noise assumed, to 19.2 GHz (uArms)
      - 5.18
@@ -199,42 +199,48 @@ worst sampler, with that noise and jitter; a transient run proves no low error r
      - 4.72
      -
    * - log10 error rate at 100 uApp
-     - -12.8
-     - -5.3
-     - -13.7
+     - -13.9
+     - -5.8
+     - -15.0
      - at most -12 (project row)
    * - Sensitivity at 1e-12 (uApp)
-     - 96
-     - 175
-     - 92
+     - 91
+     - 168
+     - 87
      - at most 60 (stretch)
    * - Transimpedance to the sampler input at DC (kOhm)
-     - 5.59
-     - 3.34
-     - 6.16
+     - 5.49
+     - 3.31
+     - 6.03
      -
-   * - Data sampler offsets, lane's draw (mV)
-     - -5.8, 5.3, 11.0, -5.0
-     - -6.5, 3.9, 11.0, -4.4
-     - -5.4, 6.4, 11.3, -5.9
+   * - Data sampler offsets at trim 0, lane's draw (mV)
+     - -9.5, -2.8, -4.5, -3.3
+     - -9.5, -2.3, -3.5, -1.4
+     - -9.8, -3.1, -5.3, -4.4
      -
    * - Trim step (mV a code)
-     - 2.9
-     - 1.0 to 1.1
-     - 4.5
+     - 2.8 to 2.9
+     - 0.9 to 1.1
+     - 4.4 to 4.5
      -
 
-At slow the model's error rate at 100 uApp is 1e-5.3, far from 1e-12. The whole lane's noise
+The offsets are trip points against 0 V at the sampler input. Calibration runs with ``cal`` high, so
+the logic trims each sampler to the level the sampler input rests at with no signal (5.9 mV at fast,
+for example), and the error rate is read at those trims.
+
+At slow the model's error rate at 100 uApp is 1e-5.8, far from 1e-12. The whole lane's noise
 referred to the input is 7.24 uArms there, well above the 4.42 uArms of the front end alone
 (``noise``), because the chain's noise counts too and because a brick wall at 19.2 GHz keeps noise
 that the slow corner's own roll-off removes. With the noise the samplers themselves see, over the
-whole band and referred back through the DC gain, the estimate is 1e-7.8. The slow eye would need
-about 4.1 uArms for 1e-12. Its attempts are recorded in ``doc/attempts``.
+whole band and referred back through the DC gain, the estimate is 1e-8.7. The slow eye would need
+about 4.1 uArms for 1e-12. Its attempts are recorded in ``doc/attempts``. The bathtub below is drawn
+at trim 0, with the offsets in its legend (lane run at slow, model part); at the logic's trims the
+worst sampler's rate at the best phase is 1e-5.8.
 
 .. image:: img/model_bathtub_slow.png
 
 The transimpedance from the photodiode to the TIA output at AGC codes 0, 1, 3, 7 and 15 is 50.8,
-46.8, 43.2, 39.8 and 36.2 dBOhm at typical (``model``), steps of 4.1, 3.6, 3.4 and 3.5 dB.
+46.8, 43.3, 39.9 and 36.4 dBOhm at typical (``lane``, model part), steps of 4.0, 3.5, 3.4 and 3.5 dB.
 
 Front end
 ---------
@@ -752,6 +758,6 @@ gain misses 16 dB with slow transistors and passives at 0.85 (14.2). These are l
 Not measured yet
 ----------------
 
-Overload at 1 mApp, offset after trim over mismatch, the monitor's threshold and capture, the AGC
-sense and the logic have no run yet, and the noise, loops, model and lane have not been run with the
-TIA's wire loads doubled. The open list ``signoff/pending`` names each.
+The noise, loops, model and lane have not been run with the TIA's wire loads doubled, the monitor
+slice and capture are not in the lane, the logic has no flow run, and the eye scan is not yet read
+against the monitor on transistors. The open list ``signoff/pending`` names each.

@@ -190,6 +190,10 @@ AGC sense
   preamp stage, AC coupling between the stages, ``sig`` compared with its own 40 ns mean, and a new
   threshold string. The levels are now 16, 24, 37 and 57 mVpp at typical (25 to 106 at slow, 11 to
   35 at fast), so the lowest is under the 100 uApp swing and the highest above it at every corner.
+- **The loops bench's light step stops at slow since the detector joined the front end.** The time
+  step collapses at ``ngm`` 12.4 us into the run, in the step to 0.5 mA, so the bench gives no value
+  at slow. Three deck variants (the lane's tolerances, a 2 ns step ceiling, ``gmin`` alone) each ran
+  one corner more and stopped at another. Not fixed; the loops rows are listed.
 - **The lane's operating point failed with the detector in the front end.** With the comparator
   balanced in the dark, dynamic gmin stepping failed at every corner and true gmin stepping ran for
   more than 6 CPU minutes. Fixed with nodesets on the comparator's output stage (det low).
