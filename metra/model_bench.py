@@ -157,13 +157,14 @@ def model_main(folder, vdd, delay_table, monitor, params_only=False):
     # The logic's bring-up on this corner's model finds the trims the error rate is read at.
     codes, _ = training.bringup(folder / "training", path, AMPLITUDE, "prbs7", scan=False)
     untrimmed = model_figures(blocks, fitted)[0]
-    figures, _ = model_figures(blocks, trimmed(blocks, fitted, codes))
+    at_trims = trimmed(blocks, fitted, codes)
+    figures, _ = model_figures(blocks, at_trims)
     show(figures)
     print(f"ber_log10_100uapp_untrimmed = {untrimmed['ber_log10_100uapp']:.4f}")
     # Against the sampler input's level at zero input, which calibration sees with cal high
     rest = float(fitted.limiter(np.array([0.0]))[0])
     for k in range(4):
-        print(f"sampler{k}_residual_mv = {(trimmed(blocks, fitted, codes).offsets[k] - rest) * 1e3:.3f}")
+        print(f"sampler{k}_residual_mv = {(at_trims.offsets[k] - rest) * 1e3:.3f}")
     show_codes(codes)
 
 
