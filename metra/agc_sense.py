@@ -41,7 +41,7 @@ def setting(name):
 
 
 def includes(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/params.spice"}"']
+    return [f'.include "{header}"', f'.include "{netlist}"', *lane.parameters()]
 
 
 # TIA OUTPUT RECORD

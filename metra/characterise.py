@@ -323,7 +323,7 @@ def sampler_deck(vdd, common_mode, devices, draws):
     edge = lane.CLOCK_EDGE
     lines = ["METRA data samplers: trip point and trim step with the lane's drawn offsets",
              f".option seed={lane.LANE_MISMATCH_SEED}",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/params.spice"}"',
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
              f'.include "{ROOT / "spice/sampler.sp"}"', "",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
@@ -406,7 +406,7 @@ def delay_deck(vdd, files):
     stop = (len(settings) + 0.5) * span
     lines = ["METRA monitor clock: delay by phase select and code",
              f".option seed={lane.LANE_MISMATCH_SEED}",
-             f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/params.spice"}"',
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
              f'.include "{MONITOR_LEVEL}"', "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              *lane.clocks([0.0, UI, 2 * UI, 3 * UI]),
              *[f"xcb{phase} ck{phase} ckb{phase} vdd vss clk_buf" for phase in (0, 90, 180, 270)],

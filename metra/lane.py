@@ -131,6 +131,24 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
+def parameters():
+    """The levels' parameters, then the TIA's wire-load factor when a row sets it with at.
+
+    params.spice sets tia_wire to 1 after the header, and ngspice keeps the last value, so the
+    header's own line would be overridden."""
+    lines = [f'.include "{ROOT / "spice/params.spice"}"']
+    wire = os.environ.get("SIGNOFF_TIA_WIRE")
+    if wire is not None:
+        try:
+            factor = float(wire)
+        except ValueError:
+            raise LaneError(f"SIGNOFF_TIA_WIRE is not a number: {wire!r}") from None
+        if factor <= 0:
+            raise LaneError(f"SIGNOFF_TIA_WIRE must be positive, not {factor}")
+        lines.append(f".param tia_wire={factor:g}")
+    return lines
+
+
 def prelude(title):
     """Title, the lane's mismatch draw, models, cells and levels, supply and reference."""
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
@@ -143,7 +161,7 @@ def prelude(title):
             ".option vntol=1e-5 abstol=1e-11 gmin=1e-10",
             f'.include "{header}"',
             f'.include "{netlist}"',
-            f'.include "{ROOT / "spice/params.spice"}"',
+            *parameters(),
             *[f'.include "{ROOT / path}"' for path in LEVELS + PARTS],
             "",
             "* SUPPLY AND REFERENCE",

@@ -158,3 +158,20 @@ def test_pattern_starts_on_the_bit_asked_for_and_stays_prbs7():
 def test_start_level_is_the_long_run_mean_not_the_sent_bits_mean():
     bits = np.zeros(10, dtype=np.uint8)
     assert level_at(lane.photocurrent(bits, 5 * lane.UI), 0) == pytest.approx(50.39e-6, rel=1e-3)
+
+
+def test_parameters_follow_a_rows_wire_factor(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TIA_WIRE", raising=False)
+    plain = lane.parameters()
+    assert len(plain) == 1 and plain[0].endswith('spice/params.spice"')
+    monkeypatch.setenv("SIGNOFF_TIA_WIRE", "2.0")
+    doubled = lane.parameters()
+    assert doubled[0] == plain[0]
+    assert doubled[1] == ".param tia_wire=2"
+
+
+@pytest.mark.parametrize("wire", ["two", "0", "-2"])
+def test_parameters_refuse_a_bad_wire_factor(monkeypatch, wire):
+    monkeypatch.setenv("SIGNOFF_TIA_WIRE", wire)
+    with pytest.raises(lane.LaneError):
+        lane.parameters()
