@@ -73,7 +73,10 @@ While searching, each received word is predicted from itself and the word before
 bits all match the prediction, in a 64-bit window holding both levels, seeds the generator. A dead
 input (all zero or all one) never seeds. After a seed the checker compares the received words with
 the generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back
-to searching. Once locked it stays locked while ``enable`` is high and counts every mismatched bit.
+to searching. Once locked it counts every mismatched bit. Eight words in a row that each miss in
+eight bits or more mean the pattern is lost rather than received with errors, so the checker drops
+lock and seeds again with a fresh time-out, keeping its counts. Scattered bit errors, even a few
+hundred in a row of words, never drop lock.
 
 Both counts (errors and checked words) saturate at 2^32 - 1 and clear when ``enable`` rises.
 ``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without lock. It stays set
@@ -321,7 +324,8 @@ line or a missing PASS line:
 
 - ``tb/unit/prbs_check_tb.sv``: lock on PRBS7 and PRBS31 at 64 bit offsets each, errors counted
   exactly for flipped bits, no lock and a time-out on all-zero and all-one words in both modes, no
-  lock in the wrong mode, and saturation of both counts. The PRBS7 stream is written by
+  lock in the wrong mode, saturation of both counts, and loss of lock after eight bad words but not
+  seven, then lock again with the counts kept. The PRBS7 stream is written by
   ``metra/prbs.py``, and the time-reversed stream must fail.
 - ``tb/unit/rx_deser_tb.sv``: every data and monitor word holds consecutive stream bits with the
   earliest in bit 0, and the word clock is ``ck1g6`` divided by 2.

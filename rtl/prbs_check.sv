@@ -1,6 +1,8 @@
 // PRBS7 and PRBS31 checker on the 32-bit word, self-seeding from the received stream.
 module prbs_check #(
   parameter int unsigned LOCK_WORDS  = 8,              // clean words in a row before lock
+  parameter int unsigned LOSS_BITS   = 8,              // mismatches that make a word bad
+  parameter int unsigned LOSS_WORDS  = 8,              // bad words in a row that drop lock
   parameter logic [31:0] COUNT_LIMIT = 32'hFFFF_FFFF   // saturation of both counters
 ) (
   input  logic        clk,
@@ -68,9 +70,12 @@ module prbs_check #(
   logic [31:0] expected;
   logic [31:0] clean_run;
   logic [31:0] words_waited;
+  logic [31:0] bad_run;
   logic        seed_ok;
+  logic [5:0]  mismatches;
 
   assign expected = extend(mode, reference);
+  assign mismatches = popcount(word ^ expected);
 
   // A seed needs a self-consistent window with both levels in it, so a dead input (all zero or
   // all one) never seeds the generator.
@@ -88,6 +93,7 @@ module prbs_check #(
       reference      <= '0;
       clean_run      <= '0;
       words_waited   <= '0;
+      bad_run        <= '0;
       locked         <= 1'b0;
       timed_out      <= 1'b0;
       errors         <= '0;
@@ -100,6 +106,7 @@ module prbs_check #(
         previous_valid <= 1'b0;
         clean_run      <= '0;
         words_waited   <= '0;
+        bad_run        <= '0;
         locked         <= 1'b0;
         timed_out      <= 1'b0;
       end else begin
@@ -140,10 +147,21 @@ module prbs_check #(
               state <= SEARCH;
             end
 
+          // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error
+          // rate: the checker seeds again with a fresh time-out, and keeps its counts.
           LOCKED: begin
             reference     <= expected;
-            errors        <= saturating_add(errors, popcount(word ^ expected));
+            errors        <= saturating_add(errors, mismatches);
             checked_words <= saturating_add(checked_words, 6'd1);
+            if (mismatches < 6'(LOSS_BITS))
+              bad_run <= '0;
+            else if (bad_run + 1 >= LOSS_WORDS) begin
+              bad_run      <= '0;
+              words_waited <= '0;
+              locked       <= 1'b0;
+              state        <= SEARCH;
+            end else
+              bad_run <= bad_run + 1;
           end
 
           default:

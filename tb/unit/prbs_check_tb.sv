@@ -184,6 +184,44 @@ module prbs_check_tb;
     if (failures == bad) $display("PASS %s", name);
   endtask
 
+  // Seven bad words in a row keep lock, eight drop it, and the checker seeds again on the stream
+  task automatic test_loss(input logic prbs31, input string name);
+    int start, lock_word, bad;
+    logic [31:0] counted;
+    bad = failures;
+    restart(prbs31);
+    start = 3;
+    send(prbs31, start, 20, lock_word);
+    check(name, locked, "no lock before the bad words");
+    for (int k = 0; k < 7; k++) begin
+      word = stream_word(prbs31, start) ^ 32'h0F0F_00FF;
+      start += 32;
+      @(negedge clk);
+    end
+    send(prbs31, start, 1, lock_word);
+    check(name, locked, "lock lost after seven bad words and a good one");
+    for (int k = 0; k < 7; k++) begin
+      word = stream_word(prbs31, start) ^ 32'h0000_00FF;
+      start += 32;
+      @(negedge clk);
+    end
+    check(name, locked, "lock lost after seven words of eight mismatches");
+    word = stream_word(prbs31, start) ^ 32'h0000_00FF;
+    start += 32;
+    @(negedge clk);
+    check(name, !locked, "lock held after eight words of eight mismatches");
+    check(name, errors == 7 * 16 + 8 * 8, $sformatf("%0d errors for %0d mismatched bits", errors, 7 * 16 + 8 * 8));
+    counted = checked_words;
+    send(prbs31, start, 20, lock_word);
+    check(name, lock_word >= 0 && lock_word <= 12, $sformatf("lock again at word %0d", lock_word));
+    check(name, !timed_out, "timed out while seeding again");
+    check(name, errors == 7 * 16 + 8 * 8, $sformatf("%0d errors after lock again", errors));
+    check(name, checked_words == counted + 20 - 1 - lock_word,
+          $sformatf("%0d checked words, %0d before the loss and lock again at word %0d", checked_words, counted,
+                    lock_word));
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
   initial begin
     load_streams();
     repeat (3) @(negedge clk);
@@ -199,6 +237,8 @@ module prbs_check_tb;
     test_dead(32'hFFFF_FFFF, 1'b1, "prbs31_all_one");
     test_wrong_mode("wrong_mode");
     test_saturation("saturation");
+    test_loss(1'b0, "prbs7_loss_of_lock");
+    test_loss(1'b1, "prbs31_loss_of_lock");
 
     $display("prbs_check_tb: %0d checks, %0d failures", passes + failures, failures);
     $finish;
