@@ -221,6 +221,6 @@ Logic
 -----
 
 - **The model stopped on the logic's codes before reset.** The lane model reads ``agc`` at time zero
-  and stops on an unknown code, before the reset edge reaches the logic. Worked round in the logic
-  bench, which shows the model 1111 until the logic drives a known code; the model itself still
-  stops on an unknown code.
+  and stopped on an unknown code, before the reset edge reaches the logic. The logic bench first
+  showed the model 1111 until the logic drove a known code. Fixed in the model: its gain waits for
+  a known code at start and holds through an unknown one, and the bench connects ``agc`` directly.

@@ -75,8 +75,8 @@ input (all zero or all one) never seeds. After a seed the checker compares the r
 the generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back
 to searching. Once locked it counts every mismatched bit. Eight words in a row that each miss in
 eight bits or more mean the pattern is lost rather than received with errors, so the checker drops
-lock and seeds again with a fresh time-out, keeping its counts. Scattered bit errors, even a few
-hundred in a row of words, never drop lock.
+lock and seeds again with a fresh time-out, keeping its counts. Bit errors spread thinner than
+eight in a word never drop lock, however long they last.
 
 Both counts (errors and checked words) saturate at 2^32 - 1 and clear when ``enable`` rises.
 ``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without lock. It stays set

@@ -325,6 +325,8 @@ module rnm_front
     if ($value$plusargs("rnm_phase=%d", value)) set_phase_value(value);
     if ($value$plusargs("rnm_noise=%d", value)) noise_on = value != 0;
     if ($value$plusargs("rnm_seed=%d", value)) seed = value;
+    // The logic's flops are unknown until its reset asserts, so the gain waits for a code.
+    wait (!$isunknown(agc));
     gain = gain_ratio(agc);
     if (phase < 0) phase = eye_centre();
     new_mean();
@@ -390,7 +392,7 @@ module rnm_front
   // correct it, the step they then take out with their lag.
   always @(agc) begin : agc_step
     real previous;
-    if (loaded) begin
+    if (ready && !$isunknown(agc)) begin
       previous = gain;
       settle_to_now();
       gain = gain_ratio(agc);

@@ -60,14 +60,8 @@ module logic_tb;
   logic        cal, ready, fail;
   logic [3:0]  fail_code;
 
-  logic [3:0]  lane_agc;
-
-  // The model reads agc once at time zero, which may come before the reset edge reaches the
-  // logic, so it sees the reset value 1111 until the logic drives a known code.
-  assign lane_agc = (^agc === 1'bx) ? 4'b1111 : agc;
-
   lane_model lane (
-    .t0, .t1, .t2, .t3, .mtrim, .thr, .mph, .mdly, .medge, .agc(lane_agc), .dsel, .cal, .det, .d, .m, .ck1g6);
+    .t0, .t1, .t2, .t3, .mtrim, .thr, .mph, .mdly, .medge, .agc, .dsel, .cal, .det, .d, .m, .ck1g6);
 
   metra_logic dut (.*);
 
