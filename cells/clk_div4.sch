@@ -466,8 +466,8 @@ C {sym/nfet.sym} 350 -160 3 1 {name=N11N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 350 -80 3 0 {name=N11P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 350 -130 1 0 {name=l4 lab=vss}
 C {lab_pin.sym} 350 -110 3 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 350 -200 3 0 {name=l6 lab=cki}
-C {lab_pin.sym} 350 -40 1 0 {name=l7 lab=ckb}
+C {lab_pin.sym} 350 -200 1 0 {name=l6 lab=cki}
+C {lab_pin.sym} 350 -40 3 0 {name=l7 lab=ckb}
 C {lab_wire.sym} 400 -120 0 0 {name=l8 lab=am}
 C {sym/pfet.sym} 470 -230 0 0 {name=N12P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 470 -10 0 0 {name=N12N model=nmos_lvt l=21n nfin=1}
@@ -478,15 +478,15 @@ C {sym/nfet.sym} 560 200 1 0 {name=N14N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 560 280 1 1 {name=N14P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 560 230 1 0 {name=l10 lab=vss}
 C {lab_pin.sym} 560 250 3 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 560 160 3 0 {name=l12 lab=ckb}
-C {lab_pin.sym} 560 320 1 0 {name=l13 lab=cki}
+C {lab_pin.sym} 560 160 1 0 {name=l12 lab=ckb}
+C {lab_pin.sym} 560 320 3 0 {name=l13 lab=cki}
 C {lab_wire.sym} 640 -120 0 0 {name=l14 lab=amf}
 C {sym/nfet.sym} 750 -160 3 1 {name=N15N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 750 -80 3 0 {name=N15P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 750 -130 1 0 {name=l15 lab=vss}
 C {lab_pin.sym} 750 -110 3 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 750 -200 3 0 {name=l17 lab=ckb}
-C {lab_pin.sym} 750 -40 1 0 {name=l18 lab=cki}
+C {lab_pin.sym} 750 -200 1 0 {name=l17 lab=ckb}
+C {lab_pin.sym} 750 -40 3 0 {name=l18 lab=cki}
 C {lab_wire.sym} 800 -120 0 0 {name=l19 lab=as}
 C {sym/pfet.sym} 870 -230 0 0 {name=N16P model=pmos_lvt l=21n nfin=2}
 C {sym/nfet.sym} 870 -10 0 0 {name=N16N model=nmos_lvt l=21n nfin=2}
@@ -497,10 +497,10 @@ C {sym/nfet.sym} 960 200 1 0 {name=N18N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 960 280 1 1 {name=N18P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 960 230 1 0 {name=l21 lab=vss}
 C {lab_pin.sym} 960 250 3 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 960 160 3 0 {name=l23 lab=cki}
-C {lab_pin.sym} 960 320 1 0 {name=l24 lab=ckb}
+C {lab_pin.sym} 960 160 1 0 {name=l23 lab=cki}
+C {lab_pin.sym} 960 320 3 0 {name=l24 lab=ckb}
 C {lab_wire.sym} 1040 -120 0 0 {name=l25 lab=asf}
-T {flop a: its 2-fin output also drives the taper} 350 330 0 0 0.2 0.2 {}
+T {flop a: its 2-fin output also drives the taper} 350 370 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -120 2 0 {name=l26 lab=bd4}
 C {sym/pfet.sym} 1090 -230 0 0 {name=N60P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 1090 -10 0 0 {name=N60N model=nmos_lvt l=21n nfin=1}
@@ -519,8 +519,8 @@ C {sym/nfet.sym} 1610 -160 3 1 {name=N31N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 1610 -80 3 0 {name=N31P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1610 -130 1 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1610 -110 3 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 1610 -200 3 0 {name=l33 lab=cki}
-C {lab_pin.sym} 1610 -40 1 0 {name=l34 lab=ckb}
+C {lab_pin.sym} 1610 -200 1 0 {name=l33 lab=cki}
+C {lab_pin.sym} 1610 -40 3 0 {name=l34 lab=ckb}
 C {lab_wire.sym} 1660 -120 0 0 {name=l35 lab=bm}
 C {sym/pfet.sym} 1730 -230 0 0 {name=N32P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 1730 -10 0 0 {name=N32N model=nmos_lvt l=21n nfin=1}
@@ -531,15 +531,15 @@ C {sym/nfet.sym} 1820 200 1 0 {name=N34N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 1820 280 1 1 {name=N34P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1820 230 1 0 {name=l37 lab=vss}
 C {lab_pin.sym} 1820 250 3 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 1820 160 3 0 {name=l39 lab=ckb}
-C {lab_pin.sym} 1820 320 1 0 {name=l40 lab=cki}
+C {lab_pin.sym} 1820 160 1 0 {name=l39 lab=ckb}
+C {lab_pin.sym} 1820 320 3 0 {name=l40 lab=cki}
 C {lab_wire.sym} 1900 -120 0 0 {name=l41 lab=bmf}
 C {sym/nfet.sym} 2010 -160 3 1 {name=N35N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 2010 -80 3 0 {name=N35P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 2010 -130 1 0 {name=l42 lab=vss}
 C {lab_pin.sym} 2010 -110 3 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 2010 -200 3 0 {name=l44 lab=ckb}
-C {lab_pin.sym} 2010 -40 1 0 {name=l45 lab=cki}
+C {lab_pin.sym} 2010 -200 1 0 {name=l44 lab=ckb}
+C {lab_pin.sym} 2010 -40 3 0 {name=l45 lab=cki}
 C {lab_wire.sym} 2060 -120 0 0 {name=l46 lab=bs}
 C {sym/pfet.sym} 2130 -230 0 0 {name=N36P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 2130 -10 0 0 {name=N36N model=nmos_lvt l=21n nfin=1}
@@ -550,10 +550,10 @@ C {sym/nfet.sym} 2220 200 1 0 {name=N38N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 2220 280 1 1 {name=N38P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 2220 230 1 0 {name=l48 lab=vss}
 C {lab_pin.sym} 2220 250 3 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 2220 160 3 0 {name=l50 lab=cki}
-C {lab_pin.sym} 2220 320 1 0 {name=l51 lab=ckb}
+C {lab_pin.sym} 2220 160 1 0 {name=l50 lab=cki}
+C {lab_pin.sym} 2220 320 3 0 {name=l51 lab=ckb}
 C {lab_wire.sym} 2300 -120 0 0 {name=l52 lab=bsf}
-T {flop b} 1610 330 0 0 0.2 0.2 {}
+T {flop b} 1610 370 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2350 -230 0 0 {name=N50P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 2350 -10 0 0 {name=N50N model=nmos_lvt l=21n nfin=1}
 C {lab_wire.sym} 2390 -120 0 0 {name=l53 lab=bn}

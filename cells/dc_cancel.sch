@@ -83,11 +83,12 @@ T {integrator, loop corner near 0.3 MHz} 830 35 0 0 0.18 0.18 {}
 C {sym/res.sym} 800 100 0 0 {name=Rzero value=2.2k}
 T {near 1/gm of Ndrv, cancels its zero} 830 135 0 0 0.18 0.18 {}
 N 920 -330 920 -500 {}
-C {lab_pin.sym} 920 -270 0 1 {name=l13 lab=vctrl}
+C {lab_pin.sym} 920 0 0 1 {name=l13 lab=vctrl}
 N 920 330 920 520 {}
 C {lab_pin.sym} 880 300 0 0 {name=l14 lab=vtd}
 N 920 -270 920 -200 {lab=vctrl}
-N 920 -200 920 160 {lab=vctrl}
+N 920 -200 920 0 {lab=vctrl}
+N 920 0 920 160 {lab=vctrl}
 N 920 160 920 270 {lab=vctrl}
 N 620 -100 800 -100 {}
 N 800 -100 880 -100 {}

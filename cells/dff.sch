@@ -120,13 +120,13 @@ T {the slave keeps its state at DC, which the clocks reach low.} -60 -455 0 0 0.
 C {sym/pfet.sym} 40 -230 0 0 {name=N1P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 40 -10 0 0 {name=N1N model=nmos_lvt l=21n nfin=1}
 T {local clock inverter, 1 fin} 80 20 0 0 0.17 0.17 {}
-C {lab_pin.sym} 90 -120 0 0 {name=l5 lab=ckb}
+C {lab_pin.sym} 90 -120 0 1 {name=l5 lab=ckb}
 C {sym/nfet.sym} 200 -160 3 1 {name=N2N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 200 -80 3 0 {name=N2P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 200 -130 1 0 {name=l6 lab=vss}
 C {lab_pin.sym} 200 -110 3 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 200 -200 3 0 {name=l8 lab=ckb}
-C {lab_pin.sym} 200 -40 1 0 {name=l9 lab=clk}
+C {lab_pin.sym} 200 -200 1 0 {name=l8 lab=ckb}
+C {lab_pin.sym} 200 -40 3 0 {name=l9 lab=clk}
 T {master: open while clk is low} 150 60 0 0 0.17 0.17 {}
 C {lab_wire.sym} 240 -120 0 0 {name=l10 lab=m}
 C {sym/pfet.sym} 310 -230 0 0 {name=N3P model=pmos_lvt l=21n nfin=1}
@@ -136,13 +136,13 @@ C {sym/nfet.sym} 470 -160 3 1 {name=N4N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 470 -80 3 0 {name=N4P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 470 -130 1 0 {name=l12 lab=vss}
 C {lab_pin.sym} 470 -110 3 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 470 -200 3 0 {name=l14 lab=clk}
-C {lab_pin.sym} 470 -40 1 0 {name=l15 lab=ckb}
+C {lab_pin.sym} 470 -200 1 0 {name=l14 lab=clk}
+C {lab_pin.sym} 470 -40 3 0 {name=l15 lab=ckb}
 T {slave: open while clk is high} 420 60 0 0 0.17 0.17 {}
 C {sym/pfet.sym} 600 -230 0 0 {name=N5P model=pmos_lvt l=21n nfin=2}
 C {sym/nfet.sym} 600 -10 0 0 {name=N5N model=nmos_lvt l=21n nfin=2}
 C {lab_wire.sym} 530 -120 0 0 {name=l16 lab=sl}
-T {output, 2 fins: the next flop and its wire} 570 130 0 0 0.17 0.17 {}
+T {output, 2 fins: the next flop and its wire} 630 35 0 0 0.17 0.17 {}
 C {sym/pfet.sym} 760 -230 0 0 {name=N6P model=pmos_lvt l=21n nfin=1}
 C {sym/nfet.sym} 760 -10 0 0 {name=N6N model=nmos_lvt l=21n nfin=1}
 T {keeper, 1 fin} 790 70 0 0 0.17 0.17 {}
@@ -150,6 +150,6 @@ C {sym/nfet.sym} 560 200 1 0 {name=N7N model=nmos_lvt l=21n nfin=1}
 C {sym/pfet.sym} 560 280 1 1 {name=N7P model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 560 230 1 0 {name=l18 lab=vss}
 C {lab_pin.sym} 560 250 3 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 560 160 3 0 {name=l20 lab=ckb}
-C {lab_pin.sym} 560 320 1 0 {name=l21 lab=clk}
+C {lab_pin.sym} 560 160 1 0 {name=l20 lab=ckb}
+C {lab_pin.sym} 560 320 3 0 {name=l21 lab=clk}
 C {lab_wire.sym} 820 -120 0 0 {name=l22 lab=sf}

@@ -14,7 +14,7 @@ C {iopin.sym} -40 -340 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -40 340 0 0 {name=p8 lab=vss}
 T {Fine steps: code bit j switches 2^j steps, one step being a fin on two nodes} -40 -440 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 60 -60 0 0 {name=NB0P model=pmos_lvt l=21n nfin=1}
-T {1 and 1 fins: half a fin of line driver per capacitor fin, as in dly_cell} 30 130 0 0 0.2 0.2 {}
+T {1 and 1 fins: half a fin of line driver per capacitor fin, as in dly_cell} 30 160 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 60 60 0 0 {name=NB0N model=nmos_lvt l=21n nfin=1}
 N 40 -60 40 0 {}
 N 40 0 40 60 {}

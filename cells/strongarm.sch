@@ -104,7 +104,7 @@ T {latch N, 6 fins: regeneration gm} 380 -200 0 0 0.17 0.17 {}
 C {lab_pin.sym} 280 -220 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 720 -220 2 0 {name=l4 lab=vss}
 C {sym/nfet.sym} 280 -60 0 0 {name=N2 model=nmos_slvt l=21n nfin=10}
-T {input pair, 10 fins: over the 8-fin offset floor, no larger, it loads the amplifier chain} 260 0 0 0 0.17 0.17 {}
+T {input pair, 10 fins: over the 8-fin offset floor, no larger, it loads the amplifier chain} 720 -15 0 0 0.17 0.17 {}
 C {sym/nfet.sym} 720 -60 0 1 {name=N3 model=nmos_slvt l=21n nfin=10}
 C {lab_pin.sym} 320 -60 2 0 {name=l7 lab=vss}
 C {lab_pin.sym} 680 -60 0 0 {name=l8 lab=vss}
@@ -114,7 +114,7 @@ T {first-stage precharge, 3 fins: the trim capacitance must be back at vdd} -30 
 C {lab_wire.sym} 400 20 0 0 {name=l13 lab=tail}
 C {sym/nfet.sym} 480 80 0 0 {name=N1 model=nmos_slvt l=21n nfin=64}
 T {tail, 64 fins: integration current, decision within 40 ps at slow} 530 90 0 0 0.17 0.17 {}
-C {lab_pin.sym} 160 -340 2 0 {name=l15 lab=clk}
-C {lab_pin.sym} 840 -340 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 60 -180 2 0 {name=l17 lab=clk}
-C {lab_pin.sym} 940 -180 0 0 {name=l18 lab=clk}
+C {lab_pin.sym} 160 -340 0 0 {name=l15 lab=clk}
+C {lab_pin.sym} 840 -340 2 0 {name=l16 lab=clk}
+C {lab_pin.sym} 60 -180 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 940 -180 2 0 {name=l18 lab=clk}

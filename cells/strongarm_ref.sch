@@ -49,8 +49,10 @@ N 340 -260 700 -260 {}
 N 300 -300 660 -300 {}
 N 200 -280 200 -240 {}
 N 800 -280 800 -240 {}
-N 300 -60 320 -60 {}
-N 680 -60 700 -60 {}
+N 300 -60 340 -60 {}
+N 340 -60 380 -60 {}
+N 660 -60 700 -60 {}
+N 620 -60 660 -60 {}
 N 300 -190 300 -150 {}
 N 300 -150 300 -120 {}
 N 300 -120 300 -90 {}
@@ -110,33 +112,29 @@ T {latch N, 6 fins: regeneration gm} 380 -200 0 0 0.17 0.17 {}
 C {lab_pin.sym} 280 -220 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 720 -220 2 0 {name=l4 lab=vss}
 C {sym/nfet.sym} 280 -60 0 0 {name=N2 model=nmos_slvt l=21n nfin=10}
-T {input pair, 10 fins: over the 8-fin offset floor, no larger, it loads the amplifier chain} 260 0 0 0 0.17 0.17 {}
+T {input pair, 10 fins: over the 8-fin offset floor, no larger, it loads the amplifier chain} 720 -15 0 0 0.17 0.17 {}
 C {sym/nfet.sym} 720 -60 0 1 {name=N3 model=nmos_slvt l=21n nfin=10}
-C {lab_pin.sym} 320 -60 2 0 {name=l7 lab=vss}
-C {lab_pin.sym} 680 -60 0 0 {name=l8 lab=vss}
 C {sym/pfet.sym} 80 -180 0 0 {name=N10 model=pmos_slvt l=21n nfin=6}
 C {sym/pfet.sym} 920 -180 0 1 {name=N11 model=pmos_slvt l=21n nfin=6}
-T {first-stage precharge, 6 fins: the reference pair doubles the first-stage capacitance,} -30 -100 0 0 0.17 0.17 {}
-T {and 3 fins left 16 mV of hysteresis at code 0 at slow} -30 -80 0 0 0.17 0.17 {}
+T {first-stage precharge, 6 fins: the reference pair doubles the first-stage capacitance,} -100 40 0 0 0.17 0.17 {}
+T {and 3 fins left 16 mV of hysteresis at code 0 at slow} -100 60 0 0 0.17 0.17 {}
 C {lab_wire.sym} 400 20 0 0 {name=l13 lab=tail}
 C {sym/nfet.sym} 480 80 0 0 {name=N1 model=nmos_slvt l=21n nfin=64}
 T {tail, 64 fins: integration current, decision within 40 ps at slow} 530 90 0 0 0.17 0.17 {}
-C {lab_pin.sym} 160 -340 2 0 {name=l15 lab=clk}
-C {lab_pin.sym} 840 -340 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 60 -180 2 0 {name=l17 lab=clk}
-C {lab_pin.sym} 940 -180 0 0 {name=l18 lab=clk}
+C {lab_pin.sym} 160 -340 0 0 {name=l15 lab=clk}
+C {lab_pin.sym} 840 -340 2 0 {name=l16 lab=clk}
+C {lab_pin.sym} 60 -180 0 0 {name=l17 lab=clk}
+C {lab_pin.sym} 940 -180 2 0 {name=l18 lab=clk}
 N 380 -90 380 -120 {}
 N 380 -120 300 -120 {}
 N 380 -30 380 20 {}
-N 360 -60 380 -60 {}
 N 620 -90 620 -120 {}
 N 620 -120 700 -120 {}
 N 620 -30 620 20 {}
-N 620 -60 640 -60 {}
 C {sym/nfet.sym} 400 -60 0 1 {name=N12 model=nmos_slvt l=21n nfin=10}
 C {sym/nfet.sym} 600 -60 0 0 {name=N13 model=nmos_slvt l=21n nfin=10}
-C {lab_pin.sym} 360 -60 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 640 -60 2 0 {name=l20 lab=vss}
 C {lab_pin.sym} 420 -60 2 0 {name=l21 lab=refn}
+C {lab_pin.sym} 340 -60 3 0 {name=l7 lab=vss}
+C {lab_pin.sym} 660 -60 3 0 {name=l8 lab=vss}
 C {lab_pin.sym} 580 -60 0 0 {name=l22 lab=refp}
-T {reference pair, 10 fins: matched to the input pair, so at equal common mode the trip is where the two differences are equal} 380 40 0 0 0.17 0.17 {}
+T {reference pair, 10 fins: matched to the input pair, so at equal common mode the trip is where the two differences are equal} 530 130 0 0 0.17 0.17 {}

@@ -461,11 +461,11 @@ C {lab_pin.sym} -460 -180 0 0 {name=l35 lab=vss}
 C {lab_wire.sym} -340 -180 0 0 {name=l36 lab=termn}
 C {sym/res.sym} -320 410 0 0 {name=R32 value=80k}
 C {sym/res.sym} 5000 170 0 0 {name=R33 value=49.1k}
-C {lab_pin.sym} 5000 140 3 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 5000 140 1 0 {name=l37 lab=vdd}
 C {sym/res.sym} 5000 370 0 0 {name=R34 value=603k}
 C {sym/cap.sym} 5080 370 0 0 {name=C1 value=200f}
 C {sym/res.sym} 5150 370 0 0 {name=R35 value=49.1k}
-C {lab_pin.sym} 5150 340 3 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 5150 340 0 1 {name=l38 lab=vdd}
 C {sym/res.sym} 5150 570 0 0 {name=R36 value=603k}
 C {sym/cap.sym} 5230 570 0 0 {name=C2 value=200f}
 T {bit 0} 240 -420 0 0 0.2 0.2 {}
