@@ -153,3 +153,4 @@ C {lab_pin.sym} 560 250 3 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 560 160 1 0 {name=l20 lab=ckb}
 C {lab_pin.sym} 560 320 3 0 {name=l21 lab=clk}
 C {lab_wire.sym} 820 -120 0 0 {name=l22 lab=sf}
+T {keeper gate, 1 fin: closes the loop while the slave is shut} 590 165 0 0 0.17 0.17 {}

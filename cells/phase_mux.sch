@@ -179,3 +179,4 @@ C {lab_pin.sym} 1800 370 0 1 {name=l26 lab=mph1b}
 T {4:1 clock select: mph 0, 1, 2, 3 pass ck0, ck90, ck180, ck270} 0 -650 0 0 0.3 0.3 {}
 T {2-fin transmission gates} 230 -460 0 0 0.2 0.2 {}
 T {2 fins: restore the edge} 960 200 0 0 0.2 0.2 {}
+T {select inverters, 1 fin: static levels, no edge to drive} 1460 250 0 0 0.2 0.2 {}
