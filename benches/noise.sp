@@ -46,5 +46,22 @@ let in_rms_ua = sqrt(power[length(power)-1])*1e6
 print in_rms_ua in_density_1g_pa in_density_10g_pa
 setplot noise2
 print all > noise_totals.txt
+
+* DOUBLED WIRE LOADS ON THE TIA INPUT AND RGC NODES
+* The shares come from the first pass only, so this one has no summary plot. Its spectrum is noise3.
+alterparam tia_wire=2
+reset
+op
+noise v(outp,outn) iph lin 960 20e6 19.2e9
+setplot noise3
+let band = frequency
+if abs(band[49]-1e9) > 1e3 or abs(band[499]-1e10) > 1e4 or abs(band[959]-19.2e9) > 1e4
+  echo "noise: frequency grid of the doubled-load pass is not the expected one"
+  quit 1
+end
+let density = inoise_spectrum
+let power = integ(density*density)
+let in_rms_wire2_ua = sqrt(power[length(power)-1])*1e6
+print in_rms_wire2_ua
 .endc
 .end
