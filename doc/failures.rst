@@ -193,7 +193,8 @@ AGC sense
 - **The loops bench's light step stops at slow since the detector joined the front end.** The time
   step collapses at ``ngm`` 12.4 us into the run, in the step to 0.5 mA, so the bench gives no value
   at slow. Three deck variants (the lane's tolerances, a 2 ns step ceiling, ``gmin`` alone) each ran
-  one corner more and stopped at another. Not fixed; the loops rows are listed.
+  one corner more and stopped at another. The cause was a load latch left metastable, not the
+  detector (see Loops bench below).
 - **The lane's operating point failed with the detector in the front end.** With the comparator
   balanced in the dark, dynamic gmin stepping failed at every corner and true gmin stepping ran for
   more than 6 CPU minutes. Fixed with nodesets on the comparator's output stage (det low).
@@ -207,11 +208,15 @@ Monitor
   each ran for more than 6 CPU minutes without a result; nodesets on the DAC's switch nodes and a
   1 Tohm shunt on every node did not help. Not fixed: the lane keeps a plain slice for the monitor,
   and the slice and capture are measured on their own in bench ``monitor`` (``monitor-in-lane``).
-- **The capture edge chosen by the rule can sit under 20 ps from the word change.** The monitor's
-  divider starts in any of four states against the data divider, and in 10 of 16 cases a corner
-  neither edge's word jumps over the delay span, so the rule has nothing to choose by. Three
-  attempts are recorded; the fix proposed is a monitor word load retimed from ``ck1g6``
-  (``metra:spec:capture_margin``).
+- **The capture edge chosen by the rule could sit under 20 ps from the word change (-2.5 ps at
+  slow).** The monitor's divider started in any of four states against the data divider, and in 10
+  of 16 cases a corner neither edge's word jumped over the delay span, so the rule had nothing to
+  choose by. Fixed by loading the word on ``ck1g6`` retimed into the monitor clock (a sync flop on
+  ``lck``, a settle flop half a period later) in place of the divider, with two select cells that
+  delay both capture edges by about 40 ps. The word now changes between the capture edges at every
+  setting, with at least 56.0 ps to either edge (slow, bench ``monitor``), and the eye scan's first
+  pass takes the one-decision framing step where the sync flop's edge passes ``ck1g6``
+  (``doc/attempts/capture_margin_4.rst``).
 - **The characterisation's monitor delay table was wrong.** It read each delay modulo one clock
   period, while the real delay is 1.3 to 2.6 periods, and it caught code changes in flight: 10
   reversals and 14 ps steps at typical, where the delay bench shows none. The parameter files now
@@ -224,3 +229,15 @@ Logic
   and stopped on an unknown code, before the reset edge reaches the logic. The logic bench first
   showed the model 1111 until the logic drove a known code. Fixed in the model: its gain waits for
   a known code at start and holds through an unknown one, and the bench connects ``agc`` directly.
+
+Loops bench
+-----------
+
+- **The loops bench's light step stopped at slow on a metastable load latch.** With every clock low,
+  the operating point, which is reached through gmin stepping where the slice's nodesets do not
+  hold, left the SR latch of load sampler ``xsa1`` at its metastable point (``q1`` 0.32 V, ``qb1``
+  0.23 V). The transient, at 5 ns steps, kept it there until it drifted off in the step to 0.5 mA,
+  and the time step collapsed (reported at ``ngm``). The detector only moved which latch lands
+  there. Fixed in the bench with ``.ic`` on every load latch (``q`` at 0, ``qb`` at ``vdd``), which
+  acts on the transients' operating point only. Slow now runs to the end, and typical and fast print
+  the same figures as before (``doc/attempts/loops_timestep_4.rst`` and ``_5.rst``).

@@ -61,6 +61,13 @@ where the divider starts after reset. No block needs a fixed pairing because the
 calibration and the eye scan each work at any bit offset. The monitor's four bits go the same way
 into ``mword``, from the same two ``ck1g6`` cycles.
 
+The monitor loads its word on ``ck1g6`` retimed into its own clock, so the word never changes near
+either capture edge and neither edge's offset jumps by a word over the delay span. Where the
+retiming edge passes the rising edge of ``ck1g6`` along the delay codes, the word's framing moves by
+one monitor decision and the best offset steps by 4. The eye scan's first pass ignores that step,
+and takes a step of 5 or -3 between two clean codes as a crossing (-5 or 3 as a step back), since
+a crossing can fall between the same two codes.
+
 PRBS checker
 ------------
 

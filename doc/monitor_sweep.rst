@@ -20,6 +20,35 @@ run in full.
 What ran
 --------
 
+Word clock retimed from ``ck1g6``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the word loaded on ``ck1g6`` retimed into the monitor clock (``doc/attempts/capture_margin_4.rst``),
+one part ran at typical: ``python3 -m metra.monitor_capture --sweep --phases 3 --codes 0,27,127``,
+both edges, 1111 CPU seconds. Phase select 3 holds the smallest margin by arithmetic at typical
+(63.8 ps), and at code 27 its sync flop's ``lck`` edge comes 4.8 ps after the rising edge of ``ck1g6``,
+inside the flop's setup. All nine captured words equalled the word at the capture flops' input.
+
+======  =====  ========================  ======================  ========================
+Code    Edge   Edge after word change    Edge before next        Arithmetic, edge after
+======  =====  ========================  ======================  ========================
+0       rise   396.6 ps                  227.2 ps                394.0 ps
+27      rise   378.3 ps                  248.1 ps                372.1 ps (later edge)
+127     rise   449.7 ps                  172.8 ps                447.5 ps
+0       fall   95.8 ps                   527.5 ps                94.2 ps
+27      fall   74.9 ps                   549.1 ps                72.4 ps (later edge)
+127     fall   151.2 ps                  474.5 ps                147.8 ps
+======  =====  ========================  ======================  ========================
+
+At code 27 the sync flop took the later ``lck`` edge, the second of the two outcomes that the
+arithmetic keeps there. Each edge is within 6.2 ps of the arithmetic, the most at code 27, where
+the delay of phase select 3 is taken linearly between its ends.
+
+Divider-based load
+~~~~~~~~~~~~~~~~~~
+
+The parts below ran on the earlier 1:4, which loaded its word on a free-running divide-by-4.
+
 Two parts ran at typical, both at phase select 1, which holds the smallest margin by arithmetic at
 typical (16.6 ps, ``doc/attempts/capture_margin_1.rst``):
 

@@ -40,6 +40,9 @@ IN_FLIGHT = 720e-12
 EXIT_GUARD = 10e-12
 CHAIN_PERIODS = 13
 EDGE_SWITCH_PERIODS = 7
+# ck1g6 rises about half a period before an lck edge, clear of the sync flop's aperture at every corner
+CK1G6_START = 2 * PERIOD
+SYNC_CLEAR = 10e-12
 
 # STIMULUS
 # The monitor input is a square wave of eight decisions, so every word differs from the last in every
@@ -59,6 +62,20 @@ class CaptureError(LaneError):
     pass
 
 
+@dataclass
+class Chain:
+    latency: float           # newest decision's ckm edge to the word change, s
+    sync_latency: float      # sync flop's lck edge to the word change, s
+    lag: float               # lck after ckm, s
+    skew: float              # first to last word line change, s
+    high: float              # ckm's high time, s
+    rise: float              # capture edge after the rising edge of ck1g6, medge 0, s
+    fall: float              # the same with medge 1, s
+    words: int
+    setup_slack: float
+    hold_slack: float
+
+
 @dataclass(frozen=True)
 class Setting:
     phase: int
@@ -71,8 +88,10 @@ class Timing:
     arrival: np.ndarray      # ckm edge after the ckb0 grid, s, by phase select and code, unwrapped along the codes
     own_phase: np.ndarray    # ckb<phase> edge after ckb0, s, by phase select
     latency: np.ndarray      # newest decision's ckm edge to the word change, s, by phase select and code
+    sync_latency: np.ndarray # the sync flop's lck edge to the word change, s, by phase select and code
+    lag: float               # lck after ckm, s
     skew: float              # first to last word line change, s
-    rise: float              # capture edge after the data word's load edge, medge 0, s
+    rise: float              # capture edge after the rising edge of ck1g6, medge 0, s
     fall: float              # the same with medge 1, s
     load: float              # ck1g6 rising edge after the ckb0 grid, s, modulo PERIOD
     measured: dict           # (phase, code): rising and falling ckm edge after the ckb0 grid, s
@@ -82,45 +101,62 @@ class Timing:
 
 
 # ARITHMETIC
+# The sync flop takes ck1g6 on the first lck edge after its rising edge, and the word changes a fixed
+# latency after that lck edge. Within the flop's setup and hold of the rising edge either lck edge may
+# take it, so both outcomes are kept there.
 
-def margin_cases(arrival, latency, rise, fall, own_phase, skew=0.0):
-    """Margin of each capture edge at every phase select and code, for each of the four monitor divider phases.
+def sync_instants(arrival, lag, load, setup=demux_bench.FLOP_SETUP, hold=demux_bench.FLOP_HOLD):
+    """The lck edge that takes ck1g6 after its rising edge, s, by phase select and code, and the other edge
+    where the flop's aperture leaves it open (NaN elsewhere)."""
+    taken = np.mod(np.asarray(arrival, dtype=float) + lag - load, PERIOD)
+    other = np.full_like(taken, np.nan)
+    early, late = taken < setup, taken > PERIOD - hold
+    other[early] = taken[early] + PERIOD
+    other[late] = taken[late] - PERIOD
+    return taken, other
 
-    The monitor's divider starts in any of its four states against the data divider, so a word change can
-    sit at any whole number of periods from another; every case is taken. The word lines change over skew
-    about the word change, which comes off every margin by half. Returns one dict a phase select and divider
-    phase with the edges' jump codes (None without a jump), their smallest margins (s) and the choice.
+
+def margin_cases(arrival, sync_latency, lag, rise, fall, load, own_phase, skew=0.0):
+    """Margin of each capture edge at every phase select and code, with the rule's choice.
+
+    Returns one dict a phase select with the edges' jump codes (None without a jump), their smallest margins
+    (s), the choice, and the codes where the word's framing steps by one decision. The word lines change
+    over skew about the word change, which comes off every margin by half.
     """
-    arrival, latency = _table(arrival, "arrival"), _table(latency, "latency")
+    arrival, sync_latency = _table(arrival, "arrival"), _table(sync_latency, "sync_latency")
+    if sync_latency.shape != arrival.shape:
+        raise CaptureError(f"the latency table is {sync_latency.shape}, the delay table {arrival.shape}")
     own_phase = np.asarray(own_phase, dtype=float)
     if own_phase.shape != (arrival.shape[0],) or not np.isfinite(own_phase).all():
         raise CaptureError(f"own_phase needs one finite value a phase select, got {own_phase.shape}")
-    for name, value in (("rise", rise), ("fall", fall)):
+    for name, value in (("rise", rise), ("fall", fall), ("lag", lag), ("load", load)):
         if not np.isfinite(value):
-            raise CaptureError(f"the {name} capture instant is not finite")
+            raise CaptureError(f"the {name} instant is not finite")
     if np.any(np.diff(arrival, axis=1) < 0):
         raise CaptureError("the delay table goes backwards, so the word change does not move one way")
     if not (np.isfinite(skew) and skew >= 0):
         raise CaptureError(f"the word's skew must be a non-negative time, got {skew}")
-    offset = float(fall) - float(rise)
-    if not PERIOD < offset % WORD_PERIOD < 3 * PERIOD:
-        raise CaptureError(f"the capture edges are {offset * 1e12:.1f} ps apart, not about half a word period")
-    change = arrival + latency - float(rise)
+    if not PERIOD < (float(fall) - float(rise)) % WORD_PERIOD < 3 * PERIOD:
+        raise CaptureError(f"the capture edges are {(fall - rise) * 1e12:.1f} ps apart, not about half a word "
+                           "period")
+    taken, other = sync_instants(arrival, lag, load)
     cases = []
     for phase in range(arrival.shape[0]):
         eye = eye_distance(arrival[phase] - own_phase[phase])
-        for divider in range(4):
-            times = change[phase] + divider * PERIOD
-            edges = {0: times, 1: times - offset}
-            jumps = {edge: jump_code(value) for edge, value in edges.items()}
-            worst = {edge: float(word_margin(value).min()) - skew / 2 for edge, value in edges.items()}
-            chosen = choose_edge(jumps, eye)
-            if chosen is None:
-                picked, other = min(worst.values()), max(worst.values())
-            else:
-                picked, other = worst[chosen], worst[1 - chosen]
-            cases.append({"phase": phase, "divider": divider, "jumps": jumps, "margins": worst,
-                          "edge": chosen, "margin": picked, "other": other})
+        changes = [taken[phase] + sync_latency[phase], other[phase] + sync_latency[phase]]
+        jumps, worst = {}, {}
+        for edge, instant in ((0, rise), (1, fall)):
+            after = [value - float(instant) for value in changes]
+            jumps[edge] = jump_code(after[0], after[1])
+            worst[edge] = float(np.nanmin(np.concatenate([word_margin(value) for value in after]))) - skew / 2
+        chosen = choose_edge(jumps, eye)
+        if chosen is None:
+            picked, other_margin = min(worst.values()), max(worst.values())
+        else:
+            picked, other_margin = worst[chosen], worst[1 - chosen]
+        steps = [int(code) + 1 for code in np.flatnonzero(np.diff(taken[phase]) < 0)]
+        cases.append({"phase": phase, "jumps": jumps, "margins": worst, "edge": chosen, "margin": picked,
+                      "other": other_margin, "steps": steps})
     return cases
 
 
@@ -137,11 +173,17 @@ def word_margin(times):
     return np.minimum(position, WORD_PERIOD - position)
 
 
-def jump_code(times):
-    """First code at which the word change has passed a capture edge (edges at whole word periods), or None."""
+def jump_code(times, other=None):
+    """First code at which the word change, or its other outcome where there is one (NaN elsewhere), lies
+    past another capture edge than at code 0 (edges at whole word periods), or None."""
     count = np.floor(np.asarray(times, dtype=float) / WORD_PERIOD)
-    moved = np.flatnonzero(np.diff(count) != 0)
-    return int(moved[0] + 1) if moved.size else None
+    moved = count != count[0]
+    if other is not None:
+        other = np.asarray(other, dtype=float)
+        defined = np.isfinite(other)
+        moved |= defined & (np.floor(np.where(defined, other, 0.0) / WORD_PERIOD) != count[0])
+    codes = np.flatnonzero(moved)
+    return int(codes[0]) if codes.size else None
 
 
 def eye_distance(sampling):
@@ -169,10 +211,10 @@ def summary(cases):
         raise CaptureError("no capture cases")
     result = {"capture_margin_ps": min(case["margin"] for case in cases) * 1e12,
               "other_edge_margin_ps": min(case["other"] for case in cases) * 1e12,
-              "capture_ties": sum(case["edge"] is None for case in cases)}
-    for phase in sorted({case["phase"] for case in cases}):
-        result[f"capture_margin_ph{phase}_ps"] = min(case["margin"] for case in cases
-                                                     if case["phase"] == phase) * 1e12
+              "capture_ties": sum(case["edge"] is None for case in cases),
+              "capture_framing_steps": sum(len(case["steps"]) for case in cases)}
+    for case in cases:
+        result[f"capture_margin_ph{case['phase']}_ps"] = case["margin"] * 1e12
     return result
 
 
@@ -293,13 +335,14 @@ def delay_deck(settings, vdd, data_file):
 
 
 # FLOPS OF THE 1:4
-# Data net, clock net and edge (True rising); the divider's two flops take the falling edge of lck.
+# Data net, clock net and edge (True rising). The sync flop is left out, since its lck edge crosses ck1g6
+# somewhere in every phase select's span by design.
 FLOPS = {"retime": ("qm", "xcap.lckb", True), "shift0": ("xcap.r", "xcap.lck", True),
          "half1": ("xcap.s0", "xcap.lckb", True), "shift1": ("xcap.h1", "xcap.lck", True),
          "half2": ("xcap.s1", "xcap.lckb", True), "shift2": ("xcap.h2", "xcap.lck", True),
          "half3": ("xcap.s2", "xcap.lckb", True), "shift3": ("xcap.h3", "xcap.lck", True),
-         **{f"load{bit}": (f"xcap.s{3 - bit}", "xcap.ckw", True) for bit in range(4)},
-         "divider_a": ("xcap.xdivider.bd4", "xcap.lck", False), "divider_b": ("xcap.xdivider.ad4", "xcap.lck", False)}
+         "settle": ("xcap.wsync", "xcap.lcks", True),
+         **{f"load{bit}": (f"xcap.s{3 - bit}", "xcap.ckw", True) for bit in range(4)}}
 FLOP_PERIODS = {"xcap.ckw": WORD_PERIOD}
 CHAIN_VECTORS = sorted({"v(ckm)", "v(qm)", "v(ck1g6)", "v(xcap.ckc)", *[f"v(xcap.w{bit})" for bit in range(4)],
                         *[f"v({net})" for data, clock, _ in FLOPS.values() for net in (data, clock)]})
@@ -317,7 +360,7 @@ def chain_deck(vdd, data_file):
              f"Vckm ckms 0 PULSE(0 {{vdd}} {MONITOR_CLOCK_DELAY:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
              f"{PERIOD / 2 - lane.CLOCK_EDGE:.6e} {PERIOD:.6e})",
              f"Rckm ckms ckmi {lane.CLOCK_SOURCE_OHMS}", "xckm ckmi ckm vdd vss clk_buf",
-             f"Vck1g6 ck1g6s 0 PULSE(0 {{vdd}} {2.5 * PERIOD:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
+             f"Vck1g6 ck1g6s 0 PULSE(0 {{vdd}} {CK1G6_START:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
              f"{WORD_PERIOD / 2 - lane.CLOCK_EDGE:.6e} {WORD_PERIOD:.6e})",
              f"Rck1g6 ck1g6s ck1g6 {lane.CLOCK_SOURCE_OHMS}", "",
              # Input edges half a period from the sampling instants
@@ -338,7 +381,8 @@ def load_deck(vdd, data_file):
     """The demux on the lane clocks, for the data word's load edge against the ckb0 grid."""
     stop = LOAD_PERIODS * PERIOD
     lines = [*prelude("METRA data word load edge", vdd), *demux_call(),
-             "* the capture's clock select on ck1g6", "xedge ck1g6 vss ckc vdd vss clk_sel", "",
+             "* the capture's clock select and the sync flop on ck1g6", "xedge ck1g6 vss ckc vdd vss clk_sel",
+             "xsync ck1g6 vss wsync vdd vss dff", "",
              *control(LOAD_VECTORS, stop, data_file)]
     return "\n".join(lines), stop
 
@@ -435,8 +479,9 @@ def delay_points(wave, settings, starts, vdd):
 
 
 def chain_points(wave, switch, vdd):
-    """Latency from the newest decision's ckm edge to the word change, ckm's high time, the capture edges
-    after the data load edge with medge 0 and 1, the load edge after the ckb0 grid, and the words checked."""
+    """Latency from the newest decision's ckm edge to the word change, from the sync flop's lck edge to the
+    word change, lck after ckm, ckm's high time, the capture edges after the rising edge of ck1g6 with
+    medge 0 and 1, the words checked and the 1:4's flop slacks."""
     time, level = wave["time"], vdd / 2
     clock = rising_edges(time, wave["v(ckm)"], level)
     high = falling_edges(time, wave["v(ckm)"], level)
@@ -447,11 +492,20 @@ def chain_points(wave, switch, vdd):
     lines = [wave[f"v(xcap.w{bit})"] for bit in range(4)]
     if word_clock.size < 2 or loads.size < 2 or clock.size < 8:
         raise CaptureError(f"{word_clock.size} ck1g6, {loads.size} word and {clock.size} monitor clock edges")
+    changes, settled = word_changes(time, lines, vdd), word_changes(time, lines, vdd, last=True)
+
+    # The load edge can follow the next shift edge by less than the shift's clock-to-output (slow), so
+    # the word holds the shift whose output had changed before the load.
+    shifted = demux_bench.crossings(time, wave["v(xcap.s0)"], level)
+    shifted = shifted[shifted > local[0] + PERIOD / 2]
+    if shifted.size == 0:
+        raise CaptureError("s0 never changes")
+    output = float(np.median(shifted - local[last_before(local, shifted, PERIOD / 2, "lck edge")]))
 
     latencies = []
-    for change, settled in zip(word_changes(time, lines, vdd), word_changes(time, lines, vdd, last=True)):
+    for change, last in zip(changes, settled):
         load = loads[last_before(loads, change, PERIOD / 2, "monitor word clock edge")[0]]
-        shift = local[last_before(local, load, PERIOD, "local monitor clock edge")[0]]
+        shift = local[last_before(local, load - output, PERIOD, "local monitor clock edge")[0]]
         newest = last_before(clock, shift, PERIOD / 2, "monitor clock edge")[0] - 1
         if newest < 3:
             continue
@@ -460,12 +514,28 @@ def chain_points(wave, switch, vdd):
         if expected != held:
             raise CaptureError(f"the word at {change * 1e12:.1f} ps holds {_bits(held)}, the decisions were "
                                f"{_bits(expected)} (m0 first)")
-        latencies.append((change - clock[newest], settled - clock[newest]))
+        latencies.append((change - clock[newest], last - clock[newest]))
     if not latencies:
         raise CaptureError("no word from four decisions")
     early, late = min(first for first, _ in latencies), max(last for _, last in latencies)
     if late - early > SAME_EDGE:
         raise CaptureError(f"the word lines change over {(late - early) * 1e12:.2f} ps")
+
+    # Sync flop's lck edge to the word change, from the second word on
+    syncs = []
+    for rising in word_clock[1:][word_clock[1:] < time[-1] - 2 * PERIOD]:
+        taken = local[np.searchsorted(local, rising)]
+        if not demux_bench.FLOP_SETUP + SYNC_CLEAR < taken - rising < PERIOD - demux_bench.FLOP_HOLD - SYNC_CLEAR:
+            raise CaptureError(f"ck1g6 rises {(taken - rising) * 1e12:.1f} ps before an lck edge, inside the "
+                               "sync flop's aperture")
+        after = np.flatnonzero(changes > taken)
+        if after.size == 0 or changes[after[0]] - taken > 2 * PERIOD:
+            raise CaptureError(f"no word change within two periods of the sync edge at {taken * 1e12:.1f} ps")
+        syncs.append((changes[after[0]] + settled[after[0]]) / 2 - taken)
+    if not syncs or np.ptp(syncs) > STEADY:
+        raise CaptureError(f"the word changes {syncs} s after the sync edge, not a steady time")
+    local = local[local > clock[0]]
+    lags = local - clock[last_before(clock, local, PERIOD / 2, "monitor clock edge")]
 
     delays = {}
     for edge, window in ((0, (2 * PERIOD, switch)), (1, (switch + PERIOD, time[-1]))):
@@ -479,7 +549,9 @@ def chain_points(wave, switch, vdd):
     steady = clock[(clock > 2 * PERIOD) & (clock < time[-1] - PERIOD)]
     high_time = float(np.mean(high[np.searchsorted(high, steady)] - steady))
     setup, hold = flop_slacks(wave, vdd)
-    return (early + late) / 2, late - early, high_time, delays[0], delays[1], len(latencies), setup, hold
+    return Chain(latency=(early + late) / 2, sync_latency=float(np.mean(syncs)), lag=float(np.mean(lags)),
+                 skew=late - early, high=high_time, rise=delays[0], fall=delays[1], words=len(latencies),
+                 setup_slack=setup, hold_slack=hold)
 
 
 def flop_slacks(wave, vdd):
@@ -525,17 +597,18 @@ def delay_settings():
 
 
 def build_timing(points, own_phase, chain, load):
-    latency_clean, skew, high_clean, rise, fall, words, setup, hold = chain
     arrival = np.zeros((PHASES, DELAY_CODES))
-    latency = np.zeros((PHASES, DELAY_CODES))
+    high = np.zeros((PHASES, DELAY_CODES))
     for phase in range(PHASES):
         codes = sorted(code for select, code in points if select == phase)
         rising = unwrap([points[(phase, code)][0] for code in codes])
-        high = [points[(phase, code)][1] - points[(phase, code)][0] for code in codes]
         arrival[phase] = interpolate(dict(zip(codes, rising)))
-        latency[phase] = latency_clean + interpolate(dict(zip(codes, high))) - high_clean
-    return Timing(arrival=arrival, own_phase=np.asarray(own_phase), latency=latency, skew=skew, rise=rise,
-                  fall=fall, load=load, measured=points, words_checked=words, setup_slack=setup, hold_slack=hold)
+        high[phase] = interpolate({code: points[(phase, code)][1] - points[(phase, code)][0] for code in codes})
+    # Both latencies end on a load edge that follows a falling edge of ckm
+    return Timing(arrival=arrival, own_phase=np.asarray(own_phase), latency=chain.latency + high - chain.high,
+                  sync_latency=chain.sync_latency + high - chain.high, lag=chain.lag, skew=chain.skew,
+                  rise=chain.rise, fall=chain.fall, load=load, measured=points, words_checked=chain.words,
+                  setup_slack=chain.setup_slack, hold_slack=chain.hold_slack)
 
 
 def capture_timing(folder, vdd):
@@ -555,12 +628,14 @@ def capture_timing(folder, vdd):
 def capture_figures(folder, vdd):
     """Capture margin of the chosen edge over every phase select and code, on the transistor timing at the corner."""
     timing = capture_timing(folder, vdd)
-    cases = margin_cases(timing.arrival, timing.latency, timing.load + timing.rise, timing.load + timing.fall,
+    cases = margin_cases(timing.arrival, timing.sync_latency, timing.lag, timing.rise, timing.fall, timing.load,
                          timing.own_phase, timing.skew)
     result = summary(cases)
     result.update({"monitor_latency_ps": float(timing.latency.mean()) * 1e12,
                    "monitor_latency_spread_ps": float(np.ptp(timing.latency)) * 1e12,
                    "monitor_word_skew_ps": timing.skew * 1e12,
+                   "capture_sync_latency_ps": float(timing.sync_latency.mean()) * 1e12,
+                   "capture_sync_lag_ps": timing.lag * 1e12,
                    "capture_rise_ps": timing.rise * 1e12,
                    "capture_fall_ps": timing.fall * 1e12,
                    "capture_load_ps": timing.load * 1e12,

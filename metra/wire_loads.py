@@ -56,15 +56,17 @@ def figures(folder):
     return found
 
 
-def run_folder(spec, bench, corner):
-    """bench@2 is the bench run with the row's at = {tia_wire = 2}, which signoff files under its own name."""
-    if bench.endswith("@2"):
-        folder = spec / bench[:-2] / f"{corner}_tia_wire_2.0"
-    else:
-        folder = spec / bench / corner
-    if not folder.is_dir():
-        raise WireLoadError(f"{folder} is missing")
-    return folder
+def run_folder(root, bench, corner):
+    """A run under root, laid out as a spec folder (BENCH/CORNER) or as signoff sim --out folders
+    (NAME/spec/BENCH/CORNER). bench@2 is the run with the row's at = {tia_wire = 2}, which signoff
+    files under its own name."""
+    bench, name = (bench[:-2], f"{corner}_tia_wire_2.0") if bench.endswith("@2") else (bench, corner)
+    found = [folder for folder in [root / bench / name, *root.glob(f"*/spec/{bench}/{name}")] if folder.is_dir()]
+    if not found:
+        raise WireLoadError(f"no run {bench}/{name} under {root}")
+    if len(found) > 1:
+        raise WireLoadError(f"{len(found)} runs {bench}/{name} under {root}: {', '.join(map(str, found))}")
+    return found[0]
 
 
 def value(specs, source, corner, cache):
@@ -95,8 +97,8 @@ def table(drawn, doubled):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("drawn", type=Path, help="spec folder of the runs with the wire loads as drawn")
-    parser.add_argument("doubled", type=Path, help="spec folder holding loops_wire2 and the at = {tia_wire = 2} runs")
+    parser.add_argument("drawn", type=Path, help="runs with the wire loads as drawn (tia and noise print both)")
+    parser.add_argument("doubled", type=Path, help="runs of loops_wire2, and of model and lane with at = {tia_wire = 2}")
     parser.add_argument("-o", "--output", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:

@@ -42,8 +42,9 @@ module lane_model
   // TIMING
   // Sampler k clocks bit 4n+k at T0_PS + (4n+k) UI. ck1g6 rises 7 UI after the clock of a word's last
   // bit, as in the transistor demux, and d follows 15 ps later. The monitor samples mph's clock plus
-  // delay_s[mph][mdly], groups its own decisions by four, and its word is ready monitor_latency_s after
-  // the last one; the newest ready word is taken capture_s[medge] after each rising edge of ck1g6.
+  // delay_s[mph][mdly]. Its word holds the four decisions before the monitor clock edge that takes the
+  // rising edge of ck1g6, and is ready monitor_latency_s after the last one; the newest ready word is
+  // taken capture_s[medge] after each rising edge of ck1g6.
   // det follows the photocurrent swing, AGC code and dsel at once.
 
   localparam real T0_PS = 100.0;  // first data sampler clock

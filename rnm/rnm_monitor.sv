@@ -4,7 +4,11 @@ module rnm_monitor
   import rnm_params::*;
 #(
   parameter real T0_PS = 0.0,     // sampler 0's first clock
-  parameter real TCQ_PS = 15.0
+  parameter real TCQ_PS = 15.0,
+  // The first monitor clock edge at least this long after the rising edge of ck1g6 takes it into the
+  // monitor's word clock: the sync flop's setup less lck's lag behind ckm, 7.5 - 45.7 ps at typical
+  // (bench monitor).
+  parameter real SYNC_PS = -38.0
 ) (
   input  logic [1:0] mph,
   input  logic [6:0] mdly,
@@ -19,13 +23,16 @@ module rnm_monitor
 );
 
   localparam int QUEUE = 16;
+  localparam int HISTORY = 8;
 
   logic  q, decided;
   real   threshold;
   longint edge_count = 0;
-  int    position;                // place of the coming decision in its word
-  real   edge_ps;
-  logic [3:0] building = '0;
+  longint deciding = -1;          // edge of the coming decision
+  logic  sync_pending = 0;
+  real   sync_ps = 0.0;
+  real   edge_ps [0:HISTORY-1];
+  logic  decisions [0:HISTORY-1];
   logic [3:0] captured = '0;
   real   ready_ps [0:QUEUE-1];
   logic [3:0] words [0:QUEUE-1];
@@ -59,23 +66,38 @@ module rnm_monitor
         continue;
       end
       #(target - $realtime);
-      position = edge_count % 4;
-      edge_ps = $realtime;
+      edge_ps[edge_count % HISTORY] = $realtime;
+      deciding = edge_count;
+      if (sync_pending && $realtime >= sync_ps) begin
+        sync_pending = 0;
+        load_word(edge_count);
+      end
       edge_count++;
       strobe = ~strobe;
     end
   end
 
-  // 1:4
-  // The word is ready monitor_latency_s after its last decision's clock edge.
-  always @(decided) if (loaded) begin
-    building[position] = q;
-    if (position == 3) begin
-      ready_ps[tail] = edge_ps + monitor_latency_s * 1e12;
-      words[tail] = building;
-      tail = (tail + 1) % QUEUE;
-      if (tail == head) $fatal(1, "rnm_monitor: more than %0d words wait for capture", QUEUE - 1);
-    end
+  always @(decided) if (loaded && deciding >= 0) decisions[deciding % HISTORY] = q;
+
+  // WORD CLOCK FROM CK1G6
+  // The word holds the four decisions before the edge that takes ck1g6, oldest in m[0], and is ready
+  // monitor_latency_s after the last of them. A delay change that swallows edges leaves stale decisions
+  // for a word or two, as the 1:4 would hold.
+  task automatic load_word(input longint taken);
+    if (taken < 4) return;
+    for (int j = 0; j < 4; j++) words[tail][j] = decisions[(taken - 4 + j) % HISTORY];
+    ready_ps[tail] = edge_ps[(taken - 1) % HISTORY] + monitor_latency_s * 1e12;
+    tail = (tail + 1) % QUEUE;
+    if (tail == head) $fatal(1, "rnm_monitor: more than %0d words wait for capture", QUEUE - 1);
+  endtask
+
+  // An edge inside the window before ck1g6 has passed already and takes it at once; otherwise the next one.
+  always @(posedge ck1g6) if (loaded) begin
+    sync_ps = $realtime + SYNC_PS;
+    if (deciding >= 0 && edge_ps[deciding % HISTORY] >= sync_ps)
+      load_word(deciding);
+    else
+      sync_pending = 1;
   end
 
   // CAPTURE

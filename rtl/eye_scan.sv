@@ -333,11 +333,16 @@ module eye_scan #(
   // A code is clean when fewer than one decision in eight mismatches at the best offset.
   // Between two clean codes the best offset steps by one at a data crossing and by about
   // a word (16 bits) where the capture edge takes the monitor word one ck1g6 period later.
+  // The monitor's word clock is retimed from ck1g6 on its own clock, so where that retiming
+  // edge passes ck1g6 the word's framing moves by one decision, an offset step of 4, which
+  // may come between the same two clean codes as a crossing.
   assign clean         = best_tally < {3'd0, search_words};
   assign offset_change = {1'b0, best_offset} - {1'b0, last_clean_offset};
   assign word_jump     = $signed(offset_change) >= 7'sd8 || $signed(offset_change) <= -7'sd8;
-  assign data_crossing = offset_change == 7'd1 || (word_jump && offset_change[3:0] == 4'd1);
-  assign step_back     = offset_change == 7'h7f || (word_jump && offset_change[3:0] == 4'hf);
+  assign data_crossing = offset_change == 7'd1 || offset_change == 7'd5 || offset_change == 7'h7d ||
+                         (word_jump && offset_change[3:0] == 4'd1);
+  assign step_back     = offset_change == 7'h7f || offset_change == 7'd3 || offset_change == 7'h7b ||
+                         (word_jump && offset_change[3:0] == 4'hf);
   assign between       = {1'b0, last_clean_code} + {1'b0, mdly};
 
   function automatic logic [9:0] distance(input logic [7:0] jump, input logic [7:0] first,

@@ -1,4 +1,4 @@
-* Monitor 1:4 on its own delayed clock and divider, and the word's capture into the ck1g6 domain
+* Monitor 1:4 on its own delayed clock, its word clock retimed from ck1g6, and the word's capture into the ck1g6 domain
 
 .subckt monitor_capture q ckm ck1g6 medge m0 m1 m2 m3 vdd vss
 
@@ -28,18 +28,28 @@ Xshift2 h2 lck s2 vdd vss dff
 Xhalf3 s2 lckb h3 vdd vss dff
 Xshift3 h3 lck s3 vdd vss dff
 
-* DIVIDER AND WORD LOAD
-* clk_div4 toggles on the falling edge of lck, half a period from the shift. The oldest decision goes
-* to w0. The divider starts in any of its four states against the data divider, so the word can change
-* at any whole monitor period against ck1g6.
-Xdivider lck ckw vdd vss clk_div4
+* WORD CLOCK FROM CK1G6
+* ck1g6 retimed into the monitor clock loads each word at a fixed time after its rising edge, clear of
+* both capture edges. The sync flop's lck edge passes ck1g6 at some code of the delay span and may
+* resolve late there, so the settle flop waits half a period. It has its own inverted clock because a
+* fifth flop on lckb cost the shift flops their setup at slow. The word's framing steps by one decision
+* at that code.
+Xsync ck1g6 lck wsync vdd vss dff
+Xsettleclock lcki vdd lcks vdd vss clk_sel
+Xsettle wsync lcks wsettled vdd vss dff
+Xword wsettled vss ckw vdd vss clk_sel
 Xload0 s3 ckw w0 vdd vss dff
 Xload1 s2 ckw w1 vdd vss dff
 Xload2 s1 ckw w2 vdd vss dff
 Xload3 s0 ckw w3 vdd vss dff
 
 * CAPTURE ON THE EDGE THAT MEDGE PICKS
-Xedge ck1g6 medge ckc vdd vss clk_sel
+* Two more select cells, held at the true clock, delay both edges by about 40 ps. The word changes 149
+* to 318 ps after the rising edge of ck1g6 at typical, and the delay centres that window between the
+* capture edges, so either edge has margin.
+Xedge ck1g6 medge cke vdd vss clk_sel
+Xlate1 cke vss ckl vdd vss clk_sel
+Xlate2 ckl vss ckc vdd vss clk_sel
 Xcapture0 w0 ckc m0 vdd vss dff
 Xcapture1 w1 ckc m1 vdd vss dff
 Xcapture2 w2 ckc m2 vdd vss dff
@@ -52,7 +62,9 @@ Xcapture3 w3 ckc m3 vdd vss dff
 .nodeset v(xtrue.ckb)=0.7 v(xtrue.selb)=0.7 v(xtrue.x)=0 v(xtrue.xb)=0.7 v(lckt)=0
 .nodeset v(xmatch.x1)=0.7 v(lck)=0
 .nodeset v(xinvert.ckb)=0.7 v(xinvert.selb)=0 v(xinvert.x)=0.7 v(xinvert.xb)=0 v(lckb)=0.7
-.nodeset v(xedge.ckb)=0.7 v(xedge.selb)=0.7 v(xedge.x)=0 v(xedge.xb)=0.7 v(ckc)=0
+.nodeset v(xedge.ckb)=0.7 v(xedge.selb)=0.7 v(xedge.x)=0 v(xedge.xb)=0.7 v(cke)=0
+.nodeset v(xlate1.ckb)=0.7 v(xlate1.selb)=0.7 v(xlate1.x)=0 v(xlate1.xb)=0.7 v(ckl)=0
+.nodeset v(xlate2.ckb)=0.7 v(xlate2.selb)=0.7 v(xlate2.x)=0 v(xlate2.xb)=0.7 v(ckc)=0
 .nodeset v(xretime.ckb)=0 v(xretime.m)=0 v(xretime.mb)=0.7 v(xretime.sl)=0.7 v(xretime.sf)=0.7 v(r)=0
 .nodeset v(xshift0.ckb)=0.7 v(xshift0.m)=0 v(xshift0.mb)=0.7 v(xshift0.sl)=0.7 v(xshift0.sf)=0.7 v(s0)=0
 .nodeset v(xhalf1.ckb)=0 v(xhalf1.m)=0 v(xhalf1.mb)=0.7 v(xhalf1.sl)=0.7 v(xhalf1.sf)=0.7 v(h1)=0
@@ -69,10 +81,10 @@ Xcapture3 w3 ckc m3 vdd vss dff
 .nodeset v(xcapture1.ckb)=0.7 v(xcapture1.m)=0 v(xcapture1.mb)=0.7 v(xcapture1.sl)=0.7 v(xcapture1.sf)=0.7 v(m1)=0
 .nodeset v(xcapture2.ckb)=0.7 v(xcapture2.m)=0 v(xcapture2.mb)=0.7 v(xcapture2.sl)=0.7 v(xcapture2.sf)=0.7 v(m2)=0
 .nodeset v(xcapture3.ckb)=0.7 v(xcapture3.m)=0 v(xcapture3.mb)=0.7 v(xcapture3.sl)=0.7 v(xcapture3.sf)=0.7 v(m3)=0
-.nodeset v(xdivider.ckb)=0.7 v(xdivider.cki)=0 v(xdivider.am)=0 v(xdivider.amb)=0.7 v(xdivider.amf)=0 v(xdivider.as)=0.7
-.nodeset v(xdivider.a)=0 v(xdivider.asf)=0.7 v(xdivider.ad1)=0.7 v(xdivider.ad2)=0 v(xdivider.ad3)=0.7 v(xdivider.ad4)=0
-.nodeset v(xdivider.bm)=0 v(xdivider.bmb)=0.7 v(xdivider.bmf)=0 v(xdivider.bs)=0.7 v(xdivider.b)=0 v(xdivider.bsf)=0.7
-.nodeset v(xdivider.bn)=0.7 v(xdivider.bd1)=0 v(xdivider.bd2)=0.7 v(xdivider.bd3)=0 v(xdivider.bd4)=0.7 v(xdivider.an)=0.7
+.nodeset v(xsync.ckb)=0.7 v(xsync.m)=0 v(xsync.mb)=0.7 v(xsync.sl)=0.7 v(xsync.sf)=0.7 v(wsync)=0
+.nodeset v(xsettleclock.ckb)=0.7 v(xsettleclock.selb)=0 v(xsettleclock.x)=0.7 v(xsettleclock.xb)=0 v(lcks)=0.7
+.nodeset v(xsettle.ckb)=0 v(xsettle.m)=0 v(xsettle.mb)=0.7 v(xsettle.sl)=0.7 v(xsettle.sf)=0.7 v(wsettled)=0
+.nodeset v(xword.ckb)=0.7 v(xword.selb)=0.7 v(xword.x)=0 v(xword.xb)=0.7
 .nodeset v(ckw)=0
 
 .ends monitor_capture

@@ -7,16 +7,17 @@ from metra.monitor_capture import PERIOD, UI, WORD_PERIOD, CaptureError
 PS = 1e-12
 CODES = 128
 STEP = 0.8 * PS
+RISE, FALL = 40 * PS, 370 * PS
 
 
-def ramp(latency, phases=1):
-    arrival = np.tile(np.arange(CODES) * STEP, (phases, 1))
-    return arrival, np.full_like(arrival, latency)
+def ramp(phases=1):
+    return np.tile(np.arange(CODES) * STEP, (phases, 1))
 
 
-def cases_for(latency, rise=0.0, fall=2 * PERIOD):
-    arrival, delay = ramp(latency)
-    return capture.margin_cases(arrival, delay, rise, fall, [0.0])
+def cases_for(latency, load=-20 * PS, rise=RISE, fall=FALL, skew=0.0):
+    arrival = ramp()
+    return capture.margin_cases(arrival, np.full_like(arrival, latency), 0.0, rise, fall, load, [0.0],
+                                skew=skew)
 
 
 # EDGE MARGIN AND JUMPS
@@ -33,6 +34,13 @@ def test_jump_code_finds_the_first_code_past_an_edge():
     assert capture.jump_code(np.array([-20, -10, 5]) * PS) == 2
 
 
+def test_jump_code_counts_the_other_outcome_of_the_sync_flop():
+    times = np.array([500, 510, 520]) * PS
+    other = np.array([np.nan, 666, np.nan]) * PS
+    assert capture.jump_code(times, other) == 1
+    assert capture.jump_code(times, np.array([np.nan, 560, np.nan]) * PS) is None
+
+
 def test_choose_edge_keeps_the_edge_without_a_jump_either_way():
     eye = np.zeros(CODES)
     assert capture.choose_edge({0: 40, 1: None}, eye) == 1
@@ -46,67 +54,125 @@ def test_choose_edge_takes_the_jump_farthest_from_the_eye_in_both_orders():
     assert capture.choose_edge({0: 100, 1: 10}, eye) == 0
 
 
+# SYNC FLOP
+
+def test_sync_instants_take_the_first_lck_edge_after_ck1g6():
+    # lck edges 10 ps after ckm, ck1g6 rising 20 ps after the grid: 146.25, 40 and 90 ps after ck1g6
+    taken, other = capture.sync_instants(np.array([[0, 50, 100]]) * PS, 10 * PS, 20 * PS)
+    assert taken[0] / PS == pytest.approx([146.25, 40, 90])
+    assert np.isnan(other).all()
+
+
+def test_sync_instants_keep_both_edges_inside_the_aperture():
+    # 3 ps after ck1g6 is inside the setup (7.5 ps), 2 ps before it inside the hold (6 ps)
+    taken, other = capture.sync_instants(np.array([[3, 154.25, 80]]) * PS, 0.0, 0.0)
+    assert taken[0] / PS == pytest.approx([3, 154.25, 80])
+    assert other[0, :2] / PS == pytest.approx([159.25, -2])
+    assert np.isnan(other[0, 2])
+
+
 # MARGIN OVER THE SPAN
 
+def test_a_clear_window_gives_both_edges_their_distance():
+    # The lck edge is 20 to 121.6 ps after ck1g6, the word 150 ps later: 170 to 271.6 ps, so the rising
+    # edge at 40 ps has 130 ps and the falling edge at 370 ps has 98.4 ps. Neither jumps: the worse is kept.
+    case = cases_for(150 * PS)[0]
+    assert case["jumps"] == {0: None, 1: None}
+    assert case["edge"] is None
+    assert case["margins"][0] / PS == pytest.approx(130)
+    assert case["margins"][1] / PS == pytest.approx(98.4)
+    assert case["margin"] / PS == pytest.approx(98.4)
+    assert case["other"] / PS == pytest.approx(130)
+    assert case["steps"] == []
+
+
 def test_a_jump_on_the_falling_edge_keeps_the_rising_edge():
-    # Divider phase 0: the word changes 250 to 351.6 ps after a rising edge, across the falling edge at
-    # 312.5 ps (code 79), so the rising edge is kept with 250 ps and the falling edge comes within 0.1 ps.
-    first = cases_for(250 * PS)[0]
-    assert first["jumps"] == {0: None, 1: 79}
-    assert first["edge"] == 0
-    assert first["margin"] / PS == pytest.approx(250)
-    assert first["other"] / PS == pytest.approx(0.1, abs=1e-6)
+    # The word changes 271 to 372.6 ps after ck1g6, across the falling edge at 370 ps from code 124
+    case = cases_for(251 * PS)[0]
+    assert case["jumps"] == {0: None, 1: 124}
+    assert case["edge"] == 0
+    assert case["margin"] / PS == pytest.approx(231)
+    assert case["other"] / PS == pytest.approx(0.2, abs=1e-6)
 
 
 def test_swapped_edges_swap_the_choice():
-    first = cases_for(250 * PS, rise=2 * PERIOD, fall=0.0)[0]
-    assert first["jumps"] == {0: 79, 1: None}
-    assert first["edge"] == 1
-    assert first["margin"] / PS == pytest.approx(250)
+    case = cases_for(251 * PS, rise=FALL, fall=RISE)[0]
+    assert case["jumps"] == {0: 124, 1: None}
+    assert case["edge"] == 1
+    assert case["margin"] / PS == pytest.approx(231)
 
 
-def test_ties_take_the_worse_edge_over_every_divider_phase():
-    # A word change 30 to 131.6 ps after a rising edge: neither edge jumps at any divider phase, and the
-    # closest approach is 312.5 - 156.25 - 131.6 = 24.65 ps, at divider phases 1 and 3.
-    cases = cases_for(30 * PS)
-    assert [case["edge"] for case in cases] == [None] * 4
-    assert [case["margin"] / PS for case in cases] == pytest.approx([30, 24.65, 30, 24.65])
-    result = capture.summary(cases)
-    assert result["capture_margin_ps"] == pytest.approx(24.65)
-    assert result["capture_ties"] == 4
-    assert result["capture_margin_ph0_ps"] == pytest.approx(24.65)
+def test_the_framing_step_and_the_aperture_count():
+    # ck1g6 rises 100.4 ps after the grid, so the lck edge passes it between codes 125 and 126 (0.4 ps
+    # before, 0.4 ps after). Codes 119 to 125 sit inside the hold (6 ps), where the edge before ck1g6 may
+    # take it, and codes 126 and 127 inside the setup (7.5 ps), where the next edge may. The earliest word
+    # change is then 150 - 5.2 = 144.8 ps after ck1g6 (code 119), and the latest 150 + 156.25 + 1.2 =
+    # 307.45 ps (code 127).
+    case = cases_for(150 * PS, load=100.4 * PS)[0]
+    assert case["steps"] == [126]
+    _, other = capture.sync_instants(ramp(), 0.0, 100.4 * PS)
+    assert np.flatnonzero(np.isfinite(other[0])).tolist() == list(range(119, 128))
+    assert case["margins"][0] / PS == pytest.approx(104.8)
+    assert case["margins"][1] / PS == pytest.approx(62.55)
+
+
+def test_word_skew_comes_off_every_margin_by_half():
+    case = cases_for(150 * PS, skew=4 * PS)[0]
+    assert case["margin"] / PS == pytest.approx(96.4)
+    with pytest.raises(CaptureError):
+        cases_for(150 * PS, skew=-1 * PS)
 
 
 def test_summary_reads_every_phase_select():
-    arrival, latency = ramp(250 * PS, phases=2)
+    arrival = ramp(phases=2)
     arrival[1] += 10 * PS
-    result = capture.summary(capture.margin_cases(arrival, latency, 0.0, 2 * PERIOD, [0.0, UI]))
-    assert result["capture_margin_ph0_ps"] == pytest.approx(min(
-        case["margin"] for case in capture.margin_cases(arrival[:1], latency[:1], 0.0, 2 * PERIOD, [0.0])) / PS)
-    assert set(result) >= {"capture_margin_ph1_ps", "other_edge_margin_ps"}
+    result = capture.summary(capture.margin_cases(arrival, np.full_like(arrival, 150 * PS), 0.0, RISE, FALL,
+                                                  -20 * PS, [0.0, UI]))
+    assert result["capture_margin_ph0_ps"] == pytest.approx(98.4)
+    assert result["capture_margin_ph1_ps"] == pytest.approx(88.4)
+    assert result["capture_margin_ps"] == pytest.approx(88.4)
+    assert result["capture_ties"] == 2
+    assert set(result) >= {"other_edge_margin_ps", "capture_framing_steps"}
+
+
+@pytest.mark.parametrize("order", [(150, 100), (100, 150)])
+def test_the_worst_phase_select_is_found_in_either_order(order):
+    arrival = ramp(phases=2)
+    latency = np.array([np.full(CODES, value * PS) for value in order])
+    result = capture.summary(capture.margin_cases(arrival, latency, 0.0, RISE, FALL, -20 * PS, [0.0, 0.0]))
+    worst = order.index(100)
+    # With 100 ps the word changes 120 ps after ck1g6 at code 0, 80 ps after the rising edge
+    assert result["capture_margin_ps"] == pytest.approx(80)
+    assert result[f"capture_margin_ph{worst}_ps"] == pytest.approx(80)
+    assert result[f"capture_margin_ph{1 - worst}_ps"] == pytest.approx(98.4)
 
 
 # GARBLED INPUT
 
-@pytest.mark.parametrize("damage", ["nan", "shape", "backwards"])
+@pytest.mark.parametrize("damage", ["nan", "shape", "backwards", "lag"])
 def test_garbled_tables_fail(damage):
-    arrival, latency = ramp(100 * PS)
+    arrival = ramp()
+    latency = np.full_like(arrival, 150 * PS)
+    lag = 0.0
     if damage == "nan":
         latency[0, 5] = np.nan
     elif damage == "shape":
-        arrival = arrival[0]
-    else:
+        latency = latency[:, :64]
+    elif damage == "backwards":
         arrival[0, 60] = 0.0
+    else:
+        lag = np.nan
     with pytest.raises(CaptureError):
-        capture.margin_cases(arrival, latency, 0.0, 2 * PERIOD, [0.0])
+        capture.margin_cases(arrival, latency, lag, RISE, FALL, -20 * PS, [0.0])
 
 
 def test_capture_edges_must_be_half_a_word_apart():
-    arrival, latency = ramp(100 * PS)
+    arrival = ramp()
+    latency = np.full_like(arrival, 150 * PS)
     with pytest.raises(CaptureError):
-        capture.margin_cases(arrival, latency, 0.0, 20 * PS, [0.0])
+        capture.margin_cases(arrival, latency, 0.0, RISE, RISE + 20 * PS, -20 * PS, [0.0])
     with pytest.raises(CaptureError):
-        capture.margin_cases(arrival, latency, 0.0, np.nan, [0.0])
+        capture.margin_cases(arrival, latency, 0.0, RISE, np.nan, -20 * PS, [0.0])
 
 
 def test_summary_of_nothing_fails():
@@ -152,14 +218,6 @@ def test_word_period_is_four_clock_periods():
     assert WORD_PERIOD == pytest.approx(4 * PERIOD)
 
 
-def test_word_skew_comes_off_every_margin_by_half():
-    arrival, latency = ramp(250 * PS)
-    first = capture.margin_cases(arrival, latency, 0.0, 2 * PERIOD, [0.0], skew=4 * PS)[0]
-    assert first["margin"] / PS == pytest.approx(248)
-    with pytest.raises(CaptureError):
-        capture.margin_cases(arrival, latency, 0.0, 2 * PERIOD, [0.0], skew=-1 * PS)
-
-
 def test_word_changes_give_the_first_or_the_last_line():
     time = np.linspace(0, 400, 4001) * PS
     lines = [np.where(time > 100 * PS, 0.7, 0.0), np.where(time > 104 * PS, 0.0, 0.7)]
@@ -180,17 +238,6 @@ def test_capture_parameters_in_seconds_and_missing_figures_fail():
     assert parameters["capture_s"] == pytest.approx([20e-12, 347e-12])
     with pytest.raises(CaptureError):
         capture.capture_parameters({"monitor_latency_ps": 290.0})
-
-
-@pytest.mark.parametrize("order", [(30, 250), (250, 30)])
-def test_the_worst_phase_select_is_found_in_either_order(order):
-    arrival = np.tile(np.arange(CODES) * STEP, (2, 1))
-    latency = np.array([np.full(CODES, value * PS) for value in order])
-    result = capture.summary(capture.margin_cases(arrival, latency, 0.0, 2 * PERIOD, [0.0, 0.0]))
-    worst = order.index(30)
-    assert result["capture_margin_ps"] == pytest.approx(24.65)
-    assert result[f"capture_margin_ph{worst}_ps"] == pytest.approx(24.65)
-    assert result[f"capture_margin_ph{1 - worst}_ps"] == pytest.approx(93.75)
 
 
 def sweep_rows(after_by_edge):

@@ -59,4 +59,25 @@ def test_missing_run_or_figure_fails(tmp_path):
     (doubled / "model" / "fast_tia_wire_2.0" / "command.log").unlink()
     with pytest.raises(wire_loads.WireLoadError, match="holds none"):
         wire_loads.table(drawn, doubled)
+    with pytest.raises(wire_loads.WireLoadError, match="no run loops_wire2/typical under"):
+        wire_loads.table(drawn, tmp_path / "nowhere")
     assert wire_loads.main([str(tmp_path / "nowhere"), str(doubled), "-o", str(tmp_path / "out.rst")]) == 1
+
+
+def test_runs_may_sit_in_signoff_sim_out_folders(tmp_path):
+    drawn, doubled = spec_trees(tmp_path)
+    out = tmp_path / "out"
+    (out / "lane_slow" / "spec").mkdir(parents=True)
+    (doubled / "lane").rename(out / "lane_slow" / "spec" / "lane")
+    for corner in wire_loads.CORNERS:
+        (out / f"loops_{corner}" / "spec" / "loops_wire2").mkdir(parents=True)
+        (doubled / "loops_wire2" / corner).rename(out / f"loops_{corner}" / "spec" / "loops_wire2" / corner)
+    (doubled / "model").rename(out / "model")
+    assert "     - 183.6 mVppd\n     - 180.0 mVppd\n     - -3.6 mVppd" in wire_loads.table(drawn, out)
+
+
+def test_two_runs_of_one_bench_are_refused(tmp_path):
+    drawn, doubled = spec_trees(tmp_path)
+    (doubled / "again" / "spec" / "lane" / "slow_tia_wire_2.0").mkdir(parents=True)
+    with pytest.raises(wire_loads.WireLoadError, match="2 runs lane/slow_tia_wire_2.0"):
+        wire_loads.table(drawn, doubled)

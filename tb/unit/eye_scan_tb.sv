@@ -43,7 +43,8 @@ module eye_scan_tb;
   // The monitor at phase k and delay d samples at p = d*stretch[k] + k*N + start_code + skew[k]
   // codes, which is bit floor(p/N) of its lane with a linear crossing 2*ramp[k] codes wide at each
   // bit boundary. Its word holds stream bits 32n + 4j + base[edge] + floor(p/N), one word
-  // (16 bits) older from the jump code on, with a marginal capture one code either side.
+  // (16 bits) older from the jump code on, with a marginal capture one code either side, and
+  // one decision (4 bits) older from the framing code on, marginal at that code.
   logic prbs [127];
   logic [253:0] stream;             // two periods, so any 32 bits from one start
   int   codes_ui;
@@ -53,6 +54,7 @@ module eye_scan_tb;
   int   skew [4];
   int   base [2];
   int   jump [4][2];         // -1 for none
+  int   frame [4];           // -1 for none
   logic dead_monitor;
   logic frozen [4];          // a phase select whose delay line does not move
   int   glitch_code = -1;    // codes that sample glitch_codes later than their neighbours
@@ -93,7 +95,7 @@ module eye_scan_tb;
     logic [31:0] next_word;
     logic [7:0]  next_mword;
     int k, d, e, position, index_base, jump_code;
-    logic late;
+    logic late, older;
     for (int i = LANE_WORDS - 1; i > 0; i--) begin
       lane_mph[i]   <= lane_mph[i - 1];
       lane_mdly[i]  <= lane_mdly[i - 1];
@@ -120,8 +122,14 @@ module eye_scan_tb;
       late = $random(seed) % 2 != 0;
     else
       late = 1'b0;
+    if (frame[k] < 0 || d < frame[k])
+      older = 1'b0;
+    else if (d == frame[k])
+      older = $random(seed) % 2 != 0;
+    else
+      older = 1'b1;
     for (int j = 0; j < 8; j++) begin
-      index_base = 32 * word_index + 4 * j + base[e] - (late ? 16 : 0);
+      index_base = 32 * word_index + 4 * j + base[e] - (late ? 16 : 0) - (older ? 4 : 0);
       next_mword[j] = dead_monitor ? 1'b0
                     : monitor_bit(index_base, position, int'(lane_thr[LANE_WORDS - 1]) - 128,
                                   ramp[k]);
@@ -310,6 +318,7 @@ module eye_scan_tb;
     dead_monitor = 1'b0;
     frozen = '{1'b0, 1'b0, 1'b0, 1'b0};
     stretch = '{1, 1, 1, 1};
+    frame = '{-1, -1, -1, -1};
 
     repeat (4) @(posedge clk);
     rst_n <= 1'b1;
@@ -335,6 +344,13 @@ module eye_scan_tb;
     check_scan("four_phases");
     glitch_code = -1;
     glitch_code_2 = -1;
+
+    // The word's framing steps by one decision on the first crossing (phase 0), in the eye (1), on
+    // the second crossing (2) and after it (3), with no word jump: the rising edge by default.
+    jump = '{'{-1, -1}, '{-1, -1}, '{-1, -1}, '{-1, -1}};
+    frame = '{first_crossing(0), first_crossing(1) + 20, first_crossing(2) + 40, 100};
+    check_scan("framing_steps");
+    frame = '{-1, -1, -1, -1};
 
     // Another delay step and coarser steps on one phase, with the same RTL
     codes_ui = 30; start_code = 3; ramp = '{8, 8, 8, 8};
