@@ -23,7 +23,7 @@ THRESHOLD_ZERO_CODE = 128
 MONITOR_OFFSET_V = 0.0
 DETECTOR_TRIP_VPP = [60e-3 * 10 ** (3 * k / 20) for k in range(4)]
 # The monitor's 1:4 retimes each decision on its next clock edge (4 UI) and loads the word half a
-# period later on ck1g6 retimed into its own clock, as the data demux does, plus one flop's clock-to-output.
+# period later, on ck1g6 retimed into its own clock, plus one flop's clock-to-output. A design value.
 MONITOR_LATENCY_S = 6 * UI + 15e-12
 CAPTURE_S = [0.0, WORD_PERIOD / 2]
 # Sampler-input DC settled to 1 mV after a light step to 0.5 mA mean, bench loops
