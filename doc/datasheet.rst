@@ -534,12 +534,17 @@ sampler input by the slice's trip at codes 0, 128 and 255. The decision at 5 mV 
 at code 128 (37.6 ps for a data sampler).
 
 The monitor's own 1:4 (``spice/monitor_capture.sp``) retimes each decision half a monitor clock
-after the sampler, shifts it through half steps, divides its clock by four and loads the 4-bit
-word, which one of two edges of ``ck1g6`` half a period apart captures (``medge``, through
-``clk_sel``). The margin from a word change to the edge the logic's rule keeps is computed at every
-phase select, code and divider state from the monitor's delay and latency measured on transistors.
+after the sampler and shifts it through half steps. It loads the 4-bit word on ``ck1g6`` retimed
+into the monitor clock (a sync flop on the monitor clock, a settle flop half a period later), so the
+word changes a fixed latency after the first monitor edge that follows the rising edge of ``ck1g6``.
+One of two edges of ``ck1g6`` half a period apart, each delayed about 40 ps by two select cells,
+captures it (``medge``, through ``clk_sel``). Where the sync flop's edge passes ``ck1g6`` along the
+delay codes, the word's framing moves by one decision, and the eye scan's first pass takes that step.
+The margin from a word change to either capture edge is computed at every phase select and code from
+the monitor's delay and latency measured on transistors, with both outcomes counted where the sync
+flop's edge falls inside its setup and hold.
 
-.. list-table:: Bench ``monitor``, capture part, schematic and arithmetic (the same runs)
+.. list-table:: Bench ``monitor``, capture part, schematic and arithmetic (``signoff sim`` runs at each corner after the retimed word load)
    :header-rows: 1
 
    * - Figure
@@ -548,27 +553,32 @@ phase select, code and divider state from the monitor's delay and latency measur
      - Fast
      - Limit
    * - Capture margin of the chosen edge (ps)
-     - 16.6
-     - -2.5
-     - 19.4
-     - at least 20 (missed)
+     - 63.8
+     - 56.0
+     - 67.3
+     - at least 20
+   * - Margin of the other edge (ps)
+     - 87.9
+     - 98.5
+     - 82.3
+     -
    * - 1:4 flop setup / hold slack (ps)
-     - 40.3 / 42.2
-     - 22.8 / 26.6
-     - 49.9 / 40.2
+     - 40.3 / 41.9
+     - 22.9 / 26.2
+     - 50.1 / 50.1
      -
    * - Monitor latency, sampling clock to the word at the capture flop (ps)
-     - 351.5
-     - 397.1
-     - 326.1
+     - 356.9
+     - 408.8
+     - 326.5
      -
 
-The margin is missed because the monitor's divider starts in any of four states against the data
-divider: in 10 of the 16 cases a corner neither edge's word jumps over the delay span, so the rule
-has nothing to choose by and may keep the nearer edge. Three attempts are recorded in
-``doc/attempts``. The monitor slice and the capture are not in ``metra_lane`` yet: with either in
-the lane, its operating point does not converge (``doc/failures.rst``), so the lane keeps a plain
-slice on the monitor clock as its load.
+Neither edge's word jumps over the delay span at any phase select, so every case is a tie for the
+logic's rule and the row takes the worse edge. A transistor run of the capture at typical (phase
+select 3, codes 0, 27 and 127, both edges) captured every word correctly, each edge within 6.2 ps of
+the arithmetic. The monitor slice and the capture are not in ``metra_lane`` yet: with either in the
+lane, its operating point does not converge (``doc/failures.rst``), so the lane keeps a plain slice on
+the monitor clock as its load.
 
 AGC sense and overload
 ----------------------
@@ -744,6 +754,32 @@ The trace between 25 ohm terminations (``metra/channel.py``, checked by ``tests/
 the peak. The photodiode is 150 fF on a 100 fF pad. Neither carries corner spread.
 
 .. image:: img/channel_loss.png
+
+TIA wire loads doubled
+----------------------
+
+Nothing analog is drawn on this kit, so the TIA's parasitics are bounded by doubling every wire load
+on its input and RGC nodes (``tia_wire=2``, 0.3 fF a node in place of 0.15 fF, times the corner's
+capacitor spread). The ``tia`` and ``noise`` benches rerun themselves with the doubled loads, the loops
+have their own deck (``loops_wire2``), and the model and lane take the factor from a row's ``at``.
+CI holds the TIA rows and the lane's rows at slow with doubled loads (``tia_transimpedance_doubled_wires``,
+``tia_bandwidth_doubled_wires``, ``prbs7_errors_doubled_wires``, ``prbs7_bits_doubled_wires``,
+``sampler_eye_height_doubled_wires``, ``sampler_eye_width_doubled_wires``,
+``model_eye_agreement_doubled_wires``), and prints the noise with doubled loads beside the stretch
+row (``input_noise_doubled_wires``).
+
+No figure moves by more than 0.2 %. The largest moves are the TIA's bandwidth (10 to 20 MHz lower at each
+corner), the model's sensitivity at slow (0.2 uApp higher) and the eye at slow (0.1 mV lower, model
+and transistors alike). The three doubled nodes add about 0.5 fF to a TIA half
+against some 330 fF of photodiode, pad and devices on its input, so the margins are set by the
+devices and the photodiode, not by the TIA's wiring. All figures are schematic, or the model fitted to
+it. The drawn figures come from the last whole sign-off run before the doubled runs (model, lane),
+from ``make doubled-loads`` (``tia``, ``noise``, each run printing both) and from ``signoff sim`` runs
+of ``loops`` after its latch fix; the doubled ones from ``make doubled-loads`` (``loops_wire2``) and
+``signoff sim`` runs with ``--at tia_wire=2`` (model at each corner, lane at slow). The lane compared
+176 bits in each run.
+
+.. include:: wire_loads.rst
 
 Crossings
 ---------

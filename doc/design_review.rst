@@ -79,7 +79,9 @@ Findings
      - TIA input 25 ohm, trace 25 ohm; ``tia`` bench fed by the photodiode and pad on ``iin``,
        loaded by CH1.
      - ``tia`` bench at slow, with junctions: 49.71 dBOhm and 16.63 GHz, input resistance 25.4 ohm
-       dark and 25.2 ohm at 0.5 mA mean, and 16.62 GHz with the TIA wire loads doubled.
+       dark and 25.2 ohm at 0.5 mA mean, and 16.62 GHz with the TIA wire loads doubled. With the
+       wire loads doubled, the noise, loops and model at every corner and the lane at slow move by
+       at most 0.2 % (datasheet, TIA wire loads doubled); CI holds the lane at slow with them.
    * - R8
      - The RGC input device carries the photocurrent at 1 mApp.
      - serious
@@ -270,11 +272,13 @@ Review of the revised plan
      - Picking the capture edge by fewest mismatches can keep an edge with under 20 ps of margin.
      - serious
      - Per phase select, the edge whose best bit offset does not jump in the span is used.
-     - Built in ``eye_scan``. ``monitor`` computes the chosen edge's margin at every phase select,
-       code and divider state from its own delay and latency on transistors: 16.6 ps at typical,
-       -2.5 ps at slow and 19.4 ps at fast against 20. The monitor's divider starts in any of four
-       states, and in 10 of 16 cases neither edge jumps over the span, so the rule has nothing to
-       choose by. Three attempts recorded; open (``metra:spec:capture_margin``).
+     - Built in ``eye_scan``. The monitor's divider started in any of four states, so in 10 of 16
+       cases neither edge jumped and the margin fell to -2.5 ps at slow (three attempts recorded).
+       The word is now loaded on ``ck1g6`` retimed into the monitor clock, with both capture edges
+       delayed about 40 ps: ``monitor`` computes at least 56.0 ps at slow, 63.8 at typical and
+       67.3 at fast (row ``capture_margin``, met), and a transistor run at typical captured every
+       word at three codes of phase select 3. ``tb/unit/eye_scan_tb.sv`` covers the first pass's
+       framing step.
    * - M4
      - A full transistor sweep of the monitor does not fit CI.
      - serious

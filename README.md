@@ -34,9 +34,9 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | TIA transimpedance peaking | at most 1 dB | 0.31 dB | slow | `tia` | schematic |
 | TIA input resistance, dark and at 0.5 mA mean | 20 to 30 ohm | 17.7 ohm, missed (25.4 at slow, 21.6 at typical) | fast | `tia` | schematic |
 | S2D fall for photocurrent with `cal` high, 0.5 mA mean light | at least 48 dB | 53.2 dB | slow | `tia` | schematic |
-| Lane's low-frequency corner and its peaking, both loops closed | at most 1 MHz and 1 dB | 0.89 MHz, 0.33 dB; no value at slow (the bench's transient stops, listed) | fast | `loops` | schematic |
-| Sampler-input DC settled to 1 mV after a light step from dark to 50.4 uA and to 0.5 mA | at most 20 us | 4.5 and 5.7 us; no value at slow (listed) | typical | `loops` | schematic |
-| Sampler-input DC shift, dark to 0.5 mA mean | at most 1 mV | 0.03 mV; no value at slow (listed) | typical | `loops` | schematic |
+| Lane's low-frequency corner and its peaking, both loops closed | at most 1 MHz and 1 dB | 0.89 MHz (fast), 0.39 dB (slow) | fast, slow | `loops` | schematic |
+| Sampler-input DC settled to 1 mV after a light step from dark to 50.4 uA and to 0.5 mA | at most 20 us | 9.98 and 12.34 us | slow | `loops` | schematic |
+| Sampler-input DC shift, dark to 0.5 mA mean | at most 1 mV | 0.12 mV | slow | `loops` | schematic |
 | IP capacitors of one lane, wire loads excluded | at most 100 pF | 71.6 pF | | `tests/test_capacitors.py` | netlists |
 | Cherry-Hooper chain, gain | at least 16 dB | 20.3 dB | slow | `amp` | schematic |
 | Cherry-Hooper chain, -3 dB bandwidth | at least 22 GHz | 25.2 GHz | slow | `amp` | schematic |
@@ -49,7 +49,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Largest monitor delay step | at most 3 ps | 1.71 ps | slow | `delay` | schematic |
 | Monitor threshold each side of zero | at least 300 mV | 359.8 mV | typical | `monitor` | schematic |
 | Largest monitor threshold step, reversals | at most 4 mV, none | 3.20 mV, 0 | fast | `monitor` | schematic |
-| Monitor capture margin of the chosen edge | at least 20 ps | -2.5 ps, missed (16.6 typical, 19.4 fast) | slow | `monitor` | schematic and arithmetic |
+| Monitor capture margin of the chosen edge | at least 20 ps | 56.0 ps (63.8 typical, 67.3 fast) | slow | `monitor` | schematic and arithmetic |
 | Logic bench: failed checks and assertions, one RTL around the three corner models | none | 0 of 192 checks in 27 cases | typical, slow, fast | `logic` | model |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.75 mV (the monitor), 150 | typical | `offset` | schematic with the logic's codes |
