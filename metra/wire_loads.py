@@ -90,8 +90,10 @@ def table(drawn, doubled):
             before = value((drawn, doubled), single, corner, cache)
             after = value((drawn, doubled), double, corner, cache)
             suffix = f" {unit}" if unit else ""
+            change = round(after - before, decimals)
+            change = f"{change:+.{decimals}f}" if change != 0 else f"{0:.{decimals}f}"
             lines += [f"   * - {label}", f"     - {corner}", f"     - {before:.{decimals}f}{suffix}",
-                      f"     - {after:.{decimals}f}{suffix}", f"     - {after - before:+.{decimals}f}{suffix}"]
+                      f"     - {after:.{decimals}f}{suffix}", f"     - {change}{suffix}"]
     return "\n".join(lines) + "\n"
 
 

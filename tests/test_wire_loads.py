@@ -34,6 +34,7 @@ def test_table_gives_each_figure_as_drawn_doubled_and_the_change(tmp_path):
     assert "     - 190.0 mVppd\n     - 188.0 mVppd\n     - -2.0 mVppd" in text
     assert "     - 183.6 mVppd\n     - 180.0 mVppd\n     - -3.6 mVppd" in text
     assert text.count("   * - Lane eye height") == 1
+    assert "   * - Loops, peaking\n     - slow\n     - 0.30 dB\n     - 0.30 dB\n     - 0.00 dB\n" in text
 
 
 def test_doubled_lane_is_read_from_its_own_folder(tmp_path):
