@@ -206,8 +206,15 @@ Monitor
   threshold-DAC slice, or the monitor's 1:4 and capture, in ``metra_lane``, dynamic gmin stepping
   fails at every corner, and true gmin stepping, source stepping and a transient operating point
   each ran for more than 6 CPU minutes without a result; nodesets on the DAC's switch nodes and a
-  1 Tohm shunt on every node did not help. Not fixed: the lane keeps a plain slice for the monitor,
-  and the slice and capture are measured on their own in bench ``monitor`` (``monitor-in-lane``).
+  1 Tohm shunt on every node did not help. The cause was found later in copies outside the
+  repository: the kit's BSIM-CMG has no voltage limiting, so the lane reaches its operating point
+  only through gmin stepping, which keeps nodesets for its first step only. The threshold DAC's
+  leg inverters and the capture's flops whose clock is high at the start (master node held by
+  leakage alone) then find no way back. Nodesets on the DAC's legs at their code's levels, and
+  nodesets for every other node from an operating point of the present lane at the same codes,
+  bring the whole lane to its operating point by plain Newton at every corner in 7 to 11 CPU s.
+  Not integrated yet: the lane keeps a plain slice for the monitor, and the slice and capture are
+  measured on their own in bench ``monitor`` (``monitor-in-lane``).
 - **The capture edge chosen by the rule could sit under 20 ps from the word change (-2.5 ps at
   slow).** The monitor's divider started in any of four states against the data divider, and in 10
   of 16 cases a corner neither edge's word jumped over the delay span, so the rule had nothing to
