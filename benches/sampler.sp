@@ -64,14 +64,18 @@ xflop q retime_clk retimed vdd_other 0 dff
 
 .control
 print res_spread cap_spread
-set lo_start = -0.2
-set hi_start = 0.2
 
 * TRIP POINT AT EACH TRIM CODE
 * Bisection on the input offset over +-200 mV in 13 steps, wide enough for code -32 at fast.
 * Each run makes four decisions, alternating a 40 mV preset with the trial input, and reads the
 * last one. The trip point is the mean of the searches after a preset 1 and a preset 0, and their
 * difference is the hysteresis.
+* Each search first takes the part of that range where its trip point is expected: +-25 mV at
+* code 0, and the sign of the code's shift at the others. The part's ends and step count keep the
+* full search's grid, so the result is the same cell of 0.049 mV. A trip point on or past an end
+* of the part is searched again over the full range.
+* The searches step at 1 ps, which moved the trim range at slow by one cell against 0.5 ps; the
+* decision time keeps 0.5 ps.
 foreach code 0 31 -32
   let unsigned = $code
   if unsigned < 0
@@ -90,22 +94,46 @@ foreach code 0 31 -32
   alterparam b4 = $&bit4
   alterparam b5 = $&bit5
   alterparam veven = 0
+  set lo_part = -0.025
+  set hi_part = 0.025
+  set part_steps = 10
+  if $code > 0
+    set lo_part = 0
+    set hi_part = 0.2
+    set part_steps = 12
+  end
+  if $code < 0
+    set lo_part = -0.2
+    set hi_part = 0
+    set part_steps = 12
+  end
   set trips = ( )
   foreach preset 0.04 -0.04
     alterparam vodd = $preset
-    set lo = $lo_start
-    set hi = $hi_start
-    repeat 13
+    set lo = $lo_part
+    set hi = $hi_part
+    set steps = $part_steps
+    set step = 0
+    while $step < $steps
+      let next = $step + 1
+      set step = "$&next"
       let middle = ($lo + $hi)/2
       set mid = "$&middle"
       alterparam vofs = $mid
       reset
-      tran 0.5p 650p
+      tran 1p 650p
       let last = length(v(q)) - 1
       if v(q)[$&last] > 0.5*v(vdd)[$&last]
         set hi = "$mid"
       else
         set lo = "$mid"
+      end
+      let outside = ($lo = $lo_part) | ($hi = $hi_part)
+      if ($step = $steps) & ($steps < 13) & outside
+        set lo = -0.2
+        set hi = 0.2
+        set steps = 13
+        set step = 0
       end
     end
     let trip = ($lo + $hi)/2

@@ -73,7 +73,8 @@ Demux and clocks
 - **Lane operating point not found with a 10-transistor flop and a dynamic divider.** Their storage
   nodes float at DC. The slave latch, closed while the clocks start low, was kept static.
 - **Demux bench stalled with a 2 ps step ceiling** at the first clock edge (timestep too small, with
-  trapezoidal and gear integration). Fixed with a 1 ps ceiling.
+  trapezoidal and gear integration). Fixed with a 1 ps ceiling. The bench now runs at 1.5 ps, which ran at
+  every corner and moved every slack by at most 0.08 ps.
 
 Lane
 ----

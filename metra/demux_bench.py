@@ -36,7 +36,9 @@ CLOCK_LOAD = "2f"
 
 # RUN AND MEASUREMENT
 STEP = 0.5e-12
-MAX_STEP = 1e-12
+# Against a 1 ps ceiling, 1.5 ps moved the setup and hold slacks by at most 0.08 ps at typical and slow,
+# for a quarter fewer time points.
+MAX_STEP = 1.5e-12
 STOP = 4150e-12
 WINDOW = (1600e-12, 4100e-12)
 # Setup and hold of the flop itself at typical, from a 10 % clock-to-q push-out sweep of each data

@@ -38,6 +38,11 @@ WIDE_SPAN, WIDE_STEPS = 0.064, 8
 # codes 4 to 16 each way); these only centre the searches.
 STEP_UP, STEP_DOWN = 4.0e-3, 2.0e-3
 STEP_CODE = 4
+# The monitor's trim moves its trip point about 6.2 mV a code up and 4.4 mV a code down (30 draws of a
+# whole sign-off run at typical), past the data samplers' step window, so its step searches run in decks
+# of their own, on the wide search's grid of 0.5 mV around the trip point expected from these.
+MONITOR_STEP_UP, MONITOR_STEP_DOWN = 6.2e-3, 4.4e-3
+MONITOR_STEP_SPAN, MONITOR_STEP_STEPS = 0.008, 5
 # Slices in one deck. Every slice's decision adds its own time points to the others', so a deck of 75
 # costs 0.71 CPU s a slice and transient, and one of 5 costs 0.29.
 BATCH = 5
@@ -276,6 +281,13 @@ def expected_trip(offset, code):
     return offset + code * (STEP_UP if code > 0 else STEP_DOWN)
 
 
+def monitor_centre(offset, code):
+    """Trip point expected of the monitor, rounded to the wide search's grid."""
+    cell = 2 * WIDE_SPAN / 2 ** WIDE_STEPS
+    expected = offset + code * (MONITOR_STEP_UP if code > 0 else MONITOR_STEP_DOWN)
+    return round(expected / cell) * cell
+
+
 def step_codes(offsets):
     """Code expected to bring each trip point to zero, at least STEP_CODE from zero and inside the range."""
     offsets = np.asarray(offsets, dtype=float)
@@ -292,9 +304,16 @@ def characterise_samplers(searcher, drawn):
     offsets = searcher.search("offsets", [(sampler, 0, 0.0) for sampler in drawn], [PRESET],
                               OFFSET_SPAN, OFFSET_STEPS)[:, 0]
     codes = step_codes(offsets)
-    slots = [(sampler, int(code), expected_trip(offset, code)) for sampler, code, offset in zip(drawn, codes, offsets)]
-    moved = searcher.search("steps", slots, [PRESET, -PRESET], STEP_SPAN, STEP_STEPS).mean(axis=1)
-    return offsets, (moved - offsets) / codes
+    monitors = [k for k, sampler in enumerate(drawn) if sampler.cell == "monitor_slice"]
+    data = [k for k, sampler in enumerate(drawn) if sampler.cell != "monitor_slice"]
+    moved = np.zeros((len(drawn), 2))
+    moved[data] = searcher.search("steps", [(drawn[k], int(codes[k]), expected_trip(offsets[k], codes[k]))
+                                            for k in data], [PRESET, -PRESET], STEP_SPAN, STEP_STEPS)
+    if monitors:
+        moved[monitors] = searcher.search("steps_monitor",
+                                          [(drawn[k], int(codes[k]), monitor_centre(offsets[k], codes[k]))
+                                           for k in monitors], [PRESET, -PRESET], MONITOR_STEP_SPAN, MONITOR_STEP_STEPS)
+    return offsets, (moved.mean(axis=1) - offsets) / codes
 
 
 def residuals(searcher, drawn, trims, expected):

@@ -281,3 +281,47 @@ def test_a_trip_point_beyond_the_wide_search_fails(monkeypatch):
     slots = [(bench.Sampler(0, 1, "sampler_slice", ["n1"], np.array([value])), 0, 0.0) for value in (0.0, 0.09)]
     with pytest.raises(OffsetError, match="alder sa1"):
         bench.Searcher(Path("/nokit"), 0.7, 0.5).search("offsets", slots, [0.04], 0.032, 6)
+
+
+def test_monitor_centre_sits_on_the_wide_grid_and_uses_the_monitor_steps():
+    assert bench.monitor_centre(0.0245, -12) == pytest.approx(-0.0285)
+    assert bench.monitor_centre(-0.0205, 5) == pytest.approx(0.0105)
+    for offset, code in [(0.0031, 7), (-0.0117, -9), (0.0, 4)]:
+        cells = bench.monitor_centre(offset, code) / 0.0005
+        assert cells == pytest.approx(round(cells), abs=1e-9)
+
+
+def test_monitor_steps_are_searched_in_their_own_decks(monkeypatch):
+    calls = []
+
+    def search(self, name, slots, presets, span, steps):
+        calls.append((name, [(sampler.index, code, centre) for sampler, code, centre in slots], span, steps))
+        return np.array([[centre, centre] if len(presets) == 2 else [0.01 * (sampler.index + 1)]
+                         for sampler, _, centre in slots])
+
+    monkeypatch.setattr(bench.Searcher, "search", search)
+    drawn = [bench.Sampler(0, index, "monitor_slice" if index == 4 else "sampler_slice", [], np.zeros(0))
+             for index in range(5)]
+    offsets, steps = bench.characterise_samplers(bench.Searcher(Path("/nokit"), 0.7, 0.5), drawn)
+    assert [call[0] for call in calls] == ["offsets", "steps", "steps_monitor"]
+    assert [index for index, _, _ in calls[1][1]] == [0, 1, 2, 3]
+    assert calls[1][2:] == (bench.STEP_SPAN, bench.STEP_STEPS)
+    assert calls[2][1] == [(4, -25, pytest.approx(0.05 - 25 * 0.0044))]
+    assert calls[2][2:] == (bench.MONITOR_STEP_SPAN, bench.MONITOR_STEP_STEPS)
+    assert offsets == pytest.approx([0.01, 0.02, 0.03, 0.04, 0.05])
+    assert steps[:4] == pytest.approx([bench.STEP_DOWN] * 4)
+    assert steps[4] == pytest.approx(0.0044)
+
+
+def test_a_monitor_built_as_a_data_slice_keeps_the_data_steps(monkeypatch):
+    names = []
+
+    def search(self, name, slots, presets, span, steps):
+        names.append(name)
+        return np.array([[centre] * len(presets) if len(presets) == 2 else [0.01] for _, _, centre in slots])
+
+    monkeypatch.setattr(bench.Searcher, "search", search)
+    drawn = [bench.Sampler(0, index, "sampler_slice", [], np.zeros(0)) for index in range(5)]
+    _, steps = bench.characterise_samplers(bench.Searcher(Path("/nokit"), 0.7, 0.5), drawn)
+    assert names == ["offsets", "steps"]
+    assert steps == pytest.approx([bench.STEP_DOWN] * 5)
