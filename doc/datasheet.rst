@@ -789,7 +789,13 @@ specification's ranges (``make crossings``), and ``doc/corners.rst`` gives every
 is error-free at all four. The TIA's transimpedance misses 48 dBOhm with slow transistors and
 passives at 0.85 (45.4) and with fast transistors at 110 °C and 0.665 V (47.6), and the chain's
 gain misses 16 dB with slow transistors and passives at 0.85 (14.2). These are listed in
-``signoff/pending``.
+``signoff/pending``. With passives at 0.85 the feedback resistor alone takes 2.6 dB of the TIA's
+gain, so a bias that only tracks the passives cannot hold 48 dBOhm there, and the chain's pairs at
+slow and 110 °C cannot reach the gm that holding gm times R needs. Larger S2D loads (48.5 and
+50.7 dBOhm at the two TIA crossings) and wider chain pairs with 4 % higher loads (16.4 dB) met the
+crossings on their own benches but were not adopted: together they broke the overload or loops
+operating point, and every lane-level figure would need a rerun. The analyses and attempts are in
+``doc/attempts``.
 
 Not measured yet
 ----------------
