@@ -1,0 +1,45 @@
+# The run script copies this file, constraint.sdc and rtl/ into one folder and passes its path as
+# DESIGN_CONFIG, so every file here is named from that folder.
+FLOW_DESIGN_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = metra_logic
+
+# SYNTHESIS
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DESIGN_DIR)/rtl/*.sv))
+export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
+export CORNER             = WC
+
+# Low-threshold cells, with super-low ones for timing repair to swap in. With the regular cells the
+# PRBS error count and the eye scan's window arithmetic miss the word clock at the slow corner.
+export ASAP7_USE_VT = LVT SLVT
+# ABC works to the word clock, which nearly all the logic runs on. The platform's adder map is left
+# out: its full-adder cells ripple, and ABC's own mapping of the same adders is about 1.1 ns faster
+# on the PRBS error count at the slow corner.
+export ABC_CLOCK_PERIOD_IN_PS = 1250
+export ADDER_MAP_FILE =
+
+# CORNERS
+# The flow repairs at both corners at once. Sign-off timing is run again on the routed design with
+# one corner loaded at a time (sta_corner.tcl), because a divided clock mixes the corners' latency.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 10
+
+# REPAIR EFFORT
+# Timing repair works on the worst tenth of the failing endpoints, to hold the run's CPU time.
+export TNS_END_PERCENT = 10
+export SKIP_LAST_GASP  = 1
+
+# PLACEMENT
+# Outputs are left unbuffered. A port buffer on clk_word makes the tree builder take the word clock
+# as already buffered and skip its 2,000 flops.
+export BUFFER_PORTS_ARGS = -inputs
+
+# FLOORPLAN
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
