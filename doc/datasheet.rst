@@ -9,7 +9,7 @@ the AGC sense, the model fitted from block runs at each corner, and the logic, w
 lane on that model.
 
 Every figure names the bench and corner that made it and says whether it comes from the schematic
-or the model. A bench is run with ``signoff sim signoff/metra.toml BENCH --corner CORNER``; the
+or the model, or for the logic's layout the flow (a layout estimate). A bench is run with ``signoff sim signoff/metra.toml BENCH --corner CORNER``; the
 figures here are from one whole ``signoff run signoff/metra.toml`` unless a table says otherwise.
 Schematic means transistors with the kit's models, each device's junction area and perimeter from
 its fin count, an estimated 0.15 fF wire load on every net of every leaf cell, the corner's
@@ -319,7 +319,7 @@ mean into the input, and the offset loop (``dcoc``, a single-stage integrator on
 S2D's offset pair from CH3's output. The IP's capacitors total 71.6 pF for one lane
 (``tests/test_capacitors.py``), wire loads excluded.
 
-.. list-table:: Bench ``loops``, schematic, ``signoff sim`` runs after the reference-pin fix
+.. list-table:: Bench ``loops``, schematic, ``signoff sim`` runs after the load latches' start was fixed (``doc/attempts/loops_timestep_5.rst``)
    :header-rows: 1
 
    * - Figure
@@ -328,30 +328,34 @@ S2D's offset pair from CH3's output. The IP's capacitors total 71.6 pF for one l
      - Fast
      - Limit
    * - Low-frequency -3 dB corner, photodiode to sampler input (MHz)
-     - 0.52
-     - 0.22
-     - 0.85
+     - 0.546
+     - 0.224
+     - 0.894
      - at most 1
    * - Peaking near it (dB)
-     - 0.28
-     - 0.37
-     - 0.29
+     - 0.31
+     - 0.39
+     - 0.33
      - at most 1
    * - Settled to 1 mV after a light step from dark to 50.4 uA (us)
-     - 4.8
-     - 10.7
-     - 3.1
+     - 4.48
+     - 9.98
+     - 2.91
      - at most 20
    * - Same from dark to 0.5 mA (us)
-     - 6.1
-     - 13.3
-     - 4.0
+     - 5.75
+     - 12.34
+     - 3.66
      - at most 20
    * - Sampler-input DC, dark (mV), and its shift to 0.5 mA mean (mV)
-     - -1.32, 0.03
-     - 2.73, 0.10
-     - -1.65, 0.02
+     - -2.95, 0.029
+     - 0.16, 0.123
+     - -3.18, 0.026
      - shift at most 1
+
+The bench starts every load sampler's latch resolved (``.ic``), because the operating point, reached
+through gmin stepping, can leave one latch metastable, and its later drift once collapsed the time
+step at slow (``doc/failures.rst``).
 
 Amplifier chain
 ---------------
@@ -797,9 +801,23 @@ crossings on their own benches but were not adopted: together they broke the ove
 operating point, and every lane-level figure would need a rerun. The analyses and attempts are in
 ``doc/attempts``.
 
+Logic layout
+------------
+
+The logic goes through the kit's stock OpenROAD flow by one script (``make flow``, bench ``flow``,
+``doc/flow.rst``): constraints in ps with a 5 % derate, the slow and fast Liberty corners, and the
+routed design timed at each corner alone. It is about 17,000 cells (2,555 um2 at 49 % of the core).
+One run takes well over an hour on this machine, so the flow is not yet in CI, and its rows stand
+in the open list. At global routing (run ``sim_clean`` of ``doc/flow.rst``, placement parasitics,
+a layout estimate) setup slack is +105 ps at slow and +362 ps at fast, and hold misses by 27.9 ps at
+slow and 23.3 ps at fast on the lane inputs ``d`` and ``m``. The flow's power estimate at 800 MHz
+is 0.73 mW at slow (0.30 mW of it leakage) with OpenSTA's default activity, or 0.029 pJ/bit at
+25.6 Gb/s. Added to the lane's 0.345 pJ/bit at typical (schematic), the receiver takes about
+0.37 pJ/bit, against 0.8. No layout plot is given, as no run has reached the routed GDS.
+
 Not measured yet
 ----------------
 
-The noise, loops, model and lane have not been run with the TIA's wire loads doubled, the monitor
-slice and capture are not in the lane, the logic has no flow run, and the eye scan is not yet read
-against the monitor on transistors. The open list ``signoff/pending`` names each.
+The monitor slice and capture are not in the lane, so the eye scan is not yet read against the
+monitor on transistors, and the flow's routed figures and its planted fault are not in CI. The open
+list ``signoff/pending`` names each, with every row still unmet.

@@ -49,6 +49,8 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Largest monitor delay step | at most 3 ps | 1.71 ps | slow | `delay` | schematic |
 | Monitor threshold each side of zero | at least 300 mV | 359.8 mV | typical | `monitor` | schematic |
 | Largest monitor threshold step, reversals | at most 4 mV, none | 3.20 mV, 0 | fast | `monitor` | schematic |
+| Lane at slow with the TIA's input and RGC wire loads doubled: bit errors, eye height and width, model agreement | 0, at least 60 mVppd and 0.55 UI, at most 20 % | 0 of 176 bits, 183.5 mVppd, 0.875 UI, 3.9 % | slow | `lane` (`at tia_wire=2`) | schematic |
+| Logic through the stock flow: route violations, setup and hold slack at slow and fast with a 5 % derate | none, at least 0 ps | not in CI yet (over an hour a run); at global routing +105 / +362 ps setup, -27.9 / -23.3 ps hold (listed) | slow, fast | `flow` | flow, layout estimate |
 | Monitor capture margin of the chosen edge | at least 20 ps | 56.0 ps (63.8 typical, 67.3 fast) | slow | `monitor` | schematic and arithmetic |
 | Logic bench: failed checks and assertions, one RTL around the three corner models | none | 0 of 192 checks in 27 cases | typical, slow, fast | `logic` | model |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
@@ -80,6 +82,9 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 | Redraw the datasheet's plots from a whole sign-off run | `make plots` |
 | Regenerate the real-number models' parameter files (`rnm/params/`) | `make model-params` |
 | Run the monitor's capture on transistors at every setting (about 39 CPU hours a corner) | `make monitor-sweep` |
+| Run the tia, noise, loops and model benches at every corner and the lane at slow with the TIA's wire loads doubled | `make doubled-loads` |
+| Tabulate those runs against a whole sign-off run (`doc/wire_loads.rst`) | `make wire-loads` |
+| Take the logic through the stock OpenROAD flow on asap7 and plot its layout (over an hour) | `make flow` |
 
 `.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`, `monitor`, `overload`, `offset`, `logic`, `reset`. The logic benches need Icarus Verilog (`iverilog`, `vvp`), and the tests also run Verilator's lint and Yosys.
 
