@@ -810,7 +810,8 @@ routed design timed at each corner alone. It is about 17,000 cells (2,555 um2 at
 One run takes well over an hour on this machine, so the flow is not yet in CI, and its rows stand
 in the open list. At global routing (run ``sim_clean`` of ``doc/flow.rst``, placement parasitics,
 a layout estimate) setup slack is +105 ps at slow and +362 ps at fast, and hold misses by 27.9 ps at
-slow and 23.3 ps at fast on the lane inputs ``d`` and ``m``. The flow's power estimate at 800 MHz
+slow and 23.3 ps at fast on the lane inputs ``d`` and ``m``. The detailed router's first pass left 4,278
+violations, and the run was stopped in its second pass at 3,222. The flow's power estimate at 800 MHz
 is 0.73 mW at slow (0.30 mW of it leakage) with OpenSTA's default activity, or 0.029 pJ/bit at
 25.6 Gb/s. Added to the lane's 0.345 pJ/bit at typical (schematic), the receiver takes about
 0.37 pJ/bit, against 0.8. No layout plot is given, as no run has reached the routed GDS.

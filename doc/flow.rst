@@ -95,8 +95,9 @@ Results so far
 --------------
 
 The run of record is ``signoff sim signoff/metra.toml flow --out /tmp/flow/sim_clean``, started
-with the configuration above. When this note was written it had not finished detailed routing, so
-the table gives what its earlier steps reported, and the per-corner timing that we ran on its
+with the configuration above. Its detailed router's first pass took 47 CPU minutes (24 minutes on
+two threads) and left 4,278 violations, and the run was stopped in the second pass at 3,222, so the
+table gives what its earlier steps reported, and the per-corner timing that we ran on its
 global-route database (``5_1_grt.odb`` with placement parasitics, one corner loaded at a time, the
 same commands as ``flow/sta_corner.tcl``). None of these figures is the sign-off figure, which
 needs the routed design and its SPEF.
