@@ -225,7 +225,7 @@ were measured in short runs. The findings and what was done about them:
        first.
      - moderate
      - One ngspice a corner, the model's characterisation in about 3 CPU minutes.
-     - CI's wall time is given with each landing. A lane with its model takes 12 to 20 CPU minutes a corner (736 to 1218 s in single runs beside other work), over the plan's 10 plus 3; open (``lane-cpu-time``).
+     - CI's wall time is given with each landing: the last fresh-clone ``.ci/run`` took 76.7 minutes on eight cores and 308 CPU minutes, with the lane at slow with doubled wire loads added and a low-priority release run beside it. A lane with its model takes about 30 to 35 CPU minutes a corner, over the plan's 10 plus 3; open (``lane-cpu-time``, ``ci-cpu-time``).
    * - L8
      - Every leaf was drawn as a grid of labelled devices.
      - minor
