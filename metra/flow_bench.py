@@ -10,12 +10,14 @@ import tempfile
 import time
 from pathlib import Path
 
+from . import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "asap7/metra_logic/base"
 CORNERS = ("slow", "fast")
 WORD_CLOCK_MHZ = 800
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+NUMBER = rf"({characterise.NUMBER})"
 
 
 class FlowError(Exception):

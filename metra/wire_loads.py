@@ -5,9 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+from .characterise import NUMBER
+
 CORNERS = ("typical", "slow", "fast")
 LOGS = ("command.log", "run.log", "post.log")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
 # label, unit, decimals, (bench, figure) as drawn, (bench, figure) doubled, corners
 # The tia and noise decks rerun themselves with tia_wire=2; the lane and model take it from the row's at,
