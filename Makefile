@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
 .PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start crossings \
-	model-params monitor-sweep flow
+	model-params monitor-sweep flow single-loads wire-loads
 .SECONDARY:
 
 all: netlists
@@ -106,27 +106,30 @@ MONITOR_CORNER ?= typical
 monitor-sweep: netlists
 	signoff sim $(CONFIG) monitor_sweep --corner $(MONITOR_CORNER) --out build/monitor_sweep
 
-# Doubled TIA wire loads, outside CI: the loops' own deck, the tia and noise benches, which rerun
-# themselves with tia_wire=2, and the model, at each corner, and the lane at slow, every run in its own
-# folder. A run that misses a row or fails does not stop the others; the target fails at the end and
-# names it. make wire-loads then tabulates them against a whole sign-off run (make signoff first).
-.PHONY: doubled-loads wire-loads
-doubled-loads: netlists
-	failed=""; \
+# TIA wire loads as drawn, outside CI. The sign-off runs them doubled (spice/params.spice), so this runs
+# a copy of the tracked tree with tia_wire=1: the tia, noise, loops and model benches at each corner and
+# the lane at slow, every run in its own folder. A run that misses a row or fails does not stop the
+# others; the target fails at the end and names it. make wire-loads then tabulates them against a
+# whole sign-off run (make signoff first).
+SINGLE := build/single_loads
+single-loads:
+	rm -rf $(SINGLE) && mkdir -p $(SINGLE)/tree
+	git ls-files | tar -cf - -T - | tar -xf - -C $(SINGLE)/tree
+	sed -i 's/tia_wire=2/tia_wire=1/' $(SINGLE)/tree/spice/params.spice
+	grep -q '^\.param mm=1 tia_wire=1$$' $(SINGLE)/tree/spice/params.spice
+	$(MAKE) -C $(SINGLE)/tree netlists
+	cd $(SINGLE)/tree && failed=""; \
 	for corner in typical slow fast; do \
-	    for bench in loops_wire2 tia noise; do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner --out build/doubled/$${bench}_$$corner \
+	    for bench in tia noise loops model; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --out ../$${bench}_$$corner \
 	            || failed="$$failed $${bench}_$$corner"; \
 	    done; \
-	    signoff sim $(CONFIG) model --corner $$corner --at tia_wire=2 --out build/doubled/model_$$corner \
-	        || failed="$$failed model_$$corner"; \
 	done; \
-	signoff sim $(CONFIG) lane --corner slow --at tia_wire=2 --out build/doubled/lane_slow \
-	    || failed="$$failed lane_slow"; \
-	if [ -n "$$failed" ]; then echo "doubled-loads: a row missed or a run failed in:$$failed"; exit 1; fi
+	signoff sim $(CONFIG) lane --corner slow --out ../lane_slow || failed="$$failed lane_slow"; \
+	if [ -n "$$failed" ]; then echo "single-loads: a row missed or a run failed in:$$failed"; exit 1; fi
 
 wire-loads:
-	$(PYTHON) -m metra.wire_loads $(RUNS) build/doubled -o doc/wire_loads.rst
+	$(PYTHON) -m metra.wire_loads $(SINGLE) $(RUNS) -o doc/wire_loads.rst
 
 # The logic through the stock OpenROAD flow outside sign-off, with its figures and the routed layout's plot.
 # The plot needs the Python that carries the klayout module.

@@ -26,13 +26,15 @@ xch1 outp outn chp chn nbias vdd 0 ch_stage scale=1
 * and offn sit at the level the DCOC gives. Its corner is far below the frequencies measured.
 xoff chp chn offp offn nbias pbias vdd 0 dcoc
 
-* PASSIVE SPREAD
-* Printed with the figures, so a run at a crossing of the corners says which spread it had.
+* PASSIVE SPREAD AND TIA WIRE LOADS
+* Printed with the figures, so a run at a crossing of the corners says which spread it had, and a
+* run of make single-loads shows its wire loads as drawn.
 .csparam res_spread={res_scale}
 .csparam cap_spread={cap_scale}
+.csparam tia_wire_factor={tia_wire}
 
 .control
-print res_spread cap_spread
+print res_spread cap_spread tia_wire_factor
 op
 let idd_ma = -i(vdd)*1000
 let out_cm = (v(outp)+v(outn))/2
@@ -71,18 +73,5 @@ meas ac zt_cal_dbohm find zt at=1e8
 let cal_rejection_db = ac1.zt_dbohm - zt_cal_dbohm
 print cal_rejection_db
 alter vcal dc=0
-
-* Doubled wire loads on the TIA input and RGC nodes
-alter iph dc=0
-alterparam tia_wire=2
-reset
-op
-ac dec 50 1e6 1e11
-let zt = db(v(outp)-v(outn))
-meas ac zt_wire2_dbohm find zt at=1e8
-let zt_3db = zt_wire2_dbohm-3
-meas ac bw2 when zt=zt_3db fall=last
-let bw_wire2_ghz = bw2/1e9
-print bw_wire2_ghz
 .endc
 .end

@@ -11,31 +11,28 @@ CORNERS = ("typical", "slow", "fast")
 LOGS = ("command.log", "run.log", "post.log")
 FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 
-# label, unit, decimals, (bench, figure) as drawn, (bench, figure) doubled, corners
-# The tia and noise decks rerun themselves with tia_wire=2; the lane and model take it from the row's at,
-# and the loops from a deck of their own.
+# label, unit, decimals, bench, figure, corners
 ROWS = [
-    ("TIA with S2D, transimpedance", "dBOhm", 2, ("tia", "zt_dbohm"), ("tia", "zt_wire2_dbohm"), CORNERS),
-    ("TIA with S2D, -3 dB bandwidth", "GHz", 2, ("tia", "bw_ghz"), ("tia", "bw_wire2_ghz"), CORNERS),
-    ("Input-referred noise to 19.2 GHz", "uArms", 2, ("noise", "in_rms_ua"), ("noise", "in_rms_wire2_ua"), CORNERS),
-    ("Loops, low-frequency corner", "MHz", 3, ("loops", "corner_mhz"), ("loops_wire2", "corner_mhz"), CORNERS),
-    ("Loops, peaking", "dB", 2, ("loops", "peaking_db"), ("loops_wire2", "peaking_db"), CORNERS),
-    ("Loops, settling after 50.4 uA", "us", 2, ("loops", "settle_50u_us"), ("loops_wire2", "settle_50u_us"), CORNERS),
-    ("Loops, settling after 0.5 mA", "us", 2, ("loops", "settle_500u_us"), ("loops_wire2", "settle_500u_us"),
-     CORNERS),
-    ("Loops, DC shift dark to 0.5 mA", "mV", 3, ("loops", "dc_shift_mv"), ("loops_wire2", "dc_shift_mv"), CORNERS),
-    ("Model eye height", "mVppd", 1, ("model", "eye_height_mv"), ("model@2", "eye_height_mv"), CORNERS),
-    ("Model eye width", "UI", 3, ("model", "eye_width_ui"), ("model@2", "eye_width_ui"), CORNERS),
-    ("Model log10 error rate at 100 uApp", "", 2, ("model", "ber_log10_100uapp"), ("model@2", "ber_log10_100uapp"),
-     CORNERS),
-    ("Model sensitivity at 1e-12", "uApp", 1, ("model", "sensitivity_uapp"), ("model@2", "sensitivity_uapp"), CORNERS),
-    ("Lane bit errors", "", 0, ("lane", "bit_errors"), ("lane@2", "bit_errors"), ("slow",)),
-    ("Lane bits compared", "", 0, ("lane", "bits_compared"), ("lane@2", "bits_compared"), ("slow",)),
-    ("Lane eye height", "mVppd", 1, ("lane", "eye_height_mv"), ("lane@2", "eye_height_mv"), ("slow",)),
-    ("Lane eye width", "UI", 3, ("lane", "eye_width_ui"), ("lane@2", "eye_width_ui"), ("slow",)),
-    ("Model against transistor eye", "%", 1, ("lane", "model_eye_error_pct"), ("lane@2", "model_eye_error_pct"),
-     ("slow",)),
+    ("TIA with S2D, transimpedance", "dBOhm", 2, "tia", "zt_dbohm", CORNERS),
+    ("TIA with S2D, -3 dB bandwidth", "GHz", 2, "tia", "bw_ghz", CORNERS),
+    ("Input-referred noise to 19.2 GHz", "uArms", 2, "noise", "in_rms_ua", CORNERS),
+    ("Loops, low-frequency corner", "MHz", 3, "loops", "corner_mhz", CORNERS),
+    ("Loops, peaking", "dB", 2, "loops", "peaking_db", CORNERS),
+    ("Loops, settling after 50.4 uA", "us", 2, "loops", "settle_50u_us", CORNERS),
+    ("Loops, settling after 0.5 mA", "us", 2, "loops", "settle_500u_us", CORNERS),
+    ("Loops, DC shift dark to 0.5 mA", "mV", 3, "loops", "dc_shift_mv", CORNERS),
+    ("Model eye height", "mVppd", 1, "model", "eye_height_mv", CORNERS),
+    ("Model eye width", "UI", 3, "model", "eye_width_ui", CORNERS),
+    ("Model log10 error rate at 100 uApp", "", 2, "model", "ber_log10_100uapp", CORNERS),
+    ("Model sensitivity at 1e-12", "uApp", 1, "model", "sensitivity_uapp", CORNERS),
+    ("Lane bit errors", "", 0, "lane", "bit_errors", ("slow",)),
+    ("Lane bits compared", "", 0, "lane", "bits_compared", ("slow",)),
+    ("Lane eye height", "mVppd", 1, "lane", "eye_height_mv", ("slow",)),
+    ("Lane eye width", "UI", 3, "lane", "eye_width_ui", ("slow",)),
+    ("Model against transistor eye", "%", 1, "lane", "model_eye_error_pct", ("slow",)),
 ]
+# Each run states its factor, and a run with the other one in the wrong column is refused.
+FACTOR = "tia_wire_factor"
 
 
 class WireLoadError(Exception):
@@ -60,26 +57,25 @@ def figures(folder):
 
 def run_folder(root, bench, corner):
     """A run under root, laid out as a spec folder (BENCH/CORNER) or as signoff sim --out folders
-    (NAME/spec/BENCH/CORNER). bench@2 is the run with the row's at = {tia_wire = 2}, which signoff
-    files under its own name."""
-    bench, name = (bench[:-2], f"{corner}_tia_wire_2.0") if bench.endswith("@2") else (bench, corner)
-    found = [folder for folder in [root / bench / name, *root.glob(f"*/spec/{bench}/{name}")] if folder.is_dir()]
+    (NAME/spec/BENCH/CORNER)."""
+    found = [folder for folder in [root / bench / corner, *root.glob(f"*/spec/{bench}/{corner}")] if folder.is_dir()]
     if not found:
-        raise WireLoadError(f"no run {bench}/{name} under {root}")
+        raise WireLoadError(f"no run {bench}/{corner} under {root}")
     if len(found) > 1:
-        raise WireLoadError(f"{len(found)} runs {bench}/{name} under {root}: {', '.join(map(str, found))}")
+        raise WireLoadError(f"{len(found)} runs {bench}/{corner} under {root}: {', '.join(map(str, found))}")
     return found[0]
 
 
-def value(specs, source, corner, cache):
-    bench, name = source
-    spec = specs[1] if bench.endswith("@2") or bench == "loops_wire2" else specs[0]
-    folder = run_folder(spec, bench, corner)
+def value(root, bench, name, corner, factor, cache):
+    folder = run_folder(root, bench, corner)
     if folder not in cache:
         cache[folder] = figures(folder)
-    if name not in cache[folder]:
+    found = cache[folder]
+    if name not in found:
         raise WireLoadError(f"{folder} printed no {name}")
-    return cache[folder][name]
+    if FACTOR in found and found[FACTOR] != factor:
+        raise WireLoadError(f"{folder} ran with tia_wire={found[FACTOR]:g}, not {factor:g}")
+    return found[name]
 
 
 def table(drawn, doubled):
@@ -87,10 +83,10 @@ def table(drawn, doubled):
     lines = [".. Generated by metra/wire_loads.py (make wire-loads) from the run folders named in the text; do not edit.",
              "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Corner", "     - As drawn", "     - Doubled", "     - Change"]
-    for label, unit, decimals, single, double, corners in ROWS:
+    for label, unit, decimals, bench, name, corners in ROWS:
         for corner in corners:
-            before = value((drawn, doubled), single, corner, cache)
-            after = value((drawn, doubled), double, corner, cache)
+            before = value(drawn, bench, name, corner, 1, cache)
+            after = value(doubled, bench, name, corner, 2, cache)
             suffix = f" {unit}" if unit else ""
             change = round(after - before, decimals)
             change = f"{change:+.{decimals}f}" if change != 0 else f"{0:.{decimals}f}"
@@ -101,8 +97,8 @@ def table(drawn, doubled):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("drawn", type=Path, help="runs with the wire loads as drawn (tia and noise print both)")
-    parser.add_argument("doubled", type=Path, help="runs of loops_wire2, and of model and lane with at = {tia_wire = 2}")
+    parser.add_argument("drawn", type=Path, help="runs of make single-loads, with the wire loads as drawn")
+    parser.add_argument("doubled", type=Path, help="a whole sign-off run, with the wire loads doubled")
     parser.add_argument("-o", "--output", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:

@@ -44,7 +44,7 @@ xsam sp sn 0 0 0 0 0 0 0 qm qbm vdd 0 sampler_slice
 
 * PASSIVE SPREAD AND TIA WIRE LOADS
 * Printed with the figures, so a run at a crossing of the corners says which spread it had, and a
-* run of loops_wire2 shows its doubled wire loads.
+* run of make single-loads shows its wire loads as drawn.
 .csparam res_spread={res_scale}
 .csparam cap_spread={cap_scale}
 .csparam tia_wire_factor={tia_wire}
