@@ -105,17 +105,23 @@ def ramp(low=SCALE_LOW, high=SCALE_HIGH, length=RAMP, points=RAMP_POINTS, lead=L
     return times, scales
 
 
+def time_pwl(argument, times, values, per_line=8):
+    """A behavioural pwl() of argument through (times, values), split over continuation lines."""
+    pairs = [f"{t:.6e}, {v:.6e}" for t, v in zip(times, values)]
+    rows = [", ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+    return f"pwl({argument},\n+ " + ",\n+ ".join(rows) + ")"
+
+
 def replay_deck(header, netlist, swing, sig_mean, dum_level, data_file):
     """The detector on the recorded swing, scaled by the ramp; its taps and replica level are saved.
 
-    The record is repeated by the source itself (r=0), and a behavioural source scales it: both are bench
-    stimulus outside the IP.
+    Behavioural sources repeat the record, ramp it and add the mean: bench stimulus outside the IP.
     """
     if swing.size < 2:
         raise SenseError("the record holds fewer than two points")
+    period = swing.size * UI / POINTS_PER_UI
     times = np.arange(swing.size + 1) * UI / POINTS_PER_UI
     values = np.append(swing, swing[0])
-    record = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
     ramp_times, scales = ramp()
     lines = ["METRA AGC sense: recorded TIA swing through the detector",
              *includes(header, netlist),
@@ -125,8 +131,10 @@ def replay_deck(header, netlist, swing, sig_mean, dum_level, data_file):
              "xbias nbias pbias vdd 0 bias",
              "xgm ngm pgm vdd 0 gm_bias",
              f"Vdum dum 0 {dum_level:.6e}",
-             f"Vswing swing 0 PWL({record}) r=0",
-             f"Vscale scale 0 PWL({' '.join(f'{t:.6e} {s:.6e}' for t, s in zip(ramp_times, scales))})",
+             "* One period of the record, repeated by its argument. A PULSE, PWL or repeating PWL source would put",
+             "* a breakpoint on every corner, 9.77 ps apart, and those set the time step in place of the ceiling.",
+             f"Bswing swing 0 V = {time_pwl(f'time - {period:.9e}*floor(time/{period:.9e})', times, values)}",
+             f"Bscale scale 0 V = {time_pwl('time', ramp_times, scales)}",
              f"Bsig sig 0 V = {sig_mean:.6e} + v(swing)*v(scale)",
              "xdet sig dum th0 th1 th2 th3 rf ngm nbias vdd 0 amp_det",
              ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(REPLAY_SAVES)}",

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -136,3 +138,46 @@ def test_det_that_never_trips_or_never_clears_fails(case):
         det[-5:] = 0.7
     with pytest.raises(sense.SenseError):
         sense.crossing_scale(wave["time"], wave["v(scale)"], det, 0.35, turn)
+
+
+# REPLAY DECK
+
+def pwl_pairs(deck, name):
+    """Breakpoints of the pwl() in the behavioural source name, and the expression it is read at."""
+    text = deck.replace("\n+ ", " ")
+    line = next(line for line in text.split("\n") if line.startswith(f"{name} "))
+    inner = line.split("pwl(", 1)[1].rsplit(")", 1)[0]
+    argument, *numbers = [field.strip() for field in inner.split(",")]
+    values = np.array([float(number) for number in numbers])
+    return argument, values[0::2], values[1::2]
+
+
+def test_replay_repeats_one_period_without_breakpoints():
+    swing = 0.02 * np.sin(2 * np.pi * 3 * np.arange(508) / 508)
+    deck, turn = sense.replay_deck("h.spice", "n.spice", swing, 0.33, 0.336, "replay.data")
+    assert not re.search(r"(?im)^[vi]\S* .*(pulse|pwl)\(", deck)
+    argument, times, values = pwl_pairs(deck, "Bswing")
+    period = 508 * UI / sense.POINTS_PER_UI
+    assert argument == f"time - {period:.9e}*floor(time/{period:.9e})"
+    assert times[-1] == pytest.approx(period) and values[-1] == pytest.approx(swing[0], abs=1e-9)
+
+    # The source read at a time of the second period gives the record a period earlier
+    for k in (0, 101, 377):
+        time = period + k * UI / sense.POINTS_PER_UI + UI / 8
+        folded = time - period * np.floor(time / period)
+        expected = np.interp(k + 0.5, np.arange(509), np.append(swing, swing[0]))
+        assert np.interp(folded, times, values) == pytest.approx(expected, abs=1e-8)
+
+
+def test_replay_ramp_matches_the_ramp():
+    deck, turn = sense.replay_deck("h.spice", "n.spice", np.array([0.01, -0.01]), 0.33, 0.336, "replay.data")
+    argument, times, scales = pwl_pairs(deck, "Bscale")
+    expected_times, expected_scales = sense.ramp()
+    assert argument == "time"
+    assert np.allclose(times, expected_times, rtol=1e-6) and np.allclose(scales, expected_scales, rtol=1e-6)
+    assert turn == pytest.approx(sense.LEAD + sense.RAMP)
+
+
+def test_replay_of_one_point_fails():
+    with pytest.raises(sense.SenseError, match="fewer than two"):
+        sense.replay_deck("h.spice", "n.spice", np.array([0.01]), 0.33, 0.336, "replay.data")
