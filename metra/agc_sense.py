@@ -106,8 +106,12 @@ def ramp(low=SCALE_LOW, high=SCALE_HIGH, length=RAMP, points=RAMP_POINTS, lead=L
 
 
 def time_pwl(argument, times, values, per_line=8):
-    """A behavioural pwl() of argument through (times, values), split over continuation lines."""
-    pairs = [f"{t:.6e}, {v:.6e}" for t, v in zip(times, values)]
+    """A behavioural pwl() of argument through (times, values), split over continuation lines.
+
+    ngspice extrapolates a pwl() along its end segments, so a last point far out holds the last value.
+    """
+    times, values = list(times), list(values)
+    pairs = [f"{t:.6e}, {v:.6e}" for t, v in zip(times + [times[-1] + 1.0], values + values[-1:])]
     rows = [", ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
     return f"pwl({argument},\n+ " + ",\n+ ".join(rows) + ")"
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import lane, measure, prbs
+from .agc_sense import time_pwl
 from .lane import EDGE, UI, LaneError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,9 +102,10 @@ def deck(header, netlist, vdd, code, bits, start, stop, data_file):
              "xbias nbias pbias vdd 0 bias",
              "",
              "* PHOTODIODE, PAD AND TRACE",
-             "* Idc moves the mean light for the input resistance runs and is zero in the transient.",
+             "* Idc moves the mean light for the input resistance runs and is zero in the transient. The pattern",
+             "* is a behavioural source because a PWL puts a breakpoint on each of its corners.",
              "xpd pd 0 photodiode",
-             f"Ipd pd 0 PWL({lane.pwl(photocurrent(bits, start))})",
+             f"Bpd pd 0 I = {time_pwl('time', *zip(*photocurrent(bits, start)))}",
              "Idc pd 0 dc 0",
              "xtrace pd iin 0 trace",
              "Iac iin 0 dc 0 ac 1",

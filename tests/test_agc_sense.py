@@ -159,7 +159,7 @@ def test_replay_repeats_one_period_without_breakpoints():
     argument, times, values = pwl_pairs(deck, "Bswing")
     period = 508 * UI / sense.POINTS_PER_UI
     assert argument == f"time - {period:.9e}*floor(time/{period:.9e})"
-    assert times[-1] == pytest.approx(period) and values[-1] == pytest.approx(swing[0], abs=1e-9)
+    assert times[-2] == pytest.approx(period) and values[-2] == pytest.approx(swing[0], abs=1e-9)
 
     # The source read at a time of the second period gives the record a period earlier
     for k in (0, 101, 377):
@@ -174,8 +174,18 @@ def test_replay_ramp_matches_the_ramp():
     argument, times, scales = pwl_pairs(deck, "Bscale")
     expected_times, expected_scales = sense.ramp()
     assert argument == "time"
-    assert np.allclose(times, expected_times, rtol=1e-6) and np.allclose(scales, expected_scales, rtol=1e-6)
+    assert np.allclose(times[:-1], expected_times, rtol=1e-6)
+    assert np.allclose(scales[:-1], expected_scales, rtol=1e-6)
     assert turn == pytest.approx(sense.LEAD + sense.RAMP)
+
+
+def test_time_function_holds_its_last_value():
+    text = sense.time_pwl("time", [0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0], per_line=2)
+    assert text.count("\n+ ") == 2
+    numbers = [float(word) for word in text.replace("\n+ ", " ").split("time,")[1].rstrip(")").split(",")]
+    assert numbers[:6] == pytest.approx([0.0, 0.0, 1e-9, 1.0, 2e-9, 3.0])
+    # without the hold point ngspice would carry the last slope on
+    assert numbers[6] > 100 * numbers[4] and numbers[7] == 3.0
 
 
 def test_replay_of_one_point_fails():

@@ -1,3 +1,4 @@
+import re
 import sys
 import types
 
@@ -76,6 +77,20 @@ def test_photocurrent_starts_at_mean_and_steps_at_bit_edges():
     assert points[5] == (pytest.approx(start + 2 * UI + EDGE / 2), 0.0)
     assert points[7] == (pytest.approx(start + 3 * UI + EDGE / 2), pytest.approx(1e-3))
     assert len(points) == 8
+
+
+def test_deck_sends_the_pattern_from_a_behavioural_source():
+    start = 4 * UI
+    bits = [1, 0, 0, 1, 1]
+    deck = bench.deck("h.spice", "n.spice", 0.7, 0b0011, bits, start, 12 * UI, "overload.data")
+    assert not re.search(r"(?im)^[vi]\S* .*(pulse|pwl)\(", deck)
+    line = next(line for line in deck.replace("\n+ ", " ").split("\n") if line.startswith("Bpd "))
+    assert line.startswith("Bpd pd 0 I = pwl(time, ")
+    numbers = np.array([float(word) for word in line.split("pwl(time,", 1)[1].rstrip(")").split(",")])
+    expected = np.array(bench.photocurrent(bits, start))
+    assert np.allclose(numbers[0:-2:2], expected[:, 0], rtol=1e-6)
+    assert np.allclose(numbers[1:-2:2], expected[:, 1], rtol=1e-6, atol=1e-12)
+    assert numbers[-1] == pytest.approx(expected[-1, 1]) and numbers[-2] > 12 * UI
 
 
 def test_photocurrent_garbled_pattern_fails():
