@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, lane
+from .agc_sense import time_pwl
 from .characterise import CharacteriseError
 from .lane import PERIOD, ROOT, LaneError
 
@@ -33,6 +34,13 @@ OFFSET_SPAN, OFFSET_STEPS = 0.032, 6
 STEP_SPAN, STEP_STEPS = 0.008, 3
 RESIDUAL_SPAN, RESIDUAL_STEPS = 0.008, 5
 WIDE_SPAN, WIDE_STEPS = 0.064, 8
+# The trim DAC's decision memory puts the trip point after the positive preset up to 5.3 mV above the one
+# expected (1.6 mV on average in the mismatch run at typical), and after the negative preset as far below.
+# The residual search therefore starts 2 mV off centre towards its preset, over half the span. It keeps the
+# full search's grid, so a trip point inside both gives the same figure, and a slot that meets its edge is
+# searched again in full.
+NARROW_SPAN, NARROW_STEPS = 0.004, 4
+NARROW_SHIFT = 0.002
 # The step is a secant from code 0 to the code expected to trim the sampler, at least STEP_CODE away. The
 # trim moves the trip point about 4 mV a code up and 2 mV a code down (a slice without mismatch at typical,
 # codes 4 to 16 each way); these only centre the searches.
@@ -48,7 +56,11 @@ MONITOR_STEP_SPAN, MONITOR_STEP_STEPS = 0.008, 5
 BATCH = 5
 # 3 ps moved nine trip points at codes -16 to 16 by at most 0.5 mV against 2 ps, 4 ps by up to 2.5 mV.
 TIME_STEP = "3p"
-STOP = "330p"
+# From zero (uic) the slices settle well before the first clock edge at 60 ps: against 100 ps with PULSE
+# sources, ten trip points moved by at most 0.3 mV on a 0.03 mV grid, and 40 ps moved them by up to 0.4 mV.
+CLOCK_DELAY = 60e-12
+PRESET_END, PRESET_FALL = 140e-12, 10e-12  # after the first decision the preset ramps to zero
+STOP = 290e-12
 
 # Sampler-input noise of the model at typical with the AGC at 0000 (bench model, noise_sampler_mvrms = 23.0).
 # The model refers its noise to the input, so during calibration, with the AGC at its lowest gain, the
@@ -186,24 +198,40 @@ def slice_lines(k, sampler, code, vdd):
     return lines
 
 
-def search_deck(vdd, common_mode, slots, presets, span, steps):
+def clock_shape(delay=CLOCK_DELAY, stop=STOP):
+    """Corners of the clock as a fraction of the supply: PULSE(0 1 delay edge edge period/2-edge period)."""
+    edge = lane.CLOCK_EDGE
+    times, values = [0.0], [0.0]
+    rise = delay
+    while rise < stop:
+        times += [rise, rise + edge, rise + PERIOD / 2, rise + PERIOD / 2 + edge]
+        values += [0.0, 1.0, 1.0, 0.0]
+        rise += PERIOD
+    return times, values
+
+
+def search_deck(vdd, common_mode, slots, presets, span, steps, shifts=None):
     """Every slot (sampler, trim code, centre) in its own slice, searched in parallel by bisection.
 
     As in the lane's characterisation, each run makes a preset decision and then the trial, and reads the
-    second; runs start from zero (uic) with the first clock edge at 100 ps.
+    second; runs start from zero (uic) with the first clock edge at CLOCK_DELAY.
     """
     header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
-    edge = lane.CLOCK_EDGE
     levels = dict.fromkeys(SLICE_LEVEL if slot[0].cell == "sampler_slice" else MONITOR_LEVEL for slot in slots)
+    preset_shape = ([0.0, PRESET_END, PRESET_END + PRESET_FALL], [1.0, 1.0, 0.0])
     lines = ["METRA sampler mismatch run: trip points of drawn samplers",
              f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/params.spice"}"',
              *[f'.include "{level}"' for level in levels], "",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
+             "* CLOCK",
+             "* Behavioural sources with the PULSE shapes: their corners would be breakpoints, which set the",
+             "* time step here in place of the ceiling.",
+             f"Bck cks 0 V = {{vdd}}*{time_pwl('time', *clock_shape())}", "",
              "* INPUT: the preset, then the trial, 100 ohm a side",
              f"Vcm cm 0 {common_mode:.6f}",
-             f"Vprep pp cm PULSE({characterise.preset_pulse(presets[0])})",
-             f"Vpren pn cm PULSE({characterise.preset_pulse(-presets[0])})", ""]
+             f"Vpreset preset 0 dc {presets[0] / 2:g}",
+             f"Bprep pp 0 V = v(cm) + v(preset)*{time_pwl('time', *preset_shape)}",
+             f"Bpren pn 0 V = v(cm) - v(preset)*{time_pwl('time', *preset_shape)}", ""]
     for k, (sampler, code, _) in enumerate(slots):
         lines += [f"Vofsp{k} ap{k} pp dc 0", f"Rinp{k} ap{k} inp{k} 100",
                   f"Vofsn{k} an{k} pn dc 0", f"Rinn{k} an{k} inn{k} 100",
@@ -214,17 +242,16 @@ def search_deck(vdd, common_mode, slots, presets, span, steps):
     for k, (sampler, _, _) in enumerate(slots):
         control += [f"alter {characterise.delvt_name(path, f'xs{k}')} = {value:.6e}"
                     for path, value in zip(sampler.devices, sampler.deltas)]
-    for number, preset in enumerate(presets):
-        control += [f"alter @vprep[pulse] = [ {characterise.preset_pulse(preset)} ]",
-                    f"alter @vpren[pulse] = [ {characterise.preset_pulse(-preset)} ]"]
+    for number, (preset, shift) in enumerate(zip(presets, shifts or [0.0] * len(presets))):
+        control += [f"alter vpreset dc = {preset / 2:g}"]
         for k, (_, _, centre) in enumerate(slots):
-            control += [f"set lo{k} = {centre - span:.6e}", f"set hi{k} = {centre + span:.6e}"]
+            control += [f"set lo{k} = {centre + shift - span:.6e}", f"set hi{k} = {centre + shift + span:.6e}"]
         control += [f"repeat {steps}"]
         for k in range(len(slots)):
             control += ["let middle = ($lo%d + $hi%d)/2" % (k, k), f'set mid{k} = "$&middle"',
                         "let half = middle/2", f"alter vofsp{k} dc = $&half",
                         "let half = -middle/2", f"alter vofsn{k} dc = $&half"]
-        control += [f"tran {TIME_STEP} {STOP} uic", "let last = length(v(q0)) - 1"]
+        control += [f"tran {TIME_STEP} {STOP:.6e} uic", "let last = length(v(q0)) - 1"]
         for k in range(len(slots)):
             control += [f"if v(q{k})[$&last] > {0.5 * vdd}", f'set hi{k} = "$mid{k}"', "else",
                         f'set lo{k} = "$mid{k}"', "end"]
@@ -234,10 +261,10 @@ def search_deck(vdd, common_mode, slots, presets, span, steps):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-def trips(values, slots, presets, span, steps):
+def trips(values, slots, presets, span, steps, shifts=None):
     """Trip point of each slot and preset from the log's figures, and the slots whose search met its edge."""
     found = np.array([[values[f"trip{k}_{number}"] for number in range(len(presets))] for k in range(len(slots))])
-    centres = np.array([[centre] for _, _, centre in slots])
+    centres = np.array([[centre] for _, _, centre in slots]) + np.array([shifts or [0.0] * len(presets)])
     edge = span * (1 - 2.0 ** -steps)
     clipped = sorted({k for k, _ in np.argwhere(np.abs(found - centres) >= edge * (1 - 1e-9))})
     return found, clipped
@@ -248,23 +275,29 @@ class Searcher:
         self.folder, self.vdd, self.common_mode = folder, vdd, common_mode
         self.runs = 0
 
-    def run(self, name, slots, presets, span, steps):
+    def run(self, name, slots, presets, span, steps, shifts=None):
         """One search over slots, BATCH slices a deck."""
         found, clipped = [], []
         for start in range(0, len(slots), BATCH):
             batch = slots[start:start + BATCH]
-            text = search_deck(self.vdd, self.common_mode, batch, presets, span, steps)
+            text = search_deck(self.vdd, self.common_mode, batch, presets, span, steps, shifts)
             log = lane.run(self.folder, f"{name}_{start // BATCH:02d}", text, [])
             self.runs += 1
             names = [f"trip{k}_{number}" for k in range(len(batch)) for number in range(len(presets))]
-            values, edges = trips(characterise.figures(log, names), batch, presets, span, steps)
+            values, edges = trips(characterise.figures(log, names), batch, presets, span, steps, shifts)
             found.append(values)
             clipped += [start + k for k in edges]
         return np.concatenate(found), clipped
 
-    def search(self, name, slots, presets, span, steps):
-        """Trip points, each slot whose narrow search met its edge searched again over the whole span."""
-        found, clipped = self.run(name, slots, presets, span, steps)
+    def search(self, name, slots, presets, span, steps, shifts=None, full=None):
+        """Trip points. A slot whose search met its edge is searched again centred over full (span and
+        steps) where that is given, and then over the whole span."""
+        found, clipped = self.run(name, slots, presets, span, steps, shifts)
+        if clipped and full:
+            again = [slots[k] for k in clipped]
+            values, still = self.run(f"{name}_full", again, presets, *full)
+            found[clipped] = values
+            clipped = [clipped[k] for k in still]
         if clipped and (span, steps) != (WIDE_SPAN, WIDE_STEPS):
             again = [(sampler, code, 0.0) for sampler, code, _ in (slots[k] for k in clipped)]
             wide, still = self.run(f"{name}_wide", again, presets, WIDE_SPAN, WIDE_STEPS)
@@ -317,11 +350,13 @@ def characterise_samplers(searcher, drawn):
 
 
 def residuals(searcher, drawn, trims, expected):
-    """Trip point at the logic's codes after each preset, each search centred on the trip point expected from
+    """Trip point at the logic's codes after each preset, each search about the trip point expected from
     the characterisation."""
+    presets = [PRESET, -PRESET]
     return searcher.search("residuals", [(sampler, int(code), float(centre))
                                          for sampler, code, centre in zip(drawn, trims, expected)],
-                           [PRESET, -PRESET], RESIDUAL_SPAN, RESIDUAL_STEPS)
+                           presets, NARROW_SPAN, NARROW_STEPS, [np.sign(preset) * NARROW_SHIFT for preset in presets],
+                           full=(RESIDUAL_SPAN, RESIDUAL_STEPS))
 
 
 # THE LOGIC'S TRIMS

@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -107,6 +108,18 @@ def test_search_deck_sets_codes_draws_and_one_search_a_preset(monkeypatch):
     assert text.count("repeat 6") == 2
     assert "set lo1 = -6.000000e-03" in text and "set hi1 = 2.600000e-02" in text
     assert 'echo "trip1_1 = $&trip"' in text
+    assert not re.search(r"(?im)^[vi]\S* .*(pulse|pwl)\(", text)
+    assert "alter vpreset dc = 0.02" in text and "alter vpreset dc = -0.02" in text
+
+
+def test_clock_has_the_pulse_corners_up_to_the_stop():
+    times, values = bench.clock_shape(100e-12, 330e-12)
+    half, edge = bench.PERIOD / 2, bench.lane.CLOCK_EDGE
+    rises = [times[k] for k in range(1, len(times)) if values[k] == 1.0 and values[k - 1] == 0.0]
+    falls = [times[k - 1] for k in range(1, len(times)) if values[k] == 0.0 and values[k - 1] == 1.0]
+    assert rises == pytest.approx([100e-12 + edge, 100e-12 + bench.PERIOD + edge])
+    assert falls == pytest.approx([100e-12 + half, 100e-12 + bench.PERIOD + half])
+    assert times[-1] > 330e-12 and values[0] == 0.0 and np.all(np.diff(times) > 0)
 
 
 # THE LOGIC'S TRIMS
@@ -242,19 +255,23 @@ def test_preset_figures_refuse_a_missing_preset():
         bench.preset_figures(np.array([[0.0, np.nan]]))
 
 
-def fake_ngspice(calls):
-    """Stands in for lane.run: each slice trips at its first device's drawn value, clamped to its search."""
+def fake_ngspice(calls, hysteresis=0.0):
+    """Stands in for lane.run: each slice trips at its first device's drawn value, moved by hysteresis up after
+    the first preset and down after the second, and clamped to its search."""
     def run(folder, name, text, expected):
         calls.append(name)
         span = 0.064 if name.split("_")[-2] == "wide" else None
-        presets = text.count("alter @vprep[pulse]")
+        presets = text.count("alter vpreset dc")
         lines = []
         for k in range(text.count("\nxs")):
             trip = float(text.split(f"alter @n.xs{k}.n1[delvtrand] = ")[1].split()[0])
-            low = float(text.split(f"set lo{k} = ")[1].split()[0])
-            high = float(text.split(f"set hi{k} = ")[1].split()[0])
-            inside = min(max(trip, low + 1e-6), high - 1e-6) if span is None else trip
-            lines += [f"trip{k}_{number} = {inside:.6e}" for number in range(presets)]
+            for number in range(presets):
+                low = float(re.findall(rf"set lo{k} = ([-+.e0-9]+)\n", text)[number])
+                high = float(re.findall(rf"set hi{k} = ([-+.e0-9]+)\n", text)[number])
+                # the trip point moves up after the positive preset and down after the negative one
+                moved = trip + hysteresis * (1 if number == 0 else -1)
+                inside = min(max(moved, low + 1e-6), high - 1e-6) if span is None else moved
+                lines.append(f"trip{k}_{number} = {inside:.6e}")
         return "\n".join(lines)
     return run
 
@@ -281,6 +298,29 @@ def test_a_trip_point_beyond_the_wide_search_fails(monkeypatch):
     slots = [(bench.Sampler(0, 1, "sampler_slice", ["n1"], np.array([value])), 0, 0.0) for value in (0.0, 0.09)]
     with pytest.raises(OffsetError, match="alder sa1"):
         bench.Searcher(Path("/nokit"), 0.7, 0.5).search("offsets", slots, [0.04], 0.032, 6)
+
+
+def test_residual_search_leans_towards_each_preset_and_falls_back_to_the_full_search(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/nokit/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/nokit/cells.spice")
+    calls = []
+    monkeypatch.setattr(bench.lane, "run", fake_ngspice(calls, hysteresis=0.003))
+    # 3 mV of hysteresis each way sits inside the narrow searches; the fourth slot is 4 mV off its centre
+    values = [0.0, 0.001, -0.0015, 0.004]
+    drawn = [bench.Sampler(0, 0, "sampler_slice", ["n1"], np.array([value])) for value in values]
+    searcher = bench.Searcher(Path("/nokit"), 0.7, 0.5)
+    found = bench.residuals(searcher, drawn, [3, -2, 0, 1], [0.0] * 4)
+    assert calls == ["residuals_00", "residuals_full_00"]
+    assert found[:, 0] == pytest.approx(np.array(values) + 0.003, abs=1e-5)
+    assert found[:, 1] == pytest.approx(np.array(values) - 0.003, abs=1e-5)
+
+
+def test_narrow_search_keeps_the_full_grid():
+    # the narrow window's cell edges are the full window's
+    full = np.linspace(-bench.RESIDUAL_SPAN, bench.RESIDUAL_SPAN, 2 ** bench.RESIDUAL_STEPS + 1)
+    for shift in (bench.NARROW_SHIFT, -bench.NARROW_SHIFT):
+        narrow = shift + np.linspace(-bench.NARROW_SPAN, bench.NARROW_SPAN, 2 ** bench.NARROW_STEPS + 1)
+        assert all(np.isclose(full, edge, atol=1e-12).any() for edge in narrow)
 
 
 def test_monitor_centre_sits_on_the_wide_grid_and_uses_the_monitor_steps():
