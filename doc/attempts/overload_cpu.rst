@@ -89,6 +89,8 @@ deck after the change gave 1.8 s for the first operating point, 2.9 s for the se
 and 40 s for the transient (22,073 Newton iterations for 8,290 points).
 
 What is left is mostly the characterisation (small-signal, front and sampler decks, about 150 s of wall
-time), which lives with the lane's characterisation and was not changed here. The sampler deck uses
-PULSE clock and preset sources with the first clock edge at 100 ps. The same change as in the offset
-bench (see the note on the offset bench run time) would apply to it.
+time), which lives with the lane's characterisation and was not changed here. Its sampler deck uses
+PULSE clock and preset sources with the first clock edge at 100 ps. We ran a copy of the slow sampler
+deck with the offset bench's sources and the first edge at 60 ps (360 ps a transient in place of 400).
+It gave the same 16 trip points, 22,327 Newton iterations against 27,611 and 32.8 s of CPU against
+43.5 s.
