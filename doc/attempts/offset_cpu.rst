@@ -122,7 +122,8 @@ The worst residual is the same sampler (elm's monitor) at the same value. Ten of
 at code 0 moved by one 1 mV cell of their search. Two trims moved by one code as a result (birch's
 monitor and hazel's sa2), and their residuals moved with them, from 2.71 to -1.98 mV and from -1.25 to
 1.20 mV. Of the 148 samplers with the same trim, 22 residuals moved, by at most 0.31 mV (0.085 mV rms),
-which is inside the 0.5 mV grid of the residual search.
+which is inside the 0.5 mV grid of the residual search. A second run after the change gave the same
+figures in 581.2 s, so the bench's CPU moves by about 15 % with the load beside it.
 
 Not kept
 --------

@@ -83,7 +83,8 @@ from ``/usr/bin/time``. The wall time of each deck is read from its files.
      - 0.00019949
      - 0.00020021
 
-The eye moved by 0.001 UI and 0.013 mV, and the operating-point figures did not move. The photocurrent's
+The eye moved by 0.001 UI and 0.013 mV, and the operating-point figures did not move. A second run
+after the change gave the same figures in 228.5 s of CPU. The photocurrent's
 breakpoints cost little here, because the 1 ps ceiling already sets the step. A profile of the overload
 deck after the change gave 1.8 s for the first operating point, 2.9 s for the second with its AC point,
 and 40 s for the transient (22,073 Newton iterations for 8,290 points).
