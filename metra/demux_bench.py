@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, prbs
+from . import bench_sources, lane, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 DEMUX = ROOT / "spice/demux.sp"
@@ -171,8 +171,8 @@ def data_points(bits, amplitude):
     return [(time, (bit - 0.5) * amplitude) for time, bit in points]
 
 
-def pwl(points, sign):
-    return " ".join(f"{time:.7e} {COMMON_MODE + sign * value:.6f}" for time, value in points)
+def levels(points, sign):
+    return [(time, round(COMMON_MODE + sign * value, 6)) for time, value in points]
 
 
 def deck(header, netlist, bits, ports, saves, data_file):
@@ -192,13 +192,13 @@ def deck(header, netlist, bits, ports, saves, data_file):
              "* BENCH PHASES"]
     for phase in PHASES:
         delay = CLOCK_DELAY + phase / 360 * PERIOD
-        lines.append(f"Vphase{phase} source{phase} 0 PULSE(0 {{vdd}} {delay:.7e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                     f"{PERIOD / 2 - CLOCK_EDGE:.7e} {PERIOD:.7e})")
+        lines.append(bench_sources.pulse(f"phase{phase}", f"source{phase}", "0", delay, CLOCK_EDGE,
+                                         PERIOD / 2 - CLOCK_EDGE, PERIOD, scale="{vdd}"))
     for case, amplitude in CASES.items():
         points = data_points(bits, amplitude)
         lines += ["", f"* {case.upper()} INPUT, {amplitude * 1e3:g} MV",
-                  f"Vinp_{case} inp_{case}_source 0 PWL({pwl(points, 1)})",
-                  f"Vinn_{case} inn_{case}_source 0 PWL({pwl(points, -1)})",
+                  bench_sources.timed(f"inp_{case}", f"inp_{case}_source", "0", levels(points, 1)),
+                  bench_sources.timed(f"inn_{case}", f"inn_{case}_source", "0", levels(points, -1)),
                   f"Rinp_{case} inp_{case}_source inp_{case} {DATA_SOURCE_OHMS}",
                   f"Rinn_{case} inn_{case}_source inn_{case} {DATA_SOURCE_OHMS}"]
         for k, phase in enumerate(PHASES):
@@ -220,7 +220,7 @@ def deck(header, netlist, bits, ports, saves, data_file):
               "set wr_vecnames",
               f"save {' '.join(saves)}",
               # A 2 ps step ceiling stopped at the first clock edge (timestep too small), with trap or gear.
-              "option method=gear",
+              "option method=gear klu",
               f"tran {STEP} {STOP} 0 {MAX_STEP}",
               f"wrdata {data_file} {' '.join(saves)}",
               ".endc",
@@ -333,6 +333,7 @@ def main():
     wave = read_run(data, saves)
     report(wave, ports, flops, bits, vdd, folder)
     print(f"op_stepping = {stepping}")
+    print(f"time_points = {wave['time'].size}")
 
 
 def report(wave, ports, flops, bits, vdd, folder):

@@ -172,7 +172,9 @@ def test_deck_carries_the_header_netlist_and_both_inputs(tmp_path):
     text = bench.deck("/run/header.spice", "/run/cells.spice", bench.bit_stream(40), ports, saves,
                       tmp_path / "demux.data")
     assert '.include "/run/header.spice"' in text and '.include "/run/cells.spice"' in text
-    assert text.count(" PWL(") == 4 and text.count(" sampler_slice") == 8
-    assert "0.502500" in text and "0.575000" in text
+    assert text.count("V = pwl(time,") == 4 and text.count(" sampler_slice") == 8
+    assert "PULSE" not in text and "PWL(" not in text
+    assert text.count("floor(") == 4
+    assert ", 0.5025," in text and ", 0.575," in text
     assert f"tran {bench.STEP} {bench.STOP}" in text
     assert "v(xdemux_strong.xdivider.bd4)" in saves and "v(xdemux_weak.lck270)" in saves
