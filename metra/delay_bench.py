@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import bench_sources, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 1 / 25.6e9
@@ -20,7 +20,7 @@ CODE_EDGE = 10e-12
 CODE_SOURCE_OHMS = 1000
 STEP = 1e-12
 # With the kit's OSDI models ngspice takes no truncation-error steps, so the ceiling sets the accuracy: 2 ps
-# keeps code steps within 0.05 ps of a 0.5 ps run, 3 ps does not.
+# keeps every code step within 0.08 ps of a 0.5 ps run (first 32 settings at typical), 3 ps does not.
 MAX_STEP = 2e-12
 LEAD = 120e-12
 DRAIN = 620e-12
@@ -99,10 +99,6 @@ def clock_points(slots, phase, vdd):
     return points
 
 
-def pwl(points):
-    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-
-
 def deck(header, netlist, vdd, data_file, fine_codes=tuple(range(FINE_CODES))):
     slots, segment_changes, fine_changes, phase_changes, stop = schedule(fine_codes)
     lines = ["METRA monitor clock delay",
@@ -117,20 +113,29 @@ def deck(header, netlist, vdd, data_file, fine_codes=tuple(range(FINE_CODES))):
              "Vmon vdd_monitor 0 {vdd}",
              "Vss vss 0 0",
              "",
-             "* CLOCK PHASES THROUGH THEIR SOURCE RESISTANCE AND LANE BUFFERS"]
+             "* CLOCK PHASES THROUGH THEIR SOURCE RESISTANCE AND LANE BUFFERS",
+             "* Clocks and codes are behavioural sources, since the corners of PWL sources are breakpoints that",
+             "* would set the time step below the ceiling. Clocks, phase select and fine bits repeat every window."]
     names = ["ck0", "ck90", "ck180", "ck270"]
+    window = segment_changes[1][0]
     for phase, name in enumerate(names):
-        lines += [f"V{name} src_{name} 0 PWL({pwl(clock_points(slots, phase, vdd))})",
+        lines += [bench_sources.windowed(name, f"src_{name}", "0", clock_points(slots, phase, vdd), window,
+                                         SEGMENT_CODES),
                   f"R{name} src_{name} in_{name} {CLOCK_SOURCE_OHMS}",
                   f"xbuf_{name} in_{name} ckb_{name} vdd vss clk_buf"]
     lines += ["", "* PHASE SELECT AND DELAY CODE"]
     for bit in range(2):
-        lines += [f"Vmph{bit} src_mph{bit} 0 PWL({pwl(bit_points(phase_changes, bit, vdd))})",
+        lines += [bench_sources.windowed(f"mph{bit}", f"src_mph{bit}", "0", bit_points(phase_changes, bit, vdd),
+                                         window, SEGMENT_CODES),
                   f"Rmph{bit} src_mph{bit} mph{bit} {CODE_SOURCE_OHMS}"]
     for bit in range(7):
-        changes, shift = (fine_changes, bit) if bit < 4 else (segment_changes, bit - 4)
-        lines += [f"Vmdly{bit} src_mdly{bit} 0 PWL({pwl(bit_points(changes, shift, vdd))})",
-                  f"Rmdly{bit} src_mdly{bit} mdly{bit} {CODE_SOURCE_OHMS}"]
+        if bit < 4:
+            source = bench_sources.windowed(f"mdly{bit}", f"src_mdly{bit}", "0", bit_points(fine_changes, bit, vdd),
+                                            window, SEGMENT_CODES)
+        else:
+            source = bench_sources.timed(f"mdly{bit}", f"src_mdly{bit}", "0",
+                                         bit_points(segment_changes, bit - 4, vdd))
+        lines += [source, f"Rmdly{bit} src_mdly{bit} mdly{bit} {CODE_SOURCE_OHMS}"]
     codes = " ".join(f"mdly{bit}" for bit in range(7))
     lines += ["", "* DEVICE UNDER TEST",
               f"xmon {' '.join(f'ckb_{name}' for name in names)} mph0 mph1 {codes} ckd vdd_monitor vss monitor_clock",
@@ -141,7 +146,8 @@ def deck(header, netlist, vdd, data_file, fine_codes=tuple(range(FINE_CODES))):
               "Rinn inn_source inn 100",
               "xsam inp inn ckd vss vss vss vss vss vss q qb vdd vss sampler_slice",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option method=trap reltol=2e-3",
+              f"save {' '.join(saved_vectors())}",
+              "option method=trap reltol=2e-3 klu",
               f"tran {STEP} {stop:.6e} 0 {MAX_STEP}",
               f"wrdata {data_file} {' '.join(saved_vectors())}",
               ".endc", ".end", ""]
@@ -321,6 +327,7 @@ def main():
     span = (time >= slots[0].time) & (time <= slots[-1].time + PERIOD)
     result["supply_ua"] = float(-np.trapezoid(wave["i(vmon)"][span], time[span]) / (time[span][-1] - time[span][0]) * 1e6)
     result["settings"] = int(sum(slot.measured for slot in slots))
+    result["time_points"] = int(time.size)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

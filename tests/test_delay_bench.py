@@ -155,6 +155,37 @@ def test_code_bit_follows_the_code():
     assert points == [(0.0, VDD), (1e-9, VDD), (1e-9 + bench.CODE_EDGE, 0.0), (2e-9, 0.0), (2e-9 + bench.CODE_EDGE, VDD)]
 
 
+def test_deck_sources_follow_the_schedule(tmp_path):
+    """Every behavioural source of the deck against a PWL source built from the same schedule, in ngspice."""
+    text, slots, (segments, fines) = bench.deck("/run/header.spice", "/run/cells.spice", VDD, "delay.data")
+    assert "PULSE" not in text and "PWL(" not in text
+    _, _, _, phases, stop = bench.schedule()
+    expected = {f"src_{name}": bench.clock_points(slots, phase, VDD)
+                for phase, name in enumerate(("ck0", "ck90", "ck180", "ck270"))}
+    expected.update({f"src_mph{bit}": bench.bit_points(phases, bit, VDD) for bit in range(2)})
+    expected.update({f"src_mdly{bit}": bench.bit_points(fines, bit, VDD) for bit in range(4)})
+    expected.update({f"src_mdly{bit}": bench.bit_points(segments, bit - 4, VDD) for bit in range(4, 7)})
+    sources = [line for line in text.splitlines() if line.startswith("B")]
+    assert sorted(line.split()[1] for line in sources) == sorted(expected)
+    lines = ["delay bench sources", *sources]
+    for node, points in expected.items():
+        corners = " ".join(f"{time:.12e} {value}" for time, value in points)
+        lines += [f"V{node} ref_{node} 0 PWL({corners})", f"Rref_{node} ref_{node} 0 1k",
+                  f"Rnew_{node} {node} 0 1k"]
+    vectors = " ".join(f"v({node}) v(ref_{node})" for node in expected)
+    lines += [".control", "set wr_singlescale", f"tran 2p {stop:.6e} 0 2p", f"wrdata {tmp_path / 'sources.data'} {vectors}",
+              ".endc", ".end", ""]
+    (tmp_path / "sources.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "sources.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = np.loadtxt(tmp_path / "sources.data")
+    assert table[-1, 0] == pytest.approx(stop)
+    for index, node in enumerate(expected):
+        new, reference = table[:, 1 + 2 * index], table[:, 2 + 2 * index]
+        assert np.abs(new - reference).max() < 1e-6, node
+        assert np.ptp(reference) == pytest.approx(VDD), node
+
+
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(DelayError, match="no such file"):
         bench.read_waveforms(tmp_path / "delay.data")
