@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay_bench, demux_bench, lane, measure
+from . import bench_sources, delay_bench, demux_bench, lane, measure
 from .characterise import DELAY_CODES, rising_edges
 from .lane import EDGE, PERIOD, ROOT, UI, LaneError
 
@@ -248,14 +248,24 @@ def prelude(title, vdd):
             f'.include "{header}"', f'.include "{netlist}"',
             *[f'.include "{ROOT / path}"' for path in LEVELS], "",
             f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-            *lane.clocks([0.0, UI, 2 * UI, 3 * UI]),
+            *clocks([0.0, UI, 2 * UI, 3 * UI]),
             *[f"xcb{phase} ck{phase} ckb{phase} vdd vss clk_buf" for phase in (0, 90, 180, 270)], ""]
 
 
+def clocks(delays):
+    """The lane's four bench phases as behavioural sources, through the lane's source resistance."""
+    lines = ["* CLOCK PHASES"]
+    for phase, delay in zip((0, 90, 180, 270), delays):
+        lines += [bench_sources.pulse(f"ck{phase}", f"cks{phase}", "0", delay, lane.CLOCK_EDGE,
+                                      PERIOD / 2 - lane.CLOCK_EDGE, PERIOD, scale="{vdd}"),
+                  f"Rck{phase} cks{phase} ck{phase} {lane.CLOCK_SOURCE_OHMS}"]
+    return lines + [""]
+
+
 def control(vectors, stop, data_file):
-    # The delay bench's integration: with a 2 ps ceiling its code steps are within 0.05 ps of a 0.5 ps run.
+    # The delay bench's integration and solver
     return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
-            "option method=trap reltol=2e-3", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
+            "option method=trap reltol=2e-3 klu", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
             f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end", ""]
 
 
@@ -285,7 +295,7 @@ def code_sources(settings, starts, vdd, with_edge):
     for name, bit, level in controls:
         node = name if bit is None else f"{name}{bit}"
         points = [(time, value * vdd) for time, value in code_points(settings, starts, level)]
-        lines += [f"V{node} {node}s 0 PWL({lane.pwl(points)})", f"R{node} {node}s {node} {CODE_SOURCE_OHMS}"]
+        lines += [bench_sources.timed(node, f"{node}s", "0", points), f"R{node} {node}s {node} {CODE_SOURCE_OHMS}"]
     return lines + [""]
 
 
@@ -294,20 +304,23 @@ def monitor_clock_call():
             " ckm vdd vss monitor_clock")
 
 
-def square_wave(start, stop):
-    """Positive monitor input less the common mode: four periods high, four low, edges at start + 4n periods."""
+def square_wave():
+    """One cycle of the positive monitor input less the common mode, from half an edge before its first
+    (falling) edge: four periods low, four high."""
     level = MONITOR_SWING / 2
-    points, time = [(0.0, level)], start
-    while time < stop:
-        points += [(time - MONITOR_EDGE / 2, level), (time + MONITOR_EDGE / 2, -level)]
-        level, time = -level, time + 4 * PERIOD
-    return points
+    return [(0.0, level), (MONITOR_EDGE, -level), (4 * PERIOD, -level), (4 * PERIOD + MONITOR_EDGE, level),
+            (8 * PERIOD, level)]
 
 
 def monitor_input(start, stop):
-    square = square_wave(start, stop)
-    return [f"Vminp minps 0 PWL({lane.pwl([(t, COMMON_MODE + v) for t, v in square])})",
-            f"Vminn minns 0 PWL({lane.pwl([(t, COMMON_MODE - v) for t, v in square])})",
+    """The square wave on the monitor sampler, edges at start + 4n periods until the deck stops at stop."""
+    if start >= stop:
+        raise CaptureError(f"the monitor input starts at {start * 1e12:.1f} ps, after the deck's stop")
+    cycle = square_wave()
+    return [bench_sources.repeating("minp", "minps", "0", [(t, COMMON_MODE + v) for t, v in cycle], 8 * PERIOD,
+                                    start - MONITOR_EDGE / 2),
+            bench_sources.repeating("minn", "minns", "0", [(t, COMMON_MODE - v) for t, v in cycle], 8 * PERIOD,
+                                    start - MONITOR_EDGE / 2),
             "Rminp minps minp 100", "Rminn minns minn 100",
             "xsam minp minn ckm vss vss vss vss vss vss qm qbm vdd vss sampler_slice"]
 
@@ -357,15 +370,15 @@ def chain_deck(vdd, data_file):
              *[f'.include "{ROOT / path}"' for path in LEVELS], "",
              f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
              "* CLOCKS: ckm through the monitor clock's own output buffer, ck1g6 from its source",
-             f"Vckm ckms 0 PULSE(0 {{vdd}} {MONITOR_CLOCK_DELAY:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
-             f"{PERIOD / 2 - lane.CLOCK_EDGE:.6e} {PERIOD:.6e})",
+             bench_sources.pulse("ckm", "ckms", "0", MONITOR_CLOCK_DELAY, lane.CLOCK_EDGE,
+                                 PERIOD / 2 - lane.CLOCK_EDGE, PERIOD, scale="{vdd}"),
              f"Rckm ckms ckmi {lane.CLOCK_SOURCE_OHMS}", "xckm ckmi ckm vdd vss clk_buf",
-             f"Vck1g6 ck1g6s 0 PULSE(0 {{vdd}} {CK1G6_START:.6e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} "
-             f"{WORD_PERIOD / 2 - lane.CLOCK_EDGE:.6e} {WORD_PERIOD:.6e})",
+             bench_sources.pulse("ck1g6", "ck1g6s", "0", CK1G6_START, lane.CLOCK_EDGE,
+                                 WORD_PERIOD / 2 - lane.CLOCK_EDGE, WORD_PERIOD, scale="{vdd}"),
              f"Rck1g6 ck1g6s ck1g6 {lane.CLOCK_SOURCE_OHMS}", "",
              # Input edges half a period from the sampling instants
              *monitor_input(MONITOR_CLOCK_DELAY + PERIOD / 2, stop),
-             f"Vmedge medges 0 PWL(0 0 {switch:.6e} 0 {switch + EDGE:.6e} {{vdd}})",
+             bench_sources.timed("medge", "medges", "0", [(0.0, 0), (switch, 0), (switch + EDGE, 1)], scale="{vdd}"),
              f"Rmedge medges medge {CODE_SOURCE_OHMS}",
              "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
              *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",

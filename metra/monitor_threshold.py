@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lane
+from . import bench_sources, characterise, lane
 from .lane import PERIOD, PRBS7_MEAN, AMPLITUDE, ROOT, LaneError
 
 THRESHOLD_BITS = 8
@@ -96,7 +96,7 @@ def dac_deck(header, netlist, vdd, devices, nets):
     lines = [*prelude("METRA monitor threshold DAC: output at every code", header, netlist),
              *[f"Vthr{bit} thr{bit} 0 0" for bit in range(THRESHOLD_BITS)],
              f"xthr {' '.join(f'thr{bit}' for bit in range(THRESHOLD_BITS))} refp refn vdd vss thr_dac", ""]
-    control = [".control", *[f"print {' '.join(devices[start:start + 8])}" for start in range(0, len(devices), 8)]]
+    control = [".control", "option klu", *[f"print {' '.join(devices[start:start + 8])}" for start in range(0, len(devices), 8)]]
     searched = {code for code, _, _ in SEARCHES}
     previous = None
     for code in range(CODES):
@@ -114,9 +114,9 @@ def node_names(nets):
     return [(net, re.sub(r"\W", "_", net)) for net in nets.values()]
 
 
-def preset_pulse(preset):
+def preset_points(preset):
     """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
-    return f"{preset / 2:g} 0 180p 10p 10p 1n 2n"
+    return [(0.0, preset / 2), (180e-12, preset / 2), (190e-12, 0.0)]
 
 
 def trip_deck(header, netlist, vdd, common_mode, centres, slice_devices, dac_devices, dac_draws, start):
@@ -128,12 +128,12 @@ def trip_deck(header, netlist, vdd, common_mode, centres, slice_devices, dac_dev
     """
     edge = lane.CLOCK_EDGE
     lines = [*prelude("METRA monitor threshold: trip points at a few codes", header, netlist),
-             "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
+             "* CLOCK", bench_sources.pulse("ck", "cks", "0", 100e-12, edge, PERIOD / 2 - edge, PERIOD, scale="{vdd}"), "",
              "* INPUT: the preset, then the trial, 100 ohm a side",
              f"Vcm cm 0 {common_mode:.6f}"]
     for name, preset in (("high", PRESET), ("low", -PRESET)):
-        lines += [f"Vprep_{name} pp_{name} cm PULSE({preset_pulse(preset)})",
-                  f"Vpren_{name} pn_{name} cm PULSE({preset_pulse(-preset)})"]
+        lines += [bench_sources.timed(f"prep_{name}", f"pp_{name}", "cm", preset_points(preset)),
+                  bench_sources.timed(f"pren_{name}", f"pn_{name}", "cm", preset_points(-preset))]
     lines.append("")
     for k, (code, trim, preset) in enumerate(SEARCHES):
         side = "high" if preset > 0 else "low"
@@ -148,7 +148,7 @@ def trip_deck(header, netlist, vdd, common_mode, centres, slice_devices, dac_dev
                   f"xs{k} inp{k} inn{k} ckb{k} {thr} {mtrim} q{k} qb{k} vdd vss monitor_slice",
                   *[f".ic v(xs{k}.{net})={value:.6f}" for net, value in start[code].items()], ""]
 
-    control = [".control", f"save {' '.join(f'v(q{k})' for k in range(len(SEARCHES)))}"]
+    control = [".control", "option klu", f"save {' '.join(f'v(q{k})' for k in range(len(SEARCHES)))}"]
     for path in slice_devices:
         control.append(f"let draw = {characterise.delvt_name(path, 'xs0')}")
         control += [f"alter {characterise.delvt_name(path, f'xs{k}')} = $&draw" for k in range(1, len(SEARCHES))]

@@ -259,3 +259,28 @@ def test_sweep_summary_needs_both_edges():
     rows = [row for row in sweep_rows({0: [600, 10, 90], 1: [290, 325, 400]}) if row["edge"] == 0]
     with pytest.raises(CaptureError):
         capture.sweep_summary(rows)
+
+
+# DECKS
+
+def test_decks_have_no_breakpoint_sources(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    settings = capture.delay_settings()
+    texts = [capture.delay_deck(settings, 0.7, "d.data")[0], capture.chain_deck(0.7, "c.data")[0],
+             capture.load_deck(0.7, "l.data")[0],
+             capture.sweep_deck([capture.Setting(0, 0, 0), capture.Setting(0, 127, 1)], 0.7, "s.data")[0]]
+    for text in texts:
+        assert "PULSE" not in text and "PWL(" not in text
+    assert texts[0].count("\nBck") == 4 and texts[0].count("\nBmdly") == 7 and texts[0].count("\nBmin") == 2
+    assert texts[1].count("\nB") == 5
+
+
+def test_square_wave_is_one_closed_cycle():
+    cycle = capture.square_wave()
+    assert cycle[0][1] == cycle[-1][1] and cycle[-1][0] == pytest.approx(8 * PERIOD)
+    assert {value for _, value in cycle} == {capture.MONITOR_SWING / 2, -capture.MONITOR_SWING / 2}
+    middle = np.interp([capture.MONITOR_EDGE / 2, 4 * PERIOD + capture.MONITOR_EDGE / 2], *zip(*cycle))
+    assert middle == pytest.approx([0.0, 0.0], abs=1e-12)
+    with pytest.raises(CaptureError, match="after the deck's stop"):
+        capture.monitor_input(2e-9, 1e-9)

@@ -161,6 +161,7 @@ def test_trip_deck_holds_every_search():
         assert f".ic v(xs{k}.xthr.an0)=0.300000" in text
         assert f"alter @n.xs{k}.xthr.n1[delvtrand] = 1.000000e-03" in text
     assert f"repeat {mt.SEARCH_STEPS}" in text and text.count("tran ") == 1
+    assert "PULSE" not in text and "PWL(" not in text and text.count("\nB") == 5
 
 
 # BENCH
