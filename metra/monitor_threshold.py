@@ -128,7 +128,8 @@ def trip_deck(header, netlist, vdd, common_mode, centres, slice_devices, dac_dev
     """
     edge = lane.CLOCK_EDGE
     lines = [*prelude("METRA monitor threshold: trip points at a few codes", header, netlist),
-             "* CLOCK", bench_sources.pulse("ck", "cks", "0", 100e-12, edge, PERIOD / 2 - edge, PERIOD, scale="{vdd}"), "",
+             "* CLOCK",
+             bench_sources.pulse("ck", "cks", "0", 100e-12, edge, PERIOD / 2 - edge, PERIOD, scale="{vdd}"), "",
              "* INPUT: the preset, then the trial, 100 ohm a side",
              f"Vcm cm 0 {common_mode:.6f}"]
     for name, preset in (("high", PRESET), ("low", -PRESET)):

@@ -84,7 +84,8 @@ def test_pulse_that_does_not_fit_is_refused():
 
 
 def test_a_single_point_is_held():
-    assert sources.timed("x", "a", "0", [(0.0, 0.3)]) == "Bx a 0 V = pwl(time, 0.000000000e+00, 0.3, 1.000000000e+00, 0.3)"
+    held = "Bx a 0 V = pwl(time, 0.000000000e+00, 0.3, 1.000000000e+00, 0.3)"
+    assert sources.timed("x", "a", "0", [(0.0, 0.3)]) == held
     with pytest.raises(SourceError, match="needs a point"):
         sources.timed("x", "a", "0", [])
 

@@ -173,8 +173,8 @@ def test_deck_sources_follow_the_schedule(tmp_path):
         lines += [f"V{node} ref_{node} 0 PWL({corners})", f"Rref_{node} ref_{node} 0 1k",
                   f"Rnew_{node} {node} 0 1k"]
     vectors = " ".join(f"v({node}) v(ref_{node})" for node in expected)
-    lines += [".control", "set wr_singlescale", f"tran 2p {stop:.6e} 0 2p", f"wrdata {tmp_path / 'sources.data'} {vectors}",
-              ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", f"tran 2p {stop:.6e} 0 2p",
+              f"wrdata {tmp_path / 'sources.data'} {vectors}", ".endc", ".end", ""]
     (tmp_path / "sources.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "sources.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
