@@ -263,7 +263,7 @@ def clocks(delays):
 
 
 def control(vectors, stop, data_file):
-    # The delay bench's integration and solver
+    # The delay bench's integration and step ceiling
     return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
             "option method=trap reltol=2e-3 klu", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
             f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end", ""]
