@@ -1,0 +1,87 @@
+Delay bench run time, attempt 4
+===============================
+
+The four clock phases, the phase select and the seven code bits were written as behavioural sources
+(``B`` with ``pwl()``) with the same corners as the PWL sources and the same source resistances. The
+clocks, the phase select and the fine bits repeat every segment window (11.21 ns), so each is written
+once in the modulo form ``pwl(time - P*floor(time/P), ...)``, with the first window on its own where
+its codes start at another level. The segment bits change eight times and keep a plain ``pwl(time)``.
+A test runs every source against a PWL source built from the same schedule and finds them within 1 uV.
+
+Three more changes went in with it:
+
+- KLU in place of Sparse 1.3. On the first 6 ns of the typical deck it gave the same 3679 time
+  points and Newton iterations (11994 against 11992) in 19.3 s against 26.2 s, and moved no delay by
+  more than 1e-5 ps. Its operating point completes with dynamic gmin stepping, where Sparse needed
+  gmin and true gmin stepping to fail before source stepping finished (about 4 s).
+- Floors of 0.1 mV (``vntol``) and 1 nA (``abstol``) on the Newton test. Over the same 6 ns the
+  iterations fell from 10069 to 9439 and no delay moved by more than 0.007 ps. Looser settings, up to
+  ``reltol=1e-2``, still needed 9100, so about three iterations a point is the floor of this deck.
+- ``save`` of the 15 vectors the bench reads, in place of every vector.
+
+The time points fell from 54,933 to 45,154 at every corner. The step ceiling is 2 ps and the run is
+89.67 ns long, so 44,835 points is the least this ceiling allows.
+
+Results
+-------
+
+Runs of ``signoff sim signoff/metra.toml delay`` from a copy of the tree before the change
+(``/tmp/benchcost/basetree``) and from this branch. At slow and fast the two ran at the same time on
+a machine with every core busy. At typical they ran at different times, so their CPU times are not
+comparable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU before, s
+     - CPU after, s
+     - Span, ps
+     - Largest step, ps
+     - Reversals
+     - Run folders
+   * - typical
+     - 415
+     - 289
+     - 103.926 / 103.872
+     - 1.170 / 1.180
+     - 0 / 0
+     - ``base_delay``, ``v3_delay``
+   * - slow
+     - 337
+     - 263
+     - 122.767 / 122.703
+     - 1.711 / 1.798
+     - 0 / 0
+     - ``B_delay_slow``, ``N3_delay_slow``
+   * - fast
+     - 305
+     - 214
+     - 99.289 / 99.277
+     - 1.005 / 0.961
+     - 0 / 0
+     - ``B_delay_fast``, ``N3_delay_fast``
+
+Run folders are under ``/tmp/benchcost``. Every row is met at every corner. The shortest delay moved
+by 0.11 to 0.13 ps, the ``ckd`` edge by at most 0.05 ps and the supply current by at most 0.06 uA.
+
+Resolution
+----------
+
+Moving the time grid against the edges moves single code steps. Between the two versions they
+moved by up to 0.15 ps at typical, 0.14 ps at slow and 0.19 ps at fast (0.04 to 0.05 ps rms). The
+same spread is found inside one run, between the four phase selects, whose code steps pass the same
+cells: 0.12 ps at typical, 0.09 ps at slow and 0.16 ps at fast. Against a run with a 0.5 ps ceiling
+(first 6 ns, 32 settings), the code steps of the PWL deck were within 0.063 ps at typical and at fast,
+and those of the new deck within 0.070 and 0.067 ps. We take 0.15 ps as the bench's resolution on a
+single step, span or largest step. The figures moved by at most 0.087 ps (largest step at slow),
+within it.
+
+The smallest code step went from 0.331 to 0.283 ps at typical, 0.398 to 0.365 ps at slow and 0.173 to
+0.239 ps at fast, so the reversal count keeps its guard.
+
+Outcome
+-------
+
+Kept. The delay bench costs 22 % less CPU at slow and 30 % less at fast, short of the 36 to 42 %
+its budget needs.
