@@ -396,6 +396,12 @@ def load_deck(vdd, data_file):
     lines = [*prelude("METRA data word load edge", vdd), *demux_call(),
              "* the capture's clock select and the sync flop on ck1g6", "xedge ck1g6 vss ckc vdd vss clk_sel",
              "xsync ck1g6 vss wsync vdd vss dff", "",
+             "* OPERATING POINT",
+             "* Clock buffers low and the divider cleared, as the demux bench starts them. Without them KLU needed",
+             "* source stepping at fast, and the load edge is the same with them.",
+             *[f".nodeset v(xcb{phase}.x1)={vdd} v(ckb{phase})=0 v(xdmx.xbuf{phase}.x1)={vdd} v(xdmx.lck{phase})=0"
+               for phase in (0, 90, 180, 270)],
+             ".ic v(xdmx.xdivider.a)=0 v(xdmx.xdivider.b)=0", "",
              *control(LOAD_VECTORS, stop, data_file)]
     return "\n".join(lines), stop
 

@@ -96,7 +96,7 @@ def dac_deck(header, netlist, vdd, devices, nets):
     lines = [*prelude("METRA monitor threshold DAC: output at every code", header, netlist),
              *[f"Vthr{bit} thr{bit} 0 0" for bit in range(THRESHOLD_BITS)],
              f"xthr {' '.join(f'thr{bit}' for bit in range(THRESHOLD_BITS))} refp refn vdd vss thr_dac", ""]
-    control = [".control", "option klu", *[f"print {' '.join(devices[start:start + 8])}" for start in range(0, len(devices), 8)]]
+    control = [".control", *[f"print {' '.join(devices[start:start + 8])}" for start in range(0, len(devices), 8)]]
     searched = {code for code, _, _ in SEARCHES}
     previous = None
     for code in range(CODES):

@@ -274,6 +274,7 @@ def test_decks_have_no_breakpoint_sources(monkeypatch):
         assert "PULSE" not in text and "PWL(" not in text
     assert texts[0].count("\nBck") == 4 and texts[0].count("\nBmdly") == 7 and texts[0].count("\nBmin") == 2
     assert texts[1].count("\nB") == 5
+    assert texts[2].count("\n.nodeset v(xcb") == 4 and "\n.ic v(xdmx.xdivider.a)=0 v(xdmx.xdivider.b)=0" in texts[2]
 
 
 def test_square_wave_is_one_closed_cycle():
