@@ -26,9 +26,8 @@ Results
 -------
 
 Runs of ``signoff sim signoff/metra.toml delay`` from a copy of the tree before the change
-(``/tmp/benchcost/basetree``) and from this branch. At slow and fast the two ran at the same time on
-a machine with every core busy. At typical they ran at different times, so their CPU times are not
-comparable.
+(``/tmp/benchcost/basetree``) and from this branch. Each pair ran at the same time on a machine with
+every core busy, so their CPU times compare.
 
 .. list-table::
    :header-rows: 1
@@ -41,19 +40,19 @@ comparable.
      - Reversals
      - Run folders
    * - typical
-     - 415
-     - 289
+     - 376
+     - 246
      - 103.926 / 103.872
      - 1.170 / 1.180
      - 0 / 0
-     - ``base_delay``, ``v3_delay``
+     - ``B_delay_typical``, ``N5_delay_typical``
    * - slow
-     - 337
-     - 263
+     - 337, 266
+     - 263, 209
      - 122.767 / 122.703
      - 1.711 / 1.798
      - 0 / 0
-     - ``B_delay_slow``, ``N3_delay_slow``
+     - ``B_delay_slow``, ``N3_delay_slow``, ``N6_delay_slow``
    * - fast
      - 305
      - 214
@@ -62,8 +61,13 @@ comparable.
      - 0 / 0
      - ``B_delay_fast``, ``N3_delay_fast``
 
-Run folders are under ``/tmp/benchcost``. Every row is met at every corner. The shortest delay moved
-by 0.11 to 0.13 ps, the ``ckd`` edge by at most 0.05 ps and the supply current by at most 0.06 uA.
+Run folders are under ``/tmp/benchcost``. Slow ran twice, the first pair under ``run1``, and gave
+the same figures both times. Every row is met at every corner. The shortest delay moved by 0.11 to 0.13 ps, the ``ckd`` edge by at most 0.05 ps and
+the supply current by at most 0.06 uA.
+
+The planted fault still lands. A copy of this branch with ``tests/cases/fault_delay_segment_bit.patch``
+applied gave 4 reversals and a 14.05 ps step at typical, so ``delay_monotonic_typical`` misses
+(``F_delay_typical``, 279 CPU s).
 
 Resolution
 ----------
@@ -83,5 +87,5 @@ The smallest code step went from 0.331 to 0.283 ps at typical, 0.398 to 0.365 ps
 Outcome
 -------
 
-Kept. The delay bench costs 22 % less CPU at slow and 30 % less at fast, short of the 36 to 42 %
-its budget needs.
+Kept. The delay bench costs 35 % less CPU at typical, 22 % less at slow (both pairs) and 30 % less
+at fast, short of the 36 to 42 % its budget needs at slow and fast.
