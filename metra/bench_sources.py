@@ -102,8 +102,3 @@ def windowed(name, plus, minus, points, period, count, scale=None):
     body = f"(time < {_number(end)} ? {body} : {hold:.9g})"
     return f"B{name} {plus} {minus} V = {scaled(body, scale)}"
 
-
-def pwl_value(points, time):
-    """The value of points at each of time, as ngspice's pwl gives it (the end values held outside)."""
-    points = _checked(points)
-    return np.interp(time, [point[0] for point in points], [point[1] for point in points])

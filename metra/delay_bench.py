@@ -20,7 +20,7 @@ CODE_EDGE = 10e-12
 CODE_SOURCE_OHMS = 1000
 STEP = 1e-12
 # With the kit's OSDI models ngspice takes no truncation-error steps, so the ceiling sets the accuracy: 2 ps
-# keeps every code step within 0.08 ps of a 0.5 ps run (first 32 settings at typical), 3 ps does not.
+# keeps every code step within 0.08 ps of a 0.5 ps run (first 32 settings, typical and fast), 3 ps does not.
 MAX_STEP = 2e-12
 LEAD = 120e-12
 DRAIN = 620e-12

@@ -304,9 +304,19 @@ def monitor_clock_call():
             " ckm vdd vss monitor_clock")
 
 
-def square_wave():
-    """One cycle of the positive monitor input less the common mode, from half an edge before its first
-    (falling) edge: four periods low, four high."""
+def square_wave(start, stop):
+    """Positive monitor input less the common mode: four periods high, four low, edges at start + 4n periods."""
+    level = MONITOR_SWING / 2
+    points, time = [(0.0, level)], start
+    while time < stop:
+        points += [(time - MONITOR_EDGE / 2, level), (time + MONITOR_EDGE / 2, -level)]
+        level, time = -level, time + 4 * PERIOD
+    return points
+
+
+def square_cycle():
+    """One cycle of square_wave from half an edge before its first (falling) edge: four periods low, four
+    high."""
     level = MONITOR_SWING / 2
     return [(0.0, level), (MONITOR_EDGE, -level), (4 * PERIOD, -level), (4 * PERIOD + MONITOR_EDGE, level),
             (8 * PERIOD, level)]
@@ -316,7 +326,7 @@ def monitor_input(start, stop):
     """The square wave on the monitor sampler, edges at start + 4n periods until the deck stops at stop."""
     if start >= stop:
         raise CaptureError(f"the monitor input starts at {start * 1e12:.1f} ps, after the deck's stop")
-    cycle = square_wave()
+    cycle = square_cycle()
     return [bench_sources.repeating("minp", "minps", "0", [(t, COMMON_MODE + v) for t, v in cycle], 8 * PERIOD,
                                     start - MONITOR_EDGE / 2),
             bench_sources.repeating("minn", "minns", "0", [(t, COMMON_MODE - v) for t, v in cycle], 8 * PERIOD,

@@ -114,6 +114,11 @@ def node_names(nets):
     return [(net, re.sub(r"\W", "_", net)) for net in nets.values()]
 
 
+def preset_pulse(preset):
+    """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
+    return f"{preset / 2:g} 0 180p 10p 10p 1n 2n"
+
+
 def preset_points(preset):
     """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
     return [(0.0, preset / 2), (180e-12, preset / 2), (190e-12, 0.0)]

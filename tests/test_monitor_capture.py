@@ -277,11 +277,15 @@ def test_decks_have_no_breakpoint_sources(monkeypatch):
     assert texts[2].count("\n.nodeset v(xcb") == 4 and "\n.ic v(xdmx.xdivider.a)=0 v(xdmx.xdivider.b)=0" in texts[2]
 
 
-def test_square_wave_is_one_closed_cycle():
-    cycle = capture.square_wave()
+def test_square_cycle_is_one_closed_cycle_of_the_square_wave():
+    cycle = capture.square_cycle()
     assert cycle[0][1] == cycle[-1][1] and cycle[-1][0] == pytest.approx(8 * PERIOD)
     assert {value for _, value in cycle} == {capture.MONITOR_SWING / 2, -capture.MONITOR_SWING / 2}
     middle = np.interp([capture.MONITOR_EDGE / 2, 4 * PERIOD + capture.MONITOR_EDGE / 2], *zip(*cycle))
     assert middle == pytest.approx([0.0, 0.0], abs=1e-12)
+    start = 1e-9
+    wave = capture.square_wave(start, start + 16 * PERIOD)
+    times = start - capture.MONITOR_EDGE / 2 + np.linspace(0, 8 * PERIOD, 200)
+    assert np.interp(times, *zip(*wave)) == pytest.approx(np.interp(times - times[0], *zip(*cycle)), abs=1e-12)
     with pytest.raises(CaptureError, match="after the deck's stop"):
         capture.monitor_input(2e-9, 1e-9)
