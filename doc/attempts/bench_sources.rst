@@ -139,12 +139,243 @@ The monitor's time points are those of its three capture decks. The sampler deck
 took 94 CPU s at typical (``base_sampler``), 70 s at slow and 66 s at fast (``N3_sampler_slow``,
 ``N3_sampler_fast``), with every row met.
 
+Every figure the demux and monitor benches print, from the typical pairs:
+
+.. list-table:: Every figure of the demux bench at typical
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Change
+   * - ``word_errors_weak``
+     - 0
+     - 0
+     - +0
+   * - ``word_errors_strong``
+     - 0
+     - 0
+     - +0
+   * - ``setup_align_ps``
+     - 44.51
+     - 44.51
+     - +0
+   * - ``hold_align_ps``
+     - 93.53
+     - 93.58
+     - +0.05
+   * - ``setup_capture_ps``
+     - 45.68
+     - 45.67
+     - -0.01
+   * - ``hold_capture_ps``
+     - 50.77
+     - 50.83
+     - +0.06
+   * - ``setup_divider_ps``
+     - 82.97
+     - 82.83
+     - -0.14
+   * - ``hold_divider_ps``
+     - 54.47
+     - 54.69
+     - +0.22
+   * - ``setup_half_ps``
+     - 40.8
+     - 40.79
+     - -0.01
+   * - ``hold_half_ps``
+     - 96.99
+     - 97.05
+     - +0.06
+   * - ``setup_load_ps``
+     - 93.12
+     - 93.25
+     - +0.13
+   * - ``hold_load_ps``
+     - 40.74
+     - 40.68
+     - -0.06
+   * - ``setup_retime_ps``
+     - 95.42
+     - 95.47
+     - +0.05
+   * - ``hold_retime_ps``
+     - 35.41
+     - 35.39
+     - -0.02
+   * - ``setup_shift_ps``
+     - 45.68
+     - 45.68
+     - +0
+   * - ``hold_shift_ps``
+     - 93.87
+     - 93.93
+     - +0.06
+   * - ``setup_slack_ps``
+     - 40.8
+     - 40.79
+     - -0.01
+   * - ``hold_slack_ps``
+     - 35.41
+     - 35.39
+     - -0.02
+   * - ``sr_delay_min_ps``
+     - 18.07
+     - 18.07
+     - +0
+   * - ``sr_delay_max_ps``
+     - 27.88
+     - 27.86
+     - -0.02
+   * - ``clock_edge_max_ps``
+     - 6.56
+     - 6.6
+     - +0.04
+   * - ``demux_power_uw``
+     - 386.19
+     - 385.95
+     - -0.24
+
+.. list-table:: Every figure of the monitor bench at typical
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Change
+   * - ``threshold_low_mv``
+     - 367.976
+     - 367.726
+     - -0.25
+   * - ``threshold_high_mv``
+     - 359.803
+     - 359.803
+     - +0
+   * - ``threshold_step_mv``
+     - 2.89331
+     - 2.89134
+     - -0.00197
+   * - ``threshold_reversals``
+     - 0
+     - 0
+     - +0
+   * - ``threshold_gain_low``
+     - 0.993923
+     - 0.993247
+     - -0.000676
+   * - ``threshold_gain_high``
+     - 0.979581
+     - 0.979581
+     - +0
+   * - ``offset_mv``
+     - -19.853
+     - -19.728
+     - +0.125
+   * - ``hysteresis_mv``
+     - -0.5
+     - -0.25
+     - +0.25
+   * - ``hysteresis_low_mv``
+     - -0.5
+     - -0.5
+     - +0
+   * - ``hysteresis_high_mv``
+     - -0.5
+     - -0.5
+     - +0
+   * - ``trim_step_mv``
+     - 5.15625
+     - 5.10937
+     - -0.0469
+   * - ``common_mode_v``
+     - 0.48891
+     - 0.48891
+     - +0
+   * - ``dac_common_mode_v``
+     - 0.490054
+     - 0.490054
+     - +0
+   * - ``capture_margin_ps``
+     - 63.8471
+     - 63.9572
+     - +0.11
+   * - ``other_edge_margin_ps``
+     - 87.9454
+     - 88.0054
+     - +0.06
+   * - ``capture_ties``
+     - 4
+     - 4
+     - +0
+   * - ``capture_framing_steps``
+     - 3
+     - 3
+     - +0
+   * - ``capture_margin_ph0_ps``
+     - 106.275
+     - 106.351
+     - +0.076
+   * - ``capture_margin_ph1_ps``
+     - 67.4731
+     - 67.5211
+     - +0.048
+   * - ``capture_margin_ph2_ps``
+     - 63.9751
+     - 64.0136
+     - +0.0385
+   * - ``capture_margin_ph3_ps``
+     - 63.8471
+     - 63.9572
+     - +0.11
+   * - ``monitor_latency_ps``
+     - 356.943
+     - 356.883
+     - -0.06
+   * - ``monitor_latency_spread_ps``
+     - 0.739186
+     - 0.810125
+     - +0.0709
+   * - ``monitor_word_skew_ps``
+     - 4.16703
+     - 4.09858
+     - -0.0684
+   * - ``capture_sync_latency_ps``
+     - 154.706
+     - 154.695
+     - -0.011
+   * - ``capture_sync_lag_ps``
+     - 45.7058
+     - 45.6887
+     - -0.0171
+   * - ``capture_rise_ps``
+     - 58.5412
+     - 58.6016
+     - +0.0604
+   * - ``capture_fall_ps``
+     - 383.819
+     - 383.91
+     - +0.091
+   * - ``capture_load_ps``
+     - 145.8
+     - 145.839
+     - +0.039
+   * - ``capture_setup_slack_ps``
+     - 40.3008
+     - 40.2357
+     - -0.0651
+   * - ``capture_hold_slack_ps``
+     - 41.9397
+     - 41.9377
+     - -0.002
+
 Resolution
 ----------
 
 - Demux slacks: a 1 ps ceiling against 1.5 ps moved them by at most 0.08 ps. The rows (smallest
-  setup and hold slack) moved by at most 0.02 ps. The largest move of any flop group was 0.22 ps, the
-  divider's hold slack at typical, which no row reads.
+  setup and hold slack) moved by at most 0.03 ps. The largest move of any flop group was 0.22 ps, the
+  divider's hold slack at typical, which no row reads. The samplers' output delays and the clock
+  edges moved by at most 0.09 ps and the demux power by at most 0.57 uW (0.13 %).
 - Monitor threshold: each trip is a bisection to 0.25 mV, but the 2 ps step of the trip deck sets a
   coarser limit. We ran the trip deck of both versions at fast with a 0.5 ps ceiling, and both gave
   the same eight trips. Against them the deck as it was erred by up to 1.25 mV and the new deck by
@@ -155,5 +386,6 @@ Resolution
 - Capture margin: the arithmetic takes the margin at whole delay codes, so a small move of the delay
   table can move the smallest margin to the next code, and its resolution is one code step (0.78 ps
   at fast, 0.97 ps at slow). The margin moved by 0.11 ps at typical, 0.06 ps at slow and 0.55 ps at
-  fast (phase select 1). The load edge, which the arithmetic also reads, moved by 0.30 ps at slow
+  fast (phase select 1), and the margin of a single phase select by at most 0.69 ps. The latencies,
+  lags and capture instants moved by at most 0.09 ps. The load edge, which the arithmetic also reads, moved by 0.30 ps at slow
   between runs without and with the load deck's starting states.

@@ -84,6 +84,89 @@ within it.
 The smallest code step went from 0.331 to 0.283 ps at typical, 0.398 to 0.365 ps at slow and 0.173 to
 0.239 ps at fast, so the reversal count keeps its guard.
 
+Every figure the bench prints, from the typical pair, is below. The delays, spans and edges move
+within the resolution above, and ``codes_per_ui`` follows the span.
+
+.. list-table:: Every figure of the delay bench at typical
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Change
+   * - ``span_ps``
+     - 103.926
+     - 103.872
+     - -0.054
+   * - ``reversals``
+     - 0
+     - 0
+     - +0
+   * - ``max_step_ps``
+     - 1.17007
+     - 1.17999
+     - +0.00992
+   * - ``delay_min_ph0_ps``
+     - 289.953
+     - 290.06
+     - +0.107
+   * - ``span_ph0_ps``
+     - 103.944
+     - 103.947
+     - +0.003
+   * - ``codes_per_ui_ph0``
+     - 47.7272
+     - 47.7258
+     - -0.0014
+   * - ``delay_min_ph1_ps``
+     - 290.899
+     - 291.035
+     - +0.136
+   * - ``span_ph1_ps``
+     - 103.926
+     - 103.872
+     - -0.054
+   * - ``codes_per_ui_ph1``
+     - 47.7354
+     - 47.7601
+     - +0.0247
+   * - ``delay_min_ph2_ps``
+     - 290.196
+     - 290.347
+     - +0.151
+   * - ``span_ph2_ps``
+     - 103.95
+     - 103.896
+     - -0.054
+   * - ``codes_per_ui_ph2``
+     - 47.7242
+     - 47.7493
+     - +0.0251
+   * - ``delay_min_ph3_ps``
+     - 290.712
+     - 290.846
+     - +0.134
+   * - ``span_ph3_ps``
+     - 103.994
+     - 103.924
+     - -0.07
+   * - ``codes_per_ui_ph3``
+     - 47.704
+     - 47.7364
+     - +0.0324
+   * - ``ckd_edge_ps``
+     - 6.65106
+     - 6.66937
+     - +0.0183
+   * - ``max_cell_ps``
+     - 13.6532
+     - 13.6102
+     - -0.043
+   * - ``supply_ua``
+     - 248.172
+     - 248.202
+     - +0.03
+
 Outcome
 -------
 
