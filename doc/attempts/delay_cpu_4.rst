@@ -20,7 +20,7 @@ Three more changes went in with it:
 - ``save`` of the 15 vectors the bench reads, in place of every vector.
 
 The time points fell from 54,933 to 45,154 at every corner. The step ceiling is 2 ps and the run is
-89.67 ns long, so 44,835 points is the least this ceiling allows.
+90.29 ns long, so 45,145 points is the least this ceiling allows.
 
 Results
 -------
