@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, prbs
+from . import measure, monitor_nodes, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 1 / 25.6e9
@@ -24,15 +24,19 @@ STEP = 0.5e-12
 MAX_STEP = 1e-12
 DRIFT_LIMIT_MV = 1.0
 LANE_MISMATCH_SEED = 7101
+SEED_FILE = "lane_seed.sp"
 REFERENCE = 50e-6
 PRBS7_MEAN = 64 / 127
 
 LEVELS = ["spice/metra_fe.sp", "spice/metra_amp.sp", "spice/sampler.sp", "spice/demux.sp", "spice/monitor_clock.sp",
-          "spice/metra_lane.sp"]
+          "spice/monitor_slice.sp", "spice/monitor_capture.sp", "spice/metra_lane.sp"]
 PARTS = ["benches/parts/photodiode.sp", "benches/parts/trace.sp"]
 LANE_LEVEL = ROOT / "spice/metra_lane.sp"
 # Slow loop states, as seen from the bench
 LOOP_NODES = {"dcoc_p": "xlane.offp", "dcoc_n": "xlane.offn", "mean_current": "xlane.xfe.xdc.vctrl"}
+# SA0's clock, StrongARM and SR outputs and its path through the demux to d0, saved for the plots
+SLICE_NODES = ["xlane.ckb0", "xlane.xsa0.outp", "xlane.xsa0.outn", "xlane.q0", "xlane.qb0", "xlane.xdmx.r0",
+               "xlane.xdmx.t0", "xlane.xdmx.g0_0", "xlane.xdmx.g0_3", "d0"]
 # Lane control inputs that the bench ties low: trims, AGC, cal and the monitor's codes
 TIED_LOW = re.compile(r"^(t\d_\d|agc\d|cal|thr\d+|mtrim\d|mph\d|mdly\d|medge|dsel\d)$")
 
@@ -113,6 +117,17 @@ def trim_nodesets(codes):
     return lines
 
 
+def monitor_nodesets(codes):
+    """Nodesets of the monitor slice's DAC legs, ladder and trim plates, and of the capture's edge select,
+    where the codes move them from their levels' own starting points."""
+    merged = {**DEFAULT_CODES, **codes}
+    try:
+        return [*monitor_nodes.monitor_slice_nodesets("xlane.xmsa", merged["thr"], merged.get("mtrim", 0)),
+                *monitor_nodes.capture_edge_nodesets("xlane.xmcap", merged.get("medge", 0))]
+    except monitor_nodes.NodesetError as error:
+        raise LaneError(str(error)) from None
+
+
 def photocurrent(bits, start):
     """PWL points: the PRBS7 mean (64 ones in 127 bits) until start, then the bits with linear edges of EDGE."""
     mean = AMPLITUDE * PRBS7_MEAN
@@ -149,6 +164,13 @@ def parameters():
     return lines
 
 
+def seed_include():
+    """The run's operating-point seed (metra.lane_seed), once written in its folder."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    path = Path(folder) / SEED_FILE if folder else None
+    return [f'.include "{path}"'] if path and path.is_file() else []
+
+
 def prelude(title):
     """Title, the lane's mismatch draw, models, cells and levels, supply and reference."""
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
@@ -163,6 +185,7 @@ def prelude(title):
             f'.include "{netlist}"',
             *parameters(),
             *[f'.include "{ROOT / path}"' for path in LEVELS + PARTS],
+            *seed_include(),
             "",
             "* SUPPLY AND REFERENCE",
             "Vdd vdd 0 {vdd}",
@@ -192,7 +215,7 @@ def clocks(delays):
 def deck(title, current, clock_delays, stop, saves, data_file, codes=None):
     codes = codes or {}
     lines = [*prelude(title), *photodiode(current), *clocks(clock_delays),
-             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
+             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), *monitor_nodesets(codes), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"save {' '.join(saves)}",
              # Gear integration with a 1 ps step ceiling runs the flop-heavy demux about twice as fast as
@@ -261,6 +284,11 @@ def pattern(first_bit):
     return prbs.prbs7(SENT_BITS + lead)[lead:]
 
 
+def slice_saves(saved):
+    """SLICE_NODES as vectors, less those already in saved, since wrdata refuses a vector twice."""
+    return [f"v({node})" for node in SLICE_NODES if f"v({node})" not in saved]
+
+
 def prbs_run(folder, vdd, bits, latency, delay, codes=None):
     """The transistor lane on bits with its codes, SA k clocked latency after the centre of bit 4n+k at the input.
 
@@ -271,7 +299,7 @@ def prbs_run(folder, vdd, bits, latency, delay, codes=None):
     delays = [(start + (k + 0.5) * UI + latency - delay) % PERIOD for k in range(4)]
     loops = [f"v({node})" for node in LOOP_NODES.values()]
     digital = [f"v(d{n})" for n in range(WORD_BITS)] + ["v(ck1g6)"]
-    saves = ["v(xlane.sp)", "v(xlane.sn)", "i(vdd)", *digital, *loops]
+    saves = ["v(xlane.sp)", "v(xlane.sn)", "i(vdd)", *digital, *loops, *slice_saves(digital)]
     data = folder / "lane.data"
     log = run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data,
                                    codes), [data])

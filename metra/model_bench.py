@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, measure, model, params, training
+from . import characterise, delay_bench, lane, lane_seed, measure, model, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -126,6 +126,7 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
 
 def corner_params(folder, vdd):
     """The corner's model fitted from the lane's blocks, written as a parameter file with the detector's trips."""
+    lane_seed.write(folder)
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     return write_params(folder, vdd, blocks, fit(blocks))
 
@@ -146,6 +147,7 @@ def show_codes(codes):
 
 
 def model_main(folder, vdd, delay_table, monitor, params_only=False):
+    lane_seed.write(folder)
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
@@ -169,6 +171,8 @@ def model_main(folder, vdd, delay_table, monitor, params_only=False):
 
 
 def lane_main(folder, vdd, first_bit):
+    # The whole lane reaches its operating point by plain Newton only from a seed at its own codes.
+    seeds = {"defaults": lane_seed.write(folder)}
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
@@ -182,6 +186,7 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
+    seeds["codes"] = lane_seed.write(folder, codes)
     delay = lane.clock_delay(folder, vdd)
 
     bits = lane.pattern(first_bit)
@@ -208,6 +213,8 @@ def lane_main(folder, vdd, first_bit):
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     show(result["figures"])
+    for name, steps in seeds.items():
+        show({f"seed_{name}_op_{step}": value for step, value in steps.items()})
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")

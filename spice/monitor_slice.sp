@@ -10,10 +10,14 @@ xlatch outn outp q qb vdd vss sr_latch
 
 * OPERATING POINT
 * Clock low, latch holding a zero, trim at code 0 and the threshold at code 128 (zero), as in
-* sampler.sp. A level that sets another trim code gives each plate it pulls low a nodeset at 0.
+* sampler.sp. Gmin stepping drops nodesets after its first step and leaves the DAC's leg inverters
+* lost, so a level that sets other codes gives the legs, ladder and trim plates nodesets of its own.
 .nodeset v(outp)=0.7 v(outn)=0.7 v(midp)=0.7 v(midn)=0.7 v(xarm.tail)=0.2
 .nodeset v(q)=0 v(qb)=0.7 v(xlatch.stackq)=0 v(xlatch.stackqb)=0
 .nodeset v(xtrim.platep0)=0.7 v(xtrim.platep1)=0.7 v(xtrim.platep2)=0.7 v(xtrim.platep3)=0.7 v(xtrim.platep4)=0.7 v(xtrim.platep5)=0.7
 .nodeset v(xtrim.platen0)=0.7 v(xtrim.platen1)=0.7 v(xtrim.platen2)=0.7 v(xtrim.platen3)=0.7 v(xtrim.platen4)=0.7 v(xtrim.platen5)=0.7
 .nodeset v(refp)=0.49 v(refn)=0.49
+.nodeset v(xthr.legp0)=0 v(xthr.legp1)=0 v(xthr.legp2)=0 v(xthr.legp3)=0 v(xthr.legp4)=0 v(xthr.legp5)=0 v(xthr.legp6)=0 v(xthr.legp7)=0.7
+.nodeset v(xthr.legn0)=0.7 v(xthr.legn1)=0.7 v(xthr.legn2)=0.7 v(xthr.legn3)=0.7 v(xthr.legn4)=0.7 v(xthr.legn5)=0.7 v(xthr.legn6)=0.7 v(xthr.legn7)=0
+.nodeset v(xthr.termp)=0 v(xthr.termn)=0.7
 .ends monitor_slice
