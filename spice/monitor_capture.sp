@@ -55,29 +55,6 @@ Xcapture1 w1 ckc m1 vdd vss dff
 Xcapture2 w2 ckc m2 vdd vss dff
 Xcapture3 w3 ckc m3 vdd vss dff
 
-* MASTER HOLDS
-* The flop's master node floats while its clock is high, and several of these start with the clock high.
-* A 100 Mohm hold to vss, 100 times gmin, gives the operating point a unique solution there. In a
-* half period it moves the node by about a millivolt.
-Rhold_retime xretime.m vss 100meg
-Rhold_shift0 xshift0.m vss 100meg
-Rhold_half1 xhalf1.m vss 100meg
-Rhold_shift1 xshift1.m vss 100meg
-Rhold_half2 xhalf2.m vss 100meg
-Rhold_shift2 xshift2.m vss 100meg
-Rhold_half3 xhalf3.m vss 100meg
-Rhold_shift3 xshift3.m vss 100meg
-Rhold_sync xsync.m vss 100meg
-Rhold_settle xsettle.m vss 100meg
-Rhold_load0 xload0.m vss 100meg
-Rhold_load1 xload1.m vss 100meg
-Rhold_load2 xload2.m vss 100meg
-Rhold_load3 xload3.m vss 100meg
-Rhold_capture0 xcapture0.m vss 100meg
-Rhold_capture1 xcapture1.m vss 100meg
-Rhold_capture2 xcapture2.m vss 100meg
-Rhold_capture3 xcapture3.m vss 100meg
-
 * OPERATING POINT
 * Every node starts from its state with the clocks low and medge low, each flop holding a zero. The
 * flops on lckb see their clock high.
