@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, lane_seed, measure, model, params, training
+from . import characterise, delay_bench, lane, lane_seed, measure, model, monitor_draw, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -105,7 +105,7 @@ def measured(module, function, folder, vdd):
     return getattr(found, function)(folder, vdd)
 
 
-def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True):
+def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True, drawn=None):
     """The corner's parameter file for the real-number models. delay_table is None (the design table, marked
     as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated)."""
     corner = lane.setting("SIGNOFF_CORNER")
@@ -118,7 +118,8 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
         design_delay=fine is None,
         threshold=measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None,
         capture=measured("monitor_capture", "capture_figures", folder, vdd) if monitor else None,
-        trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None)
+        trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None,
+        monitor_draw=drawn)
     path = folder / "params.txt"
     params.write(path, values, design, f"Written by metra.model_bench at corner {corner}, {vdd:g} V")
     return path
@@ -176,7 +177,8 @@ def lane_main(folder, vdd, first_bit):
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
-    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse")
+    drawn = monitor_draw.monitor_offset(folder, vdd)
+    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn)
 
     # LOGIC ON THE CORNER'S MODEL
     # Bring-up and eye scan find the trims, the AGC code and the eye's centre. The data samplers start at the
@@ -206,6 +208,8 @@ def lane_main(folder, vdd, first_bit):
         raise lane.LaneError(f"the transistor eye is closed ({transistor:.1f} mV)")
 
     show({"model_" + name: value for name, value in figures.items()})
+    print(f"model_monitor_offset_mv = {drawn['offset_v'] * 1e3:.3f}")
+    print(f"model_monitor_trim_step_mv = {drawn['trim_step_v'] * 1e3:.3f}")
     show_codes(codes)
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")

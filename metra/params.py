@@ -126,12 +126,13 @@ def need(mapping, keys, what):
 
 
 def entries(blocks, fitted, corner, delays=None, design_delay=False, threshold=None, trips=None, capture=None,
-            loop_settle_s=None):
+            loop_settle_s=None, monitor_draw=None):
     """Every entry of the file, and the keys written from design values.
 
     delays is the table from monitor_delays(); without it the design table is used only when design_delay
     is set. threshold, trips and capture are the dicts of metra.monitor_threshold,
-    metra.agc_sense and metra.monitor_capture.
+    metra.agc_sense and metra.monitor_capture. monitor_draw, the dict of metra.monitor_draw, gives the
+    monitor's offset and trim step from the lane's own draw where threshold is None.
     """
     design = []
     values = {"corner": corner, "ui_s": UI, "step_s": fitted.step, "pulse": fitted.pulse,
@@ -146,10 +147,16 @@ def entries(blocks, fitted, corner, delays=None, design_delay=False, threshold=N
     if threshold is None:
         codes = np.array([0, 255])
         values["threshold_v"] = np.column_stack([codes, (codes - THRESHOLD_ZERO_CODE) * THRESHOLD_STEP_V])
-        # The monitor's trim is drawn like the data samplers'.
-        offsets.append(MONITOR_OFFSET_V)
-        steps.append(float(np.mean(blocks.trim_steps)))
-        design += ["threshold_v", "offset_v[4]", "trim_step_v[4]"]
+        design.append("threshold_v")
+        if monitor_draw is None:
+            # The monitor's trim is drawn like the data samplers'.
+            offsets.append(MONITOR_OFFSET_V)
+            steps.append(float(np.mean(blocks.trim_steps)))
+            design += ["offset_v[4]", "trim_step_v[4]"]
+        else:
+            offset, step = need(monitor_draw, ["offset_v", "trim_step_v"], "monitor draw")
+            offsets.append(offset)
+            steps.append(step)
     else:
         codes, volts, offset, step = need(threshold, ["codes", "volts", "offset_v", "trim_step_v"],
                                           "monitor threshold transfer")

@@ -89,6 +89,17 @@ def test_measured_entries_replace_the_design_values():
     assert values["capture_s"] == [10e-12, 320e-12]
 
 
+def test_the_lanes_monitor_draw_replaces_only_the_monitor_offset_and_step():
+    blocks = small_blocks()
+    values, design = params.entries(blocks, fit(blocks), "typical", design_delay=True,
+                                    monitor_draw={"offset_v": 3.0e-3, "trim_step_v": 5.3e-3})
+    assert values["offset_v"][4] == 3.0e-3 and values["trim_step_v"][4] == 5.3e-3
+    assert values["offset_v"][:4] == list(blocks.offsets)
+    assert "threshold_v" in design and "offset_v[4]" not in design and "trim_step_v[4]" not in design
+    with pytest.raises(ParamsError, match="trim_step_v"):
+        params.entries(blocks, fit(blocks), "typical", design_delay=True, monitor_draw={"offset_v": 3e-3})
+
+
 def test_a_measured_dict_without_its_entry_fails():
     blocks = small_blocks()
     with pytest.raises(ParamsError, match="trip_vpp"):

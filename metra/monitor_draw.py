@@ -1,0 +1,166 @@
+"""The monitor slice's offset and zero-trim step with the lane's own mismatch draw, for the model."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, lane, monitor_nodes
+from .lane import PERIOD, PRBS7_MEAN, ROOT
+
+LEVEL = ROOT / "spice/monitor_slice.sp"
+INSTANCE = "xlane.xmsa"
+ZERO_CODE = monitor_nodes.LEVEL_THRESHOLD
+TRIM_CODES = (0, 8, -8)
+PRESET = 0.04
+SEARCH_SPAN = 0.064
+SEARCH_STEPS = 9  # 0.25 mV
+
+
+class DrawError(lane.LaneError):
+    pass
+
+
+def slice_devices(netlist_text, level_text):
+    """Transistor paths of monitor_slice, the threshold DAC's (xthr.) among them."""
+    paths = characterise.device_paths(characterise.subcircuits(netlist_text + level_text), "monitor_slice")
+    if not paths or not any(path.startswith("xthr.") for path in paths):
+        raise DrawError("the monitor slice holds no transistor of its threshold DAC")
+    return paths
+
+
+# LANE DRAW
+
+def draw_deck(names):
+    """The whole lane at its seeded operating point with the clocks low: the sampler input's common mode and
+    the monitor slice's drawn threshold offsets."""
+    mean = lane.AMPLITUDE * PRBS7_MEAN
+    lines = [*lane.prelude("METRA lane: the monitor slice's drawn offsets and the sampler input's common mode"),
+             *lane.photodiode([(0.0, mean), (1e-9, mean)]), "* CLOCK PHASES HELD LOW"]
+    for phase in (0, 90, 180, 270):
+        lines += [f"Vck{phase} cks{phase} 0 0", f"Rck{phase} cks{phase} ck{phase} {lane.CLOCK_SOURCE_OHMS}"]
+    lines += ["", "* LANE", lane.lane_call(), "",
+              ".control", "op", "let common_mode_v = (v(xlane.sp)+v(xlane.sn))/2",
+              'echo "common_mode_v = $&common_mode_v"',
+              *[f"print {' '.join(names[start:start + 8])}" for start in range(0, len(names), 8)],
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# TRIP SEARCH
+
+def searches():
+    """(trim code, preset) of each parallel search: the offset from both presets, the trim step from one."""
+    return [(0, PRESET), (0, -PRESET), *[(code, PRESET) for code in TRIM_CODES if code]]
+
+
+def preset_pulse(preset):
+    """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
+    return f"{preset / 2:g} 0 180p 10p 10p 1n 2n"
+
+
+def trip_deck(vdd, common_mode, paths, draws, reference):
+    """One monitor slice a search, each with the lane's draw and the threshold at its zero code, searched in
+    parallel by bisection as the data samplers are.
+
+    Runs start from zero (uic) but for the DAC's outputs, which start at their operating point because
+    their decoupling takes some 30 ns to settle."""
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    edge = lane.CLOCK_EDGE
+    thresholds = monitor_nodes.threshold_bits(ZERO_CODE)
+    lines = ["METRA monitor slice: offset and zero-trim step with the lane's drawn offsets",
+             f".option seed={lane.LANE_MISMATCH_SEED}",
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
+             f'.include "{ROOT / "spice/sampler.sp"}"', f'.include "{LEVEL}"', "",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
+             "* INPUT: the preset, then the trial offset, 100 ohm a side",
+             f"Vcm cm 0 {common_mode:.6f}",
+             f"Vprep pp cm PULSE({preset_pulse(PRESET)})",
+             f"Vpren pn cm PULSE({preset_pulse(-PRESET)})", ""]
+    for k, (trim, preset) in enumerate(searches()):
+        trims = [(int(trim) % 64 >> bit) & 1 for bit in range(monitor_nodes.TRIM_BITS)]
+        thr = " ".join("vdd" if bit else "vss" for bit in thresholds)
+        mtrim = " ".join("vdd" if bit else "vss" for bit in trims)
+        side = ("pp", "pn") if preset > 0 else ("pn", "pp")
+        lines += [f"Vofsp{k} ap{k} {side[0]} dc 0", f"Rinp{k} ap{k} inp{k} 100",
+                  f"Vofsn{k} an{k} {side[1]} dc 0", f"Rinn{k} an{k} inn{k} 100",
+                  f"Rck{k} cks ckr{k} {lane.CLOCK_SOURCE_OHMS}", f"xcb{k} ckr{k} ckb{k} vdd vss clk_buf",
+                  f"xs{k} inp{k} inn{k} ckb{k} {thr} {mtrim} q{k} qb{k} vdd vss monitor_slice",
+                  f".ic v(xs{k}.refp)={reference[0]:.6f} v(xs{k}.refn)={reference[1]:.6f}", ""]
+
+    count = len(searches())
+    control = [".control", f"save {' '.join(f'v(q{k})' for k in range(count))}"]
+    for k in range(count):
+        control += [f"alter {characterise.delvt_name(path, f'xs{k}')} = {value:.6e}" for path, value in zip(paths, draws)]
+    control += [f"set lo{k} = {-SEARCH_SPAN}" for k in range(count)]
+    control += [f"set hi{k} = {SEARCH_SPAN}" for k in range(count)]
+    control.append(f"repeat {SEARCH_STEPS}")
+    for k in range(count):
+        control += [f"let middle = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&middle"',
+                    "let half = middle/2", f"alter vofsp{k} dc = $&half",
+                    "let half = -middle/2", f"alter vofsn{k} dc = $&half"]
+    control += ["tran 2p 400p uic", "let last = length(v(q0)) - 1"]
+    for k in range(count):
+        control += [f"if v(q{k})[$&last] > {0.5 * vdd}", f'set hi{k} = "$mid{k}"', "else",
+                    f'set lo{k} = "$mid{k}"', "end"]
+    control.append("end")
+    for k in range(count):
+        control += [f"let trip = ($lo{k} + $hi{k})/2", f'echo "trip_{k} = $&trip"']
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def dac_deck(paths, draws):
+    """The slice's DAC alone at its zero code, with the lane's draw, for the outputs the searches start from."""
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    thr = " ".join("vdd" if bit else "vss" for bit in monitor_nodes.threshold_bits(ZERO_CODE))
+    lines = ["METRA monitor threshold DAC at its zero code with the lane's draw",
+             f".option seed={lane.LANE_MISMATCH_SEED}",
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(), "",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"xthr {thr} refp refn vdd vss thr_dac",
+             *[f".nodeset v({net if net.startswith('ref') else 'xthr.' + net})={value:.4f}"
+               for net, value in monitor_nodes.dac_levels(ZERO_CODE).items()], "",
+             ".control"]
+    lines += [f"alter {characterise.delvt_name(path[len('xthr.'):], 'xthr')} = {value:.6e}"
+              for path, value in zip(paths, draws) if path.startswith("xthr.")]
+    lines += ["op", 'echo "refp = $&v(refp)"', 'echo "refn = $&v(refn)"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_and_step(trips):
+    """Offset (V, mean of both presets at trim 0) and trim step (V a code, between the trim codes' trips)."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (len(searches()),) or not np.isfinite(trips).all():
+        raise DrawError(f"expected {len(searches())} finite trips, got {trips}")
+    edge = SEARCH_SPAN * (1 - 2 ** -SEARCH_STEPS)
+    if np.any(np.abs(trips) >= edge):
+        raise DrawError(f"a monitor trip is at the edge of its search: {np.round(trips * 1e3, 2)} mV")
+    found = dict(zip(searches(), trips))
+    offset = (found[0, PRESET] + found[0, -PRESET]) / 2
+    high, low = max(TRIM_CODES), min(TRIM_CODES)
+    step = (found[high, PRESET] - found[low, PRESET]) / (high - low)
+    if step == 0:
+        raise DrawError("the monitor's zero trim does not move its trip")
+    return float(offset), float(step)
+
+
+def monitor_offset(folder, vdd):
+    """The lane's monitor slice at its zero threshold code: offset and zero-trim step (V), the common mode
+    it was searched at, and how the lane's operating point was reached."""
+    folder = Path(folder)
+    netlist = Path(lane.setting("SIGNOFF_NETLIST")).read_text()
+    paths = slice_devices(netlist, LEVEL.read_text())
+    names = [characterise.delvt_name(path, INSTANCE) for path in paths]
+
+    log = lane.run(folder, "monitor_draw", draw_deck(names), [])
+    found = characterise.figures(log, ["common_mode_v", *names])
+    draws = [found[name] for name in names]
+
+    log = lane.run(folder, "monitor_dac", dac_deck(paths, draws), [])
+    reference = characterise.figures(log, ["refp", "refn"])
+
+    log = lane.run(folder, "monitor_trips", trip_deck(vdd, found["common_mode_v"], paths, draws,
+                                                     (reference["refp"], reference["refn"])), [])
+    trips = characterise.figures(log, [f"trip_{k}" for k in range(len(searches()))])
+    offset, step = offset_and_step([trips[f"trip_{k}"] for k in range(len(searches()))])
+    return {"offset_v": offset, "trim_step_v": step, "common_mode_v": found["common_mode_v"],
+            "draws": len(draws)}
