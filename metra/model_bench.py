@@ -188,10 +188,11 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
-    seeds["codes"] = lane_seed.write(folder, codes)
+    # The clock deck runs at the default codes, so it keeps the first seed.
     delay = lane.clock_delay(folder, vdd)
 
     bits = lane.pattern(first_bit)
+    seeds["codes"] = lane_seed.write(folder, codes)
     result = lane.prbs_run(folder, vdd, bits, latency, delay, codes)
 
     # MODEL ON THE SAME BITS
