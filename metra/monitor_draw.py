@@ -12,8 +12,9 @@ INSTANCE = "xlane.xmsa"
 ZERO_CODE = monitor_nodes.LEVEL_THRESHOLD
 TRIM_CODES = (0, 8, -8)
 PRESET = 0.04
-SEARCH_SPAN = 0.064
-SEARCH_STEPS = 9  # 0.25 mV
+# The zero trim is about 7 mV a code at fast, so trim 8 moves the trip some 60 mV.
+SEARCH_SPAN = 0.128
+SEARCH_STEPS = 10  # 0.25 mV
 
 
 class DrawError(lane.LaneError):

@@ -20,7 +20,7 @@ def test_offset_and_step_follow_the_searches_order():
     assert step == pytest.approx(-2e-3)
 
 
-@pytest.mark.parametrize("trips", [[1e-3, 2e-3, 3e-3], [1e-3, np.nan, 3e-3, 4e-3], [1e-3, 1e-3, 0.064, -0.01],
+@pytest.mark.parametrize("trips", [[1e-3, 2e-3, 3e-3], [1e-3, np.nan, 3e-3, 4e-3], [1e-3, 1e-3, 0.128, -0.01],
                                    [1e-3, 1e-3, 2e-3, 2e-3]])
 def test_bad_trips_fail(trips):
     with pytest.raises(monitor_draw.DrawError):
