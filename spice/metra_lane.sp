@@ -29,12 +29,16 @@ xsa0 sp sn ckb0 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 q0 qb0 vdd vss sampler_slice
 xsa1 sp sn ckb90 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 q1 qb1 vdd vss sampler_slice
 xsa2 sp sn ckb180 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 q2 qb2 vdd vss sampler_slice
 xsa3 sp sn ckb270 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q3 qb3 vdd vss sampler_slice
+
 * DEMUX
 xdmx q0 q1 q2 q3 ckb0 ckb90 ckb180 ckb270
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g6 vdd vss demux
 
 * MONITOR
 * Placed after every front instance, so the front-only level draws the same mismatch as the lane.
+* With the capture in place, dynamic gmin stepping no longer reaches the lane's operating point. The
+* benches start the front and clocks from the lane without its samplers, demux and monitor at the same
+* codes, and the rest from the levels' nodesets, so plain Newton converges.
 xmck ckb0 ckb90 ckb180 ckb270 mph0 mph1 mdly0 mdly1 mdly2 mdly3 mdly4 mdly5 mdly6 ckm vdd vss monitor_clock
 xmsa sp sn ckm thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 mtrim0 mtrim1 mtrim2 mtrim3 mtrim4 mtrim5 qm qbm vdd vss
 + monitor_slice

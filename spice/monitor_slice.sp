@@ -10,8 +10,8 @@ xlatch outn outp q qb vdd vss sr_latch
 
 * OPERATING POINT
 * Clock low, latch holding a zero, trim at code 0 and the threshold at code 128 (zero), as in
-* sampler.sp. Gmin stepping drops nodesets after its first step and leaves the DAC's leg inverters
-* lost, so a level that sets other codes gives the legs, ladder and trim plates nodesets of its own.
+* sampler.sp. A level that sets other codes gives the DAC's legs, ladder and outputs and the trim
+* plates that the codes move nodesets of their own.
 .nodeset v(outp)=0.7 v(outn)=0.7 v(midp)=0.7 v(midn)=0.7 v(xarm.tail)=0.2
 .nodeset v(q)=0 v(qb)=0.7 v(xlatch.stackq)=0 v(xlatch.stackqb)=0
 .nodeset v(xtrim.platep0)=0.7 v(xtrim.platep1)=0.7 v(xtrim.platep2)=0.7 v(xtrim.platep3)=0.7 v(xtrim.platep4)=0.7 v(xtrim.platep5)=0.7
