@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, measure, model, params, training
+from . import characterise, delay_bench, lane, lane_seed, measure, model, monitor_draw, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -105,7 +105,7 @@ def measured(module, function, folder, vdd):
     return getattr(found, function)(folder, vdd)
 
 
-def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True):
+def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True, drawn=None):
     """The corner's parameter file for the real-number models. delay_table is None (the design table, marked
     as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated)."""
     corner = lane.setting("SIGNOFF_CORNER")
@@ -118,7 +118,8 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
         design_delay=fine is None,
         threshold=measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None,
         capture=measured("monitor_capture", "capture_figures", folder, vdd) if monitor else None,
-        trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None)
+        trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None,
+        monitor_draw=drawn)
     path = folder / "params.txt"
     params.write(path, values, design, f"Written by metra.model_bench at corner {corner}, {vdd:g} V")
     return path
@@ -126,6 +127,7 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
 
 def corner_params(folder, vdd):
     """The corner's model fitted from the lane's blocks, written as a parameter file with the detector's trips."""
+    lane_seed.write(folder)
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     return write_params(folder, vdd, blocks, fit(blocks))
 
@@ -146,6 +148,7 @@ def show_codes(codes):
 
 
 def model_main(folder, vdd, delay_table, monitor, params_only=False):
+    lane_seed.write(folder)
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
@@ -169,10 +172,13 @@ def model_main(folder, vdd, delay_table, monitor, params_only=False):
 
 
 def lane_main(folder, vdd, first_bit):
+    # The whole lane reaches its operating point by plain Newton only from a seed at its own codes.
+    seeds = {"defaults": lane_seed.write(folder)}
     blocks = characterise.characterise(folder, vdd, report=lambda text: None)
     fitted = fit(blocks)
     save(folder, fitted)
-    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse")
+    drawn = monitor_draw.monitor_offset(folder, vdd)
+    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn)
 
     # LOGIC ON THE CORNER'S MODEL
     # Bring-up and eye scan find the trims, the AGC code and the eye's centre. The data samplers start at the
@@ -182,9 +188,11 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
+    # The clock deck runs at the default codes, so it keeps the first seed.
     delay = lane.clock_delay(folder, vdd)
 
     bits = lane.pattern(first_bit)
+    seeds["codes"] = lane_seed.write(folder, codes)
     result = lane.prbs_run(folder, vdd, bits, latency, delay, codes)
 
     # MODEL ON THE SAME BITS
@@ -201,6 +209,8 @@ def lane_main(folder, vdd, first_bit):
         raise lane.LaneError(f"the transistor eye is closed ({transistor:.1f} mV)")
 
     show({"model_" + name: value for name, value in figures.items()})
+    print(f"model_monitor_offset_mv = {drawn['offset_v'] * 1e3:.3f}")
+    print(f"model_monitor_trim_step_mv = {drawn['trim_step_v'] * 1e3:.3f}")
     show_codes(codes)
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")
@@ -208,6 +218,8 @@ def lane_main(folder, vdd, first_bit):
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
     show(result["figures"])
+    for name, steps in seeds.items():
+        show({f"seed_{name}_op_{step}": value for step, value in steps.items()})
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")
