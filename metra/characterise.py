@@ -1,7 +1,7 @@
 """Block characterisation at the corner, with the lane's own hierarchy and mismatch draw, for the fitted model."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +53,7 @@ class Characterisation:
     trim_steps: np.ndarray  # V a code
     delay_table: np.ndarray | None  # monitor clock delay by phase select and code, s
     operating_point: dict
+    nodesets: list = field(default_factory=list)  # the whole lane's operating point at code 0, to seed others
 
 
 # LOG AND NETLIST PARSING
@@ -127,18 +128,20 @@ def delvt_name(path, prefix):
 
 # SMALL SIGNAL: PULSE RESPONSE AND NOISE
 
-def small_signal_deck(devices, probe, files):
+def small_signal_deck(devices, probe, files, nodesets=()):
     """The whole lane at its operating point: the response from the photodiode to the sampler input over a
-    frequency grid, the noise there, and the samplers' drawn threshold offsets."""
+    frequency grid, the noise there, and the samplers' drawn threshold offsets.
+
+    The ac and the noise analyses each solve the operating point, so both start from nodesets of a solution
+    made beforehand and need only a few Newton iterations.
+    """
     mean = AMPLITUDE * PRBS7_MEAN
     lines = [*lane.prelude("METRA lane characterisation: response, noise and drawn offsets at the operating point"),
              *lane.photodiode([(0.0, mean), (1e-9, mean)], " AC 1"),
              # All clocks low, as at the lane's own start: with a StrongARM evaluating, the operating point has no
              # unique solution and ngspice falls back to a transient operating point of about ten CPU minutes.
-             "* CLOCK PHASES HELD LOW"]
-    for phase in (0, 90, 180, 270):
-        lines += [f"Vck{phase} cks{phase} 0 0", f"Rck{phase} cks{phase} ck{phase} {lane.CLOCK_SOURCE_OHMS}"]
-    lines += ["", "* LANE", lane.lane_call(), ""]
+             *lane.clocks_low()]
+    lines += ["* LANE", lane.lane_call(), *nodesets, ""]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"ac lin {FREQUENCIES} {FREQUENCY_STEP:g} {FREQUENCIES * FREQUENCY_STEP:g}",
                "let response_real = real(v(xlane.sp)-v(xlane.sn))",
@@ -201,7 +204,8 @@ def band_rms(frequency, density, stop):
 def small_signal(folder, devices, probe):
     files = {"response": folder / "response.data", "noise": folder / "noise.data"}
     names = [name for k in range(SAMPLERS) for name in devices[k]]
-    log = lane.run(folder, "small_signal", small_signal_deck(names, probe, files), list(files.values()))
+    nodesets, solved = lane.operating_point(folder, "small_signal_op")
+    log = lane.run(folder, "small_signal", small_signal_deck(names, probe, files, nodesets), list(files.values()))
     values = figures(log, [probe, *names])
     data = measure.read_wrdata(files["response"], ["response_real", "response_imag"])
     pulse, step = pulse_response(data["time"], data["response_real"] + 1j * data["response_imag"])
@@ -212,7 +216,8 @@ def small_signal(folder, devices, probe):
             "noise_output_whole_rms": band_rms(noise["time"], noise["onoise_spectrum"], NOISE_STOP),
             "probe": values[probe],
             "draws": {k: [values[name] for name in devices[k]] for k in range(SAMPLERS)},
-            "operating_point": lane.operating_point_steps(log)}
+            "operating_point": {**solved, "seeded_method": lane.operating_point_method(log)["method"]},
+            "nodesets": nodesets}
 
 
 # LARGE SIGNAL: TRANSIMPEDANCE BY AGC CODE AND THE CHAIN'S LIMITING
@@ -498,7 +503,7 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         noise_input_rms=small["noise_input_rms"], noise_output_rms=small["noise_output_rms"],
         noise_output_whole_rms=small["noise_output_whole_rms"],
         transimpedance_dbohm=large["transimpedance"], offsets=offsets, trim_steps=steps, delay_table=table,
-        operating_point=small["operating_point"])
+        operating_point=small["operating_point"], nodesets=small["nodesets"])
 
 
 def probe_device():

@@ -14,8 +14,9 @@ UI = 1 / 25.6e9
 PERIOD = 4 * UI
 WORD_BITS = 16
 AMPLITUDE = 100e-6
-SENT_BITS = 192
+SENT_BITS = 160
 TAIL_UI = 32
+MIN_COMPARED_BITS = 144  # nine whole words
 LEAD_UI = 4
 EDGE = 0.25 * UI
 CLOCK_EDGE = 10e-12
@@ -35,6 +36,19 @@ LANE_LEVEL = ROOT / "spice/metra_lane.sp"
 LOOP_NODES = {"dcoc_p": "xlane.offp", "dcoc_n": "xlane.offn", "mean_current": "xlane.xfe.xdc.vctrl"}
 # Lane control inputs that the bench ties low: trims, AGC, cal and the monitor's codes
 TIED_LOW = re.compile(r"^(t\d_\d|agc\d|cal|thr\d+|mtrim\d|mph\d|mdly\d|medge|dsel\d)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# OPERATING POINT METHODS
+# ngspice 45 tries them in this order and prints a start, a failure or a completion for each but the first.
+OP_METHODS = {0: "plain Newton", 1: "dynamic gmin stepping", 2: "true gmin stepping", 3: "source stepping",
+              4: "transient operating point"}
+OP_STARTS = {"Starting dynamic gmin stepping": 1, "Starting true gmin stepping": 2, "Starting spice3 gmin stepping": 2,
+             "Starting source stepping": 3, "Transient op started": 4}
+OP_COMPLETIONS = {"Dynamic gmin stepping completed": 1, "True gmin stepping completed": 2,
+                  "spice3 gmin stepping completed": 2, "Source stepping completed": 3,
+                  "Transient op finished successfully": 4}
+OP_FAILURES = {"Dynamic gmin stepping failed": 1, "True gmin stepping failed": 2, "spice3 gmin stepping failed": 2,
+               "source stepping failed": 3}
 
 
 class LaneError(Exception):
@@ -131,6 +145,12 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
+def table(points, per_line=6):
+    """Points as the pairs of a B-source pwl() call, a few to a continuation line."""
+    pairs = [f"{time:.6e},{value:.6e}" for time, value in points]
+    return ",\n+ ".join(", ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line))
+
+
 def parameters():
     """The levels' parameters, then the TIA's wire-load factor when a row sets it with at.
 
@@ -173,26 +193,53 @@ def prelude(title):
 
 
 def photodiode(current, extra=""):
+    """The photocurrent: a DC source (extra may add its AC part) where current holds one level, else a
+    B-source on time, which puts no breakpoint on its edges."""
+    levels = {value for _, value in current}
+    if not current:
+        raise LaneError("the photocurrent has no points")
+    if len(levels) == 1:
+        source = f"Ipd pd 0 dc {current[0][1]:.6e}{extra}"
+    elif extra:
+        raise LaneError(f"a photocurrent that changes cannot take {extra.strip()!r}")
+    else:
+        # pwl() extrapolates past its last point, so one more point a second later holds the last level.
+        held = [*current, (current[-1][0] + 1.0, current[-1][1])]
+        source = f"Bpd pd 0 I=pwl(time, {table(held)})"
     return ["* PHOTODIODE, PAD AND TRACE",
             "xpd pd 0 photodiode",
-            f"Ipd pd 0 PWL({pwl(current)}){extra}",
+            source,
             "xtrace pd iin 0 trace",
             ""]
 
 
 def clocks(delays):
+    """The four phases, each edge as a PULSE source would put it, from B-sources with no breakpoints."""
     lines = ["* CLOCK PHASES"]
+    shape = table([(0.0, 0), (CLOCK_EDGE, 1), (PERIOD / 2, 1), (PERIOD / 2 + CLOCK_EDGE, 0), (PERIOD, 0)])
     for phase, delay in zip((0, 90, 180, 270), delays):
-        lines += [f"Vck{phase} cks{phase} 0 PULSE(0 {{vdd}} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                  f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})",
+        # Low until the first edge, as a PULSE source is before its delay
+        since = f"max(time-{delay:.6e},0)"
+        lines += [f"Bck{phase} cks{phase} 0 V={{vdd}}*pwl({since}-{PERIOD:.6e}*floor({since}/{PERIOD:.6e}), "
+                  f"{shape})",
                   f"Rck{phase} cks{phase} ck{phase} {CLOCK_SOURCE_OHMS}"]
     return lines + [""]
 
 
-def deck(title, current, clock_delays, stop, saves, data_file, codes=None):
+def clocks_low():
+    """The four phases held low, as at the start of a run."""
+    lines = ["* CLOCK PHASES HELD LOW"]
+    for phase in (0, 90, 180, 270):
+        lines += [f"Vck{phase} cks{phase} 0 0", f"Rck{phase} cks{phase} ck{phase} {CLOCK_SOURCE_OHMS}"]
+    return lines + [""]
+
+
+def deck(title, current, clock_delays, stop, saves, data_file, codes=None, nodesets=()):
+    """A transient of the whole lane. Nodesets from an operating point at the same codes replace the trim
+    nodesets."""
     codes = codes or {}
     lines = [*prelude(title), *photodiode(current), *clocks(clock_delays),
-             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
+             "* LANE", lane_call(codes=codes), *(nodesets or trim_nodesets(codes)), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"save {' '.join(saves)}",
              # Gear integration with a 1 ps step ceiling runs the flop-heavy demux about twice as fast as
@@ -223,11 +270,79 @@ def run(folder, name, text, expected):
     return output
 
 
-def operating_point_steps(log_text):
-    """How ngspice reached its operating point, from its notes in the log."""
-    return {"gmin_stepping": int(bool(re.search(r"(?i)gmin stepping", log_text))),
-            "source_stepping": int(bool(re.search(r"(?i)source stepping", log_text))),
-            "singular_warnings": len(re.findall(r"(?i)singular matrix", log_text))}
+def operating_point_method(log_text):
+    """The method that completed the operating point, the highest over every one in the log, with the count of
+    singular-matrix warnings.
+
+    A method counts only when ngspice reports it completed. An operating point with no start of stepping was
+    plain Newton, read only from a log in which an analysis wrote its rows.
+    """
+    messages = re.compile("|".join(re.escape(text) for text in [*OP_STARTS, *OP_COMPLETIONS, *OP_FAILURES]))
+    method, trying = 0, None
+    for found in messages.finditer(log_text):
+        text = found[0]
+        if text in OP_STARTS:
+            if trying is not None and OP_STARTS[text] <= trying:
+                raise LaneError(f"an operating point ended with {OP_METHODS[trying]} not completed")
+            trying = OP_STARTS[text]
+        elif text in OP_FAILURES:
+            if trying != OP_FAILURES[text]:
+                raise LaneError(f"the log reports \"{text}\" with no start of it")
+        else:
+            if trying != OP_COMPLETIONS[text]:
+                raise LaneError(f"the log reports \"{text}\" with no start of it")
+            method, trying = max(method, trying), None
+    if trying is not None:
+        raise LaneError(f"the operating point ended with {OP_METHODS[trying]} not completed")
+    if not re.search(r"No\. of Data Rows\s*:\s*[1-9]", log_text):
+        raise LaneError("the log shows no analysis that completed, so no operating point method can be read")
+    return {"method": method, "singular_warnings": len(re.findall(r"(?i)singular matrix", log_text))}
+
+
+def method_note(name):
+    return f"{name}: {', '.join(f'{number} {text}' for number, text in OP_METHODS.items())}"
+
+
+def read_nodesets(path):
+    """Nodesets for every node of an operating point printed as "node = volts", branch currents and device
+    internal nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"{path}: no such file")
+    lines = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        if not line.strip():
+            continue
+        found = re.match(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$", line)
+        if not found:
+            raise LaneError(f"{path}:{number}: not a node and its value: {line.strip()}")
+        name, value = found[1], float(found[2])
+        if not np.isfinite(value):
+            raise LaneError(f"{path}:{number}: {name} is not finite")
+        if "#" not in name and not name.startswith("@"):
+            lines.append(f".nodeset v({name})={value:.9e}")
+    if not lines:
+        raise LaneError(f"{path} holds no node voltage")
+    return lines
+
+
+def merge_nodesets(seeds, overrides):
+    """Seeds, with the nodes that overrides also names taken from overrides."""
+    named = {line.split("=")[0] for line in overrides}
+    return [line for line in seeds if line.split("=")[0] not in named] + list(overrides)
+
+
+def operating_point(folder, name, codes=None, seeds=()):
+    """The whole lane's operating point at its codes, clocks low and the photocurrent at its mean, as at the
+    start of every transient. Returns its nodesets and how ngspice reached it."""
+    codes = codes or {}
+    solution = folder / f"{name}.op"
+    mean = AMPLITUDE * PRBS7_MEAN
+    lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low(),
+             "* LANE", lane_call(codes=codes), *merge_nodesets(seeds, trim_nodesets(codes)), "",
+             ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
+    log = run(folder, name, "\n".join(lines), [solution])
+    return read_nodesets(solution), operating_point_method(log)
 
 
 def first_crossing(time, value, level, after, rising=True):
@@ -240,17 +355,25 @@ def first_crossing(time, value, level, after, rising=True):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def clock_delay(folder, vdd):
+def clock_delay(folder, vdd, codes=None, seeds=()):
     """Delay from a clock source's edge through its source resistance and buffer to the sampler, with the
-    photocurrent at its mean. The second edge is read, clear of the start of the run."""
+    photocurrent at its mean and the lane at its codes. The second edge is read, clear of the start of the run.
+
+    The lane's operating point is solved first, from seeds where given, and its nodesets start this run and
+    are returned for the lane's own. Returns the delay, the nodesets and the operating point methods.
+    """
+    nodesets, solved = operating_point(folder, "clock_op", codes, seeds)
     probe = folder / "clock.data"
     saves = ["v(xlane.ckb0)"]
     mean = AMPLITUDE * PRBS7_MEAN
-    run(folder, "clock", deck("METRA lane clock delay", [(0.0, mean), (1e-9, mean)], (0.0, UI, 2 * UI, 3 * UI),
-                              1.6 * PERIOD, saves, probe), [probe])
+    log = run(folder, "clock", deck("METRA lane clock delay", [(0.0, mean), (1e-9, mean)], (0.0, UI, 2 * UI, 3 * UI),
+                                    1.6 * PERIOD, saves, probe, codes, nodesets), [probe])
     wave = measure.read_wrdata(probe, saves)
     # The source's ramp is centred CLOCK_EDGE/2 after its delay.
-    return first_crossing(wave["time"], wave["v(xlane.ckb0)"], vdd / 2, PERIOD / 2) - PERIOD
+    delay = first_crossing(wave["time"], wave["v(xlane.ckb0)"], vdd / 2, PERIOD / 2) - PERIOD
+    return delay, nodesets, {"clock_op_method": solved["method"],
+                             "clock_op_singular_warnings": solved["singular_warnings"],
+                             "clock_seeded_op_method": operating_point_method(log)["method"]}
 
 
 def pattern(first_bit):
@@ -261,8 +384,9 @@ def pattern(first_bit):
     return prbs.prbs7(SENT_BITS + lead)[lead:]
 
 
-def prbs_run(folder, vdd, bits, latency, delay, codes=None):
+def prbs_run(folder, vdd, bits, latency, delay, codes=None, nodesets=()):
     """The transistor lane on bits with its codes, SA k clocked latency after the centre of bit 4n+k at the input.
+    Nodesets from the operating point at the same codes start it.
 
     Returns the figures, the sampler-input waveform and the start of the compared bits.
     """
@@ -274,10 +398,11 @@ def prbs_run(folder, vdd, bits, latency, delay, codes=None):
     saves = ["v(xlane.sp)", "v(xlane.sn)", "i(vdd)", *digital, *loops]
     data = folder / "lane.data"
     log = run(folder, "lane", deck("METRA lane PRBS7", photocurrent(bits, start), delays, stop, saves, data,
-                                   codes), [data])
+                                   codes, nodesets), [data])
     wave = measure.read_wrdata(data, saves)
     time = wave["time"]
-    figures = {f"op_{name}": value for name, value in operating_point_steps(log).items()}
+    figures = {f"op_{name}": value for name, value in operating_point_method(log).items()}
+    figures["time_points"] = time.size
 
     # SLOW LOOPS
     # Drift is read over the whole sent pattern, which holds the compared bits, and before the bits are
@@ -308,7 +433,7 @@ def prbs_run(folder, vdd, bits, latency, delay, codes=None):
             break
         levels = [np.interp(when, time, wave[f"v(d{n})"]) > vdd / 2 for n in range(WORD_BITS)]
         words.append(sum(int(level) << n for n, level in enumerate(levels)))
-    result = measure.compare_bits(bits, words, word_bits=WORD_BITS, min_bits=127)
+    result = measure.compare_bits(bits, words, word_bits=WORD_BITS, min_bits=MIN_COMPARED_BITS)
 
     # EYE AND ENERGY OVER THE COMPARED BITS
     first = result["first_bit"]

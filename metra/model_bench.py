@@ -96,6 +96,10 @@ def show(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def show_methods():
+    print(lane.method_note("operating point methods (op_method figures)"))
+
+
 def measured(module, function, folder, vdd):
     try:
         found = importlib.import_module(f"metra.{module}")
@@ -160,6 +164,7 @@ def model_main(folder, vdd, delay_table, monitor, params_only=False):
     at_trims = trimmed(blocks, fitted, codes)
     figures, _ = model_figures(blocks, at_trims)
     show(figures)
+    show_methods()
     print(f"ber_log10_100uapp_untrimmed = {untrimmed['ber_log10_100uapp']:.4f}")
     # Against the sampler input's level at zero input, which calibration sees with cal high
     rest = float(fitted.limiter(np.array([0.0]))[0])
@@ -182,10 +187,10 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
-    delay = lane.clock_delay(folder, vdd)
+    delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes, blocks.nodesets)
 
     bits = lane.pattern(first_bit)
-    result = lane.prbs_run(folder, vdd, bits, latency, delay, codes)
+    result = lane.prbs_run(folder, vdd, bits, latency, delay, codes, nodesets)
 
     # MODEL ON THE SAME BITS
     # The pattern's first edge is at the run's start, and the model's eye is read on the transistor eye's
@@ -207,7 +212,9 @@ def lane_main(folder, vdd, first_bit):
     print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    show(clock_methods)
     show(result["figures"])
+    show_methods()
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")
@@ -223,7 +230,14 @@ def main(argv=None):
                         help="measure the monitor's threshold and capture for the parameter file")
     parser.add_argument("--params-only", action="store_true",
                         help="write the parameter file and the untrimmed figures, without the logic's bring-up")
+    parser.add_argument("--seed", type=int,
+                        help=f"the lane's mismatch draw, in place of {lane.LANE_MISMATCH_SEED}")
     args = parser.parse_args(argv)
+    if args.seed is not None:
+        if args.seed < 1:
+            parser.error(f"--seed must be a positive integer, not {args.seed}")
+        lane.LANE_MISMATCH_SEED = args.seed
+    print(f"mismatch_seed = {lane.LANE_MISMATCH_SEED}")
     try:
         folder = Path(lane.setting("SIGNOFF_DIR"))
         vdd = float(lane.setting("SIGNOFF_VDD"))

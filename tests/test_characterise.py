@@ -28,10 +28,24 @@ def test_figures_with_an_empty_or_missing_value_fail():
         characterise.figures(text, ["zt_agc0_dbohm", "zt_agc3_dbohm"])
 
 
-def test_operating_point_steps_are_read_from_the_log():
-    steps = lane.operating_point_steps((CASES / "characterise_log.txt").read_text())
-    assert steps == {"gmin_stepping": 1, "source_stepping": 0, "singular_warnings": 1}
-    assert lane.operating_point_steps("Doing analysis at TEMP = 25\n")["gmin_stepping"] == 0
+def test_operating_point_method_is_read_from_the_log():
+    solved = lane.operating_point_method((CASES / "characterise_log.txt").read_text())
+    assert solved == {"method": 1, "singular_warnings": 1}
+
+
+def test_small_signal_deck_starts_from_its_nodesets(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    files = {"response": "response.data", "noise": "noise.data"}
+    seeds = [".nodeset v(xlane.sp)=3.5e-01", ".nodeset v(xlane.sn)=3.4e-01"]
+    text = characterise.small_signal_deck(["@n.x[delvtrand]"], "@n.y[delvtrand]", files, seeds)
+    lines = text.split("\n")
+    assert lines.index(seeds[0]) > lines.index(next(line for line in lines if line.startswith("xlane ")))
+    assert lines.index(seeds[1]) < lines.index(".control")
+    assert "Ipd pd 0 dc 5.039370e-05 AC 1" in lines
+    assert "Vck0 cks0 0 0" in lines and not any(line.startswith("Bck") for line in lines)
+    assert not any(line.startswith(".nodeset") for line in characterise.small_signal_deck(
+        ["@n.x[delvtrand]"], "@n.y[delvtrand]", files).split("\n"))
 
 
 # NETLIST WALK

@@ -175,3 +175,144 @@ def test_parameters_refuse_a_bad_wire_factor(monkeypatch, wire):
     monkeypatch.setenv("SIGNOFF_TIA_WIRE", wire)
     with pytest.raises(lane.LaneError):
         lane.parameters()
+
+
+# BREAKPOINT-FREE SOURCES
+def pwl_points(call):
+    """The x and y values of the pwl() in a B-source line with its continuation lines, its first argument left out."""
+    inside = call.replace("\n+", " ").split("pwl(", 1)[1].rsplit(")", 1)[0]
+    depth, arguments, word = 0, [], ""
+    for character in inside:
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if character == "," and depth == 0:
+            arguments.append(word)
+            word = ""
+        else:
+            word += character
+    numbers = np.array([float(argument) for argument in arguments[1:] + [word]])
+    return numbers[0::2], numbers[1::2]
+
+
+def test_clock_phases_are_b_sources_with_the_pulse_edges():
+    lines = lane.clocks([0.0, 39e-12, 78e-12, 117e-12])
+    sources = [line for line in lines if line.startswith("Bck")]
+    assert len(sources) == 4 and not any(line.startswith("Vck") for line in lines)
+    assert "Rck90 cks90 ck90 50" in lines
+    assert "max(time-3.900000e-11,0)" in sources[1] and "floor(" in sources[1]
+    times, levels = pwl_points(sources[1])
+    edge, period = lane.CLOCK_EDGE, lane.PERIOD
+    assert times == pytest.approx([0, edge, period / 2, period / 2 + edge, period])
+    assert levels == pytest.approx([0, 1, 1, 0, 0])
+    assert sources[0].startswith("Bck0 cks0 0 V={vdd}*pwl(")
+
+
+def test_clocks_held_low_are_dc_sources():
+    lines = lane.clocks_low()
+    assert "Vck270 cks270 0 0" in lines and "Rck270 cks270 ck270 50" in lines
+
+
+def test_photocurrent_source_holds_its_last_level():
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 1])
+    points = lane.photocurrent(bits, 5 * lane.UI)
+    source = next(line for line in lane.photodiode(points) if line.startswith("Bpd"))
+    assert source.startswith("Bpd pd 0 I=pwl(time, ")
+    times, levels = pwl_points(source)
+    assert times[:-1] == pytest.approx([time for time, _ in points], rel=1e-6)
+    assert levels[:-1] == pytest.approx([level for _, level in points], rel=1e-6)
+    assert levels[-1] == pytest.approx(lane.AMPLITUDE) and times[-1] > points[-1][0] + 0.5
+
+
+def test_constant_photocurrent_is_a_dc_source_and_only_it_takes_ac():
+    assert "Ipd pd 0 dc 5.000000e-05 AC 1" in lane.photodiode([(0.0, 50e-6), (1e-9, 50e-6)], " AC 1")
+    with pytest.raises(lane.LaneError, match="cannot take"):
+        lane.photodiode([(0.0, 0.0), (1e-9, 50e-6)], " AC 1")
+    with pytest.raises(lane.LaneError):
+        lane.photodiode([])
+
+
+def test_fewer_than_144_compared_bits_fail():
+    assert lane.MIN_COMPARED_BITS == 144 and lane.SENT_BITS == 160
+    assert lane.SENT_BITS - lane.WORD_BITS + 1 >= lane.MIN_COMPARED_BITS
+
+
+# OPERATING POINT METHOD
+ROWS = "No. of Data Rows : 1\n"
+DYNAMIC_FAILS = "Note: Starting dynamic gmin stepping\nTrying gmin =   1.0000E-03 Warning: Further gmin increment\n" \
+                "Warning: Dynamic gmin stepping failed\n"
+TRUE_FAILS = "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+SOURCE_FAILS = "Note: Starting source stepping\nSupplies reduced to   0.0000% Warning: source stepping failed\n"
+
+
+@pytest.mark.parametrize("log, method", [
+    ("Doing analysis at TEMP = 25.000000\n" + ROWS, 0),
+    ("Note: Starting dynamic gmin stepping\nTrying gmin =   1.0000E-02 Note: One successful gmin step\n"
+     "Note: Dynamic gmin stepping completed\n" + ROWS, 1),
+    (DYNAMIC_FAILS + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n" + ROWS, 2),
+    (DYNAMIC_FAILS + TRUE_FAILS + "Note: Starting source stepping\nNote: One successful source step\n"
+     "Note: Source stepping completed\n" + ROWS, 3),
+    (DYNAMIC_FAILS + TRUE_FAILS + SOURCE_FAILS + "Note: Transient op started\n"
+     "Note: Transient op finished successfully\n" + ROWS, 4),
+    # Two operating points, the second by gmin stepping
+    (ROWS + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + ROWS, 1),
+])
+def test_operating_point_method_is_the_one_that_completed(log, method):
+    assert lane.operating_point_method(log)["method"] == method
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Doing analysis at TEMP = 25.000000\n",
+    DYNAMIC_FAILS + ROWS,
+    DYNAMIC_FAILS + TRUE_FAILS + SOURCE_FAILS + "Note: Transient op started\n" + ROWS,
+    "Note: Source stepping completed\n" + ROWS,
+    "Note: Starting dynamic gmin stepping\nNote: True gmin stepping completed\n" + ROWS,
+    DYNAMIC_FAILS + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + ROWS,
+])
+def test_operating_point_method_refuses_a_log_with_no_completed_method(log):
+    with pytest.raises(lane.LaneError):
+        lane.operating_point_method(log)
+
+
+def test_singular_warnings_are_counted():
+    log = "Warning: singular matrix:  check node a\nNote: Starting dynamic gmin stepping\n" \
+          "Warning: singular matrix:  check node b\nNote: Dynamic gmin stepping completed\n" + ROWS
+    assert lane.operating_point_method(log) == {"method": 1, "singular_warnings": 2}
+
+
+def test_method_note_names_every_method():
+    note = lane.method_note("op_method")
+    assert note.startswith("op_method: 0 plain Newton, 1 dynamic gmin stepping") and "4 transient" in note
+
+
+# NODESETS
+def test_nodesets_keep_every_node_and_drop_branches(tmp_path):
+    path = tmp_path / "lane.op"
+    path.write_text("ck0 = 2.322218559e-10\nxlane.sp = 3.512345678e-01\nvdd#branch = -1.2e-03\n"
+                    "n.xlane.xsa0.n1#di = 1.0e-01\n\n")
+    assert lane.read_nodesets(path) == [".nodeset v(ck0)=2.322218559e-10", ".nodeset v(xlane.sp)=3.512345678e-01"]
+
+
+@pytest.mark.parametrize("text", ["", "vdd#branch = -1e-3\n", "xlane.sp = \n", "xlane.sp = nan\n",
+                                  "xlane.sp 0.35\n"])
+def test_nodesets_from_a_bad_file_fail(tmp_path, text):
+    path = tmp_path / "lane.op"
+    path.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.read_nodesets(path)
+    with pytest.raises(lane.LaneError, match="no such file"):
+        lane.read_nodesets(tmp_path / "missing.op")
+
+
+def test_merged_nodesets_take_the_overrides():
+    seeds = [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0.7"]
+    merged = lane.merge_nodesets(seeds, [".nodeset v(xlane.xsa0.xtrim.platep0)=0"])
+    assert merged == [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0"]
+
+
+def test_lane_deck_takes_nodesets_in_place_of_trim_nodesets(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    seeds = [".nodeset v(xlane.sp)=0.35"]
+    text = lane.deck("t", [(0, 0), (1e-10, 1e-4)], (0, 0, 0, 0), 1e-9, ["v(x)"], "out.data", {"t2": 5}, seeds)
+    nodesets = [line for line in text.split("\n") if line.startswith(".nodeset")]
+    assert nodesets == seeds
