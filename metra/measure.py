@@ -373,3 +373,16 @@ def drift_mv(time, v, t_start, t_stop, average_ui, ui):
     first = _integral(time, v, t_start, t_start + span) / span
     last = _integral(time, v, t_stop - span, t_stop) / span
     return (last - first) * 1e3
+
+
+# WAVEFORM AGREEMENT
+
+def worst_difference(time_a, a, time_b, b, t_start, t_stop):
+    """Largest |a - b| over the window, both read on every time point of either, linear between points."""
+    time_a, a = _waveform(time_a, a, "difference, first waveform")
+    time_b, b = _waveform(time_b, b, "difference, second waveform")
+    t_start, t_stop = _window(time_a, t_start, t_stop, "difference")
+    _window(time_b, t_start, t_stop, "difference")
+    grid = np.union1d(time_a, time_b)
+    grid = np.concatenate(([t_start], grid[(grid > t_start) & (grid < t_stop)], [t_stop]))
+    return float(np.max(np.abs(np.interp(grid, time_a, a) - np.interp(grid, time_b, b))))

@@ -3,6 +3,7 @@ transistor lane sampled at the model's eye centre."""
 
 import argparse
 import importlib
+import resource
 import sys
 from pathlib import Path
 
@@ -94,6 +95,12 @@ def model_figures(blocks, fitted):
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def cpu_minutes():
+    """User and system time of this process and of every ngspice run it waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 def show_methods():
@@ -245,6 +252,7 @@ def main(argv=None):
             model_main(folder, vdd, args.delay_table, args.monitor, args.params_only)
         else:
             lane_main(folder, vdd, args.first_bit)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
     except (lane.LaneError, measure.MeasureError, model.ModelError, params.ParamsError,
             delay_bench.DelayError, training.TrainingError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

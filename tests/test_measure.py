@@ -438,3 +438,25 @@ def test_eye_centre_of_a_closed_eye_fails():
     time, volts = trapezoid(np.where(bits == 1, 0.06, -0.06), 2e-10, rise=0.1 * UI)
     with pytest.raises(MeasureError, match="closed"):
         measure.eye_centre_ui(time, -volts, UI, 2e-10, bits)
+
+
+# WAVEFORM AGREEMENT
+def test_worst_difference_reads_both_grids():
+    fine = np.linspace(0, 1e-9, 1001)
+    coarse = np.linspace(0, 1e-9, 11)
+    ramp = fine * 1e9
+    # A triangle peak between the coarse points is seen on the fine grid
+    peaked = np.where(np.abs(fine - 0.55e-9) < 1e-12, ramp + 0.02, ramp)
+    assert measure.worst_difference(fine, peaked, coarse, coarse * 1e9, 0, 1e-9) == pytest.approx(0.02)
+    assert measure.worst_difference(coarse, coarse * 1e9, fine, ramp - 0.004, 0, 1e-9) == pytest.approx(0.004)
+    assert measure.worst_difference(fine, peaked, coarse, coarse * 1e9, 0, 0.5e-9) == pytest.approx(0, abs=1e-12)
+
+
+def test_worst_difference_refuses_a_window_outside_either_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.worst_difference(time, time, time[:6], time[:6], 0, 0.8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_difference(time, time, time, time[:5], 0, 0.4e-9)
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        measure.worst_difference(time, np.full(11, np.nan), time, time, 0, 0.4e-9)

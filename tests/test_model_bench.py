@@ -21,3 +21,10 @@ def test_bad_seed_is_refused(monkeypatch, seed):
         model_bench.main(["lane", "--seed", seed])
     assert stopped.value.code == 2
     assert lane.LANE_MISMATCH_SEED == kept
+
+
+def test_cpu_minutes_count_waited_children():
+    import subprocess
+    before = model_bench.cpu_minutes()
+    subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
+    assert model_bench.cpu_minutes() > before
