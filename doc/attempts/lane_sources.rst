@@ -1,0 +1,47 @@
+Lane sources without breakpoints
+================================
+
+The transistor lane's four clock phases and its photocurrent are B-sources on ``time``. Each phase is one
+period of the old PULSE (10 ps ramps, same delay, 0 to vdd) written as ``pwl()`` of the time since its
+delay taken modulo the period, through the same 50 ohm. The photocurrent is one ``pwl(time, ...)`` with
+the points of the old PWL and a last point that holds the final level, because ngspice's ``pwl()``
+extrapolates past its end. Neither puts a breakpoint on an edge, so the 1 ps step ceiling and the error
+control set the time step.
+
+The lane sends 160 bits and compares at least 144 in whole words, where it sent 192 and compared 176.
+Its operating point is now started from nodesets of the clock deck's solution at the same codes.
+
+Comparison at typical
+---------------------
+
+Both runs are ``signoff sim signoff/metra.toml lane --corner typical`` on the schematic, the first at
+commit ac82d57 with PULSE and PWL sources (run ``base_typ``), the second at commit eec8fb5 (run
+``new_typ``). Both found the same codes (t0 to t3 = 5, 3, 4, 3, mdly 41, agc 0) and the same latency
+(115.47 ps). The sampler-input waveform is compared on the union of both runs' time points over the
+160 bits sent, 115 ps after each bit at the photodiode, with ``measure.worst_difference``. The
+clock edges are those of ``xlane.ckb0`` in each run's clock deck. Transient CPU is the ngspice
+process's own, read every 5 s while it ran, so it is low by at most 5 s.
+
+========================================  ===========  ==========  ==========
+Figure                                    PULSE, PWL   B-sources   Bound
+========================================  ===========  ==========  ==========
+sampler input, worst difference           2.21 mV                  5 mV
+clock edge at the sampler, rise and fall  0.056 to 0.066 ps        0.2 ps
+``clock_delay_ps``                        19.39        19.44       0.2 ps
+``bit_errors``                            0            0           equal
+``bits_compared``                         176          144         at least 144
+``eye_height_mv``                         426.56       425.39      5 mV
+``eye_width_ui``                          0.8551       0.8560      0.02 UI
+``phase_error_ui``                        -0.0629      -0.0636     0.01 UI
+``energy_pj_per_bit``                     0.3453       0.3452      1 %
+``model_eye_height_lane_mv``              493.10       493.41      5 mV
+``model_eye_error_pct``                   15.60        15.99       1 point
+``drift_*_mv``, largest                   0.0063       0.0052      under 1 mV
+lane transient, time points               19,847       7,665
+lane transient, CPU                       852 s        342 s
+lane operating point                      dynamic gmin plain Newton
+========================================  ===========  ==========  ==========
+
+Every figure is within its bound. The eye figures are read over different windows (176 and 144 bits),
+which accounts for part of their difference. Per UI simulated the time points fell from 87 to 39, and
+the transient's CPU by a factor of 2.5, of which 228 against 196 UI simulated is a factor of 1.16.
