@@ -45,3 +45,27 @@ lane operating point                      dynamic gmin plain Newton
 Every figure is within its bound. The eye figures are read over different windows (176 and 144 bits),
 which accounts for part of their difference. Per UI simulated the time points fell from 87 to 39, and
 the transient's CPU by a factor of 2.5, of which 228 against 196 UI simulated is a factor of 1.16.
+
+Operating points
+----------------
+
+Each distinct operating point is now solved once, in a deck of its own that holds the whole lane with
+the clocks low and the photocurrent at its mean, and is passed on as a ``.nodeset`` for every node
+(branch currents and device internal nodes left out). The small-signal deck's ac and noise analyses
+start from the code-0 solution, and the clock deck's and the lane's transients from the solution at the
+lane's codes. Each seeded analysis converged by plain Newton in ``new_typ``.
+
+===================================  ======================  =====================
+Deck at typical                      ``base_typ``            ``new_typ``
+===================================  ======================  =====================
+small signal (ac, noise)             two operating points    op 49 s, ac and noise
+                                     by dynamic gmin, 90 s   9 s (CPU)
+                                     (wall)
+clock delay                          dynamic gmin, 58 s      op 27 s, transient
+                                     (wall)                  12 s (CPU)
+lane transient's operating point     dynamic gmin            plain Newton
+===================================  ======================  =====================
+
+The code-0 solution does not seed the op at the lane's codes. From it plain Newton meets a singular
+matrix at internal nodes of the monitor delay's switched MOS loads (``xlane.xmck.xfine``), and
+dynamic gmin stepping takes over.
