@@ -66,6 +66,6 @@ clock delay                          dynamic gmin, 58 s      op 27 s, transient
 lane transient's operating point     dynamic gmin            plain Newton
 ===================================  ======================  =====================
 
-The code-0 solution does not seed the op at the lane's codes. From it plain Newton meets a singular
-matrix at internal nodes of the monitor delay's switched MOS loads (``xlane.xmck.xfine``), and
-dynamic gmin stepping takes over.
+The code-0 solution is also given to the op at the lane's codes, but plain Newton did not converge from
+it at typical or slow, and dynamic gmin stepping took over. At slow its first failure was a singular
+matrix at an internal node of a MOS load in the monitor delay (``xlane.xmck.xseg3``).
