@@ -326,20 +326,14 @@ def read_nodesets(path):
     return lines
 
 
-def merge_nodesets(seeds, overrides):
-    """Seeds, with the nodes that overrides also names taken from overrides."""
-    named = {line.split("=")[0] for line in overrides}
-    return [line for line in seeds if line.split("=")[0] not in named] + list(overrides)
-
-
-def operating_point(folder, name, codes=None, seeds=()):
+def operating_point(folder, name, codes=None):
     """The whole lane's operating point at its codes, clocks low and the photocurrent at its mean, as at the
     start of every transient. Returns its nodesets and how ngspice reached it."""
     codes = codes or {}
     solution = folder / f"{name}.op"
     mean = AMPLITUDE * PRBS7_MEAN
     lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low(),
-             "* LANE", lane_call(codes=codes), *merge_nodesets(seeds, trim_nodesets(codes)), "",
+             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
              ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
     log = run(folder, name, "\n".join(lines), [solution])
     return read_nodesets(solution), operating_point_method(log)
@@ -355,14 +349,17 @@ def first_crossing(time, value, level, after, rising=True):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def clock_delay(folder, vdd, codes=None, seeds=()):
+def clock_delay(folder, vdd, codes=None):
     """Delay from a clock source's edge through its source resistance and buffer to the sampler, with the
     photocurrent at its mean and the lane at its codes. The second edge is read, clear of the start of the run.
 
-    The lane's operating point is solved first, from seeds where given, and its nodesets start this run and
-    are returned for the lane's own. Returns the delay, the nodesets and the operating point methods.
+    The lane's operating point is solved first, and its nodesets start this run and are returned for the
+    lane's own. Returns the delay, the nodesets and the operating point methods.
+
+    The code-0 solution of the small-signal deck is no seed for it: at typical and slow plain Newton still
+    failed from it, and at fast dynamic gmin stepping from it ran for over 8 CPU minutes against 53 s.
     """
-    nodesets, solved = operating_point(folder, "clock_op", codes, seeds)
+    nodesets, solved = operating_point(folder, "clock_op", codes)
     probe = folder / "clock.data"
     saves = ["v(xlane.ckb0)"]
     mean = AMPLITUDE * PRBS7_MEAN

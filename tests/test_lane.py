@@ -303,12 +303,6 @@ def test_nodesets_from_a_bad_file_fail(tmp_path, text):
         lane.read_nodesets(tmp_path / "missing.op")
 
 
-def test_merged_nodesets_take_the_overrides():
-    seeds = [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0.7"]
-    merged = lane.merge_nodesets(seeds, [".nodeset v(xlane.xsa0.xtrim.platep0)=0"])
-    assert merged == [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0"]
-
-
 def test_lane_deck_takes_nodesets_in_place_of_trim_nodesets(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))

@@ -66,6 +66,7 @@ clock delay                          dynamic gmin, 58 s      op 27 s, transient
 lane transient's operating point     dynamic gmin            plain Newton
 ===================================  ======================  =====================
 
-The code-0 solution is also given to the op at the lane's codes, but plain Newton did not converge from
-it at typical or slow, and dynamic gmin stepping took over. At slow its first failure was a singular
-matrix at an internal node of a MOS load in the monitor delay (``xlane.xmck.xseg3``).
+We also gave the code-0 solution to the op at the lane's codes (commit eec8fb5). Plain Newton did not
+converge from it at typical or slow, and dynamic gmin stepping took over as without it. At fast,
+dynamic gmin stepping from it ran for more than 8.6 CPU minutes before the run was stopped, against
+53 s for the same deck without the seed, so the op at the lane's codes now starts unseeded.
