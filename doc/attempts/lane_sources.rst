@@ -70,3 +70,29 @@ We also gave the code-0 solution to the op at the lane's codes (commit eec8fb5).
 converge from it at typical or slow, and dynamic gmin stepping took over as without it. At fast,
 dynamic gmin stepping from it ran for more than 8.6 CPU minutes before the run was stopped, against
 53 s for the same deck without the seed, so the op at the lane's codes now starts unseeded.
+
+Second mismatch draw at slow
+----------------------------
+
+Bench ``lane_second_draw`` (``--seed 7102`` in place of 7101) was run once at slow at commit 44d56f8
+(``signoff sim signoff/metra.toml lane_second_draw --corner slow``). Both of its operating points need
+source stepping, after dynamic and true gmin stepping fail. Each is paid once, and the lane's own
+transient starts from the clock deck's solution by plain Newton.
+
+==============================  =========================  ==========
+Figure                          Value                      CPU
+==============================  =========================  ==========
+``characterise_op_method``      3 (source stepping)        201 s
+``clock_op_method``             3 (source stepping)        246 s
+``op_method`` (lane transient)  0 (plain Newton)
+``bit_errors``                  0 of 144
+``eye_height_mv``               191.25
+``eye_width_ui``                0.877
+``energy_pj_per_bit``           0.3109
+``model_eye_error_pct``         4.03
+``cpu_minutes``                 18.54
+==============================  =========================  ==========
+
+The singular-matrix warnings of the failed stepping name device internal nodes of MOS loads that
+have no DC path of their own: the monitor delay's switched loads (``xlane.xmck.xseg6.nl2p``,
+``xlane.xmck.xseg7.nl2n``) and the monitor sampler's trim capacitor ``xlane.xsam.xtrim.n15``.
