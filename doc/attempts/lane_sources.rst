@@ -93,6 +93,7 @@ Figure                          Value                      CPU
 ``cpu_minutes``                 18.54
 ==============================  =========================  ==========
 
-The singular-matrix warnings of the failed stepping name device internal nodes of MOS loads that
-have no DC path of their own: the monitor delay's switched loads (``xlane.xmck.xseg6.nl2p``,
-``xlane.xmck.xseg7.nl2n``) and the monitor sampler's trim capacitor ``xlane.xsam.xtrim.n15``.
+The singular-matrix warnings of the failed stepping name model internal nodes (``#di``, ``#t``) of MOS
+capacitors whose drain and source are tied together: the monitor delay's switched loads
+(``xlane.xmck.xseg6.nl2p``, ``xlane.xmck.xseg7.nl2n``) and the monitor sampler's trim capacitor
+``xlane.xsam.xtrim.n15``. We did not try to remove them.
