@@ -1,7 +1,7 @@
 """Block characterisation at the corner, with the lane's own hierarchy and mismatch draw, for the fitted model."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +53,7 @@ class Characterisation:
     trim_steps: np.ndarray  # V a code
     delay_table: np.ndarray | None  # monitor clock delay by phase select and code, s
     operating_point: dict
+    nodesets: list = field(default_factory=list)  # the whole lane's operating point at code 0
 
 
 # LOG AND NETLIST PARSING
@@ -215,7 +216,8 @@ def small_signal(folder, devices, probe):
             "noise_output_whole_rms": band_rms(noise["time"], noise["onoise_spectrum"], NOISE_STOP),
             "probe": values[probe],
             "draws": {k: [values[name] for name in devices[k]] for k in range(SAMPLERS)},
-            "operating_point": {**solved, "seeded_method": lane.operating_point_method(log)["method"]}}
+            "operating_point": {**solved, "seeded_method": lane.operating_point_method(log)["method"]},
+            "nodesets": nodesets}
 
 
 # LARGE SIGNAL: TRANSIMPEDANCE BY AGC CODE AND THE CHAIN'S LIMITING
@@ -501,7 +503,7 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         noise_input_rms=small["noise_input_rms"], noise_output_rms=small["noise_output_rms"],
         noise_output_whole_rms=small["noise_output_whole_rms"],
         transimpedance_dbohm=large["transimpedance"], offsets=offsets, trim_steps=steps, delay_table=table,
-        operating_point=small["operating_point"])
+        operating_point=small["operating_point"], nodesets=small["nodesets"])
 
 
 def probe_device():

@@ -17,6 +17,7 @@ AMPLITUDE = 100e-6
 SENT_BITS = 160
 TAIL_UI = 32
 MIN_COMPARED_BITS = 144  # nine whole words
+RAMP_STEPS = 20  # DC steps that carry the code-0 operating point to the lane's codes
 LEAD_UI = 4
 EDGE = 0.25 * UI
 CLOCK_EDGE = 10e-12
@@ -103,14 +104,16 @@ def code_bits(codes):
     return bits
 
 
-def lane_call(held=(), codes=None):
+def lane_call(held=(), codes=None, ramped=()):
     """The lane instance. Control inputs are tied to vdd or vss by their codes (0 unless set), except those
-    in held, which keep their own nodes."""
+    in held, which keep their own nodes, and those in ramped, which go to rampup or rampdown."""
     bits = code_bits(codes or {})
     nodes = []
     for port in lane_ports():
         if port in held or not TIED_LOW.match(port):
             nodes.append(port)
+        elif port in ramped:
+            nodes.append("rampup" if bits.get(port, 0) else "rampdown")
         else:
             nodes.append("vdd" if bits.get(port, 0) else "vss")
     return f"xlane {' '.join(nodes)} metra_lane"
@@ -326,17 +329,60 @@ def read_nodesets(path):
     return lines
 
 
-def operating_point(folder, name, codes=None):
+def read_last_point(path, vdd):
+    """Nodesets for every node at the last point of a DC ramp of rampup to vdd, written by wrdata with one
+    scale column and the vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise LaneError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+        raise LaneError(f"{path}: not a header and rows of one width")
+    try:
+        values = [float(word) for word in rows[-1]]
+    except ValueError:
+        raise LaneError(f"{path}: the last row is not numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise LaneError(f"{path}: the last row is not finite")
+    if abs(values[0] - vdd) > 1e-6:
+        raise LaneError(f"{path}: the ramp ends at {values[0]:.6g} V, not at {vdd:.6g} V")
+    skipped = {"v-sweep", "rampup", "rampdown"}
+    lines = [f".nodeset v({name})={value:.9e}" for name, value in zip(rows[0][1:], values[1:])
+             if "#" not in name and not name.startswith("@") and name not in skipped]
+    if not lines:
+        raise LaneError(f"{path} holds no node voltage")
+    return lines
+
+
+def operating_point(folder, name, codes=None, start=(), vdd=None):
     """The whole lane's operating point at its codes, clocks low and the photocurrent at its mean, as at the
-    start of every transient. Returns its nodesets and how ngspice reached it."""
+    start of every transient. Returns its nodesets and how ngspice reached it.
+
+    With start, the nodesets of the code-0 solution, the code inputs that differ from code 0 are ramped
+    there from their code-0 levels in a DC sweep. An op solved from scratch at the lane's codes failed
+    every method at slow (649 CPU s), and one started from the code-0 nodesets ran for over 8 CPU minutes
+    at fast.
+    """
     codes = codes or {}
     solution = folder / f"{name}.op"
     mean = AMPLITUDE * PRBS7_MEAN
-    lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low(),
-             "* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
-             ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
+    lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low()]
+    if not start:
+        lines += ["* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
+                  ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
+        log = run(folder, name, "\n".join(lines), [solution])
+        return read_nodesets(solution), operating_point_method(log)
+
+    if vdd is None:
+        raise LaneError("a ramp from the code-0 operating point needs the supply")
+    target, origin = code_bits(codes), code_bits({})
+    ramped = {port for port, bit in target.items() if bit != origin.get(port, 0)}
+    lines += ["* CODE INPUTS RAMPED FROM CODE 0", "Vrampup rampup 0 dc 0", "Erampdown rampdown 0 vdd rampup 1", "",
+              "* LANE", lane_call(codes=codes, ramped=ramped), *start, "",
+              ".control", f"dc vrampup 0 {vdd:.6g} {vdd / RAMP_STEPS:.9g}", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=10", f"wrdata {solution.name} all", ".endc", ".end", ""]
     log = run(folder, name, "\n".join(lines), [solution])
-    return read_nodesets(solution), operating_point_method(log)
+    return read_last_point(solution, vdd), operating_point_method(log)
 
 
 def first_crossing(time, value, level, after, rising=True):
@@ -349,17 +395,15 @@ def first_crossing(time, value, level, after, rising=True):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def clock_delay(folder, vdd, codes=None):
+def clock_delay(folder, vdd, codes=None, start=()):
     """Delay from a clock source's edge through its source resistance and buffer to the sampler, with the
     photocurrent at its mean and the lane at its codes. The second edge is read, clear of the start of the run.
 
-    The lane's operating point is solved first, and its nodesets start this run and are returned for the
-    lane's own. Returns the delay, the nodesets and the operating point methods.
-
-    The code-0 solution of the small-signal deck is no seed for it: at typical and slow plain Newton still
-    failed from it, and at fast dynamic gmin stepping from it ran for over 8 CPU minutes against 53 s.
+    The lane's operating point is solved first, carried from the code-0 solution in start where given, and
+    its nodesets start this run and are returned for the lane's own. Returns the delay, the nodesets and the
+    operating point methods.
     """
-    nodesets, solved = operating_point(folder, "clock_op", codes)
+    nodesets, solved = operating_point(folder, "clock_op", codes, start, vdd)
     probe = folder / "clock.data"
     saves = ["v(xlane.ckb0)"]
     mean = AMPLITUDE * PRBS7_MEAN

@@ -194,7 +194,7 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
-    delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes)
+    delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes, blocks.nodesets)
 
     bits = lane.pattern(first_bit)
     result = lane.prbs_run(folder, vdd, bits, latency, delay, codes, nodesets)
