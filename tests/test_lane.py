@@ -310,3 +310,51 @@ def test_lane_deck_takes_nodesets_in_place_of_trim_nodesets(monkeypatch, tmp_pat
     text = lane.deck("t", [(0, 0), (1e-10, 1e-4)], (0, 0, 0, 0), 1e-9, ["v(x)"], "out.data", {"t2": 5}, seeds)
     nodesets = [line for line in text.split("\n") if line.startswith(".nodeset")]
     assert nodesets == seeds
+
+
+# RAMP FROM THE CODE-0 OPERATING POINT
+def test_ramped_ports_go_to_the_ramp_nodes():
+    call = lane.lane_call(codes={"t1": 1}, ramped={"t1_0", "t1_1"}).split()
+    tied = dict(zip(lane.lane_ports(), call[1:-1]))
+    assert tied["t1_0"] == "rampup" and tied["t1_1"] == "rampdown"
+    assert tied["t1_2"] == "vss" and tied["t0_0"] == "vss"
+
+
+def test_last_point_of_the_ramp_gives_the_nodesets(tmp_path):
+    path = tmp_path / "clock_op.op"
+    path.write_text(" v-sweep  xlane.sp  rampup  rampdown  vdd#branch  v-sweep\n"
+                    " 0.0  0.30  0.0  0.7  -1e-3  0.0\n"
+                    " 0.7  0.35  0.7  0.0  -1e-3  0.7\n")
+    assert lane.read_last_point(path, 0.7) == [".nodeset v(xlane.sp)=3.500000000e-01"]
+
+
+@pytest.mark.parametrize("text", ["", " v-sweep  xlane.sp\n", " v-sweep  xlane.sp\n 0.0 0.3\n 0.35 0.35\n",
+                                  " v-sweep  xlane.sp\n 0.0 0.3\n 0.7\n", " v-sweep  xlane.sp\n 0.0 0.3\n 0.7 nan\n"])
+def test_a_ramp_that_is_short_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "clock_op.op"
+    path.write_text(text)
+    with pytest.raises(lane.LaneError):
+        lane.read_last_point(path, 0.7)
+
+
+def test_operating_point_ramps_only_the_codes_that_move(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    written = {}
+
+    def fake_run(folder, name, text, expected):
+        written["text"] = text
+        expected[0].write_text(" v-sweep  xlane.sp\n 0.0 0.3\n 0.7 0.35\n")
+        return "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 21\n"
+
+    monkeypatch.setattr(lane, "run", fake_run)
+    start = [".nodeset v(xlane.sp)=0.3"]
+    nodesets, solved = lane.operating_point(tmp_path, "clock_op", {"t2": 5}, start, 0.7)
+    assert nodesets == [".nodeset v(xlane.sp)=3.500000000e-01"] and solved["method"] == 1
+    lines = written["text"].split("\n")
+    tied = dict(zip(lane.lane_ports(), next(line for line in lines if line.startswith("xlane ")).split()[1:-1]))
+    assert [tied[f"t2_{bit}"] for bit in range(6)] == ["rampup", "vss", "rampup", "vss", "vss", "vss"]
+    assert "dc vrampup 0 0.7 0.035" in lines and start[0] in lines
+    assert not any("xtrim.plate" in line for line in lines)
+    with pytest.raises(lane.LaneError, match="supply"):
+        lane.operating_point(tmp_path, "clock_op", {"t2": 5}, start)
