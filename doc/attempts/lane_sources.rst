@@ -66,10 +66,18 @@ clock delay                          dynamic gmin, 58 s      op 27 s, transient
 lane transient's operating point     dynamic gmin            plain Newton
 ===================================  ======================  =====================
 
-We also gave the code-0 solution to the op at the lane's codes (commit eec8fb5). Plain Newton did not
-converge from it at typical or slow, and dynamic gmin stepping took over as without it. At fast,
-dynamic gmin stepping from it ran for more than 8.6 CPU minutes before the run was stopped, against
-53 s for the same deck without the seed, so the op at the lane's codes now starts unseeded.
+The op at the lane's codes went through three versions, each run through the lane bench:
+
+* Started from the code-0 nodesets (commit eec8fb5). Plain Newton failed and dynamic gmin stepping
+  completed at typical and slow (27 and 21 CPU s), but at fast the stepping ran for more than 8.6 CPU
+  minutes before the run was stopped.
+* Solved from scratch (commit 44d56f8). Dynamic gmin stepping completed at typical and fast (53 s at
+  fast), but at slow dynamic gmin, true gmin, source stepping and the transient operating point all
+  failed after 649 CPU s, so the bench failed.
+* Carried from the code-0 solution (commit ca049da). The deck starts from the code-0 nodesets and
+  ramps only the code inputs that differ from code 0 from their code-0 levels to their own in a DC
+  sweep of 20 steps, and the last point gives the nodesets. In a trial at slow on the same codes it
+  completed in 111 CPU s, with dynamic gmin stepping at one point of the sweep.
 
 Second mismatch draw at slow
 ----------------------------
