@@ -17,7 +17,6 @@ AMPLITUDE = 100e-6
 SENT_BITS = 160
 TAIL_UI = 32
 MIN_COMPARED_BITS = 144  # nine whole words
-RAMP_STEPS = 20  # DC steps that carry the code-0 operating point to the lane's codes
 LEAD_UI = 4
 EDGE = 0.25 * UI
 CLOCK_EDGE = 10e-12
@@ -104,16 +103,14 @@ def code_bits(codes):
     return bits
 
 
-def lane_call(held=(), codes=None, ramped=()):
+def lane_call(held=(), codes=None):
     """The lane instance. Control inputs are tied to vdd or vss by their codes (0 unless set), except those
-    in held, which keep their own nodes, and those in ramped, which go to rampup or rampdown."""
+    in held, which keep their own nodes."""
     bits = code_bits(codes or {})
     nodes = []
     for port in lane_ports():
         if port in held or not TIED_LOW.match(port):
             nodes.append(port)
-        elif port in ramped:
-            nodes.append("rampup" if bits.get(port, 0) else "rampdown")
         else:
             nodes.append("vdd" if bits.get(port, 0) else "vss")
     return f"xlane {' '.join(nodes)} metra_lane"
@@ -329,60 +326,23 @@ def read_nodesets(path):
     return lines
 
 
-def read_last_point(path, vdd):
-    """Nodesets for every node at the last point of a DC ramp of rampup to vdd, written by wrdata with one
-    scale column and the vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise LaneError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
-        raise LaneError(f"{path}: not a header and rows of one width")
-    try:
-        values = [float(word) for word in rows[-1]]
-    except ValueError:
-        raise LaneError(f"{path}: the last row is not numbers") from None
-    if not np.all(np.isfinite(values)):
-        raise LaneError(f"{path}: the last row is not finite")
-    if abs(values[0] - vdd) > 1e-6:
-        raise LaneError(f"{path}: the ramp ends at {values[0]:.6g} V, not at {vdd:.6g} V")
-    skipped = {"v-sweep", "rampup", "rampdown"}
-    lines = [f".nodeset v({name})={value:.9e}" for name, value in zip(rows[0][1:], values[1:])
-             if "#" not in name and not name.startswith("@") and name not in skipped]
-    if not lines:
-        raise LaneError(f"{path} holds no node voltage")
-    return lines
+def merge_nodesets(seeds, overrides):
+    """Seeds, with the nodes that overrides also names taken from overrides."""
+    named = {line.split("=")[0] for line in overrides}
+    return [line for line in seeds if line.split("=")[0] not in named] + list(overrides)
 
 
-def operating_point(folder, name, codes=None, start=(), vdd=None):
+def operating_point(folder, name, codes=None, seeds=()):
     """The whole lane's operating point at its codes, clocks low and the photocurrent at its mean, as at the
-    start of every transient. Returns its nodesets and how ngspice reached it.
-
-    With start, the nodesets of the code-0 solution, the code inputs that differ from code 0 are ramped
-    there from their code-0 levels in a DC sweep. An op solved from scratch at the lane's codes failed
-    every method at slow (649 CPU s), and one started from the code-0 nodesets ran for over 8 CPU minutes
-    at fast.
-    """
+    start of every transient, from seeds where given. Returns its nodesets and how ngspice reached it."""
     codes = codes or {}
     solution = folder / f"{name}.op"
     mean = AMPLITUDE * PRBS7_MEAN
-    lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low()]
-    if not start:
-        lines += ["* LANE", lane_call(codes=codes), *trim_nodesets(codes), "",
-                  ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
-        log = run(folder, name, "\n".join(lines), [solution])
-        return read_nodesets(solution), operating_point_method(log)
-
-    if vdd is None:
-        raise LaneError("a ramp from the code-0 operating point needs the supply")
-    target, origin = code_bits(codes), code_bits({})
-    ramped = {port for port, bit in target.items() if bit != origin.get(port, 0)}
-    lines += ["* CODE INPUTS RAMPED FROM CODE 0", "Vrampup rampup 0 dc 0", "Erampdown rampdown 0 vdd rampup 1", "",
-              "* LANE", lane_call(codes=codes, ramped=ramped), *start, "",
-              ".control", f"dc vrampup 0 {vdd:.6g} {vdd / RAMP_STEPS:.9g}", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=10", f"wrdata {solution.name} all", ".endc", ".end", ""]
+    lines = [*prelude("METRA lane operating point"), *photodiode([(0.0, mean), (1e-9, mean)]), *clocks_low(),
+             "* LANE", lane_call(codes=codes), *merge_nodesets(seeds, trim_nodesets(codes)), "",
+             ".control", "op", "set numdgt=10", f"print all > {solution.name}", ".endc", ".end", ""]
     log = run(folder, name, "\n".join(lines), [solution])
-    return read_last_point(solution, vdd), operating_point_method(log)
+    return read_nodesets(solution), operating_point_method(log)
 
 
 def first_crossing(time, value, level, after, rising=True):
@@ -399,11 +359,22 @@ def clock_delay(folder, vdd, codes=None, start=()):
     """Delay from a clock source's edge through its source resistance and buffer to the sampler, with the
     photocurrent at its mean and the lane at its codes. The second edge is read, clear of the start of the run.
 
-    The lane's operating point is solved first, carried from the code-0 solution in start where given, and
-    its nodesets start this run and are returned for the lane's own. Returns the delay, the nodesets and the
-    operating point methods.
+    The lane's operating point is solved first, and its nodesets start this run and are returned for the
+    lane's own. Returns the delay, the nodesets and the operating point methods.
+
+    The op at the lane's codes is fragile. Solved from scratch it failed every method at slow (649 CPU s),
+    and from the code-0 nodesets in start it ran for over 8 CPU minutes at fast, where from scratch it took
+    53 s. So it is solved from scratch first and from start only when that fails, and the attempts are
+    counted.
     """
-    nodesets, solved = operating_point(folder, "clock_op", codes, start, vdd)
+    attempts = 1
+    try:
+        nodesets, solved = operating_point(folder, "clock_op", codes)
+    except LaneError:
+        if not start:
+            raise
+        attempts = 2
+        nodesets, solved = operating_point(folder, "clock_op_seeded", codes, start)
     probe = folder / "clock.data"
     saves = ["v(xlane.ckb0)"]
     mean = AMPLITUDE * PRBS7_MEAN
@@ -412,7 +383,7 @@ def clock_delay(folder, vdd, codes=None, start=()):
     wave = measure.read_wrdata(probe, saves)
     # The source's ramp is centred CLOCK_EDGE/2 after its delay.
     delay = first_crossing(wave["time"], wave["v(xlane.ckb0)"], vdd / 2, PERIOD / 2) - PERIOD
-    return delay, nodesets, {"clock_op_method": solved["method"],
+    return delay, nodesets, {"clock_op_attempts": attempts, "clock_op_method": solved["method"],
                              "clock_op_singular_warnings": solved["singular_warnings"],
                              "clock_seeded_op_method": operating_point_method(log)["method"]}
 

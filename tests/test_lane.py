@@ -312,49 +312,36 @@ def test_lane_deck_takes_nodesets_in_place_of_trim_nodesets(monkeypatch, tmp_pat
     assert nodesets == seeds
 
 
-# RAMP FROM THE CODE-0 OPERATING POINT
-def test_ramped_ports_go_to_the_ramp_nodes():
-    call = lane.lane_call(codes={"t1": 1}, ramped={"t1_0", "t1_1"}).split()
-    tied = dict(zip(lane.lane_ports(), call[1:-1]))
-    assert tied["t1_0"] == "rampup" and tied["t1_1"] == "rampdown"
-    assert tied["t1_2"] == "vss" and tied["t0_0"] == "vss"
+def test_merged_nodesets_take_the_overrides():
+    seeds = [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0.7"]
+    merged = lane.merge_nodesets(seeds, [".nodeset v(xlane.xsa0.xtrim.platep0)=0"])
+    assert merged == [".nodeset v(a)=0.1", ".nodeset v(xlane.xsa0.xtrim.platep0)=0"]
 
 
-def test_last_point_of_the_ramp_gives_the_nodesets(tmp_path):
-    path = tmp_path / "clock_op.op"
-    path.write_text(" v-sweep  xlane.sp  rampup  rampdown  vdd#branch  v-sweep\n"
-                    " 0.0  0.30  0.0  0.7  -1e-3  0.0\n"
-                    " 0.7  0.35  0.7  0.0  -1e-3  0.7\n")
-    assert lane.read_last_point(path, 0.7) == [".nodeset v(xlane.sp)=3.500000000e-01"]
+def test_clock_op_falls_back_to_the_code_0_seeds_only_on_failure(monkeypatch, tmp_path):
+    calls = []
 
-
-@pytest.mark.parametrize("text", ["", " v-sweep  xlane.sp\n", " v-sweep  xlane.sp\n 0.0 0.3\n 0.35 0.35\n",
-                                  " v-sweep  xlane.sp\n 0.0 0.3\n 0.7\n", " v-sweep  xlane.sp\n 0.0 0.3\n 0.7 nan\n"])
-def test_a_ramp_that_is_short_or_garbled_fails(tmp_path, text):
-    path = tmp_path / "clock_op.op"
-    path.write_text(text)
-    with pytest.raises(lane.LaneError):
-        lane.read_last_point(path, 0.7)
-
-
-def test_operating_point_ramps_only_the_codes_that_move(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    written = {}
+    def fake_operating_point(folder, name, codes=None, seeds=()):
+        calls.append((name, list(seeds)))
+        if not seeds and name == "clock_op" and codes.get("t0") == 1:
+            raise lane.LaneError("ngspice failed on clock_op.sp: Error: Transient op failed")
+        return [".nodeset v(a)=0.1"], {"method": 1, "singular_warnings": 0}
 
     def fake_run(folder, name, text, expected):
-        written["text"] = text
-        expected[0].write_text(" v-sweep  xlane.sp\n 0.0 0.3\n 0.7 0.35\n")
-        return "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 21\n"
+        time = np.arange(0, 1.6 * lane.PERIOD, 1e-12)
+        clock = np.where((time % lane.PERIOD) > 20e-12, 0.7, 0.0) * ((time % lane.PERIOD) < lane.PERIOD / 2 + 20e-12)
+        expected[0].write_text("time v(xlane.ckb0)\n" + "\n".join(f"{t:.6e} {v:.4f}" for t, v in zip(time, clock)))
+        return "No. of Data Rows : 10\n"
 
+    monkeypatch.setattr(lane, "operating_point", fake_operating_point)
     monkeypatch.setattr(lane, "run", fake_run)
-    start = [".nodeset v(xlane.sp)=0.3"]
-    nodesets, solved = lane.operating_point(tmp_path, "clock_op", {"t2": 5}, start, 0.7)
-    assert nodesets == [".nodeset v(xlane.sp)=3.500000000e-01"] and solved["method"] == 1
-    lines = written["text"].split("\n")
-    tied = dict(zip(lane.lane_ports(), next(line for line in lines if line.startswith("xlane ")).split()[1:-1]))
-    assert [tied[f"t2_{bit}"] for bit in range(6)] == ["rampup", "vss", "rampup", "vss", "vss", "vss"]
-    assert "dc vrampup 0 0.7 0.035" in lines and start[0] in lines
-    assert not any("xtrim.plate" in line for line in lines)
-    with pytest.raises(lane.LaneError, match="supply"):
-        lane.operating_point(tmp_path, "clock_op", {"t2": 5}, start)
+    monkeypatch.setattr(lane, "deck", lambda *arguments: "deck")
+    seeds = [".nodeset v(a)=0.2"]
+    delay, _, methods = lane.clock_delay(tmp_path, 0.7, {"t0": 0}, seeds)
+    assert methods["clock_op_attempts"] == 1 and calls == [("clock_op", [])]
+    assert delay == pytest.approx(20e-12, abs=1.5e-12)
+    calls.clear()
+    _, _, methods = lane.clock_delay(tmp_path, 0.7, {"t0": 1}, seeds)
+    assert methods["clock_op_attempts"] == 2 and calls == [("clock_op", []), ("clock_op_seeded", seeds)]
+    with pytest.raises(lane.LaneError, match="Transient op failed"):
+        lane.clock_delay(tmp_path, 0.7, {"t0": 1})
