@@ -66,7 +66,7 @@ clock delay                          dynamic gmin, 58 s      op 27 s, transient
 lane transient's operating point     dynamic gmin            plain Newton
 ===================================  ======================  =====================
 
-The op at the lane's codes went through three versions, each run through the lane bench:
+The op at the lane's codes is fragile. We ran four versions through the lane bench:
 
 * Started from the code-0 nodesets (commit eec8fb5). Plain Newton failed and dynamic gmin stepping
   completed at typical and slow (27 and 21 CPU s), but at fast the stepping ran for more than 8.6 CPU
@@ -74,10 +74,14 @@ The op at the lane's codes went through three versions, each run through the lan
 * Solved from scratch (commit 44d56f8). Dynamic gmin stepping completed at typical and fast (53 s at
   fast), but at slow dynamic gmin, true gmin, source stepping and the transient operating point all
   failed after 649 CPU s, so the bench failed.
-* Carried from the code-0 solution (commit ca049da). The deck starts from the code-0 nodesets and
-  ramps only the code inputs that differ from code 0 from their code-0 levels to their own in a DC
-  sweep of 20 steps, and the last point gives the nodesets. In a trial at slow on the same codes it
-  completed in 111 CPU s, with dynamic gmin stepping at one point of the sweep.
+* Carried from the code-0 solution by a DC sweep of the code inputs in 20 steps (commit ca049da). It
+  completed at typical in 165 CPU s, but at slow with doubled wire loads every method failed at one
+  point of the sweep after 646 CPU s.
+* From scratch, and from the code-0 nodesets only when that fails (commit 3590795), so each corner
+  takes the version that worked there. The bench prints ``clock_op_attempts``. At slow this pays
+  about 11 CPU minutes for the failed attempt.
+
+The fix belongs in the circuits (review finding L10), not in the bench.
 
 Second mismatch draw at slow
 ----------------------------
