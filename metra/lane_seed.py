@@ -78,4 +78,4 @@ def write(folder, codes=None):
     seed.unlink(missing_ok=True)
     log = lane.run(folder, "seed", seed_deck(codes or {}, output.name), [output])
     seed.write_text("\n".join(nodesets(output.read_text())) + "\n")
-    return lane.operating_point_steps(log)
+    return lane.operating_point_method(log)

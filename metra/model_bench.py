@@ -3,6 +3,7 @@ transistor lane sampled at the model's eye centre."""
 
 import argparse
 import importlib
+import resource
 import sys
 from pathlib import Path
 
@@ -96,6 +97,16 @@ def show(figures):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def cpu_minutes():
+    """User and system time of this process and of every ngspice run it waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
+def show_methods():
+    print(lane.method_note("operating point methods (op_method figures)"))
+
+
 def measured(module, function, folder, vdd):
     try:
         found = importlib.import_module(f"metra.{module}")
@@ -163,6 +174,7 @@ def model_main(folder, vdd, delay_table, monitor, params_only=False):
     at_trims = trimmed(blocks, fitted, codes)
     figures, _ = model_figures(blocks, at_trims)
     show(figures)
+    show_methods()
     print(f"ber_log10_100uapp_untrimmed = {untrimmed['ber_log10_100uapp']:.4f}")
     # Against the sampler input's level at zero input, which calibration sees with cal high
     rest = float(fitted.limiter(np.array([0.0]))[0])
@@ -188,12 +200,12 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
-    # The clock deck runs at the default codes, so it keeps the first seed.
-    delay = lane.clock_delay(folder, vdd)
+    # The clock deck runs at the lane's codes, so the seed is made again at them.
+    seeds["codes"] = lane_seed.write(folder, codes)
+    delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes, blocks.nodesets)
 
     bits = lane.pattern(first_bit)
-    seeds["codes"] = lane_seed.write(folder, codes)
-    result = lane.prbs_run(folder, vdd, bits, latency, delay, codes)
+    result = lane.prbs_run(folder, vdd, bits, latency, delay, codes, nodesets)
 
     # MODEL ON THE SAME BITS
     # The pattern's first edge is at the run's start, and the model's eye is read on the transistor eye's
@@ -217,9 +229,11 @@ def lane_main(folder, vdd, first_bit):
     print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")
     print(f"latency_ps = {latency * 1e12:.2f}")
     print(f"clock_delay_ps = {delay * 1e12:.2f}")
+    show(clock_methods)
     show(result["figures"])
     for name, steps in seeds.items():
         show({f"seed_{name}_op_{step}": value for step, value in steps.items()})
+    show_methods()
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")
@@ -235,7 +249,14 @@ def main(argv=None):
                         help="measure the monitor's threshold and capture for the parameter file")
     parser.add_argument("--params-only", action="store_true",
                         help="write the parameter file and the untrimmed figures, without the logic's bring-up")
+    parser.add_argument("--seed", type=int,
+                        help=f"the lane's mismatch draw, in place of {lane.LANE_MISMATCH_SEED}")
     args = parser.parse_args(argv)
+    if args.seed is not None:
+        if args.seed < 1:
+            parser.error(f"--seed must be a positive integer, not {args.seed}")
+        lane.LANE_MISMATCH_SEED = args.seed
+    print(f"mismatch_seed = {lane.LANE_MISMATCH_SEED}")
     try:
         folder = Path(lane.setting("SIGNOFF_DIR"))
         vdd = float(lane.setting("SIGNOFF_VDD"))
@@ -243,6 +264,7 @@ def main(argv=None):
             model_main(folder, vdd, args.delay_table, args.monitor, args.params_only)
         else:
             lane_main(folder, vdd, args.first_bit)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
     except (lane.LaneError, measure.MeasureError, model.ModelError, params.ParamsError,
             delay_bench.DelayError, training.TrainingError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
