@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM_FLAGS := --rcfile xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
 .PHONY: all netlists lane test check signoff pending plots clean lane-patterns lane-cold-start crossings \
-	model-params monitor-sweep flow single-loads wire-loads
+	model-params monitor-sweep flow single-loads wire-loads lane-second-draw
 .SECONDARY:
 
 all: netlists
@@ -74,6 +74,11 @@ lane-cold-start:
 	    echo "lane-cold-start: the lane accepted a run started at 0 A"; exit 1; fi
 	grep -m1 -o "exited with 1: lane: [^;]*" $(COLD)/run.log || (cat $(COLD)/run.log; exit 1)
 	@echo "lane-cold-start: the lane refused the run started at 0 A"
+
+# The lane at slow on a second mismatch draw, outside CI (review findings P11 and P12): bench
+# lane_second_draw, seed 7102 in place of the lane's own draw.
+lane-second-draw: netlists
+	signoff sim $(CONFIG) lane_second_draw --corner slow --out build/lane_second_draw
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench, the model and the
 # lane at four crossings, every run in its own folder. make -j crossings runs them side by side.

@@ -293,3 +293,113 @@ Review of the revised plan
      - Targets of 2.5 uArms at slow and an eye of 0.6 of the swing; error rate held at 1e-12 at
        every corner.
      - Not reached, three attempts recorded. ``noise`` at slow: 4.42 uArms for the front end into CH1; the model: 7.24 uArms for the whole lane to the sampler input, and an eye of 0.53 of the swing (192 of 361 mVpp). The model's error rate at 100 uApp is 1e-12.8 at typical, 1e-13.7 at fast and 1e-5.3 at slow (``model_error_rate``, listed).
+
+Review of the model, the logic and the sign-off's cost
+------------------------------------------------------
+
+The landed lane, its model, logic and first flow runs were read again with their logs, a clean clone
+was run with CI's own command, and short runs measured the whole-lane noise, the front end with its
+trace, the samplers' trips at the logic's codes and the cost of each bench. The findings go into the
+issues that build the parts; the rows below say which are closed and which are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, or state
+   * - P1
+     - The model's error rate sets the eye in DC-equivalent input current against an input-referred
+       noise integrated to a 19 GHz brick wall, so it counts noise the chain removes at slow and drops
+       what fast's chain passes above 19 GHz.
+     - serious
+     - The error rate's sigma from the whole-band sampler-input noise and the StrongARM's own noise,
+       referred through the DC gain; the brick-wall figure for the stretch row only.
+     - Open, in the margin work. The model bench prints the consistent figure beside the row's
+       (``ber_log10_100uapp_sampler_noise``, without the StrongARM's own noise yet); the row still
+       reads the brick-wall figure (``model_error_rate``, listed).
+   * - P2
+     - The S2D attenuates (gain 0.64) ahead of CH1, so at slow CH1 adds as much noise power as the
+       TIA, and the ``noise`` bench stops before it.
+     - serious
+     - S2D gain of at least 1.5 with the chain's gain reduced to match, a filtered return gate on the
+       mean-current loop, and the whole-lane noise at the sampler input with each block's share.
+     - Open, in the margin work. ``noise`` still stops at the S2D output.
+   * - P3
+     - The front end is judged without its trace: with it the front end and CH1 fall from 16.6 to
+       8.8 GHz at slow, and the round trip returns 17 % of the main cursor at fast.
+     - serious
+     - Bandwidth and reflection against 25 ohm with the trace as project rows, beside the
+       specification's photodiode-only rows.
+     - Open, in the margin work.
+   * - P4
+     - The trim step is read as a straight line between codes -8 and +8 after a 1, which leaves the
+       slow samplers 11 to 14 mV above target at the logic's codes, and the trim DAC holds 10 to
+       14 mV of decision memory at negative codes.
+     - serious
+     - Characterise the trims as the offset bench does; print each transistor sampler's trip at the
+       logic's codes at every corner; mend the trim DAC's decision memory.
+     - Open, in the margin work (``offset-noise`` lists the memory).
+   * - P5
+     - The logic is about 15,000 cells, three times its job.
+     - serious
+     - Few offsets a scan pass, no multipliers, resets only where needed, counters to their limits,
+       at most 6,000 cells.
+     - Open, in the flow work (``flow-cpu-time``).
+   * - P6
+     - The flow's settings fight the design (the platform's layer adjustment, incremental repair,
+       hold left on ``d`` and ``m``).
+     - serious
+     - The closing recipe, the project's own ``FASTROUTE_TCL``, no incremental repair, a measured
+       minimum input delay.
+     - Open, in the flow work (the four flow rows and ``fault-layout``).
+   * - P7
+     - The PRBS checker cannot lock to an inverted stream.
+     - moderate
+     - Seed on a window that mismatches on every bit too, flag it, count against the inverse.
+     - Open, in the flow work (logic bench cases to come).
+   * - P8
+     - A restart does not abort a running step, so in 19 of 25 restart instants the new AGC start
+       was dropped.
+     - moderate
+     - A restart aborts every engine and clears its state.
+     - Open, in the flow work (logic bench cases to come).
+   * - P9
+     - CI fails on a wall-clock time-out (the offset bench used 27 of its 30 minutes on a loaded
+       machine).
+     - serious
+     - Cut each bench's cost, and give each a time-out of at least 1.5 times its CPU time on a
+       loaded machine.
+     - TIMEOUTS_PLACEHOLDER
+   * - P10
+     - The sign-off costs more than CI can carry (308 CPU minutes idle, 349 loaded, without the
+       flow).
+     - blocking
+     - Breakpoint-free sources, the modulo AGC replay, one operating point seeding the others, doubled
+       wire loads as the default in place of a fourth lane, 160 bits sent.
+     - COST_PLACEHOLDER
+   * - P11
+     - The lane's ``op_gmin_stepping`` was set whenever the words appeared, failed or not, and another
+       draw at slow needed source stepping.
+     - serious
+     - Report the method that completed, seed the lane from the clock deck's operating point at the
+       same codes, remove the nodes that break stepping.
+     - OP_PLACEHOLDER
+   * - P12
+     - A second draw at slow gives 14 % less eye and 1.3 dB less transimpedance, so the slow figures
+       are one draw's.
+     - serious
+     - Bias cells sized for matching and a bench over five draws of the front end.
+     - Open, in the margin work. ``lane_second_draw`` (``make lane-second-draw``) runs the lane on
+       another draw: SECOND_DRAW_PLACEHOLDER
+   * - P13
+     - At slow the StrongARM's fallen output needs 53 to 65 ps of about 75 to precharge, and the SR
+       latch pushes ``qb`` 80 to 100 mV above the supply at each 0-to-1 decision.
+     - minor
+     - Looked at in the margin work, from saved waveforms.
+     - The lane saves SA0's clock, StrongARM and SR outputs and its demux path to ``d0``, and the
+       datasheet plots them at typical (``doc/img/slice_waveforms_typical.png``). The precharge and
+       latch coupling are not changed yet (margin work).
