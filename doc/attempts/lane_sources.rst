@@ -78,8 +78,10 @@ The op at the lane's codes is fragile. We ran four versions through the lane ben
   completed at typical in 165 CPU s, but at slow with doubled wire loads every method failed at one
   point of the sweep after 646 CPU s.
 * From scratch, and from the code-0 nodesets only when that fails (commit 3590795), so each corner
-  takes the version that worked there. The bench prints ``clock_op_attempts``. At slow this pays
-  about 11 CPU minutes for the failed attempt.
+  takes the version that worked there. The bench prints ``clock_op_attempts``. At slow
+  (``signoff sim signoff/metra.toml lane --corner slow``, run ``end_slow``) both variants met every
+  row with two attempts, and the failed one put the bench at 26.25 CPU minutes (25.79 with doubled
+  wire loads), against 11.89 for the version started from the code-0 nodesets.
 
 The fix belongs in the circuits (review finding L10), not in the bench.
 
