@@ -63,10 +63,12 @@ def monitor_delays(folder, vdd, fine_codes=tuple(range(delay_bench.FINE_CODES)))
         lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST"), vdd, data.name, fine_codes)
     saved = delay_bench.saved_vectors()
     probes = [f"v(ckb_{name})" for name in CLOCK_NAMES]
-    line = f"wrdata {data.name} {' '.join(saved)}"
-    if line not in text:
-        raise ParamsError("the delay bench's deck has changed its wrdata line")
-    delay_bench.run_ngspice(Path(folder), text.replace(line, f"{line} {' '.join(probes)}"), data)
+    # The deck saves only the vectors it reads, so the probes join both its save and its wrdata line.
+    for line in [f"save {' '.join(saved)}", f"wrdata {data.name} {' '.join(saved)}"]:
+        if text.count(line + "\n") != 1:
+            raise ParamsError(f"the delay bench's deck has changed its {line.split()[0]} line")
+        text = text.replace(line + "\n", f"{line} {' '.join(probes)}\n")
+    delay_bench.run_ngspice(Path(folder), text, data)
     wave = measure.read_wrdata(data, saved + probes, single_scale=True)
     stages = delay_bench.track(wave, slots, vdd)
     delay_bench.check_codes_settled(slots, stages, segment_changes, fine_changes)
