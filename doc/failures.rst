@@ -179,6 +179,20 @@ Operating point
   limiting, so Newton from zero fails even on one diode fed by a current source. Nodesets at the
   clocks-low state fixed the demux bench and all but one operating point of the sampler bench; the
   front end, loops and lane still reach theirs through gmin stepping (``operating-point``).
+- **An operating point started from another code set's solution ran away at fast.** Nodesets from
+  the code-0 solution, given to the operating point at the lane's codes, sent dynamic gmin stepping
+  past 8 CPU minutes at fast, against 53 s from scratch. Fixed by solving from scratch first and
+  starting from the code-0 nodesets only when that fails.
+- **A behavioural source ran on past its last point.** ngspice's ``pwl()`` in a B-source carries
+  its last segment on instead of holding it: a lane test deck's photocurrent went to -17 mA, and the
+  offset bench's preset kept ramping past 190 ps so that every search ended at its edge. Fixed by a
+  last point far past the run's end at the final level in every such source.
+- **An operating point under KLU fell back to source stepping.** The monitor bench's load deck,
+  flop-heavy, lost its plain-Newton operating point at fast when KLU replaced the sparse solver.
+  Fixed with nodesets and an ``.ic`` on the divider.
+- **The lane's coarse delay table lost its clock probes.** Once the delay bench's deck saved only
+  the vectors it reads, the probes that the lane adds to its ``wrdata`` line were not saved, and
+  ngspice stopped on a missing vector. Fixed by adding the probes to the deck's ``save`` line too.
 
 AGC sense
 ---------
@@ -214,8 +228,18 @@ Monitor
   leakage alone) then find no way back. Nodesets on the DAC's legs at their code's levels, and
   nodesets for every other node from an operating point of the present lane at the same codes,
   bring the whole lane to its operating point by plain Newton at every corner in 7 to 11 CPU s.
-  Not integrated yet: the lane keeps a plain slice for the monitor, and the slice and capture are
-  measured on their own in bench ``monitor`` (``monitor-in-lane``).
+  In the lane, the capture's four flops on ``ckc`` still stopped dynamic gmin stepping, even with
+  ``d`` tied low and 100 Mohm holds on their master nodes. Fixed with a seed: an operating point of
+  the lane without its samplers, demux and monitor at the same codes (3 to 6 CPU s, ``lane_seed``),
+  whose nodesets every lane deck includes, with per-code nodesets on the DAC's legs, ladder and
+  outputs, the monitor's trim plates and the capture edge (``monitor_nodes``). Plain Newton then
+  converges in about 4 CPU s at every corner.
+- **The clock deck lost its operating point with the seed of other codes.** The clock deck first
+  got the seed made at the logic's codes while it ran at the default ones. Fixed by making the
+  seed again at the codes each deck runs at.
+- **The monitor's trip search ended at its edge at fast.** Trim code 8 moves the monitor's trip by
+  about 61 mV at fast (6.95 mV a code), past the search's span. The search now spans 128 mV each
+  way.
 - **The capture edge chosen by the rule could sit under 20 ps from the word change (-2.5 ps at
   slow).** The monitor's divider started in any of four states against the data divider, and in 10
   of 16 cases a corner neither edge's word jumped over the delay span, so the rule had nothing to
