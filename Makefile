@@ -58,6 +58,7 @@ plots:
 	$(PYTHON) doc/plots/bathtub.py $(RUNS)/model/slow doc/img/model_bathtub_slow.png
 	$(PYTHON) doc/plots/training_trace.py $(RUNS)/logic/typical doc/img/logic_training_trace_typical.png
 	$(PYTHON) doc/plots/eye_scan.py $(RUNS)/logic/typical doc/img/logic_eye_scan_typical.png
+	$(PYTHON) doc/plots/slice_waveforms.py $(RUNS)/lane/typical doc/img/slice_waveforms_typical.png
 
 # Review finding R3, outside CI: the lane with its pattern starting on a 1 (the lane bench starts
 # on a 0), and a copy whose photocurrent starts at 0 A, which the lane bench must refuse.

@@ -55,9 +55,21 @@ Ports of ``metra_lane``
    * - ``mdly0`` .. ``mdly6``
      - in
      - monitor delay, binary, about 0.8 ps a code, 99 ps or more over 127 codes
+   * - ``thr0`` .. ``thr7``
+     - in
+     - monitor threshold, binary, code 128 is zero, about 2.9 mV a code at the sampler input
+   * - ``mtrim0`` .. ``mtrim5``
+     - in
+     - monitor zero trim, 6-bit two's complement
+   * - ``medge``
+     - in
+     - monitor capture edge, one of the two delayed edges of the monitor's word clock
    * - ``d0`` .. ``d15``, ``ck1g6``
      - out
      - data word and its 1.6 GHz clock; ``d[4j+k]`` is stream bit ``16m+4j+k``, the earliest in ``d0``
+   * - ``m0`` .. ``m3``
+     - out
+     - monitor word, four decisions on the monitor clock, captured into the ``ck1g6`` domain
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V ±5 %
@@ -65,19 +77,32 @@ Ports of ``metra_lane``
 Lane
 ----
 
-The lane bench first characterises the blocks at its corner, with the lane's own mismatch draw, fits
-the model and writes its parameter file, with the detector's trips and the monitor delay measured on
-transistors (four fine codes of each segment, the rest interpolated). The logic then brings the lane
+The lane holds the monitor slice (threshold DAC, StrongARM with its zero trim) and the monitor's own
+1:4 and capture beside the four data slices. The lane bench first characterises the blocks at its
+corner, with the lane's own mismatch draw, fits the model and writes its parameter file, with the
+detector's trips, the monitor delay (four fine codes of each segment, the rest interpolated) and the
+monitor's offset and zero-trim step measured on transistors with the lane's draw. The logic then brings the lane
 up on that model (offset calibration, wait for light, AGC, PRBS lock) and scans its eye with the
 monitor. The data samplers start at the pulse's peak, and the bench, in place of the clock path's
-phase interpolator, moves them to the scan's eye centre. It sends 192 bits of PRBS7 at 100 uApp (zeros at 0 uA,
+phase interpolator, moves them to the scan's eye centre. It sends 160 bits of PRBS7 at 100 uApp (zeros at 0 uA,
 edges of a quarter UI) from the photodiode through the pad and trace, starting from the pattern's
 mean so the slow loops start settled, with 32 UI after the last bit. The bits after the demux are
-compared in whole 16-bit words with those sent. The trims, AGC code and monitor codes are those the
-logic found, ``cal`` is low, and the four clock phases come from the bench with 10 ps edges through
-50 ohm.
+compared in whole 16-bit words with those sent, at least 144 of them. The trims, AGC code and monitor
+codes are those the logic found, ``cal`` is low, and the four clock phases come from the bench with
+10 ps edges through 50 ohm. The clocks and the photocurrent are behavioural sources on ``time``
+with the same edges, because a PULSE or PWL source puts a breakpoint on every corner: at typical
+this cut the transient's time points from 19,847 to 7,665 and its CPU from 852 to 342 s, with the
+sampler input within 2.21 mV and every figure within its stated bound
+(``doc/attempts/lane_sources.rst``).
 
-.. list-table:: Bench ``lane``, schematic with the logic's codes, and the model's figures from the same run (``signoff sim`` runs at each corner before this datasheet)
+The whole lane's operating point is solved once for each code set and handed on as nodesets. An
+operating point of the lane without its samplers, demux and monitor at the same codes (the seed)
+starts it, with per-code nodesets on the threshold DAC, the trims and the capture edge, so the
+whole lane converges by plain Newton; the clock deck and the lane's transient then start from its
+solution. The bench prints the method that completed for each (0 plain Newton, 1 dynamic gmin
+stepping, 2 true gmin stepping, 3 source stepping, 4 transient operating point).
+
+.. list-table:: Bench ``lane``, schematic with the logic's codes and doubled TIA wire loads, and the model's figures from the same run (``signoff sim`` runs at each corner at commit f4c2764)
    :header-rows: 1
 
    * - Figure
@@ -86,34 +111,34 @@ logic found, ``cal`` is low, and the four clock phases come from the bench with 
      - Fast
      - Limit
    * - Bit errors / bits compared
-     - 0 / 176
-     - 0 / 176
-     - 0 / 176
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
      - 0 / at least 127
    * - Eye height at the sampler input (mVppd)
-     - 426.6
-     - 183.6
-     - 478.9
+     - 425.7
+     - 184.2
+     - 480.4
      - at least 60 (slow)
    * - Eye width at the sampler input (UI)
      - 0.855
-     - 0.876
-     - 0.790
+     - 0.877
+     - 0.789
      - at least 0.55 (slow)
    * - Model's eye height on the same bits and phase (mVppd)
-     - 493.1
-     - 190.8
-     - 544.7
+     - 493.2
+     - 190.5
+     - 545.3
      -
    * - Model against transistors, eye height (%)
-     - 15.6
-     - 3.9
-     - 13.7
+     - 15.9
+     - 3.4
+     - 13.5
      - at most 20
-   * - Trims the logic found (t0, t1, t2, t3)
-     - 5, 3, 4, 3
-     - 22, 16, 14, 15
-     - 3, 2, 2, 2
+   * - Trims the logic found (t0, t1, t2, t3; monitor)
+     - 5, 3, 4, 3; 0
+     - 22, 16, 14, 15; 3
+     - 3, 2, 2, 2; 0
      -
    * - AGC code the logic found
      - 0000
@@ -123,41 +148,64 @@ logic found, ``cal`` is low, and the four clock phases come from the bench with 
    * - Eye scan's codes per UI and centre (phase select, delay code)
      - 49; 0, 41
      - 41; 0, 43
-     - 50; 0, 28
+     - 49; 0, 28
      -
    * - Sampling instant after the pulse's start, from the logic's scan (ps), and the model's eye centre
-     - 115.5; 116.0
-     - 125.1; 124.1
-     - 109.3; 110.2
+     - 115.6; 116.0
+     - 125.1; 124.2
+     - 109.5; 110.3
      -
    * - Sampling phase against the transistor eye's centre (UI)
-     - -0.063
-     - 0.002
-     - -0.094
+     - -0.061
+     - 0.001
+     - -0.091
      -
    * - Energy per bit (pJ)
-     - 0.345
-     - 0.301
-     - 0.457
+     - 0.354
+     - 0.308
+     - 0.467
      - at most 0.8 (typical)
    * - Largest slow-loop drift over the sent bits (mV)
-     - 0.006
-     - 0.002
-     - 0.013
+     - 0.005
+     - 0.008
+     - 0.011
      - at most 1 (the bench refuses more)
-   * - Operating point reached through gmin stepping
-     - yes
-     - yes
-     - yes
+   * - Monitor offset and zero-trim step, lane's draw (mV; mV a code)
+     - 3.00; 5.28
+     - 2.38; 3.88
+     - 2.38; 6.95
      -
+   * - Operating point: seed; whole lane at its codes; transient (method)
+     - 1; 0; 0
+     - 1; 0; 0
+     - 1; 0; 0
+     - no source stepping
+   * - Transient time points; bench CPU (minutes, 8 cores busy)
+     - 7,665; 13.8
+     - 7,665; 14.3
+     - 7,665; 14.6
+     - at most 25 CPU minutes
 
-Supply power at typical is about 8.8 mW (0.345 pJ/bit at 25.6 Gb/s), with the monitor's clock delay
-at about 0.17 mW and the AGC sense at about 0.09 mW of it; the logic's power comes with its flow.
+The lane on a second mismatch draw at slow (``make lane-second-draw``, seed 7102) is given in the
+review table (finding P11).
+
+Supply power at typical is about 9.1 mW (0.354 pJ/bit at 25.6 Gb/s), with the monitor slice and
+capture now in it (0.345 pJ/bit before), the monitor's clock delay at about 0.17 mW and the AGC
+sense at about 0.09 mW; the logic's power comes with its flow.
 The model's eye is taller than the transistors' by 4 to 16 %: the
 transistor lane shows about twice the model's first post-cursor, which the samplers' kickback and
 the precharge-only sampler load of the model's ``.ac`` deck would explain.
 
 .. image:: img/model_eye_overlay_typical.png
+
+The lane saves one data slice's path (review finding P13): SA0's buffered clock, its StrongARM
+outputs, its SR latch and the demux's retime, shift and output flops up to ``d0``. The plot below is
+drawn by ``doc/plots/slice_waveforms.py`` from the typical lane run named above. The StrongARM's
+fallen output is back at the supply before the next evaluation, and ``qb0`` rises about 0.1 V above
+the supply at a 0-to-1 decision through the latch's coupling; both are looked at again at slow in
+the margin work.
+
+.. image:: img/slice_waveforms_typical.png
 
 Model
 -----
@@ -759,29 +807,26 @@ the peak. The photodiode is 150 fF on a 100 fF pad. Neither carries corner sprea
 
 .. image:: img/channel_loss.png
 
-TIA wire loads doubled
-----------------------
+TIA wire loads
+--------------
 
 Nothing analog is drawn on this kit, so the TIA's parasitics are bounded by doubling every wire load
 on its input and RGC nodes (``tia_wire=2``, 0.3 fF a node in place of 0.15 fF, times the corner's
-capacitor spread). The ``tia`` and ``noise`` benches rerun themselves with the doubled loads, the loops
-have their own deck (``loops_wire2``), and the model and lane take the factor from a row's ``at``.
-CI holds the TIA rows and the lane's rows at slow with doubled loads (``tia_transimpedance_doubled_wires``,
-``tia_bandwidth_doubled_wires``, ``prbs7_errors_doubled_wires``, ``prbs7_bits_doubled_wires``,
-``sampler_eye_height_doubled_wires``, ``sampler_eye_width_doubled_wires``,
-``model_eye_agreement_doubled_wires``), and prints the noise with doubled loads beside the stretch
-row (``input_noise_doubled_wires``).
+capacitor spread). The sign-off runs every deck that holds the TIA so (``spice/params.spice``): the
+``tia``, ``noise``, ``loops``, ``model``, ``overload`` and ``lane`` benches, so every row holds with
+the doubled loads at every corner. ``make single-loads`` runs a copy of the tree with the loads as
+drawn (``tia``, ``noise``, ``loops`` and ``model`` at each corner, the lane at slow), and ``make
+wire-loads`` tabulates those runs against a whole sign-off run.
 
-No figure moves by more than 0.2 %. The largest moves are the TIA's bandwidth (10 to 20 MHz lower at each
-corner), the model's sensitivity at slow (0.2 uApp higher) and the eye at slow (0.1 mV lower, model
-and transistors alike). The three doubled nodes add about 0.5 fF to a TIA half
-against some 330 fF of photodiode, pad and devices on its input, so the margins are set by the
-devices and the photodiode, not by the TIA's wiring. All figures are schematic, or the model fitted to
-it. The drawn figures come from the last whole sign-off run before the doubled runs (model, lane),
-from ``make doubled-loads`` (``tia``, ``noise``, each run printing both) and from ``signoff sim`` runs
-of ``loops`` after its latch fix; the doubled ones from ``make doubled-loads`` (``loops_wire2``) and
-``signoff sim`` runs with ``--at tia_wire=2`` (model at each corner, lane at slow). The lane compared
-176 bits in each run.
+The table below is the last one made, before the doubled loads became the default: its drawn
+figures come from the whole sign-off run of that time and the doubled ones from the runs made with
+the factor set by hand (the lane compared 176 bits then). No figure moved by more than 0.2 %. The
+largest moves were the TIA's bandwidth (10 to 20 MHz lower at each corner), the model's sensitivity
+at slow (0.2 uApp higher) and the eye at slow (0.1 mV lower, model and transistors alike). The three
+doubled nodes add about 0.5 fF to a TIA half against some 330 fF of photodiode, pad and devices on its
+input, so the margins are set by the devices and the photodiode, not by the TIA's wiring. The table
+has not been made again with the present lane, so ``make single-loads`` is listed as not run
+(``single-loads``).
 
 .. include:: wire_loads.rst
 

@@ -242,7 +242,7 @@ were measured in short runs. The findings and what was done about them:
        warnings at the trim DAC's MOS capacitors.
      - serious
      - The trim DAC's plates and the flops' and latches' storage nodes have nodesets at the clocks-low state. The kit's BSIM-CMG has no voltage limiting, so plain Newton from zero fails even on one diode fed by a current source: what the solver lacks there is a starting point, not a DC path.
-     - The ``demux`` bench reaches its operating point without stepping at every corner and crossing, the ``sampler`` bench at 75 of its 76. The front end, loops, model and lane still go through gmin stepping, and the lane prints ``op_gmin_stepping`` (1 at every corner). Open (``operating-point``).
+     - The ``demux`` bench reaches its operating point without stepping at every corner and crossing, the ``sampler`` bench at 75 of its 76. The lane's own operating points now converge by plain Newton from a seed of the lane without its back end (finding P11), and the lane prints ``op_method`` (0 at every corner) with the seed's method (1, dynamic gmin stepping). The front-end benches still go through gmin stepping. Open (``operating-point``).
 
 Review of the revised plan
 --------------------------
@@ -373,7 +373,13 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Cut each bench's cost, and give each a time-out of at least 1.5 times its CPU time on a
        loaded machine.
-     - TIMEOUTS_PLACEHOLDER
+     - Every bench's time-out (signoff's ``minutes``) is at least 1.5 times the CPU time it took in
+       ``signoff sim`` runs with seven or eight other simulations beside it: lane 13.8 to 14.6 CPU
+       minutes against 60, offset 11 against 30, overload 3.9 against 15, model 2.9 against 20, delay
+       3.6 to 4.4 against 30, demux 2.5 to 3.0 against 20, monitor 1.6 to 1.8 against 15, sampler 1.1
+       to 1.6 against 10 (the delay, demux, monitor and sampler figures from the runs recorded in
+       ``doc/attempts/delay_cpu_4.rst`` and ``bench_sources.rst``). ``.ci/run`` prints its own CPU
+       and wall time at the end.
    * - P10
      - The sign-off costs more than CI can carry (308 CPU minutes idle, 349 loaded, without the
        flow).
@@ -387,14 +393,25 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Report the method that completed, seed the lane from the clock deck's operating point at the
        same codes, remove the nodes that break stepping.
-     - OP_PLACEHOLDER
+     - The lane prints the method that completed for each operating point, read from ngspice's own
+       completion messages (0 plain Newton to 4 transient operating point); a log in which none can
+       be read fails the bench. Each operating point is solved once and handed on as nodesets, from a
+       seed of the lane without its samplers, demux and monitor at the same codes. The small-signal
+       deck's, the clock deck's and the transient's operating points converge by plain Newton at
+       every corner (``signoff sim`` runs of ``lane`` at commit f4c2764), and on the second draw at
+       slow; only the small seed deck uses dynamic gmin stepping. The MOS capacitors whose internal
+       nodes showed singular-matrix warnings in failed stepping (``dly_cell``, ``trim_dac``) are not
+       changed, and the front-end benches still use gmin stepping (``operating-point``).
    * - P12
      - A second draw at slow gives 14 % less eye and 1.3 dB less transimpedance, so the slow figures
        are one draw's.
      - serious
      - Bias cells sized for matching and a bench over five draws of the front end.
      - Open, in the margin work. ``lane_second_draw`` (``make lane-second-draw``) runs the lane on
-       another draw: SECOND_DRAW_PLACEHOLDER
+       another draw: 0 errors in 144 bits, eye 192.7 mVppd and 0.878 UI, model against
+       transistors 3.2 %, every operating point of the whole lane by plain Newton (``signoff sim``
+       at commit f4c2764, 12.5 CPU minutes). The bias cells and the five-draw front-end bench are
+       not built yet.
    * - P13
      - At slow the StrongARM's fallen output needs 53 to 65 ps of about 75 to precharge, and the SR
        latch pushes ``qb`` 80 to 100 mV above the supply at each 0-to-1 decision.
