@@ -628,9 +628,10 @@ flop's edge falls inside its setup and hold.
 Neither edge's word jumps over the delay span at any phase select, so every case is a tie for the
 logic's rule and the row takes the worse edge. A transistor run of the capture at typical (phase
 select 3, codes 0, 27 and 127, both edges) captured every word correctly, each edge within 6.2 ps of
-the arithmetic. The monitor slice and the capture are not in ``metra_lane`` yet: with either in the
-lane, its operating point does not converge (``doc/failures.rst``), so the lane keeps a plain slice on
-the monitor clock as its load.
+the arithmetic. The monitor slice and the capture are in ``metra_lane``, after every front instance, and the lane
+reaches its operating point from a seed with per-code nodesets on the threshold DAC, the monitor's
+trim and the capture edge (``doc/failures.rst``). The logic's eye scan is not yet read back on the
+transistor monitor (``lane-eye-scan``).
 
 AGC sense and overload
 ----------------------

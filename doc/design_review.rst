@@ -35,14 +35,16 @@ Findings
        (``spice/monitor_capture.sp``) are measured by ``monitor`` (latency, 1:4 setup and hold of
        at least 22.8 ps at slow), and a partial transistor sweep at typical (phase select 1, codes
        0, 32, 64 and 127, both edges) captured every word correctly. The eye scan compares the
-       monitor with the data bit at its best offset (``eye_scan``; logic bench). The capture is not
-       in the lane yet (``monitor-in-lane``).
+       monitor with the data bit at its best offset (``eye_scan``; logic bench). The slice and the
+       capture are in the lane (ports ``thr``, ``mtrim``, ``medge`` and ``m``), and the lane runs
+       error-free with them at every corner; the scan is not yet read back on them
+       (``lane-eye-scan``).
    * - R3
      - The lane transient starts with the slow loops at the operating point of the first bit, far
        from the pattern mean.
      - blocking
-     - The photocurrent starts at its pattern mean (50.4 uA), 192 bits are sent with 32 UI after
-       the last, and at least 127 are compared in whole words. The bench prints each loop's drift
+     - The photocurrent starts at its pattern mean (50.4 uA), 160 bits are sent with 32 UI after
+       the last, and at least 144 are compared in whole words. The bench prints each loop's drift
        and refuses a run over 1 mV.
      - ``lane`` bench at every corner (pattern starting on a 0): 0 errors, largest drift
        0.021 mV. On the first lane, ``make lane-patterns`` (starting on a 1) at typical: 0 errors
