@@ -316,6 +316,23 @@ def searches():
     return [(0, PRESET), (0, -PRESET), *[(code, PRESET) for code in TRIM_CODES if code]]
 
 
+def search_prelude(title, levels, common_mode):
+    """Title, the lane's draw, models, cells and levels, supply, a clock from 100 ps, and the preset
+    sources of a trip search."""
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    edge = lane.CLOCK_EDGE
+    return [title,
+            f".option seed={lane.LANE_MISMATCH_SEED}",
+            f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
+            *[f'.include "{level}"' for level in levels], "",
+            "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+            "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
+            "* INPUT: the preset, then the trial offset, 100 ohm a side",
+            f"Vcm cm 0 {common_mode:.6f}",
+            f"Vprep pp cm PULSE({preset_pulse(PRESET)})",
+            f"Vpren pn cm PULSE({preset_pulse(-PRESET)})", ""]
+
+
 def sampler_deck(vdd, common_mode, devices, draws):
     """Four slices, each with one lane sampler's drawn threshold offsets, searched in parallel by bisection.
 
@@ -324,18 +341,8 @@ def sampler_deck(vdd, common_mode, devices, draws):
     slices needs gmin stepping and would take three quarters of the search's time. A 2 ps step gives the same
     trip points as 0.5 ps, and 5 ps moves them by up to 1 mV.
     """
-    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
-    edge = lane.CLOCK_EDGE
-    lines = ["METRA data samplers: trip point and trim step with the lane's drawn offsets",
-             f".option seed={lane.LANE_MISMATCH_SEED}",
-             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
-             f'.include "{ROOT / "spice/sampler.sp"}"', "",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
-             "* INPUT: the preset, then the trial offset, 100 ohm a side",
-             f"Vcm cm 0 {common_mode:.6f}",
-             f"Vprep pp cm PULSE({preset_pulse(PRESET)})",
-             f"Vpren pn cm PULSE({preset_pulse(-PRESET)})", ""]
+    lines = search_prelude("METRA data samplers: trip point and trim step with the lane's drawn offsets",
+                           [ROOT / "spice/sampler.sp"], common_mode)
     for k in range(SAMPLERS):
         lines += [f"Vofsp{k} ap{k} pp dc 0", f"Rinp{k} ap{k} inp{k} 100",
                   f"Vofsn{k} an{k} pn dc 0", f"Rinn{k} an{k} inn{k} 100",

@@ -42,11 +42,8 @@ def seed_deck(codes, output):
     """The reduced lane with the clocks held low and the photocurrent at its mean, as at a lane deck's start."""
     mean = lane.AMPLITUDE * lane.PRBS7_MEAN
     lines = [*lane.prelude("METRA lane seed: operating point without samplers, demux and monitor"), seed_level(), "",
-             *lane.photodiode([(0.0, mean), (1e-9, mean)]),
-             "* CLOCK PHASES HELD LOW"]
-    for phase in (0, 90, 180, 270):
-        lines += [f"Vck{phase} cks{phase} 0 0", f"Rck{phase} cks{phase} ck{phase} {lane.CLOCK_SOURCE_OHMS}"]
-    lines += ["", "* LANE WITHOUT ITS BACK END",
+             *lane.photodiode([(0.0, mean), (1e-9, mean)]), *lane.clocks_low()]
+    lines += ["* LANE WITHOUT ITS BACK END",
               lane.lane_call(codes=codes).replace(" metra_lane", " metra_lane_seed"), "",
               ".control", "op", f"print all > {output}", ".endc", ".end", ""]
     return "\n".join(lines)

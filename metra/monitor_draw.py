@@ -5,13 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, lane, monitor_nodes
-from .lane import PERIOD, PRBS7_MEAN, ROOT
+from .characterise import PRESET, TRIM_CODES, searches
+from .lane import PRBS7_MEAN, ROOT
 
 LEVEL = ROOT / "spice/monitor_slice.sp"
 INSTANCE = "xlane.xmsa"
 ZERO_CODE = monitor_nodes.LEVEL_THRESHOLD
-TRIM_CODES = (0, 8, -8)
-PRESET = 0.04
 # The zero trim is about 7 mV a code at fast, so trim 8 moves the trip some 60 mV.
 SEARCH_SPAN = 0.128
 SEARCH_STEPS = 10  # 0.25 mV
@@ -36,10 +35,8 @@ def draw_deck(names):
     the monitor slice's drawn threshold offsets."""
     mean = lane.AMPLITUDE * PRBS7_MEAN
     lines = [*lane.prelude("METRA lane: the monitor slice's drawn offsets and the sampler input's common mode"),
-             *lane.photodiode([(0.0, mean), (1e-9, mean)]), "* CLOCK PHASES HELD LOW"]
-    for phase in (0, 90, 180, 270):
-        lines += [f"Vck{phase} cks{phase} 0 0", f"Rck{phase} cks{phase} ck{phase} {lane.CLOCK_SOURCE_OHMS}"]
-    lines += ["", "* LANE", lane.lane_call(), "",
+             *lane.photodiode([(0.0, mean), (1e-9, mean)]), *lane.clocks_low()]
+    lines += ["* LANE", lane.lane_call(), "",
               ".control", "op", "let common_mode_v = (v(xlane.sp)+v(xlane.sn))/2",
               'echo "common_mode_v = $&common_mode_v"',
               *[f"print {' '.join(names[start:start + 8])}" for start in range(0, len(names), 8)],
@@ -49,15 +46,6 @@ def draw_deck(names):
 
 # TRIP SEARCH
 
-def searches():
-    """(trim code, preset) of each parallel search: the offset from both presets, the trim step from one."""
-    return [(0, PRESET), (0, -PRESET), *[(code, PRESET) for code in TRIM_CODES if code]]
-
-
-def preset_pulse(preset):
-    """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
-    return f"{preset / 2:g} 0 180p 10p 10p 1n 2n"
-
 
 def trip_deck(vdd, common_mode, paths, draws, reference):
     """One monitor slice a search, each with the lane's draw and the threshold at its zero code, searched in
@@ -65,19 +53,9 @@ def trip_deck(vdd, common_mode, paths, draws, reference):
 
     Runs start from zero (uic) but for the DAC's outputs, which start at their operating point because
     their decoupling takes some 30 ns to settle."""
-    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
-    edge = lane.CLOCK_EDGE
     thresholds = monitor_nodes.threshold_bits(ZERO_CODE)
-    lines = ["METRA monitor slice: offset and zero-trim step with the lane's drawn offsets",
-             f".option seed={lane.LANE_MISMATCH_SEED}",
-             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
-             f'.include "{ROOT / "spice/sampler.sp"}"', f'.include "{LEVEL}"', "",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* CLOCK", f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", "",
-             "* INPUT: the preset, then the trial offset, 100 ohm a side",
-             f"Vcm cm 0 {common_mode:.6f}",
-             f"Vprep pp cm PULSE({preset_pulse(PRESET)})",
-             f"Vpren pn cm PULSE({preset_pulse(-PRESET)})", ""]
+    lines = characterise.search_prelude("METRA monitor slice: offset and zero-trim step with the lane's drawn offsets",
+                                        [ROOT / "spice/sampler.sp", LEVEL], common_mode)
     for k, (trim, preset) in enumerate(searches()):
         trims = [(int(trim) % 64 >> bit) & 1 for bit in range(monitor_nodes.TRIM_BITS)]
         thr = " ".join("vdd" if bit else "vss" for bit in thresholds)
