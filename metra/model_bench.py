@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, lane_seed, measure, model, monitor_draw, params, training
+from . import characterise, delay_bench, lane, lane_scan, lane_seed, measure, model, monitor_draw, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -223,6 +223,10 @@ def lane_main(folder, vdd, first_bit):
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")
+
+    # The eye scan read back on the transistor monitor costs some minutes, so it runs at typical alone.
+    if lane.setting("SIGNOFF_CORNER") == "typical":
+        show(lane_scan.lane_check(folder, vdd, path, result, latency))
 
 
 def main(argv=None):

@@ -177,3 +177,28 @@ def agc_code(folder, params_path, amplitude_app, rtl=None):
     if codes["agc"] not in AGC_CODES:
         raise TrainingError(f"agc code {codes['agc']:04b} is not a thermometer code")
     return codes["agc"]
+
+
+def scan_map(folder, params_path, threshold_step=8, rtl=None):
+    """The eye scan from Ready on the corner's model: its points, written to scan_points.txt in folder, and the
+    codes it ran at.
+
+    The bench scans every 32nd threshold code by default; every 8th (about 18 mV at the sampler input) leaves
+    the edges fine enough to hold the scanned height to a transistor eye."""
+    folder = Path(folder)
+    copy, values = bench_params(params_path, folder)
+    centre, width = model_eye(values)
+    image = compile_bench(folder, rtl)
+    points = folder / "scan_points.txt"
+    points.unlink(missing_ok=True)
+    log = run_bench(image, copy, folder, "dark_calibration,prbs7_bringup,eye_scan",
+                    [f"+rnm_phase={start_phase(values)}", f"+wait={BENCH_WAIT}", f"+amplitude={100e-6:.6e}",
+                     f"+pattern={PATTERNS['prbs7']}", f"+eye_centre_steps={centre:.3f}",
+                     f"+eye_width_steps={width:.3f}", f"+scan_thr_step={threshold_step}", f"+points={points}"])
+    result = parse(log)
+    if result["failures"] or result["assertions"] or "PASS eye_scan" not in log:
+        raise TrainingError("the eye scan did not finish cleanly: "
+                            + "; ".join(result["failed"] or [f"{result['assertions']} assertion failures"]))
+    if not points.is_file() or "prbs7" not in result["codes"]:
+        raise TrainingError(f"the eye scan wrote no {points.name} or no codes")
+    return points, result["codes"]["prbs7"]
