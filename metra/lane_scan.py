@@ -14,7 +14,7 @@ LEVELS = ["spice/monitor_clock.sp", "spice/monitor_slice.sp"]
 DELAY_SPREAD = (0.25, 0.5, 0.75)  # where the checked delay codes sit across the open ones
 RESAMPLE = 1e-12
 MIN_DECISIONS = 12
-# Decisions are compared over this many of the lane's compared bits, 12 a slice, to hold the transistor
+# Decisions are compared on this many of the lane's compared bits (12 a slice), which holds the transistor
 # decks to about four CPU minutes at typical.
 SCAN_BITS = 48
 MONITOR = 4  # the monitor's index in offset_v and trim_step_v
@@ -190,9 +190,8 @@ def dac_deck(thresholds, nets, paths, draws):
     control = [".control"]
     for index, code in enumerate(thresholds):
         lines.append(f"xthr{index} {tied(monitor_nodes.threshold_bits(code))} refp{index} refn{index} vdd vss thr_dac")
-        lines += [f".nodeset v({dac_node(index, path)})={value:.4f}"
-                  for net, value in monitor_nodes.dac_levels(code).items()
-                  for path in [nets[net]] if net in nets]
+        levels = monitor_nodes.dac_levels(code)
+        lines += [f".nodeset v({dac_node(index, path)})={levels[net]:.4f}" for net, path in nets.items() if net in levels]
         control += [f"alter {characterise.delvt_name(path[len('xthr.'):], f'xthr{index}')} = {value:.6e}"
                     for path, value in zip(paths, draws) if path.startswith("xthr.")]
     control += ["op", *[f'echo "dac_{index}_{net} = $&v({dac_node(index, path)})"'
@@ -241,7 +240,7 @@ def lane_draw(folder, paths):
         found = characterise.figures(log.read_text(), names)
     except characterise.CharacteriseError as error:
         raise ScanError(str(error)) from None
-    return [found[name.lower()] if name.lower() in found else found[name] for name in names]
+    return [found[name.lower()] for name in names]
 
 
 # DECISIONS
@@ -295,8 +294,8 @@ def run_decks(folder, jobs):
             started.append((name, data, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
                                                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                                          text=True)))
-        for name, data, process in started:
-            output = process.communicate()[0]
+        outputs = [(name, data, process, process.communicate()[0]) for name, data, process in started]
+        for name, data, process, output in outputs:
             log = folder / f"{name}.log"
             log.write_text(output)
             bad = [line for line in output.split("\n")

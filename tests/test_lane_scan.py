@@ -173,3 +173,53 @@ def test_pwl_source_follows_the_waveform():
     assert values[-2:] == [pytest.approx(20e-12), 0.5]
     with pytest.raises(ScanError):
         lane_scan.pwl_source("Bsp", "sp", time, np.array([0.1, 0.3, 0.5]), 30e-12)
+
+
+@pytest.fixture
+def signoff_env(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SIGNOFF_TIA_WIRE", raising=False)
+    return tmp_path
+
+
+def test_dac_deck_sets_and_reads_every_net(signoff_env):
+    nets = {"refp": "refp", "refn": "refn", "legp0": "xthr.legp0", "ap0": "xthr.ap0"}
+    text = lane_scan.dac_deck([64, 200], nets, ["xarm.n1", "xthr.n2"], [0.01, -0.02])
+    assert "xthr1 " in text and " refp1 refn1 vdd vss thr_dac" in text
+    assert ".nodeset v(xthr1.legp0)=" in text and ".nodeset v(refp0)=" in text
+    assert 'echo "dac_1_ap0 = $&v(xthr1.ap0)"' in text
+    assert "alter @n.xthr0.n2[delvtrand] = -2.000000e-02" in text
+    assert "xarm" not in text
+
+
+def test_scan_deck_starts_dacs_settled_and_draws_every_slice(signoff_env):
+    lane_text = "t\n* CLOCK PHASES\n" + "".join(f"R{p} a ck{p} 50\n" for p in (0, 90, 180, 270)) + "\n* LANE\n"
+    time = np.array([0.0, 1e-9])
+    wave = {"time": time, "v(xlane.sp)": np.array([0.4, 0.5]), "v(xlane.sn)": np.array([0.4, 0.3])}
+    start = {code: {"refp": 0.3 + code * 1e-4, "xthr.ap0": 0.1} for code in (64, 200)}
+    text, saves = lane_scan.deck(lane_text, wave, {"mph": 1, "mdly": 33, "mtrim": -1}, [200, 64], start,
+                                 ["xarm.n1"], [0.005], 0.5e-9, "out.data")
+    assert saves == ["v(ckm)", "v(qm0)", "v(qm1)"]
+    assert "xmck ckb0 ckb90 ckb180 ckb270 vdd vss vdd vss vss vss vss vdd vss ckm vdd vss monitor_clock" in text
+    assert f".ic v(xmsa0.refp)={0.32:.6f}" in text and f".ic v(xmsa1.refp)={0.3064:.6f}" in text
+    assert "alter @n.xmsa1.xarm.n1[delvtrand] = 5.000000e-03" in text
+    assert " uic" in text and "monitor_capture" not in text
+    # trim -1 ties every trim bit high
+    assert "xmsa0 sp sn ckm " + " ".join(["vss", "vss", "vss", "vdd", "vss", "vss", "vdd", "vdd"]) in text
+    assert " vdd vdd vdd vdd vdd vdd qm0 qbm0" in text
+
+
+def test_lane_draw_reads_the_draw_log_and_needs_every_device(tmp_path):
+    (tmp_path / "monitor_draw.log").write_text("@n.xlane.xmsa.xarm.n8[delvtrand] = -1.5e-02\n"
+                                               "@n.xlane.xmsa.xthr.n2[delvtrand] = 3e-03\n")
+    assert lane_scan.lane_draw(tmp_path, ["xarm.n8", "xthr.n2"]) == [-1.5e-2, 3e-3]
+    with pytest.raises(ScanError):
+        lane_scan.lane_draw(tmp_path, ["xarm.n8", "xarm.n9"])
+    with pytest.raises(ScanError):
+        lane_scan.lane_draw(tmp_path / "none", ["xarm.n8"])
+
+
+def test_check_needs_a_scan_map(tmp_path):
+    with pytest.raises(ScanError):
+        lane_scan.check(tmp_path, 0.7, tmp_path / "params.txt", tmp_path / "scan_points.txt", {}, {})
