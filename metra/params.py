@@ -64,9 +64,11 @@ def monitor_delays(folder, vdd, fine_codes=tuple(range(delay_bench.FINE_CODES)))
     saved = delay_bench.saved_vectors()
     probes = [f"v(ckb_{name})" for name in CLOCK_NAMES]
     line = f"wrdata {data.name} {' '.join(saved)}"
-    if line not in text:
-        raise ParamsError("the delay bench's deck has changed its wrdata line")
-    delay_bench.run_ngspice(Path(folder), text.replace(line, f"{line} {' '.join(probes)}"), data)
+    kept = f"save {' '.join(saved)}"
+    if line not in text or kept not in text:
+        raise ParamsError("the delay bench's deck has changed its save or wrdata line")
+    text = text.replace(line, f"{line} {' '.join(probes)}").replace(kept, f"{kept} {' '.join(probes)}")
+    delay_bench.run_ngspice(Path(folder), text, data)
     wave = measure.read_wrdata(data, saved + probes, single_scale=True)
     stages = delay_bench.track(wave, slots, vdd)
     delay_bench.check_codes_settled(slots, stages, segment_changes, fine_changes)
