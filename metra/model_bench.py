@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, lane_seed, measure, model, monitor_draw, params, training
+from . import characterise, delay_bench, lane, lane_scan, lane_seed, measure, model, monitor_draw, params, training
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -107,18 +107,20 @@ def show_methods():
     print(lane.method_note("operating point methods (op_method figures)"))
 
 
-def measured(module, function, folder, vdd):
+def measured(module, function, folder, vdd, *more):
     try:
         found = importlib.import_module(f"metra.{module}")
     except ModuleNotFoundError as error:
         raise model.ModelError(f"metra.{module} is not built, so its figures cannot go in the parameter file") \
             from error
-    return getattr(found, function)(folder, vdd)
+    return getattr(found, function)(folder, vdd, *more)
 
 
-def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True, drawn=None):
+def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True, drawn=None,
+                 threshold=None):
     """The corner's parameter file for the real-number models. delay_table is None (the design table, marked
-    as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated)."""
+    as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated). A threshold
+    transfer measured beforehand is taken as given; with monitor, it is measured here."""
     corner = lane.setting("SIGNOFF_CORNER")
     fine = {"full": tuple(range(delay_bench.FINE_CODES)), "coarse": LANE_FINE_CODES}.get(delay_table)
     if delay_table is not None and fine is None:
@@ -127,7 +129,8 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
         blocks, fitted, corner,
         delays=params.monitor_delays(folder, vdd, fine) if fine else None,
         design_delay=fine is None,
-        threshold=measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None,
+        threshold=threshold if threshold is not None else (
+            measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None),
         capture=measured("monitor_capture", "capture_figures", folder, vdd) if monitor else None,
         trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None,
         monitor_draw=drawn)
@@ -190,7 +193,13 @@ def lane_main(folder, vdd, first_bit):
     fitted = fit(blocks)
     save(folder, fitted)
     drawn = monitor_draw.monitor_offset(folder, vdd)
-    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn)
+    # The eye scan's thresholds follow the transistor DAC, not the design's, so the scan reads the lane's
+    # eye height in the lane's own millivolts. Its decks go in a folder of their own, since the draw above
+    # uses the same deck names.
+    transfer = folder / "monitor_threshold"
+    transfer.mkdir(exist_ok=True)
+    threshold = measured("monitor_threshold", "threshold_transfer", transfer, vdd, drawn["common_mode_v"])
+    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn, threshold=threshold)
 
     # LOGIC ON THE CORNER'S MODEL
     # Bring-up and eye scan find the trims, the AGC code and the eye's centre. The data samplers start at the
@@ -237,6 +246,10 @@ def lane_main(folder, vdd, first_bit):
     print(f"model_eye_height_lane_mv = {model_eye['height_mv']:.2f}")
     print(f"model_eye_width_lane_ui = {model_eye['width_ui']:.3f}")
     print(f"model_eye_error_pct = {abs(model_eye['height_mv'] - transistor) / transistor * 100:.2f}")
+
+    # The eye scan read back on the transistor monitor costs some minutes, so it runs at typical alone.
+    if lane.setting("SIGNOFF_CORNER") == "typical":
+        show(lane_scan.lane_check(folder, vdd, path, result, latency))
 
 
 def main(argv=None):
