@@ -139,6 +139,21 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
     return path
 
 
+def threshold_entry(transfer, drawn):
+    """The parameter file's threshold transfer from metra.monitor_threshold's (code, volts) pairs, with the
+    monitor's offset and zero-trim step from the lane's own draw (metra.monitor_draw)."""
+    pairs = transfer.get("pairs") if isinstance(transfer, dict) else None
+    if not pairs:
+        raise model.ModelError("the monitor threshold transfer gives no (code, volts) pairs")
+    codes, volts = (np.array(column, dtype=float) for column in zip(*pairs))
+    if not (np.all(np.isfinite(volts)) and np.all(np.diff(codes) > 0)):
+        raise model.ModelError("the monitor threshold transfer's pairs are not finite and rising in code")
+    for key in ("offset_v", "trim_step_v"):
+        if key not in drawn:
+            raise model.ModelError(f"the monitor draw gives no {key}")
+    return {"codes": codes, "volts": volts, "offset_v": drawn["offset_v"], "trim_step_v": drawn["trim_step_v"]}
+
+
 def corner_params(folder, vdd):
     """The corner's model fitted from the lane's blocks, written as a parameter file with the detector's trips."""
     lane_seed.write(folder)
@@ -198,7 +213,8 @@ def lane_main(folder, vdd, first_bit):
     # uses the same deck names.
     transfer = folder / "monitor_threshold"
     transfer.mkdir(exist_ok=True)
-    threshold = measured("monitor_threshold", "threshold_transfer", transfer, vdd, drawn["common_mode_v"])
+    measured_transfer = measured("monitor_threshold", "threshold_transfer", transfer, vdd, drawn["common_mode_v"])
+    threshold = threshold_entry(measured_transfer, drawn)
     path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn, threshold=threshold)
 
     # LOGIC ON THE CORNER'S MODEL

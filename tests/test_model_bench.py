@@ -28,3 +28,22 @@ def test_cpu_minutes_count_waited_children():
     before = model_bench.cpu_minutes()
     subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
     assert model_bench.cpu_minutes() > before
+
+
+def test_threshold_entry_takes_the_pairs_and_the_lane_draw():
+    transfer = {"pairs": [(0, -0.36), (128, 0.0), (255, 0.35)], "offset_mv": 9.0}
+    entry = model_bench.threshold_entry(transfer, {"offset_v": 0.003, "trim_step_v": 0.005})
+    assert list(entry["codes"]) == [0, 128, 255]
+    assert list(entry["volts"]) == [-0.36, 0.0, 0.35]
+    assert entry["offset_v"] == 0.003 and entry["trim_step_v"] == 0.005
+
+
+@pytest.mark.parametrize("transfer, drawn", [
+    ({}, {"offset_v": 0.0, "trim_step_v": 0.005}),
+    ({"pairs": [(128, 0.0), (0, -0.36)]}, {"offset_v": 0.0, "trim_step_v": 0.005}),
+    ({"pairs": [(0, float("nan")), (255, 0.35)]}, {"offset_v": 0.0, "trim_step_v": 0.005}),
+    ({"pairs": [(0, -0.36), (255, 0.35)]}, {"offset_v": 0.0}),
+])
+def test_threshold_entry_refuses_a_missing_or_garbled_transfer(transfer, drawn):
+    with pytest.raises(model_bench.model.ModelError):
+        model_bench.threshold_entry(transfer, drawn)
