@@ -227,7 +227,7 @@ were measured in short runs. The findings and what was done about them:
        first.
      - moderate
      - One ngspice a corner, the model's characterisation in about 3 CPU minutes.
-     - CI's wall time is given with each landing: the last fresh-clone ``.ci/run`` took 76.7 minutes on eight cores and 308 CPU minutes, with the lane at slow with doubled wire loads added and a low-priority release run beside it. A lane with its model takes about 30 to 35 CPU minutes a corner, over the plan's 10 plus 3; open (``lane-cpu-time``, ``ci-cpu-time``).
+     - ``.ci/run`` prints its own CPU and wall time: the last clean-clone run took 105.4 CPU minutes and 20.7 minutes of wall time on eight cores (finding P10). A lane with its model takes 13.8 to 14.6 CPU minutes a corner.
    * - L8
      - Every leaf was drawn as a grid of labelled devices.
      - minor
@@ -388,7 +388,16 @@ issues that build the parts; the rows below say which are closed and which are s
      - blocking
      - Breakpoint-free sources, the modulo AGC replay, one operating point seeding the others, doubled
        wire loads as the default in place of a fourth lane, 160 bits sent.
-     - COST_PLACEHOLDER
+     - Built: the lane's clocks and photocurrent, and the delay, demux, monitor, offset and overload
+       benches' stimuli, are behavioural sources on ``time`` (the lane's transient fell from 19,847 to
+       7,665 time points and from 852 to 342 CPU s at typical, ``doc/attempts/lane_sources.rst``); the
+       AGC replay is one period in the modulo form (252,296 to 98,010 points); each whole-lane operating
+       point is solved once and handed on as nodesets; the TIA's wire loads are doubled in every deck,
+       so the fourth lane and the tia and noise benches' second passes are gone; 160 bits are sent.
+       The clean-clone ``.ci/run`` at commit b05c49c printed 105.4 CPU minutes and 20.7 minutes of
+       wall time on eight cores, with two other simulations beside it for most of the run (lane 13.8
+       to 14.6 CPU minutes a corner, model 2.9). The flow and its fault are not in it yet
+       (``flow-cpu-time``).
    * - P11
      - The lane's ``op_gmin_stepping`` was set whenever the words appeared, failed or not, and another
        draw at slow needed source stepping.

@@ -366,4 +366,6 @@ seed on all-zero words, which the dead-input cases catch.
 ``metra/training.py`` runs the same bench's bring-up and eye scan on one parameter file for the
 benches that need the logic's codes: ``lane`` (trims, AGC and the eye centre, from which the data
 samplers' phase correction is read off the parameter file's delay table), ``model`` (the trims the
-error rate is read at) and ``overload`` (the AGC code at 1 mApp).
+error rate is read at) and ``overload`` (the AGC code at 1 mApp). At typical the lane bench also runs
+the ``eye_scan`` case with its points written out, and reads a few of them back on the transistor
+monitor fed with the lane's own sampler input (``metra/lane_scan.py``).

@@ -58,6 +58,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.5 mV, 150 | typical | `offset` | schematic with the logic's codes |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
 | TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
+| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off and faults (the flow not in it yet) | at most 200 CPU minutes with the flow; 150 and 40 minutes of wall time on eight cores without it | 105.4 CPU minutes, 20.7 minutes of wall time | | `.ci/run` at commit b05c49c | printed by the run |
 
 The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, and runs on the trims, AGC code and sampling phase that the logic found on the model of its corner. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
@@ -88,7 +89,7 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 | Tabulate those runs against a whole sign-off run (`doc/wire_loads.rst`) | `make wire-loads` |
 | Take the logic through the stock OpenROAD flow on asap7 and plot its layout (over an hour) | `make flow` |
 
-`.ci/run` installs what the tests need (pip packages from `requirements.txt`) and then runs `make check`. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`, `monitor`, `overload`, `offset`, `logic`, `reset`. The logic benches need Icarus Verilog (`iverilog`, `vvp`), and the tests also run Verilator's lint and Yosys.
+`.ci/run` installs what the tests need (pip packages from `requirements.txt`), runs `make check`, and at the end prints its own CPU time (user and system time of every process it waited for) and wall time, pass or fail. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`, `monitor`, `overload`, `offset`, `logic`, `reset`. The logic benches need Icarus Verilog (`iverilog`, `vvp`), and the tests also run Verilator's lint and Yosys.
 
 ## Layout of the repository
 
