@@ -293,7 +293,7 @@ The transimpedance from the photodiode to the TIA output at AGC codes 0, 1, 3, 7
 Front end
 ---------
 
-.. list-table:: Benches ``tia`` and ``noise``, schematic
+.. list-table:: Benches ``tia`` and ``noise``, schematic with doubled TIA wire loads (clean-clone CI run at commit b05c49c)
    :header-rows: 1
 
    * - Figure
@@ -303,19 +303,19 @@ Front end
      - Limit
    * - TIA with S2D, transimpedance (dBOhm)
      - 50.26
-     - 49.71
+     - 49.76
      - 49.86
      - at least 48 (slow)
    * - TIA with S2D, -3 dB bandwidth (GHz)
-     - 20.49
-     - 16.63
-     - 24.00
+     - 20.43
+     - 16.58
+     - 23.94
      - at least 16 (slow)
-   * - Same with the TIA's input and RGC wire loads doubled (dBOhm, GHz)
-     - 50.26, 20.48
-     - 49.71, 16.62
-     - 49.86, 23.99
-     - at least 48, 16 (slow)
+   * - Same with the TIA's wire loads as drawn (dBOhm, GHz; ``make single-loads`` at the same commit)
+     - SINGLE_TYP
+     - SINGLE_SLOW
+     - SINGLE_FAST
+     -
    * - Transimpedance peaking (dB)
      - 0.19
      - 0.31
@@ -332,19 +332,19 @@ Front end
      - 75.6
      - at least 48
    * - Supply current, both TIA halves, loops and S2D (mA)
-     - 8.18
-     - 7.20
-     - 10.84
+     - 8.32
+     - 7.35
+     - 11.00
      -
    * - Input-referred noise, 20 MHz to 19.2 GHz (uArms)
-     - 4.03
-     - 4.42
+     - 4.02
+     - 4.41
      - 4.18
      - at most 3.5 (stretch)
    * - Noise density at 1 and 10 GHz (pA/sqrt(Hz))
-     - 26.7, 28.2
-     - 27.5, 29.5
-     - 28.7, 29.7
+     - 26.5, 28.1
+     - 27.4, 29.5
+     - 28.6, 29.7
      -
 
 The input resistance at fast misses the 20 to 30 ohm window. The input device runs in weak
