@@ -37,8 +37,9 @@ Findings
        0, 32, 64 and 127, both edges) captured every word correctly. The eye scan compares the
        monitor with the data bit at its best offset (``eye_scan``; logic bench). The slice and the
        capture are in the lane (ports ``thr``, ``mtrim``, ``medge`` and ``m``), and the lane runs
-       error-free with them at every corner; the scan is not yet read back on them
-       (``lane-eye-scan``).
+       error-free with them at every corner. At typical the lane bench reads 12 of the scan's points
+       back on the transistor monitor slice fed with the lane's own sampler input (10 of 12 agree,
+       project row ``scan_agreement``); the capture is not in those decks.
    * - R3
      - The lane transient starts with the slow loops at the operating point of the first bit, far
        from the pattern mean.
@@ -227,7 +228,7 @@ were measured in short runs. The findings and what was done about them:
        first.
      - moderate
      - One ngspice a corner, the model's characterisation in about 3 CPU minutes.
-     - ``.ci/run`` prints its own CPU and wall time: the last clean-clone run took 105.4 CPU minutes and 20.7 minutes of wall time on eight cores (finding P10). A lane with its model takes 13.8 to 14.6 CPU minutes a corner.
+     - ``.ci/run`` prints its own CPU and wall time: the last clean-clone run took 105.4 CPU minutes and 20.7 minutes of wall time on eight cores (finding P10). A lane with its model takes 13.0 to 15.5 CPU minutes a corner in ``signoff sim`` runs at commit 7180d6c.
    * - L8
      - Every leaf was drawn as a grid of labelled devices.
      - minor
@@ -376,7 +377,7 @@ issues that build the parts; the rows below say which are closed and which are s
      - Cut each bench's cost, and give each a time-out of at least 1.5 times its CPU time on a
        loaded machine.
      - Every bench's time-out (signoff's ``minutes``) is at least 1.5 times the CPU time it took in
-       ``signoff sim`` runs with seven or eight other simulations beside it: lane 13.8 to 14.6 CPU
+       ``signoff sim`` runs with seven or eight other simulations beside it: lane 13.0 to 15.5 CPU
        minutes against 60, offset 11 against 30, overload 3.9 against 15, model 2.9 against 20, delay
        3.6 to 4.4 against 30, demux 2.5 to 3.0 against 20, monitor 1.6 to 1.8 against 15, sampler 1.1
        to 1.6 against 10 (the delay, demux, monitor and sampler figures from the runs recorded in
@@ -395,8 +396,9 @@ issues that build the parts; the rows below say which are closed and which are s
        point is solved once and handed on as nodesets; the TIA's wire loads are doubled in every deck,
        so the fourth lane and the tia and noise benches' second passes are gone; 160 bits are sent.
        The clean-clone ``.ci/run`` at commit b05c49c printed 105.4 CPU minutes and 20.7 minutes of
-       wall time on eight cores, with two other simulations beside it for most of the run (lane 13.8
-       to 14.6 CPU minutes a corner, model 2.9). The flow and its fault are not in it yet
+       wall time on eight cores, with two other simulations beside it for most of the run. In
+       ``signoff sim`` runs the lane took 13.0 to 15.5 CPU minutes a corner (commit 7180d6c, the
+       typical one with the eye scan's read-back) and the model 2.9 at typical. The flow and its fault are not in it yet
        (``flow-cpu-time``).
    * - P11
      - The lane's ``op_gmin_stepping`` was set whenever the words appeared, failed or not, and another

@@ -14,7 +14,7 @@ METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junctions and estimated wire loads, the TIA's input and RGC wire loads doubled as the stand-in for layout) or from the model fitted to it, and names its bench and the corner of its worst value. The lane rows come from `signoff sim` runs of the lane at each corner made after the last change to the design (the monitor in the lane, breakpoint-free sources, 160 bits sent); the datasheet names each run, and the others come from the runs it names. CI repeats every one of them, and the last clean-clone `.ci/run` printed its own CPU and wall time, given in the last row.
+Every figure below comes from the schematic (transistors with junctions and estimated wire loads, the TIA's input and RGC wire loads doubled as the stand-in for layout) or from the model fitted to it, and names its bench and the corner of its worst value. The lane rows come from `signoff sim` runs of the lane at each corner made after the last change to the design (the monitor in the lane, breakpoint-free sources, 160 bits sent, the eye scan's read-back); the datasheet names each run, and the others come from the runs it names. CI repeats every one of them, and the last clean-clone `.ci/run` printed its own CPU and wall time, given in the last row.
 
 | Figure | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -26,6 +26,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Sampling phase from the logic's eye scan, against the transistor eye's centre | | -0.091 UI (-0.061 typical, 0.001 slow) | fast | `lane` | schematic |
 | Lane's operating point: the method that completed for the whole lane at its codes and for its transient (0 is plain Newton) | no source stepping | 0 at each corner, and on a second draw at slow; the seed without back end by dynamic gmin stepping | typical, slow, fast | `lane` | schematic |
 | Monitor offset and zero-trim step for the model, from the lane's own draw | | 2.4 to 3.0 mV, 3.9 to 7.0 mV a code | typical, slow, fast | `lane` | schematic |
+| The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.8 % (433.4 against 425.7 mVppd), 0.055 UI, 83.3 % (10 of 12) | typical | `lane` | model and schematic |
 | Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
 | Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
 | Model error rate at 100 uApp, best phase, worst sampler at the logic's trim | at most 1e-12 | 1e-5.8 at slow, missed (1e-13.9 typical, 1e-15.0 fast) | slow | `lane` (its model part) | model, 7.24 uArms and 0.5 ps rms assumed |
