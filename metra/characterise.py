@@ -359,21 +359,27 @@ def sampler_deck(vdd, common_mode, devices, draws):
             control += [f"alter vt{k}_{bit} dc = {level}" for bit, level in enumerate(trim_levels(code, vdd))]
         control += [f"alter @vprep[pulse] = [ {preset_pulse(preset)} ]",
                     f"alter @vpren[pulse] = [ {preset_pulse(-preset)} ]"]
-        control += [f"set lo{k} = {-SEARCH_SPAN}" for k in range(SAMPLERS)]
-        control += [f"set hi{k} = {SEARCH_SPAN}" for k in range(SAMPLERS)]
-        control += [f"repeat {SEARCH_STEPS}"]
-        for k in range(SAMPLERS):
-            control += ["let middle = ($lo%d + $hi%d)/2" % (k, k), f'set mid{k} = "$&middle"',
-                        "let half = middle/2", f"alter vofsp{k} dc = $&half",
-                        "let half = -middle/2", f"alter vofsn{k} dc = $&half"]
-        control += ["tran 2p 400p uic", "let last = length(v(q0)) - 1"]
-        for k in range(SAMPLERS):
-            control += [f"if v(q{k})[$&last] > {0.5 * vdd}", f'set hi{k} = "$mid{k}"', "else",
-                        f'set lo{k} = "$mid{k}"', "end"]
-        control += ["end"]
+        control += bisection(SAMPLERS, SEARCH_SPAN, SEARCH_STEPS, vdd)
         for k in range(SAMPLERS):
             control += [f"let trip = ($lo{k} + $hi{k})/2", f'echo "trip{k}_{trip_tag(preset, code)} = $&trip"']
     return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def bisection(count, span, steps, vdd):
+    """Control lines that search count slices' trips in parallel over +-span in steps halvings, each trial a
+    preset and then the trial input; each slice's bounds are left in lo and hi."""
+    control = [f"set lo{k} = {-span}" for k in range(count)]
+    control += [f"set hi{k} = {span}" for k in range(count)]
+    control += [f"repeat {steps}"]
+    for k in range(count):
+        control += [f"let middle = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&middle"',
+                    "let half = middle/2", f"alter vofsp{k} dc = $&half",
+                    "let half = -middle/2", f"alter vofsn{k} dc = $&half"]
+    control += ["tran 2p 400p uic", "let last = length(v(q0)) - 1"]
+    for k in range(count):
+        control += [f"if v(q{k})[$&last] > {0.5 * vdd}", f'set hi{k} = "$mid{k}"', "else",
+                    f'set lo{k} = "$mid{k}"', "end"]
+    return control + ["end"]
 
 
 def trip_tag(preset, code):

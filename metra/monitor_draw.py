@@ -71,18 +71,7 @@ def trip_deck(vdd, common_mode, paths, draws, reference):
     control = [".control", f"save {' '.join(f'v(q{k})' for k in range(count))}"]
     for k in range(count):
         control += [f"alter {characterise.delvt_name(path, f'xs{k}')} = {value:.6e}" for path, value in zip(paths, draws)]
-    control += [f"set lo{k} = {-SEARCH_SPAN}" for k in range(count)]
-    control += [f"set hi{k} = {SEARCH_SPAN}" for k in range(count)]
-    control.append(f"repeat {SEARCH_STEPS}")
-    for k in range(count):
-        control += [f"let middle = ($lo{k} + $hi{k})/2", f'set mid{k} = "$&middle"',
-                    "let half = middle/2", f"alter vofsp{k} dc = $&half",
-                    "let half = -middle/2", f"alter vofsn{k} dc = $&half"]
-    control += ["tran 2p 400p uic", "let last = length(v(q0)) - 1"]
-    for k in range(count):
-        control += [f"if v(q{k})[$&last] > {0.5 * vdd}", f'set hi{k} = "$mid{k}"', "else",
-                    f'set lo{k} = "$mid{k}"', "end"]
-    control.append("end")
+    control += characterise.bisection(count, SEARCH_SPAN, SEARCH_STEPS, vdd)
     for k in range(count):
         control += [f"let trip = ($lo{k} + $hi{k})/2", f'echo "trip_{k} = $&trip"']
     return "\n".join(lines + control + [".endc", ".end", ""])
