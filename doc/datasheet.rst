@@ -349,9 +349,9 @@ Front end
      - 23.94
      - at least 16 (slow)
    * - Same with the TIA's wire loads as drawn (dBOhm, GHz; ``make single-loads`` at the same commit)
-     - SINGLE_TYP
-     - SINGLE_SLOW
-     - SINGLE_FAST
+     - 50.26, 20.45
+     - 49.76, 16.60
+     - 49.86, 23.96
      -
    * - Transimpedance peaking (dB)
      - 0.19
@@ -856,15 +856,12 @@ the doubled loads at every corner. ``make single-loads`` runs a copy of the tree
 drawn (``tia``, ``noise``, ``loops`` and ``model`` at each corner, the lane at slow), and ``make
 wire-loads`` tabulates those runs against a whole sign-off run.
 
-The table below is the last one made, before the doubled loads became the default: its drawn
-figures come from the whole sign-off run of that time and the doubled ones from the runs made with
-the factor set by hand (the lane compared 176 bits then). No figure moved by more than 0.2 %. The
-largest moves were the TIA's bandwidth (10 to 20 MHz lower at each corner), the model's sensitivity
-at slow (0.2 uApp higher) and the eye at slow (0.1 mV lower, model and transistors alike). The three
+The table below compares ``make single-loads`` at commit b05c49c with the clean-clone CI run at
+the same commit, schematic or the model fitted to it. No figure moves by more than 0.2 %. The
+largest moves are the TIA's bandwidth (10 to 20 MHz lower at each corner), the model's sensitivity at
+slow (0.2 uApp higher) and the eye at slow (0.1 mV lower, model and transistors alike). The three
 doubled nodes add about 0.5 fF to a TIA half against some 330 fF of photodiode, pad and devices on its
-input, so the margins are set by the devices and the photodiode, not by the TIA's wiring. The table
-has not been made again with the present lane, so ``make single-loads`` is listed as not run
-(``single-loads``).
+input, so the margins are set by the devices and the photodiode, not by the TIA's wiring.
 
 .. include:: wire_loads.rst
 
