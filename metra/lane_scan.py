@@ -1,7 +1,6 @@
 """The logic's eye scan on the corner's model, read back on the transistor monitor at a few scan points."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -245,19 +244,13 @@ def lane_draw(folder, paths):
 
 # DECISIONS
 
-def rising_edges(time, value, level):
-    above = value > level
-    index = np.nonzero(above[1:] & ~above[:-1])[0]
-    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-
-
 def compare(time, clock, decision, vdiff_time, vdiff, vdd, timing, trip):
     """Transistor and model decisions of one monitor chain.
 
     timing holds start, latency, first and compared (the lane's compared bits) and time_s, the scan map's
     monitor instant after its data sampler. Each transistor edge is paired with the bit whose model instant is
     nearest; q is read half a period after the edge."""
-    edges = rising_edges(time, clock, vdd / 2)
+    edges = characterise.rising_edges(time, clock, vdd / 2)
     offset = timing["start"] + UI / 2 + timing["latency"] + timing["time_s"]
     result = {"transistor": [], "model": [], "skew_s": [], "level_v": []}
     for edge in edges:
@@ -282,29 +275,9 @@ def compare(time, clock, decision, vdiff_time, vdiff, vdd, timing, trip):
 # RUN
 
 def run_decks(folder, jobs):
-    """The decks, two ngspice runs at a time; every log and data file is checked as lane.run does."""
-    pending = list(jobs)
-    while pending:
-        batch, pending = pending[:2], pending[2:]
-        started = []
-        for name, text, data in batch:
-            path = folder / f"{name}.sp"
-            path.write_text(text)
-            data.unlink(missing_ok=True)
-            started.append((name, data, subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                                         text=True)))
-        outputs = [(name, data, process, process.communicate()[0]) for name, data, process in started]
-        for name, data, process, output in outputs:
-            log = folder / f"{name}.log"
-            log.write_text(output)
-            bad = [line for line in output.split("\n")
-                   if re.search(r"^\s*(Error|ERROR|Fatal)|[Aa]borted|Timestep too small|[Nn]o convergence", line)]
-            if process.returncode or bad:
-                raise ScanError(f"ngspice failed on {name}.sp: {(bad or [f'exit {process.returncode}'])[0].strip()}; "
-                                f"see {log}")
-            if not data.is_file():
-                raise ScanError(f"ngspice wrote no {data.name}; see {log}")
+    """The decks one after another, each log and data file checked by lane.run."""
+    for name, text, data in jobs:
+        lane.run(folder, name, text, [data])
 
 
 def check(folder, vdd, params_path, points_path, timing, transistor):
