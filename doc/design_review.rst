@@ -228,7 +228,7 @@ were measured in short runs. The findings and what was done about them:
        first.
      - moderate
      - One ngspice a corner, the model's characterisation in about 3 CPU minutes.
-     - ``.ci/run`` prints its own CPU and wall time: the last clean-clone run took 90.5 CPU minutes and 18.0 minutes of wall time on eight cores (finding P10). A lane with its model takes 13.0 to 15.5 CPU minutes a corner in ``signoff sim`` runs at commit 7180d6c.
+     - ``.ci/run`` prints its own CPU and wall time: the last clean-clone run took 72.8 CPU minutes and 14.6 minutes of wall time on eight cores (finding P10). A lane with its model takes 13.0 to 15.5 CPU minutes a corner in ``signoff sim`` runs at commit 7180d6c.
    * - L8
      - Every leaf was drawn as a grid of labelled devices.
      - minor
@@ -395,9 +395,9 @@ issues that build the parts; the rows below say which are closed and which are s
        AGC replay is one period in the modulo form (252,296 to 98,010 points); each whole-lane operating
        point is solved once and handed on as nodesets; the TIA's wire loads are doubled in every deck,
        so the fourth lane and the tia and noise benches' second passes are gone; 160 bits are sent.
-       The clean-clone ``.ci/run`` at commit 0d6a505 printed 90.5 CPU minutes and 18.0 minutes of
-       wall time on eight cores (105.4 and 20.7 at b05c49c, with two to five other simulations beside
-       it). In
+       The clean-clone ``.ci/run`` at commit 82052fd printed 72.8 CPU minutes and 14.6 minutes of
+       wall time on eight cores with one lane run beside it (90.5 and 18.0 at 0d6a505, 105.4 and 20.7
+       at b05c49c, with more simulations beside them, which raise the CPU time each process takes). In
        ``signoff sim`` runs the lane took 13.0 to 15.5 CPU minutes a corner (commit 7180d6c, the
        typical one with the eye scan's read-back) and the model 2.9 at typical. The flow and its fault are not in it yet
        (``flow-cpu-time``).

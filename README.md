@@ -59,7 +59,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.5 mV, 150 | typical | `offset` | schematic with the logic's codes |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
 | TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
-| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off and faults (the flow not in it yet) | at most 200 CPU minutes with the flow; 150 and 40 minutes of wall time on eight cores without it | 90.5 CPU minutes, 18.0 minutes of wall time (105.4 and 20.7 at b05c49c, with more runs beside it) | | `.ci/run` at commit 0d6a505 | printed by the run |
+| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off and faults (the flow not in it yet) | at most 200 CPU minutes with the flow; 150 and 40 minutes of wall time on eight cores without it | 72.8 CPU minutes, 14.6 minutes of wall time (90.5 and 18.0 at 0d6a505, 105.4 and 20.7 at b05c49c, each with other runs beside it) | | `.ci/run` at commit 82052fd | printed by the run |
 
 The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, and runs on the trims, AGC code and sampling phase that the logic found on the model of its corner. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
