@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, delay_bench, lane, lane_scan, lane_seed, measure, model, monitor_draw, params, training
+from . import (characterise, delay_bench, lane, lane_scan, lane_seed, measure, model, monitor_capture, monitor_draw,
+               params, training)
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -117,10 +118,10 @@ def measured(module, function, folder, vdd, *more):
 
 
 def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, agc_sense=True, drawn=None,
-                 threshold=None):
+                 threshold=None, capture=None):
     """The corner's parameter file for the real-number models. delay_table is None (the design table, marked
     as such), "full" or "coarse" (LANE_FINE_CODES of each segment measured, the rest interpolated). A threshold
-    transfer measured beforehand is taken as given; with monitor, it is measured here."""
+    transfer or capture timing measured beforehand is taken as given; with monitor, each is measured here."""
     corner = lane.setting("SIGNOFF_CORNER")
     fine = {"full": tuple(range(delay_bench.FINE_CODES)), "coarse": LANE_FINE_CODES}.get(delay_table)
     if delay_table is not None and fine is None:
@@ -131,7 +132,9 @@ def write_params(folder, vdd, blocks, fitted, delay_table=None, monitor=False, a
         design_delay=fine is None,
         threshold=threshold if threshold is not None else (
             measured("monitor_threshold", "threshold_transfer", folder, vdd) if monitor else None),
-        capture=measured("monitor_capture", "capture_figures", folder, vdd) if monitor else None,
+        capture=capture if capture is not None else (
+            monitor_capture.capture_parameters(measured("monitor_capture", "capture_figures", folder, vdd))
+            if monitor else None),
         trips=measured("agc_sense", "trip_levels", folder, vdd) if agc_sense else None,
         monitor_draw=drawn)
     path = folder / "params.txt"
@@ -215,7 +218,9 @@ def lane_main(folder, vdd, first_bit):
     transfer.mkdir(exist_ok=True)
     measured_transfer = measured("monitor_threshold", "threshold_transfer", transfer, vdd, drawn["common_mode_v"])
     threshold = threshold_entry(measured_transfer, drawn)
-    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn, threshold=threshold)
+    capture, capture_figures = monitor_capture.drawn_chain(folder, vdd, drawn["chain_draws"])
+    path = write_params(folder, vdd, blocks, fitted, delay_table="coarse", drawn=drawn, threshold=threshold,
+                        capture=capture)
 
     # LOGIC ON THE CORNER'S MODEL
     # Bring-up and eye scan find the trims, the AGC code and the eye's centre. The data samplers start at the
@@ -248,6 +253,7 @@ def lane_main(folder, vdd, first_bit):
     show({"model_" + name: value for name, value in figures.items()})
     print(f"model_monitor_offset_mv = {drawn['offset_v'] * 1e3:.3f}")
     print(f"model_monitor_trim_step_mv = {drawn['trim_step_v'] * 1e3:.3f}")
+    show({"model_" + name: value for name, value in capture_figures.items()})
     show_codes(codes)
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")

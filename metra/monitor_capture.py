@@ -262,9 +262,12 @@ def clocks(delays):
     return lines + [""]
 
 
-def control(vectors, stop, data_file):
+def control(vectors, stop, data_file, draws=None):
+    """Control lines; draws maps a device's delvtrand (@n.xcap.xretime.n1[delvtrand]) to the value set on it
+    before the run."""
+    alters = [f"alter {name} = {value:.6e}" for name, value in (draws or {}).items()]
     # The delay bench's integration and step ceiling
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+    return [".control", *alters, "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
             "option method=trap reltol=2e-3 klu", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
             f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end", ""]
 
@@ -371,8 +374,9 @@ CHAIN_VECTORS = sorted({"v(ckm)", "v(qm)", "v(ck1g6)", "v(xcap.ckc)", *[f"v(xcap
                         *[f"v({net})" for data, clock, _ in FLOPS.values() for net in (data, clock)]})
 
 
-def chain_deck(vdd, data_file):
-    """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high."""
+def chain_deck(vdd, data_file, draws=None):
+    """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high, with the
+    deck's own mismatch draw or, for the devices in draws, the values given there."""
     stop = CHAIN_PERIODS * PERIOD
     switch = EDGE_SWITCH_PERIODS * PERIOD
     lines = ["METRA monitor 1:4 and capture on clean clocks", f".option seed={lane.LANE_MISMATCH_SEED}",
@@ -392,7 +396,7 @@ def chain_deck(vdd, data_file):
              f"Rmedge medges medge {CODE_SOURCE_OHMS}",
              "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
              *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",
-             *control(CHAIN_VECTORS, stop, data_file)]
+             *control(CHAIN_VECTORS, stop, data_file, draws)]
     return "\n".join(lines), switch, stop
 
 
@@ -682,6 +686,50 @@ def capture_parameters(figures):
                 "capture_s": [figures["capture_rise_ps"] * 1e-12, figures["capture_fall_ps"] * 1e-12]}
     except KeyError as error:
         raise CaptureError(f"the capture figures lack {error}") from None
+
+
+# THE LANE'S OWN DRAW
+# The chain deck alone, with the lane's drawn values on the capture and on the monitor clock's output
+# buffer, gives the parameter file's latency and capture instants. The ckm high time of the chain deck
+# stands for every setting's, which the monitor bench finds within 0.6 ps of it.
+
+# Lane instance, its cell, and the chain deck's instance that stands for it
+CHAIN_PARTS = [("xlane.xmcap", "monitor_capture", "xcap"), ("xlane.xmck.xbuf", "clk_buf", "xckm")]
+
+
+def chain_parameters(chain):
+    """The parameter file's monitor_latency_s and capture_s from a chain run, with its figures for the log."""
+    values = [chain.latency, chain.rise, chain.fall, chain.high]
+    if not np.all(np.isfinite(values)):
+        raise CaptureError("the chain run gives a time that is not finite")
+    if not 0 < chain.latency < 2 * WORD_PERIOD:
+        raise CaptureError(f"a monitor latency of {chain.latency * 1e12:.1f} ps is outside 0 to two word periods")
+    if not 0 <= chain.rise < chain.fall < WORD_PERIOD:
+        raise CaptureError(f"the capture edges at {chain.rise * 1e12:.1f} and {chain.fall * 1e12:.1f} ps are not "
+                           "in order within a word period")
+    if not PERIOD < chain.fall - chain.rise < 3 * PERIOD:
+        raise CaptureError(f"the capture edges are {(chain.fall - chain.rise) * 1e12:.1f} ps apart, not about "
+                           "half a word period")
+    parameters = {"monitor_latency_s": chain.latency, "capture_s": [chain.rise, chain.fall]}
+    figures = {"monitor_latency_ps": chain.latency * 1e12, "capture_rise_ps": chain.rise * 1e12,
+               "capture_fall_ps": chain.fall * 1e12, "monitor_word_skew_ps": chain.skew * 1e12,
+               "capture_sync_lag_ps": chain.lag * 1e12, "capture_setup_slack_ps": chain.setup_slack * 1e12,
+               "capture_hold_slack_ps": chain.hold_slack * 1e12, "capture_words_checked": chain.words}
+    return parameters, figures
+
+
+def drawn_chain(folder, vdd, draws):
+    """Latency and capture instants of the 1:4 and capture with the lane's drawn values, as chain_parameters
+    gives them. draws maps each chain deck device's delvtrand to the lane's value."""
+    check_cells()
+    if not draws:
+        raise CaptureError("no drawn values for the chain deck")
+    bad = [name for name, value in draws.items() if not np.isfinite(value)]
+    if bad:
+        raise CaptureError(f"the drawn value of {bad[0]} is not finite")
+    text, switch, stop = chain_deck(vdd, "DATA_FILE", draws)
+    wave = simulate(Path(folder), "capture_chain_drawn", text, CHAIN_VECTORS, stop)
+    return chain_parameters(chain_points(wave, switch, vdd))
 
 
 # FULL SWEEP

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lane, monitor_nodes
+from . import characterise, lane, monitor_capture, monitor_nodes
 from .characterise import PRESET, TRIM_CODES, searches
 from .lane import PRBS7_MEAN, ROOT
 
 LEVEL = ROOT / "spice/monitor_slice.sp"
 INSTANCE = "xlane.xmsa"
+LANE_LEVELS = ["spice/monitor_clock.sp", "spice/monitor_capture.sp", "spice/metra_lane.sp"]
 ZERO_CODE = monitor_nodes.LEVEL_THRESHOLD
 # The zero trim is about 7 mV a code at fast, so trim 8 moves the trip some 60 mV.
 SEARCH_SPAN = 0.128
@@ -26,6 +27,33 @@ def slice_devices(netlist_text, level_text):
     if not paths or not any(path.startswith("xthr.") for path in paths):
         raise DrawError("the monitor slice holds no transistor of its threshold DAC")
     return paths
+
+
+def cell_at(cells, top, path):
+    """The cell of the instance at path (xmck.xbuf) below top, or None."""
+    cell = top
+    for instance in path.split("."):
+        cell = dict(cells.get(cell, {}).get("instances", [])).get(instance)
+        if cell is None:
+            return None
+    return cell
+
+
+def chain_devices(netlist_text, levels_text):
+    """{lane name: chain deck name} of the delvtrand of every transistor in the monitor's capture and its
+    clock's output buffer, the instances the chain deck stands in for."""
+    cells = characterise.subcircuits(netlist_text + levels_text)
+    names = {}
+    for lane_instance, cell, deck_instance in monitor_capture.CHAIN_PARTS:
+        path = lane_instance.split(".", 1)[1]
+        if cell_at(cells, "metra_lane", path) != cell:
+            raise DrawError(f"{lane_instance} is not a {cell} in the lane's levels")
+        paths = characterise.device_paths(cells, cell)
+        if not paths:
+            raise DrawError(f"{cell} holds no transistor")
+        names.update({characterise.delvt_name(device, lane_instance): characterise.delvt_name(device, deck_instance)
+                      for device in paths})
+    return names
 
 
 # LANE DRAW
@@ -113,14 +141,17 @@ def offset_and_step(trips):
 
 def monitor_offset(folder, vdd):
     """The lane's monitor slice at its zero threshold code: offset and zero-trim step (V), the common mode
-    it was searched at, and how the lane's operating point was reached."""
+    it was searched at, the count of its drawn devices, and the drawn values of the capture and its clock
+    buffer keyed by their names in the chain deck."""
     folder = Path(folder)
     netlist = Path(lane.setting("SIGNOFF_NETLIST")).read_text()
     paths = slice_devices(netlist, LEVEL.read_text())
     names = [characterise.delvt_name(path, INSTANCE) for path in paths]
+    chain = chain_devices(netlist, "".join((ROOT / level).read_text() for level in LANE_LEVELS))
 
-    log = lane.run(folder, "monitor_draw", draw_deck(names), [])
-    found = characterise.figures(log, ["common_mode_v", *names])
+    # The capture's draw is read from the same operating point, for the latency and capture instants.
+    log = lane.run(folder, "monitor_draw", draw_deck([*names, *chain]), [])
+    found = characterise.figures(log, ["common_mode_v", *names, *chain])
     draws = [found[name] for name in names]
 
     log = lane.run(folder, "monitor_dac", dac_deck(paths, draws), [])
@@ -131,4 +162,4 @@ def monitor_offset(folder, vdd):
     trips = characterise.figures(log, [f"trip_{k}" for k in range(len(searches()))])
     offset, step = offset_and_step([trips[f"trip_{k}"] for k in range(len(searches()))])
     return {"offset_v": offset, "trim_step_v": step, "common_mode_v": found["common_mode_v"],
-            "draws": len(draws)}
+            "draws": len(draws), "chain_draws": {deck: found[name] for name, deck in chain.items()}}
