@@ -47,3 +47,42 @@ def test_threshold_entry_takes_the_pairs_and_the_lane_draw():
 def test_threshold_entry_refuses_a_missing_or_garbled_transfer(transfer, drawn):
     with pytest.raises(model_bench.model.ModelError):
         model_bench.threshold_entry(transfer, drawn)
+
+
+class Taken(Exception):
+    pass
+
+
+def entries_taken(monkeypatch):
+    """params.entries replaced by one that keeps its capture argument and stops."""
+    kept = {}
+
+    def entries(*arguments, capture=None, **options):
+        kept["capture"] = capture
+        raise Taken
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setattr(model_bench.params, "entries", entries)
+    return kept
+
+
+def test_write_params_passes_the_lane_capture_through(monkeypatch, tmp_path):
+    kept = entries_taken(monkeypatch)
+    capture = {"monitor_latency_s": 356e-12, "capture_s": [59e-12, 384e-12]}
+    with pytest.raises(Taken):
+        model_bench.write_params(tmp_path, 0.7, None, None, agc_sense=False, capture=capture)
+    assert kept["capture"] is capture
+
+
+def test_write_params_with_monitor_converts_the_capture_figures(monkeypatch, tmp_path):
+    kept = entries_taken(monkeypatch)
+    figures = {"monitor_latency_ps": 356.0, "capture_rise_ps": 59.0, "capture_fall_ps": 384.0}
+    monkeypatch.setattr(model_bench, "measured", lambda module, function, *rest: dict(figures)
+                        if function == "capture_figures" else None)
+    with pytest.raises(Taken):
+        model_bench.write_params(tmp_path, 0.7, None, None, monitor=True, agc_sense=False)
+    assert kept["capture"]["monitor_latency_s"] == pytest.approx(356e-12)
+    assert kept["capture"]["capture_s"] == pytest.approx([59e-12, 384e-12])
+    del figures["capture_fall_ps"]
+    with pytest.raises(model_bench.monitor_capture.CaptureError):
+        model_bench.write_params(tmp_path, 0.7, None, None, monitor=True, agc_sense=False)

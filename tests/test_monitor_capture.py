@@ -289,3 +289,51 @@ def test_square_cycle_is_one_closed_cycle_of_the_square_wave():
     assert np.interp(times, *zip(*wave)) == pytest.approx(np.interp(times - times[0], *zip(*cycle)), abs=1e-12)
     with pytest.raises(CaptureError, match="after the deck's stop"):
         capture.monitor_input(2e-9, 1e-9)
+
+
+# THE LANE'S OWN DRAW
+
+def chain(**changes):
+    values = {"latency": 356 * PS, "sync_latency": 155 * PS, "lag": 46 * PS, "skew": 4 * PS, "high": 80 * PS,
+              "rise": 59 * PS, "fall": 384 * PS, "words": 2, "setup_slack": 40 * PS, "hold_slack": 42 * PS}
+    return capture.Chain(**{**values, **changes})
+
+
+def test_chain_parameters_in_seconds_and_figures_in_ps():
+    parameters, figures = capture.chain_parameters(chain())
+    assert parameters["monitor_latency_s"] == pytest.approx(356 * PS)
+    assert parameters["capture_s"] == pytest.approx([59 * PS, 384 * PS])
+    assert figures["monitor_latency_ps"] == pytest.approx(356)
+    assert figures["capture_rise_ps"] == pytest.approx(59) and figures["capture_fall_ps"] == pytest.approx(384)
+    assert figures["capture_setup_slack_ps"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("changes", [
+    {"latency": float("nan")}, {"latency": -10 * PS}, {"latency": 3 * WORD_PERIOD},
+    {"rise": 384 * PS, "fall": 59 * PS}, {"rise": 59 * PS, "fall": 100 * PS}, {"fall": WORD_PERIOD + 10 * PS},
+    {"rise": -5 * PS}, {"high": float("inf")},
+])
+def test_garbled_chain_timing_fails(changes):
+    with pytest.raises(CaptureError):
+        capture.chain_parameters(chain(**changes))
+
+
+def test_chain_deck_sets_the_drawn_values_before_its_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    draws = {"@n.xcap.xretime.n1[delvtrand]": 1e-3, "@n.xckm.n1p[delvtrand]": -2.5e-3}
+    lines = capture.chain_deck(0.7, "c.data", draws)[0].split("\n")
+    alters = [index for index, line in enumerate(lines) if line.startswith("alter ")]
+    assert [lines[index] for index in alters] == ["alter @n.xcap.xretime.n1[delvtrand] = 1.000000e-03",
+                                                  "alter @n.xckm.n1p[delvtrand] = -2.500000e-03"]
+    assert lines.index(".control") < alters[0] and alters[-1] < next(
+        index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert not any(line.startswith("alter") for line in capture.chain_deck(0.7, "c.data")[0].split("\n"))
+
+
+@pytest.mark.parametrize("draws", [{}, None, {"@n.xcap.xretime.n1[delvtrand]": float("nan")}])
+def test_drawn_chain_refuses_missing_or_garbled_draws(monkeypatch, tmp_path, draws):
+    monkeypatch.setattr(capture, "check_cells", lambda: None)
+    monkeypatch.setattr(capture, "simulate", lambda *arguments: pytest.fail("the deck must not run"))
+    with pytest.raises(CaptureError):
+        capture.drawn_chain(tmp_path, 0.7, draws)

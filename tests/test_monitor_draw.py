@@ -47,3 +47,34 @@ def test_trip_deck_gives_each_search_its_preset_trim_and_the_lanes_draw(monkeypa
 def test_slice_without_its_dac_fails():
     with pytest.raises(monitor_draw.DrawError):
         monitor_draw.slice_devices(".subckt monitor_slice a b\nN1 a b vss vss nmos_lvt\n.ends\n", "")
+
+
+# CHAIN DRAW
+CELLS = "".join(f".subckt {cell} a y vdd vss\nN1 y a vss vss nmos_lvt\nN2 y a vdd vdd pmos_lvt\n.ends\n"
+                for cell in ("clk_buf", "clk_sel", "dff"))
+
+
+def levels():
+    return "".join((monitor_draw.ROOT / level).read_text() for level in monitor_draw.LANE_LEVELS)
+
+
+def test_chain_devices_name_each_lane_device_in_the_chain_deck():
+    names = monitor_draw.chain_devices(CELLS, levels())
+    assert names["@n.xlane.xmcap.xretime.n1[delvtrand]"] == "@n.xcap.xretime.n1[delvtrand]"
+    assert names["@n.xlane.xmcap.xcapture3.n2[delvtrand]"] == "@n.xcap.xcapture3.n2[delvtrand]"
+    assert names["@n.xlane.xmck.xbuf.n2[delvtrand]"] == "@n.xckm.n2[delvtrand]"
+    # 27 cells in the capture and one output buffer, two devices each
+    assert len(names) == 56
+    assert not any(".xmsa." in name or ".xdmx." in name for name in names)
+
+
+def test_chain_devices_fail_on_a_changed_lane_or_an_empty_cell():
+    renamed = levels().replace("xmcap qm ckm ck1g6", "xcapture qm ckm ck1g6")
+    with pytest.raises(monitor_draw.DrawError, match="xlane.xmcap"):
+        monitor_draw.chain_devices(CELLS, renamed)
+    empty = CELLS.replace("N1 y a vss vss nmos_lvt\nN2 y a vdd vdd pmos_lvt\n.ends\n.subckt clk_sel",
+                          ".ends\n.subckt clk_sel")
+    with pytest.raises(monitor_draw.DrawError, match="clk_buf"):
+        monitor_draw.chain_devices(empty, levels())
+    with pytest.raises(monitor_draw.DrawError):
+        monitor_draw.chain_devices("", "")
