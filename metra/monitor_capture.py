@@ -1,15 +1,16 @@
 """Monitor 1:4 and capture: delay table, latency and capture instants on transistors, capture margin by arithmetic."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench_sources, delay_bench, demux_bench, lane, measure
+from . import bench_sources, delay_bench, demux_bench, lane, measure, monitor_nodes
 from .characterise import DELAY_CODES, rising_edges
-from .lane import EDGE, PERIOD, ROOT, UI, LaneError
+from .lane import EDGE, NUMBER, PERIOD, ROOT, UI, LaneError
 
 WORD_PERIOD = 4 * PERIOD
 PHASES = 4
@@ -374,6 +375,18 @@ CHAIN_VECTORS = sorted({"v(ckm)", "v(qm)", "v(ck1g6)", "v(xcap.ckc)", *[f"v(xcap
                         *[f"v({net})" for data, clock, _ in FLOPS.values() for net in (data, clock)]})
 
 
+def capture_start(vdd, instance="xcap"):
+    """.ic lines that hold every node the capture's level starts by nodeset at that level, scaled to vdd."""
+    lines = []
+    for line in (ROOT / "spice/monitor_capture.sp").read_text().splitlines():
+        if line.startswith(".nodeset"):
+            for node, value in re.findall(rf"v\(([\w.#]+)\)=({NUMBER})", line):
+                lines.append(f".ic v({instance}.{node})={float(value) * vdd / monitor_nodes.LEVEL_VDD:.4f}")
+    if not lines:
+        raise CaptureError("the capture's level starts no node")
+    return lines
+
+
 def chain_deck(vdd, data_file, draws=None):
     """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high, with the
     deck's own mismatch draw or, for the devices in draws, the values given there."""
@@ -396,6 +409,10 @@ def chain_deck(vdd, data_file, draws=None):
              f"Rmedge medges medge {CODE_SOURCE_OHMS}",
              "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
              *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",
+             "* OPERATING POINT",
+             "* The level's nodesets are lost once the operating point falls back to source stepping, and a drawn",
+             "* latch can then settle to a one or in between, so the start state is held during the operating point.",
+             *capture_start(vdd), "",
              *control(CHAIN_VECTORS, stop, data_file, draws)]
     return "\n".join(lines), switch, stop
 
@@ -511,10 +528,14 @@ def delay_points(wave, settings, starts, vdd):
     return points, own
 
 
-def chain_points(wave, switch, vdd):
+def chain_points(wave, switch, vdd, steady_sync=True):
     """Latency from the newest decision's ckm edge to the word change, from the sync flop's lck edge to the
     word change, lck after ckm, ckm's high time, the capture edges after the rising edge of ck1g6 with
-    medge 0 and 1, the words checked and the 1:4's flop slacks."""
+    medge 0 and 1, the words checked and the 1:4's flop slacks.
+
+    steady_sync False drops the check that every word changes the same time after its sync edge, for a
+    caller that does not use that latency. The word's midpoint moves with the lines that change and their
+    direction, and on the lane's draw the load flops' rising and falling outputs differ by 2 to 4 ps."""
     time, level = wave["time"], vdd / 2
     clock = rising_edges(time, wave["v(ckm)"], level)
     high = falling_edges(time, wave["v(ckm)"], level)
@@ -565,7 +586,7 @@ def chain_points(wave, switch, vdd):
         if after.size == 0 or changes[after[0]] - taken > 2 * PERIOD:
             raise CaptureError(f"no word change within two periods of the sync edge at {taken * 1e12:.1f} ps")
         syncs.append((changes[after[0]] + settled[after[0]]) / 2 - taken)
-    if not syncs or np.ptp(syncs) > STEADY:
+    if not syncs or (steady_sync and np.ptp(syncs) > STEADY):
         raise CaptureError(f"the word changes {syncs} s after the sync edge, not a steady time")
     local = local[local > clock[0]]
     lags = local - clock[last_before(clock, local, PERIOD / 2, "monitor clock edge")]
@@ -729,7 +750,7 @@ def drawn_chain(folder, vdd, draws):
         raise CaptureError(f"the drawn value of {bad[0]} is not finite")
     text, switch, stop = chain_deck(vdd, "DATA_FILE", draws)
     wave = simulate(Path(folder), "capture_chain_drawn", text, CHAIN_VECTORS, stop)
-    return chain_parameters(chain_points(wave, switch, vdd))
+    return chain_parameters(chain_points(wave, switch, vdd, steady_sync=False))
 
 
 # FULL SWEEP
