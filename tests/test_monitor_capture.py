@@ -337,3 +337,23 @@ def test_drawn_chain_refuses_missing_or_garbled_draws(monkeypatch, tmp_path, dra
     monkeypatch.setattr(capture, "simulate", lambda *arguments: pytest.fail("the deck must not run"))
     with pytest.raises(CaptureError):
         capture.drawn_chain(tmp_path, 0.7, draws)
+
+
+def test_capture_start_holds_the_levels_nodesets_at_the_supply(monkeypatch):
+    lines = capture.capture_start(0.665)
+    assert ".ic v(xcap.lckb)=0.6650" in lines and ".ic v(xcap.lcki)=0.0000" in lines
+    assert ".ic v(xcap.xcapture3.m)=0.0000" in lines and ".ic v(xcap.xsync.mb)=0.6650" in lines
+    # the 18 flops of the 1:4, its word clock and the capture
+    assert sum(line.endswith(".sf)=0.6650") for line in lines) == 18
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = capture.chain_deck(0.7, "c.data")[0]
+    assert ".ic v(xcap.ckw)=0.0000" in text and ".ic v(xcap.lcks)=0.7000" in text
+
+
+def test_capture_start_without_nodesets_fails(monkeypatch, tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/monitor_capture.sp").write_text(".subckt monitor_capture a b\n.ends\n")
+    monkeypatch.setattr(capture, "ROOT", tmp_path)
+    with pytest.raises(CaptureError):
+        capture.capture_start(0.7)
