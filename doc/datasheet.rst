@@ -81,7 +81,8 @@ The lane holds the monitor slice (threshold DAC, StrongARM with its zero trim) a
 1:4 and capture beside the four data slices. The lane bench first characterises the blocks at its
 corner, with the lane's own mismatch draw, fits the model and writes its parameter file, with the
 detector's trips, the monitor delay (four fine codes of each segment, the rest interpolated) and the
-monitor's offset and zero-trim step measured on transistors with the lane's draw. The logic then brings the lane
+monitor's offset, zero-trim step, latency and capture instants measured on transistors with the lane's
+draw. The logic then brings the lane
 up on that model (offset calibration, wait for light, AGC, PRBS lock) and scans its eye with the
 monitor. The data samplers start at the pulse's peak, and the bench, in place of the clock path's
 phase interpolator, moves them to the scan's eye centre. It sends 160 bits of PRBS7 at 100 uApp (zeros at 0 uA,
@@ -102,7 +103,19 @@ whole lane converges by plain Newton; the clock deck and the lane's transient th
 solution. The bench prints the method that completed for each (0 plain Newton, 1 dynamic gmin
 stepping, 2 true gmin stepping, 3 source stepping, 4 transient operating point).
 
-.. list-table:: Bench ``lane``, schematic with the logic's codes and doubled TIA wire loads, and the model's figures from the same run (``signoff sim`` runs at each corner at commit 7180d6c; the runs at f4c2764, before the scan's read-back, gave the same figures)
+The monitor's latency and capture instants come from the monitor's 1:4 and capture run alone on
+clean clocks (the monitor bench's chain deck) with the drawn values of the capture and of the
+monitor clock's output buffer read from the lane's operating point. That deck drives ``ck1g6`` from
+an ideal source, and the sampler that feeds it keeps the deck's own draw. The model's sync lag
+(``SYNC_PS`` in the real-number monitor, -38 ps) is still the monitor bench's figure on its own
+draw, where the lane's draw gives 46.3, 62.6 and 36.7 ps at typical, slow and fast. The drawn run
+leaves out the monitor bench's check that every word changes within 1 ps of the same instant after
+its sync edge, because the lane's draw puts 2 to 4 ps between the load flops' rising and falling
+outputs, and the parameter file does not use that instant. With the
+measured latency and capture instants in place of the design values, the lane's runs at every corner
+(commit efa339c) gave the same codes and the same figures as the table below.
+
+.. list-table:: Bench ``lane``, schematic with the logic's codes and doubled TIA wire loads, and the model's figures from the same run (``signoff sim`` runs at each corner at commit 7180d6c; the runs at f4c2764, before the scan's read-back, and at efa339c, with the monitor's latency and capture instants from the lane's draw, gave the same figures)
    :header-rows: 1
 
    * - Figure
@@ -175,6 +188,16 @@ stepping, 2 true gmin stepping, 3 source stepping, 4 transient operating point).
      - 2.38; 3.88
      - 2.38; 6.95
      -
+   * - Monitor latency, sampling clock to the word at the capture flop, lane's draw (ps)
+     - 354.7
+     - 406.1
+     - 324.8
+     - 249.4 before (design value, 6 UI and 15 ps)
+   * - Monitor capture edges after the rising edge of ``ck1g6``, ``medge`` 0 and 1, lane's draw (ps)
+     - 58.5; 384.3
+     - 82.5; 414.1
+     - 44.4; 366.8
+     - 0 and 312.5 before (design values)
    * - Operating point: seed; whole lane at its codes; transient (method)
      - 1; 0; 0
      - 1; 0; 0

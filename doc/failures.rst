@@ -249,6 +249,12 @@ Monitor
   setting, with at least 56.0 ps to either edge (slow, bench ``monitor``), and the eye scan's first
   pass takes the one-decision framing step where the sync flop's edge passes ``ck1g6``
   (``doc/attempts/capture_margin_4.rst``).
+- **The monitor's chain deck lost its start state with the lane's draw.** Its operating point fell
+  back to source stepping, which drops the level's nodesets, so drawn latches settled to a one or
+  in between (word line ``w2`` at 0.34 V at typical, resolved only at 81.9 ps), and at slow the
+  first measured word changed on three lines only. Fixed by holding the capture's start state with
+  ``.ic`` during the operating point; on the deck's own draw every figure is unchanged (latency
+  356.46, 408.60 and 326.00 ps, as in the last CI monitor run).
 - **The characterisation's monitor delay table was wrong.** It read each delay modulo one clock
   period, while the real delay is 1.3 to 2.6 periods, and it caught code changes in flight: 10
   reversals and 14 ps steps at typical, where the delay bench shows none. The parameter files now

@@ -25,7 +25,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Model against transistor eye height, same bits and phase | at most 20 % | 15.9 % (3.4 at slow, 13.5 at fast) | typical | `lane` | model and schematic |
 | Sampling phase from the logic's eye scan, against the transistor eye's centre | | -0.091 UI (-0.061 typical, 0.001 slow) | fast | `lane` | schematic |
 | Lane's operating point: the method that completed for the whole lane at its codes and for its transient (0 is plain Newton) | no source stepping | 0 at each corner, and on a second draw at slow; the seed without back end by dynamic gmin stepping | typical, slow, fast | `lane` | schematic |
-| Monitor offset and zero-trim step for the model, from the lane's own draw | | 2.4 to 3.0 mV, 3.9 to 7.0 mV a code | typical, slow, fast | `lane` | schematic |
+| Monitor offset, zero-trim step, latency and capture edges for the model, from the lane's own draw | | 2.4 to 3.0 mV, 3.9 to 7.0 mV a code; 324.8 to 406.1 ps; edges 44.4 to 82.5 ps and 366.8 to 414.1 ps after `ck1g6` | typical, slow, fast | `lane` | schematic |
 | The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.8 % (433.4 against 425.7 mVppd), 0.055 UI, 83.3 % (10 of 12) | typical | `lane` | model and schematic |
 | Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
 | Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
