@@ -9,6 +9,9 @@ module agc_loop #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  /* verilator lint_off SYMRSVDWORD */
+  input  logic        abort,          // synchronous, back to idle at agc 0000
+  /* verilator lint_on SYMRSVDWORD */
   input  logic        det_sync,
   input  logic [15:0] wait_cycles,
   output logic [3:0]  agc,
@@ -32,77 +35,58 @@ module agc_loop #(
 
   assign det_high = highs > SAMPLE_BITS'(SAMPLES / 2);
 
+  // STEPS
+  // Only the state and the codes sent to the lane are reset. The waits and the sample tallies
+  // are loaded before they are read.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state      <= IDLE;
-      wait_count <= '0;
-      count      <= '0;
-      samples    <= '0;
-      highs      <= '0;
-      at_upper   <= 1'b0;
-      agc        <= 4'b0000;
-      dsel       <= LOWER_DSEL;
-      busy       <= 1'b0;
-      done       <= 1'b0;
+      state <= IDLE;
+      agc   <= 4'b0000;
+      dsel  <= LOWER_DSEL;
+      busy  <= 1'b0;
+      done  <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
+      agc   <= 4'b0000;
+      dsel  <= LOWER_DSEL;
+      busy  <= 1'b0;
+      done  <= 1'b0;
     end else begin
       case (state)
         IDLE:
           if (start) begin
-            agc        <= 4'b0000;
-            dsel       <= UPPER_DSEL;
-            at_upper   <= 1'b1;
-            busy       <= 1'b1;
-            done       <= 1'b0;
-            wait_count <= wait_cycles;
-            state      <= WAIT;
+            agc   <= 4'b0000;
+            dsel  <= UPPER_DSEL;
+            busy  <= 1'b1;
+            done  <= 1'b0;
+            state <= WAIT;
           end
 
         // Loops settling after a gain change
         WAIT:
-          if (wait_count == 0) begin
-            count <= COUNT_BITS'(DSEL_SETTLE);
+          if (wait_count == 0)
             state <= SETTLE;
-          end else begin
-            wait_count <= wait_count - 1'b1;
-          end
 
         SETTLE:
-          if (count == 0) begin
-            samples <= '0;
-            highs   <= '0;
-            state   <= SAMPLE;
-          end else begin
-            count <= count - 1'b1;
-          end
+          if (count == 0)
+            state <= SAMPLE;
 
         // Majority of spaced samples
         SAMPLE:
-          if (count == 0) begin
-            highs   <= highs + SAMPLE_BITS'(det_sync);
-            samples <= samples + 1'b1;
-            count   <= COUNT_BITS'(SAMPLE_GAP - 1);
-            if (samples == SAMPLE_BITS'(SAMPLES - 1))
-              state <= DECIDE;
-          end else begin
-            count <= count - 1'b1;
-          end
+          if (count == 0 && samples == SAMPLE_BITS'(SAMPLES - 1))
+            state <= DECIDE;
 
         DECIDE:
           if (at_upper && det_high && agc != 4'b1111) begin
-            agc        <= {agc[2:0], 1'b1};
-            wait_count <= wait_cycles;
-            state      <= WAIT;
+            agc   <= {agc[2:0], 1'b1};
+            state <= WAIT;
           end else if (at_upper && !det_high) begin
-            dsel     <= LOWER_DSEL;
-            at_upper <= 1'b0;
-            count    <= COUNT_BITS'(DSEL_SETTLE);
-            state    <= SETTLE;
+            dsel  <= LOWER_DSEL;
+            state <= SETTLE;
           end else if (!at_upper && !det_high && agc != 4'b0000) begin
-            agc        <= {1'b0, agc[3:1]};
-            dsel       <= UPPER_DSEL;
-            at_upper   <= 1'b1;
-            wait_count <= wait_cycles;
-            state      <= WAIT;
+            agc   <= {1'b0, agc[3:1]};
+            dsel  <= UPPER_DSEL;
+            state <= WAIT;
           end else begin
             // Within the window, or at an end of the code range
             dsel  <= LOWER_DSEL;
@@ -115,5 +99,46 @@ module agc_loop #(
           state <= IDLE;
       endcase
     end
+
+  // COUNTS
+  always_ff @(posedge clk)
+    case (state)
+      IDLE: begin
+        at_upper   <= 1'b1;
+        wait_count <= wait_cycles;
+      end
+
+      WAIT: begin
+        wait_count <= wait_count - 1'b1;
+        count      <= COUNT_BITS'(DSEL_SETTLE);
+      end
+
+      SETTLE: begin
+        if (count != 0)
+          count <= count - 1'b1;
+        samples <= '0;
+        highs   <= '0;
+      end
+
+      SAMPLE:
+        if (count == 0) begin
+          highs   <= highs + SAMPLE_BITS'(det_sync);
+          samples <= samples + 1'b1;
+          count   <= COUNT_BITS'(SAMPLE_GAP - 1);
+        end else begin
+          count <= count - 1'b1;
+        end
+
+      DECIDE: begin
+        wait_count <= wait_cycles;
+        count      <= COUNT_BITS'(DSEL_SETTLE);
+        if (at_upper && !det_high)
+          at_upper <= 1'b0;
+        else if (!at_upper && !det_high && agc != 4'b0000)
+          at_upper <= 1'b1;
+      end
+
+      default: ;
+    endcase
 
 endmodule

@@ -9,13 +9,13 @@ module bringup_seq #(
   input  logic        restart,            // pulse
   input  logic        scan_request,       // pulse, honoured when ready
   input  logic        scan_in_bringup,
-  input  logic [31:0] settle_cycles,
-  input  logic [31:0] change_wait,
-  input  logic [31:0] cal_timeout,
-  input  logic [31:0] light_timeout,
-  input  logic [31:0] agc_timeout,
-  input  logic [31:0] prbs_timeout,
-  input  logic [31:0] scan_timeout,
+  input  logic [15:0] settle_cycles,
+  input  logic [15:0] change_wait,
+  input  logic [11:0] cal_timeout,
+  input  logic [23:0] light_timeout,
+  input  logic [19:0] agc_timeout,
+  input  logic [15:0] prbs_timeout,
+  input  logic [25:0] scan_timeout,
 
   // Step results
   input  logic        det_sync,
@@ -63,14 +63,36 @@ module bringup_seq #(
     FAILED       = 4'd9
   } state_t;
 
-  state_t      state;
-  logic [31:0] count;         // cycles in the present state
-  logic [31:0] light_run;
-  logic        started;
+  localparam int unsigned COUNT_BITS = 26;                        // the longest limit, SCAN_TIMEOUT
+  localparam int unsigned RUN_BITS   = $clog2(LIGHT_RUN + 1);
+
+  state_t                state;
+  logic [COUNT_BITS-1:0] count;       // cycles in the present state
+  logic [COUNT_BITS-1:0] limit;       // wait or time-out of the present state
+  logic                  expired;
+  logic [RUN_BITS-1:0]   light_run;
+  logic                  started;
+
+  // One counter and one comparison serve every step. The limit is read from the registers on
+  // every cycle, so a wait written during its own step still takes effect.
+  always_comb
+    case (state)
+      SETTLE:       limit = COUNT_BITS'(settle_cycles);
+      CALIBRATE:    limit = COUNT_BITS'(cal_timeout);
+      LIGHT_SETUP,
+      LIGHT_SETTLE: limit = COUNT_BITS'(change_wait);
+      LIGHT:        limit = COUNT_BITS'(light_timeout);
+      AGC:          limit = COUNT_BITS'(agc_timeout);
+      PRBS:         limit = COUNT_BITS'(prbs_timeout);
+      SCAN:         limit = scan_timeout;
+      default:      limit = '1;
+    endcase
+
+  assign expired = count >= limit;
 
   // A step's done is read only from the second cycle after its start pulse, so a done held
   // from an earlier run is not taken for this one.
-  assign started = count >= 2;
+  assign started = count[COUNT_BITS-1:1] != '0;
 
   assign state_code      = state;
   assign cal             = state == SETTLE || state == CALIBRATE;
@@ -80,21 +102,24 @@ module bringup_seq #(
   assign ready           = state == READY;
   assign fail            = state == FAILED;
 
+  // LIGHT RUN
+  always_ff @(posedge clk)
+    light_run <= (det_sync && state == LIGHT) ? light_run + 1'b1 : '0;
+
+  // STEPS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= SETTLE;
-      count     <= '0;
-      light_run <= '0;
-      fail_code <= FAIL_NONE;
-      cal_start <= 1'b0;
-      agc_start <= 1'b0;
+      state      <= SETTLE;
+      count      <= '0;
+      fail_code  <= FAIL_NONE;
+      cal_start  <= 1'b0;
+      agc_start  <= 1'b0;
       scan_start <= 1'b0;
     end else begin
       cal_start  <= 1'b0;
       agc_start  <= 1'b0;
       scan_start <= 1'b0;
-      count      <= (count == '1) ? count : count + 1;
-      light_run  <= (det_sync && state == LIGHT) ? light_run + 1 : '0;
+      count      <= count + 1'b1;
 
       if (restart) begin
         state     <= SETTLE;
@@ -104,7 +129,7 @@ module bringup_seq #(
         case (state)
           // Loops settle with cal high and the AGC at its lowest gain
           SETTLE:
-            if (count >= settle_cycles) begin
+            if (expired) begin
               state     <= CALIBRATE;
               count     <= '0;
               cal_start <= 1'b1;
@@ -117,30 +142,30 @@ module bringup_seq #(
             end else if (started && cal_done) begin
               state <= LIGHT_SETUP;
               count <= '0;
-            end else if (count >= cal_timeout) begin
+            end else if (expired) begin
               state     <= FAILED;
               fail_code <= FAIL_CAL;
             end
 
           // Loops settle after cal and the AGC are released
           LIGHT_SETUP:
-            if (count >= change_wait) begin
+            if (expired) begin
               state <= LIGHT;
               count <= '0;
             end
 
           LIGHT:
-            if (light_run >= LIGHT_RUN) begin
+            if (light_run >= RUN_BITS'(LIGHT_RUN)) begin
               state <= LIGHT_SETTLE;
               count <= '0;
-            end else if (count >= light_timeout) begin
+            end else if (expired) begin
               state     <= FAILED;
               fail_code <= FAIL_LIGHT;
             end
 
           // Loops settle to the light that just arrived
           LIGHT_SETTLE:
-            if (count >= change_wait) begin
+            if (expired) begin
               state     <= AGC;
               count     <= '0;
               agc_start <= 1'b1;
@@ -150,7 +175,7 @@ module bringup_seq #(
             if (started && agc_done) begin
               state <= PRBS;
               count <= '0;
-            end else if (count >= agc_timeout) begin
+            end else if (expired) begin
               state     <= FAILED;
               fail_code <= FAIL_AGC;
             end
@@ -163,7 +188,7 @@ module bringup_seq #(
             end else if (prbs_locked) begin
               state <= READY;
               count <= '0;
-            end else if (prbs_timed_out || count >= prbs_timeout) begin
+            end else if (prbs_timed_out || expired) begin
               state     <= FAILED;
               fail_code <= FAIL_PRBS;
             end
@@ -175,7 +200,7 @@ module bringup_seq #(
             end else if (started && scan_done) begin
               state <= READY;
               count <= '0;
-            end else if (count >= scan_timeout) begin
+            end else if (expired) begin
               state     <= FAILED;
               fail_code <= FAIL_SCAN;
             end

@@ -45,9 +45,12 @@ module metra_logic (
 
   // REGISTER OUTPUTS
   logic        restart, scan_request, prbs_clear, scan_in_bringup, prbs_mode;
-  logic [31:0] settle_cycles, change_wait, cal_timeout, light_timeout, agc_timeout;
-  logic [31:0] prbs_timeout, scan_timeout;
-  logic [15:0] agc_wait, scan_words_per_point;
+  logic [15:0] settle_cycles, change_wait, agc_wait, prbs_timeout;
+  logic [11:0] cal_timeout;
+  logic [23:0] light_timeout;
+  logic [19:0] agc_timeout;
+  logic [25:0] scan_timeout;
+  logic [15:0] scan_words_per_point;
   logic [3:0]  scan_phase_mask;
   logic [6:0]  scan_dly_step;
   logic [7:0]  scan_thr_step;
@@ -64,8 +67,9 @@ module metra_logic (
   logic        agc_busy, agc_done;
   logic [3:0]  loop_agc;
   logic [1:0]  loop_dsel;
-  logic        prbs_locked, prbs_timed_out;
-  logic [31:0] prbs_errors, prbs_words;
+  logic        prbs_locked, prbs_timed_out, prbs_inverted;
+  logic [15:0] prbs_errors;
+  logic [31:0] prbs_words;
   logic        scan_busy, scan_done, scan_fail;
   logic [1:0]  scan_mph;
   logic [6:0]  scan_mdly;
@@ -93,21 +97,22 @@ module metra_logic (
   );
 
   offset_cal calibration (
-    .clk(clk_word), .rst_n(rst_word_n), .start(cal_start), .word, .mword,
+    .clk(clk_word), .rst_n(rst_word_n), .start(cal_start), .abort(restart), .word, .mword,
     .busy(cal_busy), .done(cal_done), .fail(cal_fail), .unbracketed(cal_unbracketed),
     .trim0, .trim1, .trim2, .trim3, .trim_mon
   );
 
   // Light and the lower AGC threshold share the lowest detector level, so the top level is the upper one.
   agc_loop #(.UPPER_DSEL(2'd3), .LOWER_DSEL(2'd0)) gain_loop (
-    .clk(clk_word), .rst_n(rst_word_n), .start(agc_start), .det_sync, .wait_cycles(agc_wait),
+    .clk(clk_word), .rst_n(rst_word_n), .start(agc_start), .abort(restart), .det_sync, .wait_cycles(agc_wait),
     .agc(loop_agc), .dsel(loop_dsel), .busy(agc_busy), .done(agc_done)
   );
 
   prbs_check prbs_checker (
-    .clk(clk_word), .rst_n(rst_word_n), .enable(prbs_enable && !prbs_clear), .mode(prbs_mode),
+    .clk(clk_word), .rst_n(rst_word_n), .enable(prbs_enable && !prbs_clear), .abort(restart), .mode(prbs_mode),
     .word, .timeout_words(prbs_timeout),
-    .locked(prbs_locked), .timed_out(prbs_timed_out), .errors(prbs_errors), .checked_words(prbs_words)
+    .locked(prbs_locked), .timed_out(prbs_timed_out), .inverted(prbs_inverted), .errors(prbs_errors),
+    .checked_words(prbs_words)
   );
 
   eye_scan scan (
@@ -142,7 +147,7 @@ module metra_logic (
     .settle_cycles, .change_wait, .agc_wait, .cal_timeout, .light_timeout, .agc_timeout,
     .prbs_timeout, .scan_timeout, .scan_words_per_point, .scan_phase_mask, .scan_dly_step, .scan_thr_step,
     .ready, .fail, .fail_code, .seq_state, .det_sync,
-    .prbs_locked, .prbs_timed_out, .prbs_errors, .prbs_words,
+    .prbs_locked, .prbs_timed_out, .prbs_inverted, .prbs_errors, .prbs_words,
     .cal_unbracketed, .cal_busy, .cal_done, .cal_fail, .agc_busy, .agc_done,
     .scan_busy, .scan_done, .scan_fail, .scan_start,
     .scan_codes_per_ui(codes_per_ui), .scan_centre_mph(centre_mph), .scan_centre_mdly(centre_mdly),

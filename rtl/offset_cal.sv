@@ -8,6 +8,9 @@ module offset_cal #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  /* verilator lint_off SYMRSVDWORD */
+  input  logic        abort,          // synchronous, back to idle with the reset codes
+  /* verilator lint_on SYMRSVDWORD */
   input  logic [31:0] word,
   input  logic [7:0]  mword,
   output logic        busy,
@@ -79,62 +82,50 @@ module offset_cal #(
 
   // SEARCH
   // Codes are searched in offset binary (code + 32), where the MSB flip gives two's complement.
+  // Only the state, the trims sent to the lane and the flags are reset; counts and the values
+  // kept between trials are written before they are read.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= IDLE;
-      settle_count <= '0;
-      word_count   <= '0;
-      trial        <= '0;
-      low_majority <= '0;
-      flagged      <= '0;
-      busy         <= 1'b0;
-      done         <= 1'b0;
-      fail         <= 1'b0;
-      for (int s = 0; s < SAMPLERS; s++) begin
-        trims[s]      <= '0;
-        ones[s]       <= '0;
-        found[s]      <= '0;
-        found_ones[s] <= '0;
-      end
+      state   <= IDLE;
+      flagged <= '0;
+      busy    <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
+      for (int s = 0; s < SAMPLERS; s++)
+        trims[s] <= '0;
+    end else if (abort) begin
+      state   <= IDLE;
+      flagged <= '0;
+      busy    <= 1'b0;
+      done    <= 1'b0;
+      fail    <= 1'b0;
+      for (int s = 0; s < SAMPLERS; s++)
+        trims[s] <= '0;
     end else begin
       case (state)
         IDLE:
           if (start) begin
-            busy         <= 1'b1;
-            done         <= 1'b0;
-            fail         <= 1'b0;
-            flagged      <= '0;
-            low_majority <= '0;
-            trial        <= '0;
-            settle_count <= SETTLE_BITS'(SETTLE_WORDS);
-            state        <= SETTLE;
+            busy    <= 1'b1;
+            done    <= 1'b0;
+            fail    <= 1'b0;
+            flagged <= '0;
+            state   <= SETTLE;
             for (int s = 0; s < SAMPLERS; s++)
               trims[s] <= 6'b100000;
           end
 
         SETTLE:
-          if (settle_count == 0) begin
-            word_count <= '0;
-            for (int s = 0; s < SAMPLERS; s++)
-              ones[s] <= '0;
+          if (settle_count == 0)
             state <= COUNT;
-          end else begin
-            settle_count <= settle_count - 1'b1;
-          end
 
-        COUNT: begin
-          for (int s = 0; s < SAMPLERS; s++)
-            ones[s] <= ones[s] + 6'(count_ones(decisions(word, mword, s, word_count == 3'(WORDS - 1))));
-          word_count <= word_count + 1'b1;
+        COUNT:
           if (word_count == 3'(WORDS - 1))
             state <= DECIDE;
-        end
 
         DECIDE: begin
           for (int s = 0; s < SAMPLERS; s++)
             if (trial == 0) begin
-              low_majority[s] <= ones[s][5];
-              trims[s]        <= 6'b011111;
+              trims[s] <= 6'b011111;
             end else if (trial == 1) begin
               // An unbracketed sampler keeps code 0, which is also the first trial of the search
               flagged[s] <= ones[s][5] == low_majority[s];
@@ -146,8 +137,6 @@ module offset_cal #(
             end else if (trial == LAST_BIT + 4'd1) begin
               // The search ends on the last code before the majority changes. The code above
               // it is counted too, and the one nearer an even split is kept.
-              found[s]      <= trims[s];
-              found_ones[s] <= ones[s];
               if (trims[s] != 6'b011111)
                 trims[s] <= trims[s] + 1'b1;
             end else if (imbalance(ones[s]) >= imbalance(found_ones[s])) begin
@@ -159,9 +148,7 @@ module offset_cal #(
             fail  <= |flagged;
             state <= IDLE;
           end else begin
-            trial        <= trial + 1'b1;
-            settle_count <= SETTLE_BITS'(SETTLE_WORDS);
-            state        <= SETTLE;
+            state <= SETTLE;
           end
         end
 
@@ -169,6 +156,42 @@ module offset_cal #(
           state <= IDLE;
       endcase
     end
+
+  // COUNTS
+  always_ff @(posedge clk)
+    case (state)
+      IDLE: begin
+        trial        <= '0;
+        settle_count <= SETTLE_BITS'(SETTLE_WORDS);
+      end
+
+      SETTLE: begin
+        settle_count <= settle_count - 1'b1;
+        word_count   <= '0;
+        for (int s = 0; s < SAMPLERS; s++)
+          ones[s] <= '0;
+      end
+
+      COUNT: begin
+        for (int s = 0; s < SAMPLERS; s++)
+          ones[s] <= ones[s] + 6'(count_ones(decisions(word, mword, s, word_count == 3'(WORDS - 1))));
+        word_count <= word_count + 1'b1;
+      end
+
+      DECIDE: begin
+        trial        <= trial + 1'b1;
+        settle_count <= SETTLE_BITS'(SETTLE_WORDS);
+        for (int s = 0; s < SAMPLERS; s++)
+          if (trial == 0) begin
+            low_majority[s] <= ones[s][5];
+          end else if (trial == LAST_BIT + 4'd1) begin
+            found[s]      <= trims[s];
+            found_ones[s] <= ones[s];
+          end
+      end
+
+      default: ;
+    endcase
 
   assign unbracketed = flagged;
   assign trim0       = trims[0];

@@ -1,25 +1,33 @@
-// PRBS7 and PRBS31 checker on the 32-bit word, self-seeding from the received stream.
+// PRBS7 and PRBS31 checker on the 32-bit word, self-seeding from the true or the inverted stream.
 module prbs_check #(
-  parameter int unsigned LOCK_WORDS  = 8,              // clean words in a row before lock
-  parameter int unsigned LOSS_BITS   = 8,              // mismatches that make a word bad
-  parameter int unsigned LOSS_WORDS  = 8,              // bad words in a row that drop lock
-  parameter logic [31:0] COUNT_LIMIT = 32'hFFFF_FFFF   // saturation of both counters
+  parameter int unsigned LOCK_WORDS   = 8,     // clean words in a row before lock
+  parameter int unsigned LOSS_BITS    = 8,     // mismatches that make a word bad
+  parameter int unsigned LOSS_WORDS   = 8,     // bad words in a row that drop lock
+  parameter int unsigned ERROR_BITS   = 16,    // error count, saturating
+  parameter int unsigned WORD_BITS    = 32,    // checked words, saturating
+  parameter int unsigned TIMEOUT_BITS = 16
 ) (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        enable,
-  input  logic        mode,           // 0 PRBS7, 1 PRBS31
-  input  logic [31:0] word,           // earliest bit in bit 0
-  input  logic [31:0] timeout_words,
-  output logic        locked,
-  output logic        timed_out,
-  output logic [31:0] errors,
-  output logic [31:0] checked_words
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    enable,
+  /* verilator lint_off SYMRSVDWORD */
+  input  logic                    abort,          // synchronous, as enable low
+  /* verilator lint_on SYMRSVDWORD */
+  input  logic                    mode,           // 0 PRBS7, 1 PRBS31
+  input  logic [31:0]             word,           // earliest bit in bit 0
+  input  logic [TIMEOUT_BITS-1:0] timeout_words,
+  output logic                    locked,
+  output logic                    timed_out,
+  output logic                    inverted,       // polarity of the present seed
+  output logic [ERROR_BITS-1:0]   errors,
+  output logic [WORD_BITS-1:0]    checked_words
 );
+
+  localparam int unsigned RUN_BITS = $clog2(LOCK_WORDS + LOSS_WORDS + 1);
 
   // SEQUENCE
   // Stream bit n is bit n-7 xor bit n-6 (PRBS7) or bit n-31 xor bit n-28 (PRBS31), as in
-  // metra/prbs.py, with no inversion. Bit 32+i of the window is predicted from earlier bits.
+  // metra/prbs.py. Bit 32+i of the window is predicted from earlier bits.
   function automatic logic tap(input logic mode_31, input logic [63:0] window, input int unsigned bit_index);
     return mode_31 ? window[bit_index - 31] ^ window[bit_index - 28]
                    : window[bit_index - 7] ^ window[bit_index - 6];
@@ -53,75 +61,66 @@ module prbs_check #(
     return count;
   endfunction
 
-  function automatic logic [31:0] saturating_add(input logic [31:0] count, input logic [5:0] step);
-    logic [32:0] sum;
-    sum = {1'b0, count} + {27'b0, step};
-    return (sum > {1'b0, COUNT_LIMIT}) ? COUNT_LIMIT : sum[31:0];
-  endfunction
-
   // STATE
   typedef enum logic [1:0] {SEARCH, LOCKING, LOCKED} state_t;
 
-  state_t      state;
-  logic        enable_q;
-  logic        previous_valid;
-  logic [31:0] previous;          // last received word
-  logic [31:0] reference;         // last expected word
-  logic [31:0] expected;
-  logic [31:0] clean_run;
-  logic [31:0] words_waited;
-  logic [31:0] bad_run;
-  logic        seed_ok;
-  logic [5:0]  mismatches;
+  state_t                  state;
+  logic                    enable_q;
+  logic                    previous_valid;
+  logic [31:0]             previous;        // last received word
+  logic [31:0]             reference;       // last expected word, true polarity
+  logic [31:0]             expected;
+  logic [31:0]             received;        // word in true polarity
+  logic [RUN_BITS-1:0]     clean_run;
+  logic [RUN_BITS-1:0]     bad_run;
+  logic [TIMEOUT_BITS-1:0] words_waited;
+  logic [31:0]             window_mismatch;
+  logic                    both_levels;
+  logic                    seed_true, seed_inverted;
+  logic [5:0]              mismatches;
+  logic [ERROR_BITS:0]     error_sum;
+  logic                    pattern_lost;
 
-  assign expected = extend(mode, reference);
-  assign mismatches = popcount(word ^ expected);
+  assign expected   = extend(mode, reference);
+  assign received   = word ^ {32{inverted}};
+  assign mismatches = popcount(received ^ expected);
+  assign error_sum  = {1'b0, errors} + (ERROR_BITS + 1)'(mismatches);
 
-  // A seed needs a self-consistent window with both levels in it, so a dead input (all zero or
-  // all one) never seeds the generator.
-  assign seed_ok = previous_valid
-                && self_mismatch(mode, previous, word) == '0
-                && {word, previous} != '0
-                && {word, previous} != '1;
+  // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error rate.
+  // The checker seeds again with a fresh time-out and keeps its counts.
+  assign pattern_lost = state == LOCKED && mismatches >= 6'(LOSS_BITS) && bad_run + 1'b1 >= RUN_BITS'(LOSS_WORDS);
 
+  // An inverted stream fails the recurrence on every bit, so a window that mismatches everywhere
+  // seeds too. A seed needs both levels in the window, so a dead input (all zero or all one) never
+  // seeds in either polarity.
+  assign window_mismatch = self_mismatch(mode, previous, word);
+  assign both_levels     = {word, previous} != '0 && {word, previous} != '1;
+  assign seed_true       = previous_valid && both_levels && window_mismatch == '0;
+  assign seed_inverted   = previous_valid && both_levels && window_mismatch == '1;
+
+  // CONTROL AND STATUS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state          <= SEARCH;
-      enable_q       <= 1'b0;
-      previous_valid <= 1'b0;
-      previous       <= '0;
-      reference      <= '0;
-      clean_run      <= '0;
-      words_waited   <= '0;
-      bad_run        <= '0;
-      locked         <= 1'b0;
-      timed_out      <= 1'b0;
-      errors         <= '0;
-      checked_words  <= '0;
+      state         <= SEARCH;
+      enable_q      <= 1'b0;
+      locked        <= 1'b0;
+      timed_out     <= 1'b0;
+      inverted      <= 1'b0;
+      errors        <= '0;
+      checked_words <= '0;
     end else begin
-      enable_q <= enable;
+      enable_q <= enable && !abort;
 
-      if (!enable) begin
-        state          <= SEARCH;
-        previous_valid <= 1'b0;
-        clean_run      <= '0;
-        words_waited   <= '0;
-        bad_run        <= '0;
-        locked         <= 1'b0;
-        timed_out      <= 1'b0;
+      if (!enable || abort) begin
+        state     <= SEARCH;
+        locked    <= 1'b0;
+        timed_out <= 1'b0;
+        inverted  <= 1'b0;
       end else begin
-        previous       <= word;
-        previous_valid <= 1'b1;
+        if (state != LOCKED && words_waited >= timeout_words)
+          timed_out <= 1'b1;
 
-        // Lock time-out
-        if (state != LOCKED && !timed_out) begin
-          if (words_waited >= timeout_words)
-            timed_out <= 1'b1;
-          else
-            words_waited <= words_waited + 1;
-        end
-
-        // Counters start again with every test
+        // Counts start again with every test
         if (!enable_q) begin
           errors        <= '0;
           checked_words <= '0;
@@ -129,39 +128,26 @@ module prbs_check #(
 
         case (state)
           SEARCH:
-            if (seed_ok) begin
-              reference <= word;
-              clean_run <= '0;
-              state     <= LOCKING;
+            if (seed_true || seed_inverted) begin
+              inverted <= seed_inverted;
+              state    <= LOCKING;
             end
 
           LOCKING:
-            if (word == expected) begin
-              reference <= expected;
-              clean_run <= clean_run + 1;
-              if (clean_run + 1 >= LOCK_WORDS) begin
-                state  <= LOCKED;
-                locked <= 1'b1;
-              end
-            end else begin
+            if (received != expected)
               state <= SEARCH;
+            else if (clean_run + 1'b1 >= RUN_BITS'(LOCK_WORDS)) begin
+              state  <= LOCKED;
+              locked <= 1'b1;
             end
 
-          // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error
-          // rate: the checker seeds again with a fresh time-out, and keeps its counts.
           LOCKED: begin
-            reference     <= expected;
-            errors        <= saturating_add(errors, mismatches);
-            checked_words <= saturating_add(checked_words, 6'd1);
-            if (mismatches < 6'(LOSS_BITS))
-              bad_run <= '0;
-            else if (bad_run + 1 >= LOSS_WORDS) begin
-              bad_run      <= '0;
-              words_waited <= '0;
-              locked       <= 1'b0;
-              state        <= SEARCH;
-            end else
-              bad_run <= bad_run + 1;
+            errors        <= error_sum[ERROR_BITS] ? '1 : error_sum[ERROR_BITS-1:0];
+            checked_words <= (checked_words == '1) ? checked_words : checked_words + 1'b1;
+            if (pattern_lost) begin
+              locked <= 1'b0;
+              state  <= SEARCH;
+            end
           end
 
           default:
@@ -169,5 +155,33 @@ module prbs_check #(
         endcase
       end
     end
+
+  // DATA PATH
+  always_ff @(posedge clk) begin
+    previous       <= word;
+    previous_valid <= enable && !abort;
+
+    if (!enable || abort || pattern_lost)
+      words_waited <= '0;
+    else if (state != LOCKED && words_waited < timeout_words)
+      words_waited <= words_waited + 1'b1;
+
+    case (state)
+      SEARCH: begin
+        reference <= seed_inverted ? ~word : word;
+        clean_run <= '0;
+        bad_run   <= '0;
+      end
+      LOCKING: begin
+        reference <= expected;
+        clean_run <= clean_run + 1'b1;
+      end
+      LOCKED: begin
+        reference <= expected;
+        bad_run   <= (mismatches < 6'(LOSS_BITS)) ? '0 : bad_run + 1'b1;
+      end
+      default: ;
+    endcase
+  end
 
 endmodule

@@ -4,7 +4,9 @@ module regs (
   input  logic        rst_n,
   input  logic [7:0]  addr,
   input  logic        write,
-  input  logic [31:0] wdata,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [31:0] wdata,          // bits 30:26 are in no field
+  /* verilator lint_on UNUSEDSIGNAL */
   output logic [31:0] rdata,
 
   // Codes from the logic
@@ -33,14 +35,14 @@ module regs (
   output logic        prbs_clear,
   output logic        scan_in_bringup,
   output logic        prbs_mode,
-  output logic [31:0] settle_cycles,
-  output logic [31:0] change_wait,
+  output logic [15:0] settle_cycles,
+  output logic [15:0] change_wait,
   output logic [15:0] agc_wait,
-  output logic [31:0] cal_timeout,
-  output logic [31:0] light_timeout,
-  output logic [31:0] agc_timeout,
-  output logic [31:0] prbs_timeout,
-  output logic [31:0] scan_timeout,
+  output logic [11:0] cal_timeout,
+  output logic [23:0] light_timeout,
+  output logic [19:0] agc_timeout,
+  output logic [15:0] prbs_timeout,
+  output logic [25:0] scan_timeout,
   output logic [15:0] scan_words_per_point,
   output logic [3:0]  scan_phase_mask,
   output logic [6:0]  scan_dly_step,
@@ -54,7 +56,8 @@ module regs (
   input  logic        det_sync,
   input  logic        prbs_locked,
   input  logic        prbs_timed_out,
-  input  logic [31:0] prbs_errors,
+  input  logic        prbs_inverted,
+  input  logic [15:0] prbs_errors,
   input  logic [31:0] prbs_words,
   input  logic [4:0]  cal_unbracketed,
   input  logic        cal_busy,
@@ -117,12 +120,12 @@ module regs (
 
   // Waits cover the slow loops' settling (13.3 us at slow, 10,700 word cycles) with margin,
   // and 16,384 cycles is 20.5 us, beyond the 20 us settling limit of the loops.
-  localparam logic [31:0] DEFAULT_WAIT          = 32'd16_384;
-  localparam logic [31:0] DEFAULT_CAL_TIMEOUT   = 32'h0010_0000;
-  localparam logic [31:0] DEFAULT_LIGHT_TIMEOUT = 32'h0100_0000;
-  localparam logic [31:0] DEFAULT_AGC_TIMEOUT   = 32'h0010_0000;
-  localparam logic [31:0] DEFAULT_PRBS_TIMEOUT  = 32'h0001_0000;
-  localparam logic [31:0] DEFAULT_SCAN_TIMEOUT  = 32'h0400_0000;
+  localparam logic [15:0] DEFAULT_WAIT          = 16'd16_384;
+  localparam logic [11:0] DEFAULT_CAL_TIMEOUT   = 12'hFFF;
+  localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFFF;
+  localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFFF;
+  localparam logic [15:0] DEFAULT_PRBS_TIMEOUT  = 16'hFFFF;
+  localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFFF;
   localparam logic [15:0] DEFAULT_SCAN_WORDS    = 16'd64;
   localparam logic [3:0]  DEFAULT_PHASE_MASK    = 4'b1111;
 
@@ -162,7 +165,7 @@ module regs (
       prbs_mode            <= 1'b0;
       settle_cycles        <= DEFAULT_WAIT;
       change_wait          <= DEFAULT_WAIT;
-      agc_wait             <= DEFAULT_WAIT[15:0];
+      agc_wait             <= DEFAULT_WAIT;
       cal_timeout          <= DEFAULT_CAL_TIMEOUT;
       light_timeout        <= DEFAULT_LIGHT_TIMEOUT;
       agc_timeout          <= DEFAULT_AGC_TIMEOUT;
@@ -196,14 +199,14 @@ module regs (
             scan_in_bringup <= wdata[8];
             prbs_mode       <= wdata[9];
           end
-          SETTLE_CYCLES: settle_cycles        <= wdata;
-          CHANGE_WAIT:   change_wait          <= wdata;
+          SETTLE_CYCLES: settle_cycles        <= wdata[15:0];
+          CHANGE_WAIT:   change_wait          <= wdata[15:0];
           AGC_WAIT:      agc_wait             <= wdata[15:0];
-          CAL_TIMEOUT:   cal_timeout          <= wdata;
-          LIGHT_TIMEOUT: light_timeout        <= wdata;
-          AGC_TIMEOUT:   agc_timeout          <= wdata;
-          PRBS_TIMEOUT:  prbs_timeout         <= wdata;
-          SCAN_TIMEOUT:  scan_timeout         <= wdata;
+          CAL_TIMEOUT:   cal_timeout          <= wdata[11:0];
+          LIGHT_TIMEOUT: light_timeout        <= wdata[23:0];
+          AGC_TIMEOUT:   agc_timeout          <= wdata[19:0];
+          PRBS_TIMEOUT:  prbs_timeout         <= wdata[15:0];
+          SCAN_TIMEOUT:  scan_timeout         <= wdata[25:0];
           SCAN_WORDS:    scan_words_per_point <= wdata[15:0];
           SCAN_SETTINGS: {scan_thr_step, scan_dly_step, scan_phase_mask} <= {wdata[23:16], wdata[14:8], wdata[3:0]};
           CODE_T0:       {override_t0, forced_t0}       <= {wdata[31], wdata[21:16]};
@@ -227,7 +230,7 @@ module regs (
   logic [1:0]  last_mph;
   logic [6:0]  last_mdly;
   logic [15:0] last_errors;
-  logic [31:0] points;
+  logic [17:0] points;        // every point of four phase selects at every code
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -253,24 +256,24 @@ module regs (
       CONTROL:       rdata = {22'b0, prbs_mode, scan_in_bringup, 8'b0};
       STATUS:        rdata = {3'b0, scan_fail, scan_done, scan_busy, agc_done, agc_busy,
                               cal_fail, cal_done, cal_busy, cal_unbracketed,
-                              1'b0, prbs_timed_out, prbs_locked, det_sync,
+                              prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
                               seq_state, fail_code, 2'b0, fail, ready};
       FAIL_CODE:     rdata = {28'b0, fail_code};
-      PRBS_ERRORS:   rdata = prbs_errors;
+      PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
       SCAN_RESULT:   rdata = {9'b0, scan_centre_mdly, 6'b0, scan_centre_mph, 1'b0, scan_codes_per_ui};
       SCAN_POINT:    rdata = {9'b0, last_mdly, 6'b0, last_mph, last_thr};
       SCAN_ERRORS:   rdata = {16'b0, last_errors};
-      SCAN_POINTS:   rdata = points;
+      SCAN_POINTS:   rdata = {14'b0, points};
       SCAN_EYE:      rdata = {8'b0, scan_eye_height, 9'b0, scan_eye_width};
-      SETTLE_CYCLES: rdata = settle_cycles;
-      CHANGE_WAIT:   rdata = change_wait;
+      SETTLE_CYCLES: rdata = {16'b0, settle_cycles};
+      CHANGE_WAIT:   rdata = {16'b0, change_wait};
       AGC_WAIT:      rdata = {16'b0, agc_wait};
-      CAL_TIMEOUT:   rdata = cal_timeout;
-      LIGHT_TIMEOUT: rdata = light_timeout;
-      AGC_TIMEOUT:   rdata = agc_timeout;
-      PRBS_TIMEOUT:  rdata = prbs_timeout;
-      SCAN_TIMEOUT:  rdata = scan_timeout;
+      CAL_TIMEOUT:   rdata = {20'b0, cal_timeout};
+      LIGHT_TIMEOUT: rdata = {8'b0, light_timeout};
+      AGC_TIMEOUT:   rdata = {12'b0, agc_timeout};
+      PRBS_TIMEOUT:  rdata = {16'b0, prbs_timeout};
+      SCAN_TIMEOUT:  rdata = {6'b0, scan_timeout};
       SCAN_WORDS:    rdata = {16'b0, scan_words_per_point};
       SCAN_SETTINGS: rdata = {8'b0, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};
       CODE_T0:       rdata = {override_t0, 9'b0, forced_t0, 10'b0, t0};

@@ -20,21 +20,19 @@ module rx_deser (
   logic [7:0]  pair_monitor;
 
   always_ff @(posedge ck1g6 or negedge rst_fast_n)
-    if (!rst_fast_n) begin
-      half          <= 1'b0;
-      first_data    <= '0;
-      first_monitor <= '0;
-      pair_data     <= '0;
-      pair_monitor  <= '0;
-    end else begin
+    if (!rst_fast_n)
+      half <= 1'b0;
+    else
       half <= !half;
-      if (!half) begin
-        first_data    <= d;
-        first_monitor <= m;
-      end else begin
-        pair_data    <= {d, first_data};
-        pair_monitor <= {m, first_monitor};
-      end
+
+  // The pair has no reset. The word registers are reset and load it only after the divider runs.
+  always_ff @(posedge ck1g6)
+    if (!half) begin
+      first_data    <= d;
+      first_monitor <= m;
+    end else begin
+      pair_data    <= {d, first_data};
+      pair_monitor <= {m, first_monitor};
     end
 
   assign clk_word = half;

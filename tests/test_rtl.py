@@ -63,7 +63,8 @@ def test_prbs_check_unit(tmp_path):
     log = simulate(tmp_path, "prbs_check_tb", [ROOT / "rtl" / "prbs_check.sv"], [f"+prbs7={stream}"])
     verdicts(log, "prbs_check_tb", ["prbs7_alignment", "prbs31_alignment", "prbs7_errors", "prbs31_errors",
                                     "prbs7_all_zero", "prbs7_all_one", "prbs31_all_zero", "prbs31_all_one",
-                                    "wrong_mode", "saturation", "prbs7_loss_of_lock", "prbs31_loss_of_lock"])
+                                    "wrong_mode", "saturation", "prbs7_loss_of_lock", "prbs31_loss_of_lock",
+                                    "prbs7_inverted", "prbs31_inverted", "abort"])
 
 
 def test_prbs_check_unit_refuses_a_reversed_stream(tmp_path):

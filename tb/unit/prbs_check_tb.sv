@@ -4,16 +4,19 @@ module prbs_check_tb;
 
   localparam int PRBS7_BITS  = 127;
   localparam int PRBS31_BITS = 8192;
-  localparam int LIMIT       = 100;
+  localparam int LIMIT       = 127;             // both counts of the small copy, 7 bits
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        enable = 1'b0;
   logic        mode = 1'b0;
   logic [31:0] word = '0;
-  logic [31:0] timeout_words = 32'd1000;
+  logic [15:0] timeout_words = 16'd1000;
   logic        locked, timed_out, small_locked, small_timed_out;
-  logic [31:0] errors, checked_words, small_errors, small_checked;
+  logic [15:0] errors, small_errors;
+  logic [31:0] checked_words, small_checked;
+  logic        inverted, small_inverted;
+  logic        abort = 1'b0;
 
   bit prbs7_stream [PRBS7_BITS];
   bit prbs31_stream [PRBS31_BITS];
@@ -23,15 +26,19 @@ module prbs_check_tb;
   always #0.5 clk = !clk;
 
   prbs_check dut (
-    .clk, .rst_n, .enable, .mode, .word, .timeout_words,
-    .locked, .timed_out, .errors, .checked_words
+    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_words,
+    .locked, .timed_out, .inverted, .errors, .checked_words
   );
 
   // Saturation is checked on a copy with a low limit
-  prbs_check #(.COUNT_LIMIT(LIMIT)) dut_small (
-    .clk, .rst_n, .enable, .mode, .word, .timeout_words,
-    .locked(small_locked), .timed_out(small_timed_out), .errors(small_errors), .checked_words(small_checked)
+  prbs_check #(.ERROR_BITS(7), .WORD_BITS(7)) dut_small (
+    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_words,
+    .locked(small_locked), .timed_out(small_timed_out), .inverted(small_inverted),
+    .errors(small_errors[6:0]), .checked_words(small_checked[6:0])
   );
+
+  assign small_errors[15:7]  = '0;
+  assign small_checked[31:7] = '0;
 
   // STREAMS
   // PRBS7 comes from metra/prbs.py through a file; PRBS31 is generated here in the same form.
@@ -91,6 +98,23 @@ module prbs_check_tb;
     end
   endtask
 
+  // Inverted stream with single-bit errors in every third word after lock
+  task automatic send_inverted(input logic prbs31, inout int start, input int count, input int flip_from,
+                               output int lock_word, output int flipped);
+    lock_word = -1;
+    flipped = 0;
+    for (int k = 0; k < count; k++) begin
+      word = ~stream_word(prbs31, start);
+      if (k >= flip_from && k % 3 == 0) begin
+        word[(k * 7) % 32] = !word[(k * 7) % 32];
+        flipped++;
+      end
+      start += 32;
+      @(negedge clk);
+      if (locked && lock_word < 0) lock_word = k;
+    end
+  endtask
+
   task automatic send_constant(input logic [31:0] value, input int count);
     for (int k = 0; k < count; k++) begin
       word = value;
@@ -132,6 +156,46 @@ module prbs_check_tb;
     check(name, checked_words == 20 - 1 - first_lock + 14,
           $sformatf("%0d checked words, lock at word %0d of 20 then 14 more", checked_words, first_lock));
     check(name, locked, "lock lost after flipped bits");
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
+  task automatic test_inverted(input logic prbs31, input string name);
+    int start, lock_word, flipped, bad;
+    bad = failures;
+    for (int offset = 0; offset < 8; offset++) begin
+      restart(prbs31);
+      start = offset * 53 + 11;
+      send_inverted(prbs31, start, 60, 20, lock_word, flipped);
+      check(name, lock_word >= 0 && lock_word <= 12, $sformatf("offset %0d locked at word %0d", offset, lock_word));
+      check(name, locked && inverted, $sformatf("offset %0d: locked %b inverted %b", offset, locked, inverted));
+      check(name, errors == flipped, $sformatf("offset %0d: %0d errors for %0d flipped bits", offset, errors, flipped));
+    end
+    restart(prbs31);
+    start = 0;
+    send(prbs31, start, 20, lock_word);
+    check(name, locked && !inverted, $sformatf("true stream after the inverted ones: locked %b inverted %b", locked,
+                                               inverted));
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
+  // An abort drops lock and the flag at once, and the checker seeds again when it is released
+  task automatic test_abort(input string name);
+    int start, lock_word, flipped, bad;
+    bad = failures;
+    restart(1'b1);
+    start = 7;
+    send_inverted(1'b1, start, 20, 100, lock_word, flipped);
+    check(name, locked && inverted, "no inverted lock before the abort");
+    abort = 1'b1;
+    word = ~stream_word(1'b1, start);
+    start += 32;
+    @(negedge clk);
+    check(name, !locked && !inverted && !timed_out, $sformatf("after abort: locked %b inverted %b timed out %b",
+                                                              locked, inverted, timed_out));
+    abort = 1'b0;
+    send(1'b1, start, 20, lock_word);
+    check(name, lock_word >= 0 && lock_word <= 12 && !inverted && errors == 0,
+          $sformatf("after abort: lock at word %0d, inverted %b, %0d errors", lock_word, inverted, errors));
     if (failures == bad) $display("PASS %s", name);
   endtask
 
@@ -178,7 +242,7 @@ module prbs_check_tb;
     end
     check(name, small_errors == LIMIT, $sformatf("%0d errors at a limit of %0d", small_errors, LIMIT));
     check(name, errors == 128, $sformatf("%0d errors for 128 inverted bits", errors));
-    send(1'b0, start, 100, lock_word);
+    send(1'b0, start, 150, lock_word);
     check(name, small_checked == LIMIT, $sformatf("%0d checked words at a limit of %0d", small_checked, LIMIT));
     check(name, checked_words > LIMIT, $sformatf("%0d checked words without a limit", checked_words));
     if (failures == bad) $display("PASS %s", name);
@@ -239,6 +303,9 @@ module prbs_check_tb;
     test_saturation("saturation");
     test_loss(1'b0, "prbs7_loss_of_lock");
     test_loss(1'b1, "prbs31_loss_of_lock");
+    test_inverted(1'b0, "prbs7_inverted");
+    test_inverted(1'b1, "prbs31_inverted");
+    test_abort("abort");
 
     $display("prbs_check_tb: %0d checks, %0d failures", passes + failures, failures);
     $finish;
