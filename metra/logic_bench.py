@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -16,6 +17,13 @@ TRACE = "training_trace.txt"
 POINTS = "eye_scan_points.txt"
 REPORTED = ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge", "codes_per_ui", "eye_width",
             "eye_height"]
+
+# RESTARTS
+# Sequencer steps a restart can land in, as STATUS bits 11:8 number them: settle, calibration,
+# light setup, light, light settle, AGC, PRBS lock and the eye scan.
+RESTART_STEPS = 8
+RESTARTS = 25
+RESTART_SEED = 20260
 
 
 def parameter_notes(values, amplitude_app=100e-6):
@@ -33,7 +41,22 @@ def parameter_notes(values, amplitude_app=100e-6):
     return notes
 
 
-def run_corner(image, folder, params_path, corner, trace=None, points=None):
+def restart_instants(corners=CORNERS, count=RESTARTS, seed=RESTART_SEED):
+    """Seeded restart instants as (step, fraction in thousandths) for each corner.
+
+    Instant j lands in step j mod 8 and goes to corner j mod 3, so every corner gets every step."""
+    draws = np.random.default_rng(seed).integers(0, 1000, size=count)
+    instants = {corner: [] for corner in corners}
+    for index, per_mille in enumerate(draws):
+        instants[corners[index % len(corners)]].append((index % RESTART_STEPS, int(per_mille)))
+    return instants
+
+
+def restart_plusarg(instants):
+    return "+restarts=" + ",".join(f"{step}:{per_mille}" for step, per_mille in instants)
+
+
+def run_corner(image, folder, params_path, corner, trace=None, points=None, restarts=()):
     folder = Path(folder) / corner
     folder.mkdir(parents=True, exist_ok=True)
     copy, values = training.bench_params(params_path, folder)
@@ -46,6 +69,8 @@ def run_corner(image, folder, params_path, corner, trace=None, points=None):
         plusargs.append(f"+trace={trace}")
     if points:
         plusargs.append(f"+points={points}")
+    if restarts:
+        plusargs.append(restart_plusarg(restarts))
     result = training.parse(training.run_bench(image, copy, folder, "all", plusargs))
     if result["corner"] != corner:
         raise TrainingError(f"{params_path} is the parameter file of corner {result['corner']}, not {corner}")
@@ -66,12 +91,18 @@ def run(folder, corners=CORNERS, params_dir=None, rtl=None):
     image = training.compile_bench(folder, rtl)
     for name in [TRACE, POINTS]:
         (folder / name).unlink(missing_ok=True)
+    instants = restart_instants(list(corners))
     results = {}
     for corner in corners:
         typical = corner == "typical"
         results[corner] = run_corner(image, folder, files[corner], corner,
                                      trace=folder / TRACE if typical else None,
-                                     points=folder / POINTS if typical else None)
+                                     points=folder / POINTS if typical else None,
+                                     restarts=instants[corner])
+        expected = len(instants[corner])
+        ran = sum(name.startswith("restart_") for name in results[corner]["cases_run"])
+        if ran != expected:
+            raise TrainingError(f"{ran} of {expected} restart cases ran at {corner}")
     # A case that stops short leaves no trace or points; its checks have failed already.
     for name in [TRACE, POINTS]:
         path = folder / name
@@ -91,10 +122,20 @@ def source_name(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def cpu_minutes():
+    """CPU time of every finished child process (iverilog and vvp), in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
 def figures(results):
     values = {"failures": sum(result["failures"] + result["assertions"] for result in results.values()),
               "cases": sum(result["cases"] for result in results.values()),
               "checks": sum(result["checks"] for result in results.values())}
+    restarts = [name for result in results.values() for name in result["cases_run"] if name.startswith("restart_")]
+    failed = {line.split()[1].rstrip(":") for result in results.values() for line in result["failed"]}
+    values["restarts"] = len(restarts)
+    values["restart_failures"] = sum(name in failed for name in restarts)
     for corner, result in results.items():
         codes = result["codes"]["prbs7"]
         for name in REPORTED:
@@ -114,6 +155,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_")
+    start = cpu_minutes()
     try:
         results = run(folder, args.corners, args.params_dir, args.rtl)
     except (TrainingError, OSError) as error:
@@ -123,7 +165,9 @@ def main(argv=None):
     for corner, result in results.items():
         for line in result["failed"]:
             print(f"{corner}: {line}", file=sys.stderr)
-    for name, value in figures(results).items():
+    values = figures(results)
+    values["cpu_minutes"] = round(cpu_minutes() - start, 3)
+    for name, value in values.items():
         print(f"{name} = {value}")
     return 0
 

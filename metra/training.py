@@ -131,7 +131,8 @@ def parse(log):
     result = {"corner": corner, "cases": int(cases), "checks": int(checks), "failures": int(failures),
               "assertions": int(assertions), "codes": {},
               "failed": [line for line in log.splitlines() if line.startswith("FAIL ")],
-              "passed": re.findall(r"^PASS (\S+)$", log, re.M)}
+              "passed": re.findall(r"^PASS (\S+)$", log, re.M),
+              "cases_run": re.findall(r"^CASE (\S+) at ", log, re.M)}
     if result["cases"] == 0 or result["checks"] == 0:
         raise TrainingError(f"logic_tb checked nothing ({result['cases']} cases, {result['checks']} checks)")
     for label, text in CODES.findall(log):

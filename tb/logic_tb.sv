@@ -22,7 +22,10 @@ module logic_tb;
   localparam logic [3:0] CALIBRATE    = 4'd1;
   localparam logic [3:0] LIGHT_SETTLE = 4'd4;
   localparam logic [3:0] AGC          = 4'd5;
+  localparam logic [3:0] PRBS         = 4'd6;
   localparam logic [3:0] SCAN         = 4'd7;
+  localparam logic [3:0] READY        = 4'd8;
+  localparam int         STEPS        = 9;
 
   localparam int PATTERN_PRBS7  = 0;
   localparam int PATTERN_PRBS31 = 1;
@@ -37,12 +40,16 @@ module logic_tb;
   localparam int  CHECK_WORDS      = 64;     // PRBS words read after Ready
   localparam real SCAN_ERROR_RATE  = 1e-4;   // PRBS errors a bit while the monitor scans
   localparam int  OUTCOME_LIMIT    = 60000;  // word cycles before a bring-up counts as hung
-  localparam real WATCHDOG_PS      = 200e6;  // whole run, about ten times its length
+  localparam real WATCHDOG_PS      = 400e6;  // whole run, about ten times its length
+  localparam int  INJECTED_ERRORS  = 24;     // single-bit errors sent to a locked checker
+  localparam int  ERROR_SPACING    = 6;      // ck1g6 cycles between them, three words
+  localparam int  ABORT_CYCLES     = 4;      // word cycles from a restart to every engine idle
+  localparam int  MAX_RESTARTS     = 32;
 
   // LANE AND LOGIC
   logic        rst_n;
-  logic [15:0] d;
-  logic [3:0]  m;
+  logic [15:0] d, lane_d;
+  logic [3:0]  m, lane_m;
   logic        det, ck1g6;
   logic [7:0]  reg_addr = '0;
   logic        reg_write = 1'b0;
@@ -61,9 +68,19 @@ module logic_tb;
   logic [3:0]  fail_code;
 
   lane_model lane (
-    .t0, .t1, .t2, .t3, .mtrim, .thr, .mph, .mdly, .medge, .agc, .dsel, .cal, .det, .d, .m, .ck1g6);
+    .t0, .t1, .t2, .t3, .mtrim, .thr, .mph, .mdly, .medge, .agc, .dsel, .cal, .det, .d(lane_d), .m(lane_m), .ck1g6);
 
   metra_logic dut (.*);
+
+  // STREAM POLARITY AND BIT ERRORS
+  // An inverted stream is made by inverting the decisions while cal is low. With cal high the
+  // samplers see no data, so calibration is the same for either polarity. A bit error is one
+  // decision flipped for exactly one ck1g6 capture edge.
+  bit          invert_stream = 0;
+  logic [15:0] flip = '0;
+
+  assign d = lane_d ^ {16{invert_stream && !cal}} ^ flip;
+  assign m = lane_m ^ {4{invert_stream && !cal}};
 
   // SETTINGS
   // Waits are in word cycles. The bench's parameter file has its loops sped up by the same factor
@@ -84,6 +101,7 @@ module logic_tb;
   int    pattern = PATTERN_PRBS7;
   real   eye_centre_steps = -1.0;
   real   eye_width_steps = -1.0;
+  string restarts = "";
 
   // TALLIES
   int    checks = 0;
@@ -228,8 +246,9 @@ module logic_tb;
     repeat (CHECK_WORDS) @(posedge clk_word);
     read_register(PRBS_ERRORS, errors);
     read_register(PRBS_WORDS, words);
-    check(dut.prbs_locked && words >= CHECK_WORDS && errors == 0,
-          $sformatf("locked %b, %0d errors in %0d words", dut.prbs_locked, errors, words));
+    check(dut.prbs_locked && !dut.prbs_inverted && words >= CHECK_WORDS && errors == 0,
+          $sformatf("locked %b inverted %b, %0d errors in %0d words", dut.prbs_locked, dut.prbs_inverted, errors,
+                    words));
   endtask
 
   // CONTINUOUS ASSERTIONS
@@ -271,6 +290,14 @@ module logic_tb;
     end
     last_agc <= agc;
   end
+
+  // STEP LENGTHS
+  // Word cycles spent in each sequencer step by the clean PRBS7 bring-up and the eye scan, from
+  // which the restart instants are placed.
+  bit timing_steps = 0;
+  int step_cycles [STEPS];
+
+  always @(posedge clk_word) if (timing_steps && out_of_reset && dut.seq_state < STEPS) step_cycles[dut.seq_state]++;
 
   // TRAINING TRACE
   int    trace = 0;
@@ -463,8 +490,11 @@ module logic_tb;
     agc_steps = 0;
     agc_backs = 0;
     agc_running = 1;
+    for (int k = 0; k < STEPS; k++) step_cycles[k] = 0;
     start_bringup(base_wait, 0, 0);
+    timing_steps = 1;
     wait_outcome(cycles);
+    timing_steps = 0;
     agc_running = 0;
     check_ready(cycles, "PRBS7 at 100 uApp");
     lit = present_codes();
@@ -500,7 +530,9 @@ module logic_tb;
     recording = 1;
     write_register(CONTROL, control_bits | 32'h2);
     wait (dut.seq_state == SCAN);
+    timing_steps = 1;
     wait_outcome(cycles);
+    timing_steps = 0;
     recording = 0;
     check_ready(cycles, "eye scan");
     read_register(SCAN_POINTS, points);
@@ -614,6 +646,107 @@ module logic_tb;
     end_case();
   endtask
 
+  // Inverted stream with single-bit errors sent once the checker is locked
+  task automatic case_inverted(input string name, input bit prbs31);
+    int cycles, position;
+    logic [31:0] status, at_lock, counted;
+    begin_case(name);
+    lane.set_pattern(prbs31 ? PATTERN_PRBS31 : PATTERN_PRBS7);
+    invert_stream = 1;
+    start_bringup(base_wait, prbs31, 0);
+    wait_outcome(cycles);
+    check_ready(cycles, $sformatf("inverted %s at 100 uApp", prbs31 ? "PRBS31" : "PRBS7"));
+    read_register(STATUS, status);
+    check(status[13] && status[15], $sformatf("locked %b, inverted flag %b", status[13], status[15]));
+    read_register(PRBS_ERRORS, at_lock);
+    for (int k = 0; k < INJECTED_ERRORS; k++) begin
+      position = (5 * k + 3) % 16;
+      @(negedge ck1g6);
+      flip[position] = 1'b1;
+      @(negedge ck1g6);
+      flip = '0;
+      repeat (ERROR_SPACING - 1) @(negedge ck1g6);
+    end
+    repeat (8) @(posedge clk_word);
+    read_register(PRBS_ERRORS, counted);
+    read_register(STATUS, status);
+    check(at_lock == 0 && counted == INJECTED_ERRORS,
+          $sformatf("%0d errors at lock, %0d after %0d injected", at_lock, counted, INJECTED_ERRORS));
+    check(ready && status[13] && status[15], $sformatf("after the errors: ready %b locked %b inverted %b", ready,
+                                                      status[13], status[15]));
+    $display("logic_tb: %s: inverted flag %b, %0d errors counted for %0d injected, %0d cycles", name, status[15],
+             counted, INJECTED_ERRORS, cycles);
+    invert_stream = 0;
+    lane.set_pattern(PATTERN_PRBS7);
+    end_case();
+  endtask
+
+  // Restart at a given fraction of a step of the clean bring-up. A restart in the scan is taken
+  // from a bring-up that includes it, and the bring-up after the restart leaves the scan out, so
+  // its codes are those of the clean PRBS7 bring-up with the monitor codes at reset.
+  task automatic case_restart(input int index, input int step, input int per_mille);
+    int cycles, reach, delay, hit_step;
+    codes_t codes;
+    begin_case($sformatf("restart_%0d", index));
+    if (!have_lit || step >= STEPS || step_cycles[step] == 0) begin
+      check(0, $sformatf("no clean bring-up timed step %0d (cases prbs7_bringup and eye_scan must run first)", step));
+      end_case();
+      return;
+    end
+    delay = step_cycles[step] * per_mille / 1000;
+    start_bringup(base_wait, 0, step == SCAN);
+    reach = 0;
+    while (dut.seq_state != step && !fail && reach < OUTCOME_LIMIT) begin
+      @(posedge clk_word);
+      reach++;
+    end
+    if (dut.seq_state != step) begin
+      check(0, $sformatf("step %0d not reached, fail code %0d", step, fail_code));
+      end_case();
+      return;
+    end
+    repeat (delay) @(posedge clk_word);
+    hit_step = dut.seq_state;
+    write_register(CONTROL, (control_bits & ~32'h100) | 32'h1);
+
+    repeat (ABORT_CYCLES) @(posedge clk_word);
+    #1;
+    check(!dut.cal_busy && !dut.agc_busy && !dut.scan_busy && !dut.prbs_locked && dut.seq_state == 0,
+          $sformatf("after the restart: step %0d, busy calibration %b AGC %b scan %b, PRBS locked %b", dut.seq_state,
+                    dut.cal_busy, dut.agc_busy, dut.scan_busy, dut.prbs_locked));
+
+    wait_outcome(cycles);
+    check_ready(cycles, "bring-up after the restart");
+    codes = present_codes();
+    check(codes.agc == lit.agc && codes.dsel == lit.dsel,
+          $sformatf("agc %b dsel %0d, clean start %b %0d", codes.agc, codes.dsel, lit.agc, lit.dsel));
+    for (int k = 0; k < 5; k++)
+      check(distance(trim_of(codes, k), trim_of(lit, k)) <= REPEAT_CODES,
+            $sformatf("sampler %0d trim %0d, clean start %0d", k, trim_of(codes, k), trim_of(lit, k)));
+    check(mph == 0 && mdly == 0 && medge == 0 && thr == 128,
+          $sformatf("monitor codes mph %0d mdly %0d medge %0d thr %0d, clean start 0 0 0 128", mph, mdly, medge, thr));
+    $display("logic_tb: restart %0d at step %0d plus %0d of %0d cycles (in step %0d): trims %s, agc %b, ready after %0d cycles",
+             index, step, delay, step_cycles[step], hit_step, trims_text(codes), agc, cycles);
+    end_case();
+  endtask
+
+  task automatic run_restarts();
+    string item;
+    int start, index, step, per_mille;
+    index = 0;
+    start = 0;
+    for (int i = 0; i <= restarts.len(); i++)
+      if (i == restarts.len() || restarts[i] == ",") begin
+        item = restarts.substr(start, i - 1);
+        start = i + 1;
+        if (item.len() == 0) continue;
+        if ($sscanf(item, "%d:%d", step, per_mille) != 2 || index >= MAX_RESTARTS)
+          $fatal(1, "logic_tb: restart instant '%s' unreadable", item);
+        case_restart(index, step, per_mille);
+        index++;
+      end
+  endtask
+
   // Bring-up (with the eye scan for train) at the given light, for metra.training
   task automatic case_training(input string name, input bit scan);
     int cycles;
@@ -647,6 +780,7 @@ module logic_tb;
     void'($value$plusargs("pattern=%d", pattern));
     void'($value$plusargs("eye_centre_steps=%g", eye_centre_steps));
     void'($value$plusargs("eye_width_steps=%g", eye_width_steps));
+    void'($value$plusargs("restarts=%s", restarts));
     wait (loaded);
     wait (lane.front.ready);
     $display("logic_tb: corner %s, cases %s, data sampling at %0d pulse steps, wait %0d cycles", corner, cases,
@@ -662,6 +796,9 @@ module logic_tb;
     if (selected("unbracketed_offset")) case_unbracketed();
     if (selected("all_zero")) case_dead_input("all_zero", PATTERN_ZEROS);
     if (selected("all_one")) case_dead_input("all_one", PATTERN_ONES);
+    if (selected("inverted_prbs7")) case_inverted("inverted_prbs7", 0);
+    if (selected("inverted_prbs31")) case_inverted("inverted_prbs31", 1);
+    if (selected("restarts")) run_restarts();
     if (selected("train")) case_training("train", 1);
     if (selected("bringup")) case_training("bringup", 0);
 
