@@ -46,10 +46,15 @@ pair of 16-bit words is loaded when ``clk_word`` falls, so it is stable for a wh
 before and after the rising edge that captures it. The flow must treat ``clk_word`` as a generated
 clock of ``ck1g6`` divided by 2.
 
-``rst_n`` asserts every flop asynchronously. It is released through two synchronisers in series:
-first in the ``ck1g6`` domain, which starts the divider, then in the ``clk_word`` domain. Every flop
-has a reset, so no output is unknown during or after reset (bench ``reset``). ``det`` comes from
-the lane's comparator with no clock relation and passes ``sync2`` before any use.
+``rst_n`` is released through two synchronisers in series: first in the ``ck1g6`` domain, which
+starts the divider, then in the ``clk_word`` domain. Only state that must be known after reset has
+an asynchronous reset: the state machines, the codes sent to the lane, the status flags, the
+register fields with a reset value, the counts that can be read, and the synchronisers. Data-path
+registers (the 1:2 pair, the checker's history, the calibration's tallies, waits and sample counts)
+have none, because each is written before it is read. The kit's only asynchronous flop has set and
+reset pins, so every reset flop also costs a tie cell. No output is unknown during or after reset
+(bench ``reset``). ``det`` comes from the lane's comparator with no clock relation and passes
+``sync2`` before any use.
 
 Data path
 ---------
@@ -71,31 +76,35 @@ a crossing can fall between the same two codes.
 PRBS checker
 ------------
 
-The checker follows the stream's own recurrence, with no inversion:
+The checker follows the stream's own recurrence:
 
 - PRBS7: bit n is bit n-7 xor bit n-6 (x^7 + x^6 + 1), as ``metra/prbs.py`` generates it.
 - PRBS31: bit n is bit n-31 xor bit n-28 (x^31 + x^28 + 1).
 
 While searching, each received word is predicted from itself and the word before. A word whose 32
-bits all match the prediction, in a 64-bit window holding both levels, seeds the generator. A dead
-input (all zero or all one) never seeds. After a seed the checker compares the received words with
-the generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back
-to searching. Once locked it counts every mismatched bit. Eight words in a row that each miss in
-eight bits or more mean the pattern is lost rather than received with errors, so the checker drops
-lock and seeds again with a fresh time-out, keeping its counts. Bit errors spread thinner than
-eight in a word never drop lock, however long they last.
+bits all match the prediction, in a 64-bit window holding both levels, seeds the generator. An
+inverted stream fails the recurrence on every bit, so a window whose 32 predictions all miss seeds
+too, with the inversion flag set. A dead input (all zero or all one) never seeds in either polarity.
+After a seed the checker compares the received words, inverted where the flag is set, with the
+generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back to
+searching. Once locked it counts every mismatched bit against the expectation of its own polarity.
+Eight words in a row that each miss in eight bits or more mean the pattern is lost rather than
+received with errors, so the checker drops lock and seeds again with a fresh time-out, keeping its
+counts. Bit errors spread thinner than eight in a word never drop lock, however long they last.
 
-Both counts (errors and checked words) saturate at 2^32 - 1 and clear when ``enable`` rises.
-``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without lock. It stays set
-until ``enable`` falls.
+The error count is 16 bits and the checked-word count 32 bits. Both saturate and clear when
+``enable`` rises. ``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without
+lock, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15) gives the
+polarity of the present seed and clears with ``enable`` low. ``abort`` acts as ``enable`` low for
+one cycle.
 
 Bring-up sequence
 -----------------
 
 The sequencer starts on release of reset and goes through the steps below. Every wait and time-out
-is a register in word-clock cycles. The waits default to 16,384 cycles (20.5 us). That covers the
-slow loops' settling, 13.3 us at slow in the ``loops`` bench (about 10,700 cycles), and the 20 us
-settling limit of the loops.
+is a register in word-clock cycles, compared with one counter that restarts at each step. The
+waits default to 16,384 cycles (20.5 us). That covers the slow loops' settling, 13.3 us at slow in
+the ``loops`` bench (about 10,700 cycles), and the 20 us settling limit of the loops.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +193,12 @@ A fail stops the sequencer with ``fail`` high and ``fail_code`` held, until rese
    * - 5
      - eye scan failed or timed out
 
+A restart aborts every running step. The same pulse drives the ``abort`` input of ``offset_cal``,
+``agc_loop``, ``prbs_check`` and ``eye_scan``, and each goes back to idle on the next clock edge
+with its reset codes: trims 0 and no unbracketed flags, AGC 0000 at the lower detector level, the
+checker unlocked with no inversion flag, and the monitor codes at their reset values. The
+bring-up that follows is the same as one from reset.
+
 An unbracketed sampler keeps trim 0, and its bit is set in ``STATUS`` bits 20:16 (bit 20 is the
 monitor). A step's done is taken only from the second cycle after its start, so a done held from
 an earlier run is not mistaken for the present one.
@@ -193,7 +208,8 @@ Register map
 
 The register port runs on ``clk_word``. A write takes ``reg_wdata`` when ``reg_write`` is high at a
 rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` with no extra cycle. Addresses
-not listed read 0 and ignore writes.
+not listed read 0 and ignore writes. Each field is only as wide as its limit needs. Bits above a
+field are not stored and read 0.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +234,7 @@ not listed read 0 and ignore writes.
      - ``STATUS``
      - R
      - 0 ready, 1 fail, 7:4 fail code, 11:8 sequencer step, 12 ``det`` synchronised, 13 PRBS
-       locked, 14 PRBS timed out, 20:16 unbracketed samplers, 21 to 23 calibration busy, done,
+       locked, 14 PRBS timed out, 15 PRBS inverted, 20:16 unbracketed samplers, 21 to 23 calibration busy, done,
        fail, 24 and 25 AGC busy, done, 26 to 28 eye scan busy, done, fail
      -
    * - 0x03
@@ -229,12 +245,12 @@ not listed read 0 and ignore writes.
    * - 0x04
      - ``PRBS_ERRORS``
      - R
-     - bit errors since lock, saturating
+     - 15:0 bit errors since lock, saturating
      -
    * - 0x05
      - ``PRBS_WORDS``
      - R
-     - words checked since lock, saturating
+     - 31:0 words checked since lock, saturating
      -
    * - 0x06
      - ``SCAN_RESULT``
@@ -254,7 +270,7 @@ not listed read 0 and ignore writes.
    * - 0x09
      - ``SCAN_POINTS``
      - R
-     - points since the scan started
+     - 17:0 points since the scan started, saturating
      -
    * - 0x0A
      - ``SCAN_EYE``
@@ -264,12 +280,12 @@ not listed read 0 and ignore writes.
    * - 0x10
      - ``SETTLE_CYCLES``
      - R/W
-     - wait after reset
+     - 15:0 wait after reset
      - 16,384
    * - 0x11
      - ``CHANGE_WAIT``
      - R/W
-     - wait after calibration and after light
+     - 15:0 wait after calibration and after light
      - 16,384
    * - 0x12
      - ``AGC_WAIT``
@@ -279,28 +295,28 @@ not listed read 0 and ignore writes.
    * - 0x13
      - ``CAL_TIMEOUT``
      - R/W
-     - cycles
-     - 0x00100000
+     - 9:0 cycles
+     - 1,023
    * - 0x14
      - ``LIGHT_TIMEOUT``
      - R/W
-     - cycles
-     - 0x01000000
+     - 23:0 cycles
+     - 0xFFFFFF
    * - 0x15
      - ``AGC_TIMEOUT``
      - R/W
-     - cycles
-     - 0x00100000
+     - 19:0 cycles
+     - 0xFFFFF
    * - 0x16
      - ``PRBS_TIMEOUT``
      - R/W
-     - words, for the sequencer and the checker
-     - 0x00010000
+     - 11:0 words, for the sequencer and the checker
+     - 4,095
    * - 0x17
      - ``SCAN_TIMEOUT``
      - R/W
-     - cycles
-     - 0x04000000
+     - 25:0 cycles
+     - 0x3FFFFFF
    * - 0x18
      - ``SCAN_WORDS``
      - R/W
@@ -317,6 +333,13 @@ not listed read 0 and ignore writes.
      - 31 override, value to force from bit 16 up, code on the lane's port from bit 0 up (read
        only)
      - 0, threshold value 128
+
+The widths follow the bring-up's needs. A calibration takes 10 trials of 18 cycles, so
+``CAL_TIMEOUT`` holds five times that. The AGC takes at most five steps of ``AGC_WAIT`` and its
+sampling, so ``AGC_TIMEOUT`` covers them at the longest wait. The checker locks about ten words
+after a clean seed, so ``PRBS_TIMEOUT`` gives it hundreds of tries. ``LIGHT_TIMEOUT`` (21 ms) and
+``SCAN_TIMEOUT`` (84 ms) keep their former ranges. The waits hold four times the 16,384-cycle
+default.
 
 The code registers are, in address order: ``t0``, ``t1``, ``t2``, ``t3``, ``mtrim``, ``thr``,
 ``mph``, ``mdly``, ``medge``, ``agc``, ``dsel`` and ``cal``. With bit 31 clear the lane sees the

@@ -42,18 +42,18 @@ def parameter_notes(values, amplitude_app=100e-6):
 
 
 def restart_instants(corners=CORNERS, count=RESTARTS, seed=RESTART_SEED):
-    """Seeded restart instants as (step, fraction in thousandths) for each corner.
+    """Seeded restart instants as (index, step, fraction of the step in thousandths) for each corner.
 
     Instant j lands in step j mod 8 and goes to corner j mod 3, so every corner gets every step."""
     draws = np.random.default_rng(seed).integers(0, 1000, size=count)
     instants = {corner: [] for corner in corners}
     for index, per_mille in enumerate(draws):
-        instants[corners[index % len(corners)]].append((index % RESTART_STEPS, int(per_mille)))
+        instants[corners[index % len(corners)]].append((index, index % RESTART_STEPS, int(per_mille)))
     return instants
 
 
 def restart_plusarg(instants):
-    return "+restarts=" + ",".join(f"{step}:{per_mille}" for step, per_mille in instants)
+    return "+restarts=" + ",".join(f"{index}:{step}:{per_mille}" for index, step, per_mille in instants)
 
 
 def run_corner(image, folder, params_path, corner, trace=None, points=None, restarts=()):
@@ -132,10 +132,14 @@ def figures(results):
     values = {"failures": sum(result["failures"] + result["assertions"] for result in results.values()),
               "cases": sum(result["cases"] for result in results.values()),
               "checks": sum(result["checks"] for result in results.values())}
-    restarts = [name for result in results.values() for name in result["cases_run"] if name.startswith("restart_")]
-    failed = {line.split()[1].rstrip(":") for result in results.values() for line in result["failed"]}
-    values["restarts"] = len(restarts)
-    values["restart_failures"] = sum(name in failed for name in restarts)
+    restarts = failed = 0
+    for result in results.values():
+        names = {line.split()[1].rstrip(":") for line in result["failed"]}
+        ran = [name for name in result["cases_run"] if name.startswith("restart_")]
+        restarts += len(ran)
+        failed += sum(name in names for name in ran)
+    values["restarts"] = restarts
+    values["restart_failures"] = failed
     for corner, result in results.items():
         codes = result["codes"]["prbs7"]
         for name in REPORTED:

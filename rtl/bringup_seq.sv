@@ -11,10 +11,10 @@ module bringup_seq #(
   input  logic        scan_in_bringup,
   input  logic [15:0] settle_cycles,
   input  logic [15:0] change_wait,
-  input  logic [11:0] cal_timeout,
+  input  logic [9:0]  cal_timeout,
   input  logic [23:0] light_timeout,
   input  logic [19:0] agc_timeout,
-  input  logic [15:0] prbs_timeout,
+  input  logic [11:0] prbs_timeout,
   input  logic [25:0] scan_timeout,
 
   // Step results

@@ -45,8 +45,9 @@ module metra_logic (
 
   // REGISTER OUTPUTS
   logic        restart, scan_request, prbs_clear, scan_in_bringup, prbs_mode;
-  logic [15:0] settle_cycles, change_wait, agc_wait, prbs_timeout;
-  logic [11:0] cal_timeout;
+  logic [15:0] settle_cycles, change_wait, agc_wait;
+  logic [11:0] prbs_timeout;
+  logic [9:0]  cal_timeout;
   logic [23:0] light_timeout;
   logic [19:0] agc_timeout;
   logic [25:0] scan_timeout;

@@ -41,7 +41,7 @@ module offset_cal #(
   logic [SAMPLERS-1:0]     low_majority;        // majority at code -32
   logic [SAMPLERS-1:0]     flagged;
   logic [5:0]              found [SAMPLERS];    // result of the search
-  logic [5:0]              found_ones [SAMPLERS];
+  logic [5:0]              found_imbalance [SAMPLERS];
 
   // DECISIONS OF ONE WORD
   function automatic logic [3:0] count_ones(input logic [7:0] bits);
@@ -139,7 +139,7 @@ module offset_cal #(
               // it is counted too, and the one nearer an even split is kept.
               if (trims[s] != 6'b011111)
                 trims[s] <= trims[s] + 1'b1;
-            end else if (imbalance(ones[s]) >= imbalance(found_ones[s])) begin
+            end else if (imbalance(ones[s]) >= found_imbalance[s]) begin
               trims[s] <= found[s];
             end
           if (trial == 4'(TRIALS - 1)) begin
@@ -185,8 +185,8 @@ module offset_cal #(
           if (trial == 0) begin
             low_majority[s] <= ones[s][5];
           end else if (trial == LAST_BIT + 4'd1) begin
-            found[s]      <= trims[s];
-            found_ones[s] <= ones[s];
+            found[s]           <= trims[s];
+            found_imbalance[s] <= imbalance(ones[s]);
           end
       end
 

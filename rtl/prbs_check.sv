@@ -5,7 +5,7 @@ module prbs_check #(
   parameter int unsigned LOSS_WORDS   = 8,     // bad words in a row that drop lock
   parameter int unsigned ERROR_BITS   = 16,    // error count, saturating
   parameter int unsigned WORD_BITS    = 32,    // checked words, saturating
-  parameter int unsigned TIMEOUT_BITS = 16
+  parameter int unsigned TIMEOUT_BITS = 12
 ) (
   input  logic                    clk,
   input  logic                    rst_n,
@@ -67,8 +67,8 @@ module prbs_check #(
   state_t                  state;
   logic                    enable_q;
   logic                    previous_valid;
-  logic [31:0]             previous;        // last received word
-  logic [31:0]             reference;       // last expected word, true polarity
+  logic [31:0]             history;         // last received word while searching, else last expected
+  logic                    take_word;
   logic [31:0]             expected;
   logic [31:0]             received;        // word in true polarity
   logic [RUN_BITS-1:0]     clean_run;
@@ -81,7 +81,7 @@ module prbs_check #(
   logic [ERROR_BITS:0]     error_sum;
   logic                    pattern_lost;
 
-  assign expected   = extend(mode, reference);
+  assign expected   = extend(mode, history);
   assign received   = word ^ {32{inverted}};
   assign mismatches = popcount(received ^ expected);
   assign error_sum  = {1'b0, errors} + (ERROR_BITS + 1)'(mismatches);
@@ -93,8 +93,8 @@ module prbs_check #(
   // An inverted stream fails the recurrence on every bit, so a window that mismatches everywhere
   // seeds too. A seed needs both levels in the window, so a dead input (all zero or all one) never
   // seeds in either polarity.
-  assign window_mismatch = self_mismatch(mode, previous, word);
-  assign both_levels     = {word, previous} != '0 && {word, previous} != '1;
+  assign window_mismatch = self_mismatch(mode, history, word);
+  assign both_levels     = {word, history} != '0 && {word, history} != '1;
   assign seed_true       = previous_valid && both_levels && window_mismatch == '0;
   assign seed_inverted   = previous_valid && both_levels && window_mismatch == '1;
 
@@ -157,9 +157,14 @@ module prbs_check #(
     end
 
   // DATA PATH
+  // One register holds the received word for the seed and then the expected one, in true
+  // polarity, which the generator extends. It takes the received word again whenever the checker
+  // goes back to searching.
+  assign take_word = !enable || abort || state == SEARCH || pattern_lost || (state == LOCKING && received != expected);
+
   always_ff @(posedge clk) begin
-    previous       <= word;
     previous_valid <= enable && !abort;
+    history        <= take_word ? word ^ {32{state == SEARCH && seed_inverted}} : expected;
 
     if (!enable || abort || pattern_lost)
       words_waited <= '0;
@@ -168,18 +173,13 @@ module prbs_check #(
 
     case (state)
       SEARCH: begin
-        reference <= seed_inverted ? ~word : word;
         clean_run <= '0;
         bad_run   <= '0;
       end
-      LOCKING: begin
-        reference <= expected;
+      LOCKING:
         clean_run <= clean_run + 1'b1;
-      end
-      LOCKED: begin
-        reference <= expected;
-        bad_run   <= (mismatches < 6'(LOSS_BITS)) ? '0 : bad_run + 1'b1;
-      end
+      LOCKED:
+        bad_run <= (mismatches < 6'(LOSS_BITS)) ? '0 : bad_run + 1'b1;
       default: ;
     endcase
   end

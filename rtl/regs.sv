@@ -38,10 +38,10 @@ module regs (
   output logic [15:0] settle_cycles,
   output logic [15:0] change_wait,
   output logic [15:0] agc_wait,
-  output logic [11:0] cal_timeout,
+  output logic [9:0]  cal_timeout,
   output logic [23:0] light_timeout,
   output logic [19:0] agc_timeout,
-  output logic [15:0] prbs_timeout,
+  output logic [11:0] prbs_timeout,
   output logic [25:0] scan_timeout,
   output logic [15:0] scan_words_per_point,
   output logic [3:0]  scan_phase_mask,
@@ -121,10 +121,10 @@ module regs (
   // Waits cover the slow loops' settling (13.3 us at slow, 10,700 word cycles) with margin,
   // and 16,384 cycles is 20.5 us, beyond the 20 us settling limit of the loops.
   localparam logic [15:0] DEFAULT_WAIT          = 16'd16_384;
-  localparam logic [11:0] DEFAULT_CAL_TIMEOUT   = 12'hFFF;
+  localparam logic [9:0]  DEFAULT_CAL_TIMEOUT   = 10'h3FF;
   localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFFF;
   localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFFF;
-  localparam logic [15:0] DEFAULT_PRBS_TIMEOUT  = 16'hFFFF;
+  localparam logic [11:0] DEFAULT_PRBS_TIMEOUT  = 12'hFFF;
   localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFFF;
   localparam logic [15:0] DEFAULT_SCAN_WORDS    = 16'd64;
   localparam logic [3:0]  DEFAULT_PHASE_MASK    = 4'b1111;
@@ -202,10 +202,10 @@ module regs (
           SETTLE_CYCLES: settle_cycles        <= wdata[15:0];
           CHANGE_WAIT:   change_wait          <= wdata[15:0];
           AGC_WAIT:      agc_wait             <= wdata[15:0];
-          CAL_TIMEOUT:   cal_timeout          <= wdata[11:0];
+          CAL_TIMEOUT:   cal_timeout          <= wdata[9:0];
           LIGHT_TIMEOUT: light_timeout        <= wdata[23:0];
           AGC_TIMEOUT:   agc_timeout          <= wdata[19:0];
-          PRBS_TIMEOUT:  prbs_timeout         <= wdata[15:0];
+          PRBS_TIMEOUT:  prbs_timeout         <= wdata[11:0];
           SCAN_TIMEOUT:  scan_timeout         <= wdata[25:0];
           SCAN_WORDS:    scan_words_per_point <= wdata[15:0];
           SCAN_SETTINGS: {scan_thr_step, scan_dly_step, scan_phase_mask} <= {wdata[23:16], wdata[14:8], wdata[3:0]};
@@ -225,29 +225,18 @@ module regs (
         endcase
     end
 
-  // SCAN POINT CAPTURE
-  logic [7:0]  last_thr;
-  logic [1:0]  last_mph;
-  logic [6:0]  last_mdly;
-  logic [15:0] last_errors;
+  // SCAN POINTS
+  // The last point is read straight from the eye scan's point outputs, which hold until the next
+  // point, so only the count is kept here.
   logic [17:0] points;        // every point of four phase selects at every code
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      last_thr    <= '0;
-      last_mph    <= '0;
-      last_mdly   <= '0;
-      last_errors <= '0;
-      points      <= '0;
-    end else if (scan_start) begin
+    if (!rst_n)
       points <= '0;
-    end else if (point_valid) begin
-      last_thr    <= point_thr;
-      last_mph    <= point_mph;
-      last_mdly   <= point_mdly;
-      last_errors <= point_errors;
-      points      <= (points == '1) ? points : points + 1;
-    end
+    else if (scan_start)
+      points <= '0;
+    else if (point_valid && points != '1)
+      points <= points + 1'b1;
 
   // READS
   always_comb
@@ -262,17 +251,17 @@ module regs (
       PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
       SCAN_RESULT:   rdata = {9'b0, scan_centre_mdly, 6'b0, scan_centre_mph, 1'b0, scan_codes_per_ui};
-      SCAN_POINT:    rdata = {9'b0, last_mdly, 6'b0, last_mph, last_thr};
-      SCAN_ERRORS:   rdata = {16'b0, last_errors};
+      SCAN_POINT:    rdata = {9'b0, point_mdly, 6'b0, point_mph, point_thr};
+      SCAN_ERRORS:   rdata = {16'b0, point_errors};
       SCAN_POINTS:   rdata = {14'b0, points};
       SCAN_EYE:      rdata = {8'b0, scan_eye_height, 9'b0, scan_eye_width};
       SETTLE_CYCLES: rdata = {16'b0, settle_cycles};
       CHANGE_WAIT:   rdata = {16'b0, change_wait};
       AGC_WAIT:      rdata = {16'b0, agc_wait};
-      CAL_TIMEOUT:   rdata = {20'b0, cal_timeout};
+      CAL_TIMEOUT:   rdata = {22'b0, cal_timeout};
       LIGHT_TIMEOUT: rdata = {8'b0, light_timeout};
       AGC_TIMEOUT:   rdata = {12'b0, agc_timeout};
-      PRBS_TIMEOUT:  rdata = {16'b0, prbs_timeout};
+      PRBS_TIMEOUT:  rdata = {20'b0, prbs_timeout};
       SCAN_TIMEOUT:  rdata = {6'b0, scan_timeout};
       SCAN_WORDS:    rdata = {16'b0, scan_words_per_point};
       SCAN_SETTINGS: rdata = {8'b0, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};

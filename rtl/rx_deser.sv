@@ -26,14 +26,15 @@ module rx_deser (
       half <= !half;
 
   // The pair has no reset. The word registers are reset and load it only after the divider runs.
-  always_ff @(posedge ck1g6)
-    if (!half) begin
-      first_data    <= d;
-      first_monitor <= m;
-    end else begin
+  // The first half is taken on every edge, and the pair uses it only from the edge after it.
+  always_ff @(posedge ck1g6) begin
+    first_data    <= d;
+    first_monitor <= m;
+    if (half) begin
       pair_data    <= {d, first_data};
       pair_monitor <= {m, first_monitor};
     end
+  end
 
   assign clk_word = half;
 

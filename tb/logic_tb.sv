@@ -8,6 +8,8 @@ module logic_tb;
   localparam logic [7:0] STATUS        = 8'h02;
   localparam logic [7:0] PRBS_ERRORS   = 8'h04;
   localparam logic [7:0] PRBS_WORDS    = 8'h05;
+  localparam logic [7:0] SCAN_POINT    = 8'h07;
+  localparam logic [7:0] SCAN_ERRORS   = 8'h08;
   localparam logic [7:0] SCAN_POINTS   = 8'h09;
   localparam logic [7:0] SETTLE_CYCLES = 8'h10;
   localparam logic [7:0] CHANGE_WAIT   = 8'h11;
@@ -537,6 +539,14 @@ module logic_tb;
     check_ready(cycles, "eye scan");
     read_register(SCAN_POINTS, points);
     check(points == point_count, $sformatf("%0d points counted by the logic, %0d streamed", points, point_count));
+    if (point_count > 0 && point_count <= MAX_POINTS) begin
+      logic [31:0] last_point, last_errors;
+      read_register(SCAN_POINT, last_point);
+      read_register(SCAN_ERRORS, last_errors);
+      check(last_point[7:0] == point_thr[point_count - 1] && last_point[9:8] == point_mph[point_count - 1]
+            && last_point[22:16] == point_mdly[point_count - 1] && last_errors == point_errors[point_count - 1],
+            $sformatf("SCAN_POINT %h and SCAN_ERRORS %0d after the last streamed point", last_point, last_errors));
+    end
     // The model's noise alone gives about 5e-6 at slow, its known error rate, so the bound is set
     // well above that and far below the errors of a scan that disturbs the data samplers.
     read_register(PRBS_ERRORS, errors);
@@ -732,18 +742,18 @@ module logic_tb;
 
   task automatic run_restarts();
     string item;
-    int start, index, step, per_mille;
-    index = 0;
+    int start, index, step, per_mille, count;
+    count = 0;
     start = 0;
     for (int i = 0; i <= restarts.len(); i++)
       if (i == restarts.len() || restarts[i] == ",") begin
         item = restarts.substr(start, i - 1);
         start = i + 1;
         if (item.len() == 0) continue;
-        if ($sscanf(item, "%d:%d", step, per_mille) != 2 || index >= MAX_RESTARTS)
+        if ($sscanf(item, "%d:%d:%d", index, step, per_mille) != 3 || count >= MAX_RESTARTS)
           $fatal(1, "logic_tb: restart instant '%s' unreadable", item);
         case_restart(index, step, per_mille);
-        index++;
+        count++;
       end
   endtask
 

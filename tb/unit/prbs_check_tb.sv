@@ -11,7 +11,7 @@ module prbs_check_tb;
   logic        enable = 1'b0;
   logic        mode = 1'b0;
   logic [31:0] word = '0;
-  logic [15:0] timeout_words = 16'd1000;
+  logic [11:0] timeout_words = 12'd1000;
   logic        locked, timed_out, small_locked, small_timed_out;
   logic [15:0] errors, small_errors;
   logic [31:0] checked_words, small_checked;
