@@ -355,8 +355,10 @@ line or a missing PASS line:
 - ``tb/unit/prbs_check_tb.sv``: lock on PRBS7 and PRBS31 at 64 bit offsets each, errors counted
   exactly for flipped bits, no lock and a time-out on all-zero and all-one words in both modes, no
   lock in the wrong mode, saturation of both counts, and loss of lock after eight bad words but not
-  seven, then lock again with the counts kept. The PRBS7 stream is written by
-  ``metra/prbs.py``, and the time-reversed stream must fail.
+  seven, then lock again with the counts kept. Inverted PRBS7 and PRBS31 streams lock with the flag
+  set at eight offsets each and count every flipped bit, the flag clears on a true stream, and an
+  abort drops lock and flag at once. The PRBS7 stream is written by ``metra/prbs.py``, and the
+  time-reversed stream must fail.
 - ``tb/unit/rx_deser_tb.sv``: every data and monitor word holds consecutive stream bits with the
   earliest in bit 0, and the word clock is ``ck1g6`` divided by 2.
 - ``tb/unit/metra_logic_tb.sv``: the whole top on a noise-free behavioural lane (trims, detector
@@ -382,9 +384,23 @@ PRBS7 with light on throughout (trims within 10 mV of the dark ones), the eye sc
 per UI within 3 of the parameter file's delay table, at least one UI covered, one contiguous eye),
 bring-up on PRBS31, AGC at 1 mApp, the same bring-up with twice each wait (the same codes), a sampler
 offset beyond the trim range (fail code 1, that trim left at 0), and all-zero and all-one input
-(fail code 4, no lock). It prints ``failures``, ``cases`` and ``checks``, and writes the training
-trace and the eye scan's points for the plots. The planted fault ``logic_prbs_seed`` lets the checker
-seed on all-zero words, which the dead-input cases catch.
+(fail code 4, no lock). Two cases send an inverted PRBS7 and an inverted PRBS31 stream (the
+decisions are inverted while ``cal`` is low) and inject 24 single-bit errors, one every three words,
+once the lane is Ready. They must lock with the inversion flag set and count exactly 24 errors.
+
+The restart cases take 25 instants from a fixed seed (``metra/logic_bench.py``). Instant j falls in
+sequencer step j mod 8 (settle to scan) at a drawn fraction of that step's length in the clean
+bring-up of the same corner, and runs at corner j mod 3, so every corner sees every step. A
+restart in the scan comes from a bring-up that includes it. Four cycles after the restart no step
+may be busy and the checker must be unlocked. The bring-up that follows leaves the scan out and
+must reach Ready with the clean bring-up's AGC and dsel codes, its trims within 3 codes (two
+bring-ups' noise), and the monitor codes at reset.
+
+The bench prints ``failures``, ``cases``, ``checks``, ``restarts``, ``restart_failures`` and
+``cpu_minutes``, the CPU time of its iverilog and vvp runs over the three corners, which a goal in
+``signoff/logic.toml`` holds to 4 minutes. It writes the training trace and the eye scan's points
+for the plots. The planted fault ``logic_prbs_seed`` lets the checker seed on dead words, which the
+dead-input cases catch.
 
 ``metra/training.py`` runs the same bench's bring-up and eye scan on one parameter file for the
 benches that need the logic's codes: ``lane`` (trims, AGC and the eye centre, from which the data
