@@ -10,9 +10,9 @@ CASES = Path(__file__).parent / "cases"
 MODULES = ["offset_cal", "agc_loop", "eye_scan"]
 
 CASES_PASSED = {
-    "offset_cal": ["reset", "in_range", "beyond_range", "two_beyond", "rerun"],
+    "offset_cal": ["reset", "in_range", "beyond_range", "two_beyond", "rerun", "abort"],
     "agc_loop": ["reset", "weak", "nominal", "one_step", "three_steps", "overload", "near_upper_trip",
-                 "step_back", "no_wait"],
+                 "step_back", "no_wait", "abort"],
     "eye_scan": ["reset", "four_phases", "one_phase_coarse", "dead_monitor", "no_phase", "frozen_phase", "unequal_phases"],
 }
 

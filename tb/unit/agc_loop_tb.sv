@@ -8,13 +8,14 @@ module agc_loop_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        abort = 1'b0;
   logic        det_sync;
   logic [15:0] wait_cycles = '0;
   logic [3:0]  agc;
   logic [1:0]  dsel;
   logic        busy, done;
 
-  agc_loop dut (.clk, .rst_n, .start, .det_sync, .wait_cycles, .agc, .dsel, .busy, .done);
+  agc_loop dut (.clk, .rst_n, .start, .abort, .det_sync, .wait_cycles, .agc, .dsel, .busy, .done);
 
   always #0.625 clk = !clk;
 
@@ -184,6 +185,34 @@ module agc_loop_tb;
       failures++;
     end
     if (failures == bad) $display("PASS no_wait");
+
+    // An abort in the middle of the steps returns to idle at 0000, and the next start runs in full
+    bad = failures;
+    amplitude_ua = 1000;
+    repeat (LOOP_CYCLES + 10) @(posedge clk);
+    wait_cycles <= 16'(LOOP_CYCLES + 20);
+    @(posedge clk) start <= 1'b1;
+    @(posedge clk) start <= 1'b0;
+    wait (agc == 4'b0011);
+    @(posedge clk) abort <= 1'b1;
+    @(posedge clk) abort <= 1'b0;
+    #0.1;
+    if (busy || done || agc !== 4'b0000 || dsel !== 2'd0) begin
+      $display("FAIL abort: after the abort agc %b dsel %0d busy %b done %b", agc, dsel, busy, done);
+      failures++;
+    end
+    repeat (LOOP_CYCLES + 10) @(posedge clk);
+    if (busy || agc !== 4'b0000) begin
+      $display("FAIL abort: the loop ran on after the abort, agc %b busy %b", agc, busy);
+      failures++;
+    end
+    run_loop(LOOP_CYCLES + 20, code, cycles);
+    $display("abort: 1000 uApp, aborted at 0011 then run again: agc %b", agc);
+    if (!done || agc !== index_code(expected_index(1000))) begin
+      $display("FAIL abort: agc %b done %b after the run that followed", agc, done);
+      failures++;
+    end
+    if (failures == bad) $display("PASS abort");
 
     $display("agc_loop_tb: %0d failures", failures);
     $finish;

@@ -9,6 +9,7 @@ module offset_cal_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        abort = 1'b0;
   logic [31:0] word = '0;
   logic [7:0]  mword = '0;
   logic        busy, done, fail;
@@ -16,7 +17,7 @@ module offset_cal_tb;
   logic [5:0]  trim0, trim1, trim2, trim3, trim_mon;
 
   offset_cal dut (
-    .clk, .rst_n, .start, .word, .mword, .busy, .done, .fail, .unbracketed,
+    .clk, .rst_n, .start, .abort, .word, .mword, .busy, .done, .fail, .unbracketed,
     .trim0, .trim1, .trim2, .trim3, .trim_mon
   );
 
@@ -151,6 +152,29 @@ module offset_cal_tb;
     set_samplers(-300, 15000, -15000, 25000, 5000,
                  1400, 1450, 1500, 1400, 1500);
     run_case("rerun");
+
+    // An abort mid-search clears trims and flags at once, and a full run follows cleanly
+    set_samplers(46000, 0, -1000, 10000, -52000,
+                 1400, 1450, 1500, 1400, -1500);
+    @(posedge clk) start <= 1'b1;
+    @(posedge clk) start <= 1'b0;
+    repeat (100) @(posedge clk);
+    abort <= 1'b1;
+    @(posedge clk) abort <= 1'b0;
+    #0.1;
+    if (busy || done || fail || unbracketed !== '0 || {trim0, trim1, trim2, trim3, trim_mon} !== '0) begin
+      $display("FAIL abort: busy %b done %b fail %b unbracketed %b trims %0d %0d %0d %0d %0d", busy, done, fail,
+               unbracketed, trim0, trim1, trim2, trim3, trim_mon);
+      failures++;
+    end
+    repeat (300) @(posedge clk);
+    if (busy || done) begin
+      $display("FAIL abort: the search ran on after the abort");
+      failures++;
+    end
+    set_samplers(-300, 15000, -15000, 25000, 5000,
+                 1400, 1450, 1500, 1400, 1500);
+    run_case("abort");
 
     $display("offset_cal_tb: %0d failures", failures);
     $finish;
