@@ -40,7 +40,7 @@ module offset_cal #(
   logic [5:0]              ones [SAMPLERS];     // decisions above the trip point
   logic [SAMPLERS-1:0]     low_majority;        // majority at code -32
   logic [SAMPLERS-1:0]     flagged;
-  logic [5:0]              found [SAMPLERS];    // result of the search
+  logic [SAMPLERS-1:0]     stepped_up;          // result of the search plus one on trial
   logic [5:0]              found_imbalance [SAMPLERS];
 
   // DECISIONS OF ONE WORD
@@ -139,8 +139,8 @@ module offset_cal #(
               // it is counted too, and the one nearer an even split is kept.
               if (trims[s] != 6'b011111)
                 trims[s] <= trims[s] + 1'b1;
-            end else if (imbalance(ones[s]) >= found_imbalance[s]) begin
-              trims[s] <= found[s];
+            end else if (stepped_up[s] && imbalance(ones[s]) >= found_imbalance[s]) begin
+              trims[s] <= trims[s] - 1'b1;
             end
           if (trial == 4'(TRIALS - 1)) begin
             busy  <= 1'b0;
@@ -185,7 +185,7 @@ module offset_cal #(
           if (trial == 0) begin
             low_majority[s] <= ones[s][5];
           end else if (trial == LAST_BIT + 4'd1) begin
-            found[s]           <= trims[s];
+            stepped_up[s]      <= trims[s] != 6'b011111;
             found_imbalance[s] <= imbalance(ones[s]);
           end
       end
