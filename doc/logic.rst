@@ -209,7 +209,8 @@ Register map
 The register port runs on ``clk_word``. A write takes ``reg_wdata`` when ``reg_write`` is high at a
 rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` with no extra cycle. Addresses
 not listed read 0 and ignore writes. Each field is only as wide as its limit needs. Bits above a
-field are not stored and read 0.
+field are not stored and read 0. ``SETTLE_CYCLES``, ``CHANGE_WAIT`` and the five time-outs are kept
+in steps of 64 cycles (80 ns), so their bits 5:0 are not stored either and read 0.
 
 .. list-table::
    :header-rows: 1
@@ -280,12 +281,12 @@ field are not stored and read 0.
    * - 0x10
      - ``SETTLE_CYCLES``
      - R/W
-     - 15:0 wait after reset
+     - 15:6 wait after reset
      - 16,384
    * - 0x11
      - ``CHANGE_WAIT``
      - R/W
-     - 15:0 wait after calibration and after light
+     - 15:6 wait after calibration and after light
      - 16,384
    * - 0x12
      - ``AGC_WAIT``
@@ -295,28 +296,28 @@ field are not stored and read 0.
    * - 0x13
      - ``CAL_TIMEOUT``
      - R/W
-     - 9:0 cycles
-     - 1,023
+     - 9:6 cycles
+     - 960
    * - 0x14
      - ``LIGHT_TIMEOUT``
      - R/W
-     - 23:0 cycles
-     - 0xFFFFFF
+     - 23:6 cycles
+     - 0xFFFFC0
    * - 0x15
      - ``AGC_TIMEOUT``
      - R/W
-     - 19:0 cycles
-     - 0xFFFFF
+     - 19:6 cycles
+     - 0xFFFC0
    * - 0x16
      - ``PRBS_TIMEOUT``
      - R/W
-     - 11:0 words, for the sequencer and the checker
-     - 4,095
+     - 11:6 words, for the sequencer and the checker
+     - 4,032
    * - 0x17
      - ``SCAN_TIMEOUT``
      - R/W
-     - 25:0 cycles
-     - 0x3FFFFFF
+     - 25:6 cycles
+     - 0x3FFFFC0
    * - 0x18
      - ``SCAN_WORDS``
      - R/W

@@ -121,13 +121,32 @@ module regs (
   // Waits cover the slow loops' settling (13.3 us at slow, 10,700 word cycles) with margin,
   // and 16,384 cycles is 20.5 us, beyond the 20 us settling limit of the loops.
   localparam logic [15:0] DEFAULT_WAIT          = 16'd16_384;
-  localparam logic [9:0]  DEFAULT_CAL_TIMEOUT   = 10'h3FF;
-  localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFFF;
-  localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFFF;
-  localparam logic [11:0] DEFAULT_PRBS_TIMEOUT  = 12'hFFF;
-  localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFFF;
+  localparam logic [9:0]  DEFAULT_CAL_TIMEOUT   = 10'h3C0;
+  localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFC0;
+  localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFC0;
+  localparam logic [11:0] DEFAULT_PRBS_TIMEOUT  = 12'hFC0;
+  localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFC0;
+
+  // The settle and change waits and every time-out are kept in steps of 64 cycles, so their
+  // bits 5:0 are not stored and read 0. AGC_WAIT stays in cycles because agc_loop counts it.
+  localparam int unsigned STEP = 6;
   localparam logic [15:0] DEFAULT_SCAN_WORDS    = 16'd64;
   localparam logic [3:0]  DEFAULT_PHASE_MASK    = 4'b1111;
+
+  logic [15:STEP] settle_steps, change_steps;
+  logic [9:STEP]  cal_steps;
+  logic [23:STEP] light_steps;
+  logic [19:STEP] agc_steps;
+  logic [11:STEP] prbs_steps;
+  logic [25:STEP] scan_steps;
+
+  assign settle_cycles = {settle_steps, STEP'(0)};
+  assign change_wait   = {change_steps, STEP'(0)};
+  assign cal_timeout   = {cal_steps, STEP'(0)};
+  assign light_timeout = {light_steps, STEP'(0)};
+  assign agc_timeout   = {agc_steps, STEP'(0)};
+  assign prbs_timeout  = {prbs_steps, STEP'(0)};
+  assign scan_timeout  = {scan_steps, STEP'(0)};
 
   // OVERRIDES
   // One enable and one value per code, so each code either follows the logic or is held.
@@ -163,14 +182,14 @@ module regs (
       prbs_clear           <= 1'b0;
       scan_in_bringup      <= 1'b0;
       prbs_mode            <= 1'b0;
-      settle_cycles        <= DEFAULT_WAIT;
-      change_wait          <= DEFAULT_WAIT;
+      settle_steps         <= DEFAULT_WAIT[15:STEP];
+      change_steps         <= DEFAULT_WAIT[15:STEP];
       agc_wait             <= DEFAULT_WAIT;
-      cal_timeout          <= DEFAULT_CAL_TIMEOUT;
-      light_timeout        <= DEFAULT_LIGHT_TIMEOUT;
-      agc_timeout          <= DEFAULT_AGC_TIMEOUT;
-      prbs_timeout         <= DEFAULT_PRBS_TIMEOUT;
-      scan_timeout         <= DEFAULT_SCAN_TIMEOUT;
+      cal_steps            <= DEFAULT_CAL_TIMEOUT[9:STEP];
+      light_steps          <= DEFAULT_LIGHT_TIMEOUT[23:STEP];
+      agc_steps            <= DEFAULT_AGC_TIMEOUT[19:STEP];
+      prbs_steps           <= DEFAULT_PRBS_TIMEOUT[11:STEP];
+      scan_steps           <= DEFAULT_SCAN_TIMEOUT[25:STEP];
       scan_words_per_point <= DEFAULT_SCAN_WORDS;
       scan_phase_mask      <= DEFAULT_PHASE_MASK;
       scan_dly_step        <= 7'd1;
@@ -199,14 +218,14 @@ module regs (
             scan_in_bringup <= wdata[8];
             prbs_mode       <= wdata[9];
           end
-          SETTLE_CYCLES: settle_cycles        <= wdata[15:0];
-          CHANGE_WAIT:   change_wait          <= wdata[15:0];
+          SETTLE_CYCLES: settle_steps         <= wdata[15:STEP];
+          CHANGE_WAIT:   change_steps         <= wdata[15:STEP];
           AGC_WAIT:      agc_wait             <= wdata[15:0];
-          CAL_TIMEOUT:   cal_timeout          <= wdata[9:0];
-          LIGHT_TIMEOUT: light_timeout        <= wdata[23:0];
-          AGC_TIMEOUT:   agc_timeout          <= wdata[19:0];
-          PRBS_TIMEOUT:  prbs_timeout         <= wdata[11:0];
-          SCAN_TIMEOUT:  scan_timeout         <= wdata[25:0];
+          CAL_TIMEOUT:   cal_steps            <= wdata[9:STEP];
+          LIGHT_TIMEOUT: light_steps          <= wdata[23:STEP];
+          AGC_TIMEOUT:   agc_steps            <= wdata[19:STEP];
+          PRBS_TIMEOUT:  prbs_steps           <= wdata[11:STEP];
+          SCAN_TIMEOUT:  scan_steps           <= wdata[25:STEP];
           SCAN_WORDS:    scan_words_per_point <= wdata[15:0];
           SCAN_SETTINGS: {scan_thr_step, scan_dly_step, scan_phase_mask} <= {wdata[23:16], wdata[14:8], wdata[3:0]};
           CODE_T0:       {override_t0, forced_t0}       <= {wdata[31], wdata[21:16]};
