@@ -162,10 +162,13 @@ module logic_tb;
   logic [31:0] control_bits;
 
   task automatic start_bringup(input int wait_cycles, input bit prbs31, input bit scan);
+    // Reset is released between clock edges. Released on an edge, the synchroniser would see it
+    // on that edge or the next depending on the simulator's event order, which moves the divider.
     rst_n = 1'b0;
-    repeat (4) @(posedge ck1g6);
+    repeat (3) @(posedge ck1g6);
+    @(negedge ck1g6);
     rst_n = 1'b1;
-    repeat (6) @(posedge ck1g6);
+    repeat (7) @(posedge ck1g6);
     write_register(SETTLE_CYCLES, wait_cycles);
     write_register(CHANGE_WAIT, wait_cycles);
     write_register(AGC_WAIT, wait_cycles);
