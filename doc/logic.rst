@@ -235,8 +235,8 @@ in steps of 64 cycles (80 ns), so their bits 5:0 are not stored either and read 
      - ``STATUS``
      - R
      - 0 ready, 1 fail, 7:4 fail code, 11:8 sequencer step, 12 ``det`` synchronised, 13 PRBS
-       locked, 14 PRBS timed out, 15 PRBS inverted, 20:16 unbracketed samplers, 21 to 23 calibration busy, done,
-       fail, 24 and 25 AGC busy, done, 26 to 28 eye scan busy, done, fail
+       locked, 14 PRBS timed out, 15 PRBS inverted, 20:16 unbracketed samplers, 21 to 23
+       calibration busy, done, fail, 24 and 25 AGC busy, done, 26 to 28 eye scan busy, done, fail
      -
    * - 0x03
      - ``FAIL_CODE``
@@ -398,8 +398,8 @@ must reach Ready with the clean bring-up's AGC and dsel codes, its trims within 
 bring-ups' noise), and the monitor codes at reset.
 
 The bench prints ``failures``, ``cases``, ``checks``, ``restarts``, ``restart_failures`` and
-``cpu_minutes``, the CPU time of its iverilog and vvp runs over the three corners, which a goal in
-``signoff/logic.toml`` holds to 4 minutes. It writes the training trace and the eye scan's points
+``cpu_minutes``, the CPU time of its iverilog and vvp runs over the three corners, which the
+project row ``logic_bench_cpu`` in ``signoff/logic.toml`` holds to 4 minutes. It writes the training trace and the eye scan's points
 for the plots. The planted fault ``logic_prbs_seed`` lets the checker seed on dead words, which the
 dead-input cases catch.
 
