@@ -7,6 +7,7 @@ module eye_scan #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        abort,            // pulse, wins over start
   input  logic [31:0] word,
   input  logic [7:0]  mword,
   input  logic [15:0] words_per_point,
@@ -154,6 +155,9 @@ module eye_scan #(
       best_offset  <= '0;
       point_done   <= 1'b0;
       tally        <= '0;
+    end else if (abort) begin
+      engine     <= E_IDLE;
+      point_done <= 1'b0;
     end else begin
       point_done <= 1'b0;
       case (engine)
@@ -420,6 +424,26 @@ module eye_scan #(
         window_high[k] <= '0;
         phase_cpu[k]   <= '0;
       end
+    end else if (abort) begin
+      control      <= C_IDLE;
+      phase        <= '0;
+      mph          <= '0;
+      mdly         <= '0;
+      medge        <= 1'b0;
+      thr          <= ZERO_THR;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      point_start  <= 1'b0;
+      point_search <= 1'b0;
+      point_valid  <= 1'b0;
+      point_thr    <= '0;
+      point_mph    <= '0;
+      point_mdly   <= '0;
+      point_errors <= '0;
+      in_run       <= 1'b0;
+      close_run    <= 1'b0;
+      second_pass  <= 1'b0;
     end else begin
       point_start <= 1'b0;
       point_valid <= 1'b0;
@@ -668,7 +692,7 @@ module eye_scan #(
       best_edge   <= 1'b0;
       best_height <= '0;
       best_cpu    <= '0;
-    end else if (control == C_IDLE && start) begin
+    end else if (abort || (control == C_IDLE && start)) begin
       found       <= 1'b0;
       best_width  <= '0;
       best_mph    <= '0;

@@ -111,7 +111,7 @@ module metra_logic (
   );
 
   eye_scan scan (
-    .clk(clk_word), .rst_n(rst_word_n), .start(scan_start), .word, .mword,
+    .clk(clk_word), .rst_n(rst_word_n), .start(scan_start), .abort(restart), .word, .mword,
     .words_per_point(scan_words_per_point), .phase_mask(scan_phase_mask), .dly_step(scan_dly_step),
     .thr_step(scan_thr_step),
     .mph(scan_mph), .mdly(scan_mdly), .medge(scan_medge), .thr(scan_thr),

@@ -9,6 +9,7 @@ module eye_scan_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        abort = 1'b0;
   logic [31:0] word = '0;
   logic [7:0]  mword = '0;
   logic [15:0] words_per_point = 16'd12;
@@ -32,7 +33,7 @@ module eye_scan_tb;
   logic [15:0] point_errors;
 
   eye_scan dut (
-    .clk, .rst_n, .start, .word, .mword, .words_per_point, .phase_mask, .dly_step, .thr_step,
+    .clk, .rst_n, .start, .abort, .word, .mword, .words_per_point, .phase_mask, .dly_step, .thr_step,
     .mph, .mdly, .medge, .thr, .busy, .done, .fail, .codes_per_ui, .centre_mph, .centre_mdly,
     .eye_width, .eye_height, .point_valid, .point_thr, .point_mph, .point_mdly, .point_errors
   );
@@ -201,6 +202,42 @@ module eye_scan_tb;
     end
   endtask
 
+  // ABORT
+  // Aborts a scan once it has run the given cycles, or at its first streamed point (the second
+  // pass), and checks that it stays as after reset.
+  task automatic check_abort(string name, int wait_cycles, bit at_point);
+    int bad = failures;
+    int cycles = 0;
+    int points_after;
+    @(posedge clk) start <= 1'b1;
+    @(posedge clk) start <= 1'b0;
+    while (cycles < wait_cycles || (at_point && !point_valid)) begin
+      @(posedge clk);
+      cycles++;
+    end
+    if (!busy) begin
+      $display("FAIL %s: scan not running after %0d cycles", name, cycles);
+      failures++;
+    end
+    @(posedge clk) abort <= 1'b1;
+    @(posedge clk) abort <= 1'b0;
+    points_after = points;
+    repeat (400) begin
+      @(posedge clk);
+      if (busy || done || fail || point_valid || mph !== 2'd0 || mdly !== 7'd0 || medge !== 1'b0 ||
+          thr !== 8'd128 || codes_per_ui !== 7'd0 || centre_mph !== 2'd0 || centre_mdly !== 7'd0 ||
+          eye_width !== 7'd0 || eye_height !== 8'd0) begin
+        $display("FAIL %s: after abort busy %b done %b fail %b valid %b mph %0d mdly %0d medge %b thr %0d codes %0d %0d %0d %0d %0d",
+                 name, busy, done, fail, point_valid, mph, mdly, medge, thr, codes_per_ui,
+                 centre_mph, centre_mdly, eye_width, eye_height);
+        failures++;
+        break;
+      end
+    end
+    $display("%s: aborted after %0d cycles", name, cycles);
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
   // CASES
   task automatic check_scan(string name);
     int bad = failures;
@@ -344,6 +381,12 @@ module eye_scan_tb;
     check_scan("four_phases");
     glitch_code = -1;
     glitch_code_2 = -1;
+
+    // Abort in the first pass and in the second, then a whole scan must still pass
+    check_abort("abort_first_pass", 3000, 1'b0);
+    phase_mask = 4'b0010;
+    check_abort("abort_second_pass", 0, 1'b1);
+    phase_mask = 4'b1111;
 
     // The word's framing steps by one decision on the first crossing (phase 0), in the eye (1), on
     // the second crossing (2) and after it (3), with no word jump: the rising edge by default.
