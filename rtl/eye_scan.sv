@@ -33,8 +33,9 @@ module eye_scan #(
   output logic [15:0] point_errors
 );
 
-  localparam int unsigned OFFSETS      = 64;
   localparam int unsigned SEARCH_WORDS = 127;   // keeps a tally within 10 bits
+  localparam int unsigned LAST_GROUP   = 15;    // 64 offsets in groups of four
+  localparam int unsigned LAST_AROUND  = 4;
   localparam logic [7:0]  ZERO_THR     = 8'd128;
 
   // DATA HISTORY
@@ -44,23 +45,11 @@ module eye_scan #(
   logic [7:0]  mword_held;
   logic [7:0]  mword_late;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      history    <= '0;
-      mword_held <= '0;
-      mword_late <= '0;
-    end else begin
-      history    <= {word, history[95:32]};
-      mword_held <= mword;
-      mword_late <= mword_held;
-    end
-
-  function automatic logic [7:0] data_at(input logic [95:0] bits, input logic [5:0] offset);
-    logic [7:0] picked;
-    for (int j = 0; j < 8; j++)
-      picked[j] = bits[7'(4 * j) + 7'(offset)];
-    return picked;
-  endfunction
+  always_ff @(posedge clk) begin
+    history    <= {word, history[95:32]};
+    mword_held <= mword;
+    mword_late <= mword_held;
+  end
 
   function automatic logic [3:0] count_ones(input logic [7:0] bits);
     logic [3:0] total;
@@ -70,91 +59,107 @@ module eye_scan #(
     return total;
   endfunction
 
-  // Mismatch counts of every offset are kept as bit planes, one vector across the offsets for
-  // each bit of the count, and added by bitwise full adders. The hardware is the same 64 adders,
-  // and Icarus runs the planes several times faster than 64 separate counters.
-  localparam int unsigned TALLY_BITS = 10;
-
-  typedef logic [TALLY_BITS-1:0][OFFSETS-1:0] planes_t;
-
-  planes_t tally;
-
-  function automatic planes_t add_word(input planes_t count, input logic [95:0] bits,
-                                       input logic [7:0] monitor);
-    logic [7:0][OFFSETS-1:0] differ;
-    logic [3:0][OFFSETS-1:0] ones;
-    logic [OFFSETS-1:0]      sum_a, carry_a, sum_b, carry_b, carry_c, sum_d, carry_d, carry_e;
-    logic [OFFSETS-1:0]      addend, carry;
-    planes_t                 total;
-    for (int j = 0; j < 8; j++)
-      differ[j] = bits[4 * j +: OFFSETS] ^ {OFFSETS{monitor[j]}};
-
-    // Eight mismatch bits to a 4-bit count
-    sum_a   = differ[0] ^ differ[1] ^ differ[2];
-    carry_a = (differ[0] & differ[1]) | (differ[2] & (differ[0] ^ differ[1]));
-    sum_b   = differ[3] ^ differ[4] ^ differ[5];
-    carry_b = (differ[3] & differ[4]) | (differ[5] & (differ[3] ^ differ[4]));
-    carry_c = differ[6] & differ[7];
-    carry_e = (sum_a & sum_b) | ((differ[6] ^ differ[7]) & (sum_a ^ sum_b));
-    sum_d   = carry_a ^ carry_b ^ carry_c;
-    carry_d = (carry_a & carry_b) | (carry_c & (carry_a ^ carry_b));
-    ones[0] = sum_a ^ sum_b ^ differ[6] ^ differ[7];
-    ones[1] = sum_d ^ carry_e;
-    ones[2] = carry_d ^ (sum_d & carry_e);
-    ones[3] = carry_d & sum_d & carry_e;
-
-    // Running count plus the word's
-    carry = '0;
-    for (int b = 0; b < TALLY_BITS; b++) begin
-      addend   = (b < 4) ? ones[b] : '0;
-      total[b] = count[b] ^ addend ^ carry;
-      carry    = (count[b] & addend) | (carry & (count[b] ^ addend));
-    end
-    return total;
-  endfunction
-
-  // Count of the lowest offset but i, while the scan shifts the planes down four at a time
-  function automatic logic [TALLY_BITS-1:0] tally_of(input planes_t count, input logic [1:0] lane);
-    logic [TALLY_BITS-1:0] value;
-    logic [OFFSETS-1:0]    plane;
-    for (int b = 0; b < TALLY_BITS; b++) begin
-      plane    = count[b];
-      value[b] = plane[6'(lane)];
-    end
-    return value;
-  endfunction
-
   // POINT ENGINE
-  // A search point tallies every offset at once and ends with the offset of fewest mismatches,
-  // found four offsets a cycle as the counts shift down. A measure point counts mismatches at
-  // one given offset.
-  typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_SCAN} engine_t;
+  // A search point tallies four neighbouring offsets a pass. Once a clean offset is known, the
+  // first pass of the next point holds it, one below and two above (a crossing or a step back).
+  // Only if all four miss in more than a quarter of the decisions, so the data has moved
+  // elsewhere, does it try the groups around a framing step (4) and a word jump (16), and
+  // without a clean offset it searches all 16 groups at the next point. A measure point counts
+  // mismatches at one given offset.
+  typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_COMPARE} engine_t;
 
-  engine_t              engine;
-  logic                 point_start;
-  logic                 point_search;
-  logic                 point_done;
-  logic [5:0]           compare_offset;
-  logic [15:0]          engine_count;
-  logic [15:0]          errors;
-  logic [3:0]           scan_group;
-  logic [9:0]           best_tally;
-  logic [5:0]           best_offset;
-  logic [6:0]           search_words;
+  engine_t      engine;
+  logic         point_start;
+  logic         point_search;
+  logic         point_fresh;      // first point of a sweep, nothing to track yet
+  logic         point_done;
+  logic [5:0]   compare_offset;
+  logic [15:0]  engine_count;
+  logic [15:0]  errors;           // lane 0, also its search tally
+  logic [9:0]   tally [1:3];
+  logic [9:0]   best_tally;
+  logic [5:0]   best_offset;
+  logic [6:0]   search_words;
+  logic [8:0]   quarter_words;    // tally of a quarter of the decisions missed
+  logic         locked;
+  logic [5:0]   track;
+  logic         full_search;
+  logic [3:0]   group;
+  logic [5:0]   window_base;
+  logic [95:0]  window;
+  logic [3:0]   ones [4];
+  logic [9:0]   group_tally;
+  logic [5:0]   group_offset;
+  logic [9:0]   running_tally;
+  logic [5:0]   running_offset;
+  logic         hit;
+  logic         last_group;
 
-  assign search_words = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
-                                                              : words_per_point[6:0];
+  assign search_words  = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
+                                                               : words_per_point[6:0];
+  assign quarter_words = {1'b0, search_words, 1'b0};
+
+  // Group of four offsets: the tracked one less one, then 4 and 16 either side, or 4 * group
+  always_comb begin
+    logic signed [7:0] shift;
+    logic signed [7:0] around;
+    case (group)
+      4'd0:    shift = -8'sd1;
+      4'd1:    shift = -8'sd5;
+      4'd2:    shift = 8'sd3;
+      4'd3:    shift = -8'sd17;
+      default: shift = 8'sd15;
+    endcase
+    around = $signed({2'b00, track}) + shift;
+    if (!point_search)
+      window_base = compare_offset;
+    else if (full_search)
+      window_base = {group, 2'b00};
+    else if (around < 0)
+      window_base = '0;
+    else if (around > 8'sd60)
+      window_base = 6'd60;
+    else
+      window_base = 6'(around);
+  end
+
+  assign window = history >> window_base;
+
+  always_comb
+    for (int i = 0; i < 4; i++) begin
+      logic [7:0] picked;
+      for (int j = 0; j < 8; j++)
+        picked[j] = window[4 * j + i];
+      ones[i] = count_ones(picked ^ mword_late);
+    end
+
+  // Fewest mismatches of the group, then of the point so far
+  always_comb begin
+    group_tally  = 10'(errors);
+    group_offset = window_base;
+    for (int i = 1; i < 4; i++)
+      if (tally[i] < group_tally) begin
+        group_tally  = tally[i];
+        group_offset = window_base + 6'(i);
+      end
+    if (group_tally < best_tally) begin
+      running_tally  = group_tally;
+      running_offset = group_offset;
+    end else begin
+      running_tally  = best_tally;
+      running_offset = best_offset;
+    end
+  end
+
+  assign hit        = running_tally < {3'd0, search_words};
+  assign last_group = full_search ? group == 4'(LAST_GROUP)
+                                  : group == 4'(LAST_AROUND) ||
+                                    (group == 0 && group_tally <= {1'b0, quarter_words});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      engine       <= E_IDLE;
-      engine_count <= '0;
-      errors       <= '0;
-      scan_group   <= '0;
-      best_tally   <= '0;
-      best_offset  <= '0;
-      point_done   <= 1'b0;
-      tally        <= '0;
+      engine     <= E_IDLE;
+      point_done <= 1'b0;
     end else if (abort) begin
       engine     <= E_IDLE;
       point_done <= 1'b0;
@@ -162,67 +167,83 @@ module eye_scan #(
       point_done <= 1'b0;
       case (engine)
         E_IDLE:
-          if (point_start) begin
-            engine_count <= 16'(SETTLE_WORDS);
-            engine       <= E_SETTLE;
-          end
-
+          if (point_start)
+            engine <= E_SETTLE;
         E_SETTLE:
-          if (engine_count == 0) begin
-            errors       <= '0;
-            engine_count <= point_search ? 16'(search_words) : words_per_point;
-            engine       <= E_COUNT;
-            tally        <= '0;
-          end else begin
-            engine_count <= engine_count - 1'b1;
-          end
-
+          if (engine_count == 0)
+            engine <= E_COUNT;
         E_COUNT:
           if (engine_count == 0) begin
             if (point_search) begin
-              scan_group  <= '0;
-              best_tally  <= '1;
-              best_offset <= '0;
-              engine      <= E_SCAN;
+              engine <= E_COMPARE;
             end else begin
-              point_done <= 1'b1;
               engine     <= E_IDLE;
+              point_done <= 1'b1;
             end
-          end else begin
-            engine_count <= engine_count - 1'b1;
-            if (point_search)
-              tally <= add_word(tally, history, mword_late);
-            else if (errors > 16'hffff - 16'd8)
-              errors <= 16'hffff;
-            else
-              errors <= errors + 16'(count_ones(mword_late ^ data_at(history, compare_offset)));
           end
-
-        E_SCAN: begin
-          logic [9:0] group_tally;
-          logic [5:0] group_offset;
-          group_tally  = best_tally;
-          group_offset = best_offset;
-          for (int i = 0; i < 4; i++)
-            if (tally_of(tally, 2'(i)) < group_tally) begin
-              group_tally  = tally_of(tally, 2'(i));
-              group_offset = {scan_group, 2'(i)};
-            end
-          for (int b = 0; b < TALLY_BITS; b++)
-            tally[b] <= tally[b] >> 4;
-          best_tally  <= group_tally;
-          best_offset <= group_offset;
-          scan_group  <= scan_group + 1'b1;
-          if (scan_group == 4'd15) begin
-            point_done <= 1'b1;
+        E_COMPARE:
+          if (hit || last_group) begin
             engine     <= E_IDLE;
+            point_done <= 1'b1;
+          end else begin
+            engine <= E_COUNT;
           end
-        end
-
         default:
           engine <= E_IDLE;
       endcase
     end
+
+  always_ff @(posedge clk)
+    case (engine)
+      E_IDLE:
+        if (point_start) begin
+          engine_count <= 16'(SETTLE_WORDS);
+          best_tally   <= '1;
+          group        <= '0;
+          full_search  <= point_fresh || !locked;
+          locked       <= locked && !point_fresh;
+        end
+
+      E_SETTLE:
+        if (engine_count == 0) begin
+          engine_count <= point_search ? 16'(search_words) : words_per_point;
+          errors       <= '0;
+          for (int i = 1; i < 4; i++)
+            tally[i] <= '0;
+        end else begin
+          engine_count <= engine_count - 1'b1;
+        end
+
+      E_COUNT:
+        if (engine_count != 0) begin
+          engine_count <= engine_count - 1'b1;
+          if (errors > 16'hffff - 16'd8)
+            errors <= 16'hffff;
+          else
+            errors <= errors + 16'(ones[0]);
+          for (int i = 1; i < 4; i++)
+            tally[i] <= tally[i] + 10'(ones[i]);
+        end
+
+      // Later groups of the same point need no settling
+      E_COMPARE: begin
+        best_tally  <= running_tally;
+        best_offset <= running_offset;
+        if (hit) begin
+          locked <= 1'b1;
+          track  <= running_offset;
+        end else if (last_group && group == 4'(LAST_AROUND)) begin
+          locked <= 1'b0;
+        end
+        engine_count <= 16'(search_words);
+        errors       <= '0;
+        for (int i = 1; i < 4; i++)
+          tally[i] <= '0;
+        group        <= group + 1'b1;
+      end
+
+      default: ;
+    endcase
 
   // RESULT
   // The widest run of columns open at zero threshold gives the centre, width and height. Runs of
@@ -235,7 +256,6 @@ module eye_scan #(
   logic [7:0]  best_height;
   logic [6:0]  best_cpu;
   logic [6:0]  run_width;
-  logic        wider;
 
   // SCAN CONTROL
   typedef enum logic [3:0] {
@@ -244,7 +264,6 @@ module eye_scan #(
   } control_t;
 
   control_t    control;
-  logic [1:0]  phase;
   logic [1:0]  next_phase;
   logic [1:0]  first_phase;
   logic        any_phase_after;
@@ -254,6 +273,7 @@ module eye_scan #(
   logic [3:0]  active_mask;
   logic [6:0]  delay_step;
   logic [7:0]  threshold_step;
+  logic        result_busy;
 
   // Crossings and word jumps along one edge's delay sweep, positions as sums of two codes
   logic        have_clean;
@@ -289,12 +309,14 @@ module eye_scan #(
   logic [6:0]  phase_cpu [4];
 
   // Column and run of open columns in the second pass
+  logic        first_column;
   logic        going_down;
   logic        down_open;
   logic        up_open;
   logic        column_open;
   logic [7:0]  lower_open;
   logic [7:0]  upper_open;
+  logic [7:0]  open_height;
   logic        in_run;
   logic [6:0]  run_start;
   logic [1:0]  run_phase;
@@ -303,11 +325,22 @@ module eye_scan #(
   logic        close_run;
   logic [7:0]  next_code;
   logic [8:0]  threshold_up;
+  logic        step_down;
+  logic        turn_up;
+  logic        step_up;
 
   assign delay_step     = (dly_step == 0) ? 7'd1 : dly_step;
   assign threshold_step = (thr_step == 0) ? 8'd1 : thr_step;
   assign next_code      = {1'b0, mdly} + {1'b0, delay_step};
   assign threshold_up   = {1'b0, thr} + {1'b0, threshold_step};
+  assign step_down      = going_down && thr >= threshold_step;
+  assign turn_up        = going_down && !step_down && {1'b0, ZERO_THR} + {1'b0, threshold_step} <= 9'd255;
+  assign step_up        = !going_down && threshold_up <= 9'd255;
+  assign open_height    = upper_open - lower_open;
+
+  // Searches everywhere but at the threshold points; mph is the phase select while scanning
+  assign point_search = control != C_THRESHOLD_POINT;
+  assign point_fresh  = control == C_EDGE_POINT ? mdly == 0 : first_column;
 
   always_comb
     if (control == C_IDLE)
@@ -328,7 +361,7 @@ module eye_scan #(
     any_phase_after = 1'b0;
     next_phase  = '0;
     for (int k = 3; k >= 0; k--)
-      if (active_mask[k] && k > int'(phase)) begin
+      if (active_mask[k] && k > int'(mph)) begin
         any_phase_after = 1'b1;
         next_phase  = 2'(k);
       end
@@ -371,62 +404,10 @@ module eye_scan #(
     else
       pick_rise = rise_distance >= fall_distance;
 
+  // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      control           <= C_IDLE;
-      phase             <= '0;
-      mph               <= '0;
-      mdly              <= '0;
-      medge             <= 1'b0;
-      thr               <= ZERO_THR;
-      busy              <= 1'b0;
-      done              <= 1'b0;
-      fail              <= 1'b0;
-      point_start       <= 1'b0;
-      point_search      <= 1'b0;
-      compare_offset    <= '0;
-      point_valid       <= 1'b0;
-      point_thr         <= '0;
-      point_mph         <= '0;
-      point_mdly        <= '0;
-      point_errors      <= '0;
-      have_clean        <= 1'b0;
-      last_clean_code   <= '0;
-      last_clean_offset <= '0;
-      crossings         <= '0;
-      first_crossing    <= '0;
-      second_crossing   <= '0;
-      jumped            <= 1'b0;
-      jump_at           <= '0;
-      rise_usable       <= 1'b0;
-      rise_first        <= '0;
-      rise_second       <= '0;
-      rise_jumped       <= 1'b0;
-      rise_jump_at      <= '0;
-      going_down        <= 1'b0;
-      down_open         <= 1'b0;
-      up_open           <= 1'b0;
-      column_open       <= 1'b0;
-      lower_open        <= '0;
-      upper_open        <= '0;
-      in_run            <= 1'b0;
-      run_start         <= '0;
-      run_phase         <= '0;
-      run_end           <= '0;
-      run_height        <= '0;
-      close_run         <= 1'b0;
-      scan_mask         <= '0;
-      phase_ok          <= '0;
-      second_pass       <= 1'b0;
-      for (int k = 0; k < 4; k++) begin
-        phase_edge[k]  <= 1'b0;
-        window_low[k]  <= '0;
-        window_high[k] <= '0;
-        phase_cpu[k]   <= '0;
-      end
-    end else if (abort) begin
       control      <= C_IDLE;
-      phase        <= '0;
       mph          <= '0;
       mdly         <= '0;
       medge        <= 1'b0;
@@ -435,15 +416,28 @@ module eye_scan #(
       done         <= 1'b0;
       fail         <= 1'b0;
       point_start  <= 1'b0;
-      point_search <= 1'b0;
       point_valid  <= 1'b0;
       point_thr    <= '0;
       point_mph    <= '0;
       point_mdly   <= '0;
       point_errors <= '0;
-      in_run       <= 1'b0;
       close_run    <= 1'b0;
-      second_pass  <= 1'b0;
+    end else if (abort) begin
+      control      <= C_IDLE;
+      mph          <= '0;
+      mdly         <= '0;
+      medge        <= 1'b0;
+      thr          <= ZERO_THR;
+      busy         <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      point_start  <= 1'b0;
+      point_valid  <= 1'b0;
+      point_thr    <= '0;
+      point_mph    <= '0;
+      point_mdly   <= '0;
+      point_errors <= '0;
+      close_run    <= 1'b0;
     end else begin
       point_start <= 1'b0;
       point_valid <= 1'b0;
@@ -451,25 +445,16 @@ module eye_scan #(
       case (control)
         C_IDLE:
           if (start) begin
-            busy         <= 1'b1;
-            done         <= 1'b0;
-            fail         <= 1'b0;
-            in_run       <= 1'b0;
-            have_clean   <= 1'b0;
-            crossings    <= '0;
-            jumped       <= 1'b0;
-            medge        <= 1'b0;
-            mdly         <= '0;
-            thr          <= ZERO_THR;
-            point_search <= 1'b1;
-            scan_mask    <= phase_mask;
-            phase_ok     <= '0;
-            second_pass  <= 1'b0;
+            busy  <= 1'b1;
+            done  <= 1'b0;
+            fail  <= 1'b0;
+            medge <= 1'b0;
+            mdly  <= '0;
+            thr   <= ZERO_THR;
             if (phase_mask == 0) begin
               fail    <= 1'b1;
               control <= C_FINISH;
             end else begin
-              phase       <= first_phase;
               mph         <= first_phase;
               point_start <= 1'b1;
               control     <= C_EDGE_POINT;
@@ -479,27 +464,6 @@ module eye_scan #(
         // FIRST PASS: every delay code at zero threshold, rising then falling capture
         C_EDGE_POINT:
           if (point_done) begin
-            if (clean) begin
-              have_clean        <= 1'b1;
-              last_clean_code   <= mdly;
-              last_clean_offset <= best_offset;
-              if (have_clean && word_jump && !jumped) begin
-                jumped  <= 1'b1;
-                jump_at <= between;
-              end
-              if (have_clean && data_crossing) begin
-                if (crossings == 3'd0)
-                  first_crossing <= between;
-                else if (crossings == 3'd1)
-                  second_crossing <= between;
-                if (crossings != 3'd7)
-                  crossings <= crossings + 1'b1;
-              end
-              // A step back by one bit undoes the last crossing, so a delay code that samples
-              // late on its own is not counted as a crossing.
-              if (have_clean && step_back && crossings != 3'd0)
-                crossings <= crossings - 1'b1;
-            end
             if (mdly == 7'd127) begin
               control <= C_EDGE_END;
             end else begin
@@ -510,55 +474,43 @@ module eye_scan #(
 
         C_EDGE_END:
           if (!medge) begin
-            rise_usable  <= crossings >= 3'd2;
-            rise_first   <= first_crossing;
-            rise_second  <= second_crossing;
-            rise_jumped  <= jumped;
-            rise_jump_at <= jump_at;
-            have_clean   <= 1'b0;
-            crossings    <= '0;
-            jumped       <= 1'b0;
-            medge        <= 1'b1;
-            mdly         <= '0;
-            point_start  <= 1'b1;
-            control      <= C_EDGE_POINT;
+            medge       <= 1'b1;
+            mdly        <= '0;
+            point_start <= 1'b1;
+            control     <= C_EDGE_POINT;
           end else begin
             // A phase select with no two crossings on either edge is left out and fails the scan
             if (!rise_usable && !fall_usable)
               fail <= 1'b1;
-            else
-              phase_ok[phase] <= 1'b1;
-            phase_edge[phase]  <= !pick_rise;
-            window_low[phase]  <= pick_rise ? 7'((rise_first + 8'd1) >> 1)
-                                            : 7'((first_crossing + 8'd1) >> 1);
-            window_high[phase] <= pick_rise ? 7'(rise_second >> 1) : 7'(second_crossing >> 1);
-            phase_cpu[phase]   <= pick_rise ? 7'((rise_second - rise_first + 8'd1) >> 1)
-                                            : 7'((second_crossing - first_crossing + 8'd1) >> 1);
-            have_clean <= 1'b0;
-            crossings  <= '0;
-            jumped     <= 1'b0;
-            medge      <= 1'b0;
-            mdly       <= '0;
+            medge <= 1'b0;
+            mdly  <= '0;
             if (any_phase_after) begin
-              phase       <= next_phase;
               mph         <= next_phase;
               point_start <= 1'b1;
               control     <= C_EDGE_POINT;
             end else begin
-              second_pass <= 1'b1;
-              control     <= C_SECOND_PASS;
+              control <= C_SECOND_PASS;
             end
           end
 
         // SECOND PASS: per column, the offset at zero threshold, then thresholds outward from zero
+        C_SECOND_PASS:
+          if (active_mask == 0) begin
+            control <= C_FINISH;
+          end else begin
+            mph         <= first_phase;
+            medge       <= phase_edge[first_phase];
+            mdly        <= window_low[first_phase];
+            thr         <= ZERO_THR;
+            point_start <= 1'b1;
+            control     <= C_COLUMN_SEARCH;
+          end
+
         C_COLUMN_SEARCH:
           if (point_done) begin
-            compare_offset <= best_offset;
-            point_search   <= 1'b0;
-            going_down     <= 1'b1;
-            thr            <= ZERO_THR;
-            point_start    <= 1'b1;
-            control        <= C_THRESHOLD_POINT;
+            thr         <= ZERO_THR;
+            point_start <= 1'b1;
+            control     <= C_THRESHOLD_POINT;
           end
 
         C_THRESHOLD_POINT:
@@ -568,32 +520,13 @@ module eye_scan #(
             point_mph    <= mph;
             point_mdly   <= mdly;
             point_errors <= errors;
-            if (thr == ZERO_THR) begin
-              column_open <= errors == 0;
-              down_open   <= errors == 0;
-              up_open     <= errors == 0;
-              lower_open  <= ZERO_THR;
-              upper_open  <= ZERO_THR;
-            end else if (going_down) begin
-              if (down_open && errors == 0)
-                lower_open <= thr;
-              else
-                down_open <= 1'b0;
-            end else begin
-              if (up_open && errors == 0)
-                upper_open <= thr;
-              else
-                up_open <= 1'b0;
-            end
-
-            if (going_down && thr >= threshold_step) begin
+            if (step_down) begin
               thr         <= thr - threshold_step;
               point_start <= 1'b1;
-            end else if (going_down && {1'b0, ZERO_THR} + {1'b0, threshold_step} <= 9'd255) begin
-              going_down  <= 1'b0;
+            end else if (turn_up) begin
               thr         <= ZERO_THR + threshold_step;
               point_start <= 1'b1;
-            end else if (!going_down && threshold_up <= 9'd255) begin
+            end else if (step_up) begin
               thr         <= threshold_up[7:0];
               point_start <= 1'b1;
             end else begin
@@ -601,68 +534,39 @@ module eye_scan #(
             end
           end
 
-        C_COLUMN_END: begin
-          if (column_open) begin
-            in_run  <= 1'b1;
-            run_end <= mdly;
-            if (!in_run) begin
-              run_start  <= mdly;
-              run_phase  <= phase;
-              run_height <= upper_open - lower_open;
-            end else if (upper_open - lower_open > run_height) begin
-              run_height <= upper_open - lower_open;
+        // A run closed here is weighed against the best over several cycles, which these
+        // states wait for.
+        C_COLUMN_END:
+          if (!result_busy) begin
+            close_run <= !column_open && in_run;
+            thr       <= ZERO_THR;
+            if (next_code <= {1'b0, window_high[mph]}) begin
+              mdly        <= next_code[6:0];
+              point_start <= 1'b1;
+              control     <= C_COLUMN_SEARCH;
+            end else begin
+              control <= C_PHASE_END;
             end
-          end else if (in_run) begin
-            in_run    <= 1'b0;
-            close_run <= 1'b1;
-          end
-          thr <= ZERO_THR;
-          if (next_code <= {1'b0, window_high[phase]}) begin
-            mdly         <= next_code[6:0];
-            point_search <= 1'b1;
-            point_start  <= 1'b1;
-            control      <= C_COLUMN_SEARCH;
-          end else begin
-            control <= C_PHASE_END;
-          end
-        end
-
-        C_SECOND_PASS:
-          if (active_mask == 0) begin
-            control <= C_FINISH;
-          end else begin
-            phase        <= first_phase;
-            mph          <= first_phase;
-            medge        <= phase_edge[first_phase];
-            mdly         <= window_low[first_phase];
-            thr          <= ZERO_THR;
-            point_search <= 1'b1;
-            point_start  <= 1'b1;
-            control      <= C_COLUMN_SEARCH;
           end
 
-        C_PHASE_END: begin
-          if (in_run) begin
-            in_run    <= 1'b0;
-            close_run <= 1'b1;
+        C_PHASE_END:
+          if (!result_busy) begin
+            close_run <= in_run;
+            if (any_phase_after) begin
+              mph         <= next_phase;
+              medge       <= phase_edge[next_phase];
+              mdly        <= window_low[next_phase];
+              thr         <= ZERO_THR;
+              point_start <= 1'b1;
+              control     <= C_COLUMN_SEARCH;
+            end else begin
+              control <= C_RESULT;
+            end
           end
-          if (any_phase_after) begin
-            phase        <= next_phase;
-            mph          <= next_phase;
-            medge        <= phase_edge[next_phase];
-            mdly         <= window_low[next_phase];
-            thr          <= ZERO_THR;
-            point_search <= 1'b1;
-            point_start  <= 1'b1;
-            control      <= C_COLUMN_SEARCH;
-          end else begin
-            control <= C_RESULT;
-          end
-        end
 
-        // One cycle for the last run to reach the result
         C_RESULT:
-          control <= C_FINISH;
+          if (!result_busy)
+            control <= C_FINISH;
 
         C_FINISH: begin
           busy    <= 1'b0;
@@ -680,11 +584,151 @@ module eye_scan #(
       endcase
     end
 
-  assign run_width = run_end - run_start;
-  assign wider     = 14'(run_width) * 14'(best_cpu) > 14'(best_width) * 14'(phase_cpu[run_phase]);
+  // FIRST PASS BOOKKEEPING
+  always_ff @(posedge clk)
+    if (control == C_IDLE && start) begin
+      have_clean  <= 1'b0;
+      crossings   <= '0;
+      jumped      <= 1'b0;
+      scan_mask   <= phase_mask;
+      phase_ok    <= '0;
+      second_pass <= 1'b0;
+    end else if (control == C_EDGE_POINT && point_done && clean) begin
+      have_clean        <= 1'b1;
+      last_clean_code   <= mdly;
+      last_clean_offset <= best_offset;
+      if (have_clean && word_jump && !jumped) begin
+        jumped  <= 1'b1;
+        jump_at <= between;
+      end
+      if (have_clean && data_crossing) begin
+        if (crossings == 3'd0)
+          first_crossing <= between;
+        else if (crossings == 3'd1)
+          second_crossing <= between;
+        if (crossings != 3'd7)
+          crossings <= crossings + 1'b1;
+      end
+      // A step back by one bit undoes the last crossing, so a delay code that samples
+      // late on its own is not counted as a crossing.
+      if (have_clean && step_back && crossings != 3'd0)
+        crossings <= crossings - 1'b1;
+    end else if (control == C_EDGE_END) begin
+      have_clean <= 1'b0;
+      crossings  <= '0;
+      jumped     <= 1'b0;
+      if (!medge) begin
+        rise_usable  <= crossings >= 3'd2;
+        rise_first   <= first_crossing;
+        rise_second  <= second_crossing;
+        rise_jumped  <= jumped;
+        rise_jump_at <= jump_at;
+      end else begin
+        phase_ok[mph]    <= rise_usable || fall_usable;
+        phase_edge[mph]  <= !pick_rise;
+        window_low[mph]  <= pick_rise ? 7'((rise_first + 8'd1) >> 1)
+                                      : 7'((first_crossing + 8'd1) >> 1);
+        window_high[mph] <= pick_rise ? 7'(rise_second >> 1) : 7'(second_crossing >> 1);
+        phase_cpu[mph]   <= pick_rise ? 7'((rise_second - rise_first + 8'd1) >> 1)
+                                      : 7'((second_crossing - first_crossing + 8'd1) >> 1);
+        second_pass      <= !any_phase_after;
+      end
+    end
+
+  // SECOND PASS BOOKKEEPING
+  always_ff @(posedge clk)
+    case (control)
+      C_IDLE:
+        if (start)
+          in_run <= 1'b0;
+
+      C_SECOND_PASS:
+        first_column <= 1'b1;
+
+      C_COLUMN_SEARCH:
+        if (point_done) begin
+          compare_offset <= best_offset;
+          going_down     <= 1'b1;
+          first_column   <= 1'b0;
+        end
+
+      C_THRESHOLD_POINT:
+        if (point_done) begin
+          if (thr == ZERO_THR) begin
+            column_open <= errors == 0;
+            down_open   <= errors == 0;
+            up_open     <= errors == 0;
+            lower_open  <= ZERO_THR;
+            upper_open  <= ZERO_THR;
+          end else if (going_down) begin
+            if (down_open && errors == 0)
+              lower_open <= thr;
+            else
+              down_open <= 1'b0;
+          end else begin
+            if (up_open && errors == 0)
+              upper_open <= thr;
+            else
+              up_open <= 1'b0;
+          end
+          if (turn_up)
+            going_down <= 1'b0;
+        end
+
+      C_COLUMN_END:
+        if (!result_busy) begin
+          if (column_open) begin
+            in_run  <= 1'b1;
+            run_end <= mdly;
+            if (!in_run) begin
+              run_start  <= mdly;
+              run_phase  <= mph;
+              run_height <= open_height;
+            end else if (open_height > run_height) begin
+              run_height <= open_height;
+            end
+          end else begin
+            in_run <= 1'b0;
+          end
+        end
+
+      C_PHASE_END:
+        if (!result_busy) begin
+          in_run       <= 1'b0;
+          first_column <= 1'b1;
+        end
+
+      default: ;
+    endcase
+
+  // RESULT WEIGHING
+  // A run is wider in UI when run_width * best_cpu > best_width * run_cpu. Both products are
+  // taken together, one bit of the codes per UI a cycle from the top, as a signed difference.
+  logic               weighing;
+  logic [2:0]         weigh_bit;
+  logic signed [14:0] weigh_sum;
+  logic signed [14:0] weigh_next;
+  logic [6:0]         run_cpu;
+
+  assign run_width   = run_end - run_start;
+  assign run_cpu     = phase_cpu[run_phase];
+  assign result_busy = close_run || weighing;
+  assign weigh_next  = (weigh_sum <<< 1)
+                       + (best_cpu[weigh_bit] ? $signed({8'd0, run_width}) : 15'sd0)
+                       - (run_cpu[weigh_bit] ? $signed({8'd0, best_width}) : 15'sd0);
+
+  always_ff @(posedge clk)
+    if (close_run) begin
+      weigh_bit <= 3'd6;
+      weigh_sum <= '0;
+    end else if (weighing) begin
+      weigh_bit <= weigh_bit - 1'b1;
+      weigh_sum <= weigh_next;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      weighing    <= 1'b0;
       found       <= 1'b0;
       best_width  <= '0;
       best_mph    <= '0;
@@ -693,6 +737,7 @@ module eye_scan #(
       best_height <= '0;
       best_cpu    <= '0;
     end else if (abort || (control == C_IDLE && start)) begin
+      weighing    <= 1'b0;
       found       <= 1'b0;
       best_width  <= '0;
       best_mph    <= '0;
@@ -700,14 +745,20 @@ module eye_scan #(
       best_edge   <= 1'b0;
       best_height <= '0;
       best_cpu    <= '0;
-    end else if (close_run && (!found || wider)) begin
-      found       <= 1'b1;
-      best_width  <= run_width;
-      best_mph    <= run_phase;
-      best_mdly   <= 7'((8'(run_start) + 8'(run_end)) >> 1);
-      best_edge   <= phase_edge[run_phase];
-      best_height <= run_height;
-      best_cpu    <= phase_cpu[run_phase];
+    end else begin
+      if (close_run)
+        weighing <= found;
+      else if (weighing && weigh_bit == 0)
+        weighing <= 1'b0;
+      if ((close_run && !found) || (weighing && weigh_bit == 0 && weigh_next > 0)) begin
+        found       <= 1'b1;
+        best_width  <= run_width;
+        best_mph    <= run_phase;
+        best_mdly   <= 7'((8'(run_start) + 8'(run_end)) >> 1);
+        best_edge   <= phase_edge[run_phase];
+        best_height <= run_height;
+        best_cpu    <= run_cpu;
+      end
     end
 
   assign codes_per_ui = best_cpu;
