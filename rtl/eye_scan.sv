@@ -39,14 +39,16 @@ module eye_scan #(
   localparam logic [7:0]  ZERO_THR     = 8'd128;
 
   // DATA HISTORY
-  // The monitor word is held one word behind the newest data word, so offset o compares
-  // monitor bit j with history bit 4j + o, from 32 bits before the same position to 31 after.
-  logic [95:0] history;           // three words, oldest in bits 31:0
+  // Offset o compares monitor bit j with data bit 4j + o of a stream that starts 32 bits before
+  // the monitor word's own position. Offsets from 32 up take the monitor word held two words
+  // and the history as it is. Offsets below 32 take the monitor word one word younger, which
+  // meets the same data one word later, so two words of history serve all 64.
+  logic [63:0] history;           // two words, oldest in bits 31:0
   logic [7:0]  mword_held;
   logic [7:0]  mword_late;
 
   always_ff @(posedge clk) begin
-    history    <= {word, history[95:32]};
+    history    <= {word, history[63:32]};
     mword_held <= mword;
     mword_late <= mword_held;
   end
@@ -60,40 +62,41 @@ module eye_scan #(
   endfunction
 
   // POINT ENGINE
-  // A search point tallies four neighbouring offsets a pass. Once a clean offset is known, the
-  // first pass of the next point holds it, one below and two above (a crossing or a step back).
-  // Only if all four miss in more than a quarter of the decisions, so the data has moved
-  // elsewhere, does it try the groups around a framing step (4) and a word jump (16), and
-  // without a clean offset it searches all 16 groups at the next point. A measure point counts
-  // mismatches at one given offset.
+  // A search point tallies four neighbouring offsets a pass, which hold each sampler once.
+  // Once a clean offset is known, the first pass of the next point holds it, one below and two
+  // above (a crossing or a step back). Only if all four miss in more than a quarter of the
+  // decisions, so the data has moved elsewhere, does it try the groups around a framing step (4)
+  // and a word jump (16), and without a clean offset it searches all 16 groups at the next
+  // point. A measure point counts mismatches at one given offset.
   typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_COMPARE} engine_t;
 
-  engine_t      engine;
-  logic         point_start;
-  logic         point_search;
-  logic         point_fresh;      // first point of a sweep, nothing to track yet
-  logic         point_done;
-  logic [5:0]   compare_offset;
-  logic [15:0]  engine_count;
-  logic [15:0]  errors;           // lane 0, also its search tally
-  logic [9:0]   tally [1:3];
-  logic [9:0]   best_tally;
-  logic [5:0]   best_offset;
-  logic [6:0]   search_words;
-  logic [8:0]   quarter_words;    // tally of a quarter of the decisions missed
-  logic         locked;
-  logic [5:0]   track;
-  logic         full_search;
-  logic [3:0]   group;
-  logic [5:0]   window_base;
-  logic [95:0]  window;
-  logic [3:0]   ones [4];
-  logic [9:0]   group_tally;
-  logic [5:0]   group_offset;
-  logic [9:0]   running_tally;
-  logic [5:0]   running_offset;
-  logic         hit;
-  logic         last_group;
+  engine_t         engine;
+  logic            point_start;
+  logic            point_search;
+  logic            point_fresh;      // first point of a sweep, nothing to track yet
+  logic            point_done;
+  logic [5:0]      compare_offset;
+  logic [15:0]     engine_count;
+  logic [15:0]     errors;           // sampler 0 while searching
+  logic [9:0]      tally [1:3];
+  logic [1:0]      lane;
+  logic [9:0]      lane_tally;
+  logic [5:0]      lane_offset;
+  logic            lower;
+  logic [9:0]      running_tally;
+  logic [5:0]      running_offset;
+  logic [9:0]      best_tally;
+  logic [5:0]      best_offset;
+  logic [6:0]      search_words;
+  logic [8:0]      quarter_words;    // a quarter of the decisions missed
+  logic            locked;
+  logic [5:0]      track;
+  logic            full_search;
+  logic [3:0]      group;
+  logic [5:0]      window_base;
+  logic [3:0][3:0] ones;
+  logic            hit;
+  logic            last_group;
 
   assign search_words  = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
                                                                : words_per_point[6:0];
@@ -123,38 +126,36 @@ module eye_scan #(
       window_base = 6'(around);
   end
 
-  assign window = history >> window_base;
+  // Each sampler's decisions, from the first one its offset in the group compares. Offsets
+  // past 63 only come up for the samplers a measure point ignores.
+  logic [7:0] monitor;
+  logic [3:0] wrapped;            // samplers below the group's first, one decision on
 
-  always_comb
-    for (int i = 0; i < 4; i++) begin
-      logic [7:0] picked;
-      for (int j = 0; j < 8; j++)
-        picked[j] = window[4 * j + i];
-      ones[i] = count_ones(picked ^ mword_late);
-    end
+  assign monitor = window_base[5] ? mword_late : mword_held;
+  assign wrapped = (4'd1 << window_base[1:0]) - 4'd1;
 
-  // Fewest mismatches of the group, then of the point so far
-  always_comb begin
-    group_tally  = 10'(errors);
-    group_offset = window_base;
-    for (int i = 1; i < 4; i++)
-      if (tally[i] < group_tally) begin
-        group_tally  = tally[i];
-        group_offset = window_base + 6'(i);
-      end
-    if (group_tally < best_tally) begin
-      running_tally  = group_tally;
-      running_offset = group_offset;
-    end else begin
-      running_tally  = best_tally;
-      running_offset = best_offset;
+  for (genvar s = 0; s < 4; s++) begin : sampler
+    logic [15:0] decisions;
+    logic [7:0]  aligned;
+    logic [3:0]  first;
+    for (genvar m = 0; m < 16; m++) begin : decision
+      assign decisions[m] = history[4 * m + s];
     end
+    assign first   = {1'b0, window_base[4:2]} + 4'(wrapped[s]);
+    assign aligned = 8'(decisions >> first);
+    assign ones[s] = count_ones(aligned ^ monitor);
   end
 
-  assign hit        = running_tally < {3'd0, search_words};
-  assign last_group = full_search ? group == 4'(LAST_GROUP)
-                                  : group == 4'(LAST_AROUND) ||
-                                    (group == 0 && group_tally <= {1'b0, quarter_words});
+  // The group's four tallies go through one comparator, a sampler a cycle
+  assign lane_tally     = (lane == 0) ? 10'(errors) : tally[lane];
+  assign lane_offset    = {window_base[5:2] + 4'(lane < window_base[1:0]), lane};
+  assign lower          = lane_tally < best_tally;
+  assign running_tally  = lower ? lane_tally : best_tally;
+  assign running_offset = lower ? lane_offset : best_offset;
+  assign hit            = running_tally < {3'd0, search_words};
+  assign last_group     = full_search ? group == 4'(LAST_GROUP)
+                                      : group == 4'(LAST_AROUND) ||
+                                        (group == 0 && running_tally <= {1'b0, quarter_words});
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -182,11 +183,13 @@ module eye_scan #(
             end
           end
         E_COMPARE:
-          if (hit || last_group) begin
-            engine     <= E_IDLE;
-            point_done <= 1'b1;
-          end else begin
-            engine <= E_COUNT;
+          if (lane == 2'd3) begin
+            if (hit || last_group) begin
+              engine     <= E_IDLE;
+              point_done <= 1'b1;
+            end else begin
+              engine <= E_COUNT;
+            end
           end
         default:
           engine <= E_IDLE;
@@ -200,6 +203,7 @@ module eye_scan #(
           engine_count <= 16'(SETTLE_WORDS);
           best_tally   <= '1;
           group        <= '0;
+          lane         <= '0;
           full_search  <= point_fresh || !locked;
           locked       <= locked && !point_fresh;
         end
@@ -220,26 +224,29 @@ module eye_scan #(
           if (errors > 16'hffff - 16'd8)
             errors <= 16'hffff;
           else
-            errors <= errors + 16'(ones[0]);
+            errors <= errors + 16'(point_search ? ones[0] : ones[window_base[1:0]]);
           for (int i = 1; i < 4; i++)
             tally[i] <= tally[i] + 10'(ones[i]);
         end
 
       // Later groups of the same point need no settling
       E_COMPARE: begin
+        lane        <= lane + 1'b1;
         best_tally  <= running_tally;
         best_offset <= running_offset;
-        if (hit) begin
-          locked <= 1'b1;
-          track  <= running_offset;
-        end else if (last_group && group == 4'(LAST_AROUND)) begin
-          locked <= 1'b0;
+        if (lane == 2'd3) begin
+          if (hit) begin
+            locked <= 1'b1;
+            track  <= running_offset;
+          end else if (last_group && group == 4'(LAST_AROUND)) begin
+            locked <= 1'b0;
+          end
+          engine_count <= 16'(search_words);
+          errors       <= '0;
+          for (int i = 1; i < 4; i++)
+            tally[i] <= '0;
+          group <= group + 1'b1;
         end
-        engine_count <= 16'(search_words);
-        errors       <= '0;
-        for (int i = 1; i < 4; i++)
-          tally[i] <= '0;
-        group        <= group + 1'b1;
       end
 
       default: ;
@@ -256,20 +263,21 @@ module eye_scan #(
   logic [7:0]  best_height;
   logic [6:0]  best_cpu;
   logic [6:0]  run_width;
+  logic [6:0]  run_cpu;
 
   // SCAN CONTROL
+  // Each phase select has its first pass, both capture edges over every delay code at zero
+  // threshold, and then its second pass over the UI found, before the next phase select.
   typedef enum logic [3:0] {
-    C_IDLE, C_EDGE_POINT, C_EDGE_END, C_SECOND_PASS, C_COLUMN_SEARCH, C_THRESHOLD_POINT,
-    C_COLUMN_END, C_PHASE_END, C_RESULT, C_FINISH
+    C_IDLE, C_EDGE_POINT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
+    C_PHASE_END, C_RESULT, C_FINISH
   } control_t;
 
   control_t    control;
-  logic [1:0]  next_phase;
   logic [1:0]  first_phase;
+  logic [1:0]  next_phase;
   logic        any_phase_after;
   logic [3:0]  scan_mask;         // phase_mask held from the start
-  logic [3:0]  phase_ok;          // phase selects with a window for the second pass
-  logic        second_pass;
   logic [3:0]  active_mask;
   logic [6:0]  delay_step;
   logic [7:0]  threshold_step;
@@ -296,17 +304,17 @@ module eye_scan #(
   logic [7:0]  rise_first;
   logic [7:0]  rise_second;
   logic        rise_jumped;
-  logic [7:0]  rise_jump_at;
-  logic        fall_usable;
   logic [9:0]  rise_distance;
-  logic [9:0]  fall_distance;
+  logic        fall_usable;
+  logic [9:0]  edge_distance;
   logic        pick_rise;
+  logic [7:0]  chosen_first;
+  logic [7:0]  chosen_second;
 
-  // Per phase select: the chosen edge and the delay codes of one UI, crossing to crossing
-  logic        phase_edge [4];
+  // Window of one UI, crossing to crossing. The codes per UI are high - low + window_odd.
   logic [6:0]  window_low [4];
-  logic [6:0]  window_high [4];
-  logic [6:0]  phase_cpu [4];
+  logic [6:0]  window_high;
+  logic        window_odd;        // either crossing at an odd sum of codes
 
   // Column and run of open columns in the second pass
   logic        first_column;
@@ -319,12 +327,11 @@ module eye_scan #(
   logic [7:0]  open_height;
   logic        in_run;
   logic [6:0]  run_start;
-  logic [1:0]  run_phase;
   logic [6:0]  run_end;
   logic [7:0]  run_height;
   logic        close_run;
   logic [7:0]  next_code;
-  logic [8:0]  threshold_up;
+  logic [8:0]  threshold_move;    // bit 8 set when the step leaves 0 to 255
   logic        step_down;
   logic        turn_up;
   logic        step_up;
@@ -332,23 +339,17 @@ module eye_scan #(
   assign delay_step     = (dly_step == 0) ? 7'd1 : dly_step;
   assign threshold_step = (thr_step == 0) ? 8'd1 : thr_step;
   assign next_code      = {1'b0, mdly} + {1'b0, delay_step};
-  assign threshold_up   = {1'b0, thr} + {1'b0, threshold_step};
-  assign step_down      = going_down && thr >= threshold_step;
-  assign turn_up        = going_down && !step_down && {1'b0, ZERO_THR} + {1'b0, threshold_step} <= 9'd255;
-  assign step_up        = !going_down && threshold_up <= 9'd255;
+  assign threshold_move = {1'b0, thr} + ({9{going_down}} ^ {1'b0, threshold_step}) + 9'(going_down);
+  assign step_down      = going_down && !threshold_move[8];
+  assign turn_up        = going_down && threshold_move[8] && !threshold_step[7];
+  assign step_up        = !going_down && !threshold_move[8];
   assign open_height    = upper_open - lower_open;
 
   // Searches everywhere but at the threshold points; mph is the phase select while scanning
   assign point_search = control != C_THRESHOLD_POINT;
   assign point_fresh  = control == C_EDGE_POINT ? mdly == 0 : first_column;
 
-  always_comb
-    if (control == C_IDLE)
-      active_mask = phase_mask;
-    else if (second_pass)
-      active_mask = scan_mask & phase_ok;
-    else
-      active_mask = scan_mask;
+  assign active_mask = (control == C_IDLE) ? phase_mask : scan_mask;
 
   always_comb begin
     first_phase = 2'd3;
@@ -382,18 +383,14 @@ module eye_scan #(
                          (word_jump && offset_change[3:0] == 4'hf);
   assign between       = {1'b0, last_clean_code} + {1'b0, mdly};
 
-  function automatic logic [9:0] distance(input logic [7:0] jump, input logic [7:0] first,
-                                          input logic [7:0] second);
-    logic [9:0] twice_jump;
-    logic [9:0] eye_middle;
-    twice_jump = {1'b0, jump, 1'b0};
-    eye_middle = 10'(first) + 10'(second);
-    return (twice_jump > eye_middle) ? twice_jump - eye_middle : eye_middle - twice_jump;
-  endfunction
+  // Distance of the word jump from the middle of the two crossings, in sums of codes
+  always_comb begin
+    logic signed [10:0] apart;
+    apart         = $signed({2'b00, jump_at, 1'b0}) - $signed(11'(first_crossing) + 11'(second_crossing));
+    edge_distance = 10'(apart < 0 ? -apart : apart);
+  end
 
-  assign fall_usable   = crossings >= 3'd2;
-  assign rise_distance = distance(rise_jump_at, rise_first, rise_second);
-  assign fall_distance = distance(jump_at, first_crossing, second_crossing);
+  assign fall_usable = crossings >= 3'd2;
   always_comb
     if (!rise_usable)
       pick_rise = 1'b0;
@@ -402,7 +399,10 @@ module eye_scan #(
     else if (!jumped)
       pick_rise = 1'b0;
     else
-      pick_rise = rise_distance >= fall_distance;
+      pick_rise = rise_distance >= edge_distance;
+
+  assign chosen_first  = pick_rise ? rise_first : first_crossing;
+  assign chosen_second = pick_rise ? rise_second : second_crossing;
 
   // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
@@ -472,40 +472,25 @@ module eye_scan #(
             end
           end
 
+        // A phase select with no two crossings on either edge is left out and fails the scan
         C_EDGE_END:
           if (!medge) begin
             medge       <= 1'b1;
             mdly        <= '0;
             point_start <= 1'b1;
             control     <= C_EDGE_POINT;
-          end else begin
-            // A phase select with no two crossings on either edge is left out and fails the scan
-            if (!rise_usable && !fall_usable)
-              fail <= 1'b1;
-            medge <= 1'b0;
-            mdly  <= '0;
-            if (any_phase_after) begin
-              mph         <= next_phase;
-              point_start <= 1'b1;
-              control     <= C_EDGE_POINT;
-            end else begin
-              control <= C_SECOND_PASS;
-            end
-          end
-
-        // SECOND PASS: per column, the offset at zero threshold, then thresholds outward from zero
-        C_SECOND_PASS:
-          if (active_mask == 0) begin
-            control <= C_FINISH;
-          end else begin
-            mph         <= first_phase;
-            medge       <= phase_edge[first_phase];
-            mdly        <= window_low[first_phase];
+          end else if (rise_usable || fall_usable) begin
+            medge       <= !pick_rise;
+            mdly        <= 7'((chosen_first + 8'd1) >> 1);
             thr         <= ZERO_THR;
             point_start <= 1'b1;
             control     <= C_COLUMN_SEARCH;
+          end else begin
+            fail    <= 1'b1;
+            control <= C_PHASE_END;
           end
 
+        // SECOND PASS: per column, the offset at zero threshold, then thresholds outward from zero
         C_COLUMN_SEARCH:
           if (point_done) begin
             thr         <= ZERO_THR;
@@ -520,27 +505,24 @@ module eye_scan #(
             point_mph    <= mph;
             point_mdly   <= mdly;
             point_errors <= errors;
-            if (step_down) begin
-              thr         <= thr - threshold_step;
+            if (step_down || step_up) begin
+              thr         <= threshold_move[7:0];
               point_start <= 1'b1;
             end else if (turn_up) begin
-              thr         <= ZERO_THR + threshold_step;
-              point_start <= 1'b1;
-            end else if (step_up) begin
-              thr         <= threshold_up[7:0];
+              thr         <= {1'b1, threshold_step[6:0]};
               point_start <= 1'b1;
             end else begin
               control <= C_COLUMN_END;
             end
           end
 
-        // A run closed here is weighed against the best over several cycles, which these
-        // states wait for.
+        // A closed run is weighed against the best over several cycles, and these states wait
+        // for it, so the run's phase select, edge and window stay put until it is taken.
         C_COLUMN_END:
           if (!result_busy) begin
             close_run <= !column_open && in_run;
             thr       <= ZERO_THR;
-            if (next_code <= {1'b0, window_high[mph]}) begin
+            if (next_code <= {1'b0, window_high}) begin
               mdly        <= next_code[6:0];
               point_start <= 1'b1;
               control     <= C_COLUMN_SEARCH;
@@ -551,14 +533,15 @@ module eye_scan #(
 
         C_PHASE_END:
           if (!result_busy) begin
-            close_run <= in_run;
-            if (any_phase_after) begin
+            if (in_run) begin
+              close_run <= 1'b1;
+            end else if (any_phase_after) begin
               mph         <= next_phase;
-              medge       <= phase_edge[next_phase];
-              mdly        <= window_low[next_phase];
+              medge       <= 1'b0;
+              mdly        <= '0;
               thr         <= ZERO_THR;
               point_start <= 1'b1;
-              control     <= C_COLUMN_SEARCH;
+              control     <= C_EDGE_POINT;
             end else begin
               control <= C_RESULT;
             end
@@ -587,12 +570,10 @@ module eye_scan #(
   // FIRST PASS BOOKKEEPING
   always_ff @(posedge clk)
     if (control == C_IDLE && start) begin
-      have_clean  <= 1'b0;
-      crossings   <= '0;
-      jumped      <= 1'b0;
-      scan_mask   <= phase_mask;
-      phase_ok    <= '0;
-      second_pass <= 1'b0;
+      have_clean <= 1'b0;
+      crossings  <= '0;
+      jumped     <= 1'b0;
+      scan_mask  <= phase_mask;
     end else if (control == C_EDGE_POINT && point_done && clean) begin
       have_clean        <= 1'b1;
       last_clean_code   <= mdly;
@@ -618,20 +599,15 @@ module eye_scan #(
       crossings  <= '0;
       jumped     <= 1'b0;
       if (!medge) begin
-        rise_usable  <= crossings >= 3'd2;
-        rise_first   <= first_crossing;
-        rise_second  <= second_crossing;
-        rise_jumped  <= jumped;
-        rise_jump_at <= jump_at;
+        rise_usable   <= crossings >= 3'd2;
+        rise_first    <= first_crossing;
+        rise_second   <= second_crossing;
+        rise_jumped   <= jumped;
+        rise_distance <= edge_distance;
       end else begin
-        phase_ok[mph]    <= rise_usable || fall_usable;
-        phase_edge[mph]  <= !pick_rise;
-        window_low[mph]  <= pick_rise ? 7'((rise_first + 8'd1) >> 1)
-                                      : 7'((first_crossing + 8'd1) >> 1);
-        window_high[mph] <= pick_rise ? 7'(rise_second >> 1) : 7'(second_crossing >> 1);
-        phase_cpu[mph]   <= pick_rise ? 7'((rise_second - rise_first + 8'd1) >> 1)
-                                      : 7'((second_crossing - first_crossing + 8'd1) >> 1);
-        second_pass      <= !any_phase_after;
+        window_low[mph] <= 7'((chosen_first + 8'd1) >> 1);
+        window_high     <= 7'(chosen_second >> 1);
+        window_odd      <= chosen_first[0] || chosen_second[0];
       end
     end
 
@@ -642,7 +618,7 @@ module eye_scan #(
         if (start)
           in_run <= 1'b0;
 
-      C_SECOND_PASS:
+      C_EDGE_END:
         first_column <= 1'b1;
 
       C_COLUMN_SEARCH:
@@ -682,7 +658,6 @@ module eye_scan #(
             run_end <= mdly;
             if (!in_run) begin
               run_start  <= mdly;
-              run_phase  <= mph;
               run_height <= open_height;
             end else if (open_height > run_height) begin
               run_height <= open_height;
@@ -693,10 +668,8 @@ module eye_scan #(
         end
 
       C_PHASE_END:
-        if (!result_busy) begin
-          in_run       <= 1'b0;
-          first_column <= 1'b1;
-        end
+        if (!result_busy)
+          in_run <= 1'b0;
 
       default: ;
     endcase
@@ -708,10 +681,9 @@ module eye_scan #(
   logic [2:0]         weigh_bit;
   logic signed [14:0] weigh_sum;
   logic signed [14:0] weigh_next;
-  logic [6:0]         run_cpu;
 
   assign run_width   = run_end - run_start;
-  assign run_cpu     = phase_cpu[run_phase];
+  assign run_cpu     = window_high - window_low[mph] + 7'(window_odd);
   assign result_busy = close_run || weighing;
   assign weigh_next  = (weigh_sum <<< 1)
                        + (best_cpu[weigh_bit] ? $signed({8'd0, run_width}) : 15'sd0)
@@ -753,9 +725,9 @@ module eye_scan #(
       if ((close_run && !found) || (weighing && weigh_bit == 0 && weigh_next > 0)) begin
         found       <= 1'b1;
         best_width  <= run_width;
-        best_mph    <= run_phase;
+        best_mph    <= mph;
         best_mdly   <= 7'((8'(run_start) + 8'(run_end)) >> 1);
-        best_edge   <= phase_edge[run_phase];
+        best_edge   <= medge;
         best_height <= run_height;
         best_cpu    <= run_cpu;
       end

@@ -145,9 +145,15 @@ module eye_scan_tb;
   int zero_errors [4][128];         // errors at zero threshold, -1 where not scanned
   int extreme_clean = 0;
 
+  // The scan keeps only the present phase select's high code and edge, so they are logged here
+  logic       scanned_edge [4];
+  logic [6:0] scanned_high [4];
+
   always @(posedge clk)
     if (point_valid) begin
       points <= points + 1;
+      scanned_edge[point_mph] <= medge;
+      scanned_high[point_mph] <= dut.window_high;
       if (point_thr == 8'd128)
         zero_errors[point_mph][point_mdly] <= point_errors;
       if ((point_thr < 8'd16 || point_thr > 8'd240) && point_errors == 0)
@@ -263,19 +269,19 @@ module eye_scan_tb;
       if (phase_mask[k]) begin
         int low = first_crossing(k);
         $display("%s: phase %0d edge %0d window %0d to %0d, expected edge %0d window %0d to %0d",
-                 name, k, dut.phase_edge[k], dut.window_low[k], dut.window_high[k],
+                 name, k, scanned_edge[k], dut.window_low[k], scanned_high[k],
                  expected_edge(k), low, low + codes_ui);
-        if (dut.phase_edge[k] !== 1'(expected_edge(k))) begin
+        if (scanned_edge[k] !== 1'(expected_edge(k))) begin
           $display("FAIL %s: phase %0d capture edge %0d, expected %0d", name, k,
-                   dut.phase_edge[k], expected_edge(k));
+                   scanned_edge[k], expected_edge(k));
           failures++;
         end
         if (difference(dut.window_low[k], low) > 1 ||
-            difference(dut.window_high[k], low + codes_ui) > 1) begin
+            difference(scanned_high[k], low + codes_ui) > 1) begin
           $display("FAIL %s: phase %0d window off by more than a code", name, k);
           failures++;
         end
-        expected_points += column_count(dut.window_low[k], dut.window_high[k],
+        expected_points += column_count(dut.window_low[k], scanned_high[k],
                                         dly_step == 0 ? 1 : dly_step)
                            * threshold_count(thr_step == 0 ? 1 : thr_step);
       end
@@ -307,7 +313,7 @@ module eye_scan_tb;
       $display("FAIL %s: height %0d codes", name, eye_height);
       failures++;
     end
-    if (medge !== dut.phase_edge[centre_mph] || mph !== centre_mph || mdly !== centre_mdly ||
+    if (medge !== scanned_edge[centre_mph] || mph !== centre_mph || mdly !== centre_mdly ||
         thr !== 8'd128) begin
       $display("FAIL %s: monitor left at mph %0d mdly %0d medge %0d thr %0d", name, mph, mdly,
                medge, thr);
@@ -442,7 +448,7 @@ module eye_scan_tb;
              centre_mph, centre_mdly, points);
     if (!done || !fail || centre_mph !== 2'd0 ||
         difference(centre_mdly, first_crossing(0) + codes_ui / 2) > 2 ||
-        points != column_count(dut.window_low[0], dut.window_high[0], dly_step)
+        points != column_count(dut.window_low[0], scanned_high[0], dly_step)
                   * threshold_count(thr_step)) begin
       $display("FAIL frozen_phase: done %b fail %b centre mph %0d mdly %0d points %0d", done, fail,
                centre_mph, centre_mdly, points);
