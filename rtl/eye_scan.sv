@@ -53,12 +53,24 @@ module eye_scan #(
     mword_late <= mword_held;
   end
 
+  function automatic logic majority(input logic a, input logic b, input logic c);
+    return (a & b) | (c & (a ^ b));
+  endfunction
+
+  // Eight mismatch bits to a count, by full and half adders
   function automatic logic [3:0] count_ones(input logic [7:0] bits);
-    logic [3:0] total;
-    total = '0;
-    for (int i = 0; i < 8; i++)
-      total = total + 4'(bits[i]);
-    return total;
+    logic sum_a, carry_a, sum_b, carry_b, sum_c, carry_c, carry_d, sum_e, carry_e, carry_f;
+    sum_a   = bits[0] ^ bits[1] ^ bits[2];
+    carry_a = majority(bits[0], bits[1], bits[2]);
+    sum_b   = bits[3] ^ bits[4] ^ bits[5];
+    carry_b = majority(bits[3], bits[4], bits[5]);
+    sum_c   = sum_a ^ sum_b ^ bits[6];
+    carry_c = majority(sum_a, sum_b, bits[6]);
+    carry_d = sum_c & bits[7];
+    sum_e   = carry_a ^ carry_b ^ carry_c;
+    carry_e = majority(carry_a, carry_b, carry_c);
+    carry_f = sum_e & carry_d;
+    return {carry_e & carry_f, carry_e ^ carry_f, sum_e ^ carry_d, sum_c ^ bits[7]};
   endfunction
 
   // POINT ENGINE
@@ -75,7 +87,6 @@ module eye_scan #(
   logic            point_search;
   logic            point_fresh;      // first point of a sweep, nothing to track yet
   logic            point_done;
-  logic [5:0]      compare_offset;
   logic [15:0]     engine_count;
   logic [15:0]     errors;           // sampler 0 while searching
   logic [9:0]      tally [1:3];
@@ -115,7 +126,7 @@ module eye_scan #(
     endcase
     around = $signed({2'b00, track}) + shift;
     if (!point_search)
-      window_base = compare_offset;
+      window_base = best_offset;
     else if (full_search)
       window_base = {group, 2'b00};
     else if (around < 0)
@@ -263,7 +274,6 @@ module eye_scan #(
   logic [7:0]  best_height;
   logic [6:0]  best_cpu;
   logic [6:0]  run_width;
-  logic [6:0]  run_cpu;
 
   // SCAN CONTROL
   // Each phase select has its first pass, both capture edges over every delay code at zero
@@ -311,10 +321,14 @@ module eye_scan #(
   logic [7:0]  chosen_first;
   logic [7:0]  chosen_second;
 
-  // Window of one UI, crossing to crossing. The codes per UI are high - low + window_odd.
+  // Window of one UI, crossing to crossing, of the phase select being scanned. The testbenches
+  // read every phase select's low code after the scan, so window_low keeps them all, and
+  // synthesis removes it because nothing else reads it.
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0]  window_low [4];
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [6:0]  window_high;
-  logic        window_odd;        // either crossing at an odd sum of codes
+  logic [6:0]  window_cpu;
 
   // Column and run of open columns in the second pass
   logic        first_column;
@@ -322,9 +336,7 @@ module eye_scan #(
   logic        down_open;
   logic        up_open;
   logic        column_open;
-  logic [7:0]  lower_open;
-  logic [7:0]  upper_open;
-  logic [7:0]  open_height;
+  logic [7:0]  open_height;       // threshold codes open on both sides of zero
   logic        in_run;
   logic [6:0]  run_start;
   logic [6:0]  run_end;
@@ -343,7 +355,6 @@ module eye_scan #(
   assign step_down      = going_down && !threshold_move[8];
   assign turn_up        = going_down && threshold_move[8] && !threshold_step[7];
   assign step_up        = !going_down && !threshold_move[8];
-  assign open_height    = upper_open - lower_open;
 
   // Searches everywhere but at the threshold points; mph is the phase select while scanning
   assign point_search = control != C_THRESHOLD_POINT;
@@ -416,11 +427,6 @@ module eye_scan #(
       done         <= 1'b0;
       fail         <= 1'b0;
       point_start  <= 1'b0;
-      point_valid  <= 1'b0;
-      point_thr    <= '0;
-      point_mph    <= '0;
-      point_mdly   <= '0;
-      point_errors <= '0;
       close_run    <= 1'b0;
     end else if (abort) begin
       control      <= C_IDLE;
@@ -432,15 +438,9 @@ module eye_scan #(
       done         <= 1'b0;
       fail         <= 1'b0;
       point_start  <= 1'b0;
-      point_valid  <= 1'b0;
-      point_thr    <= '0;
-      point_mph    <= '0;
-      point_mdly   <= '0;
-      point_errors <= '0;
       close_run    <= 1'b0;
     end else begin
       point_start <= 1'b0;
-      point_valid <= 1'b0;
       close_run   <= 1'b0;
       case (control)
         C_IDLE:
@@ -500,11 +500,6 @@ module eye_scan #(
 
         C_THRESHOLD_POINT:
           if (point_done) begin
-            point_valid  <= 1'b1;
-            point_thr    <= thr;
-            point_mph    <= mph;
-            point_mdly   <= mdly;
-            point_errors <= errors;
             if (step_down || step_up) begin
               thr         <= threshold_move[7:0];
               point_start <= 1'b1;
@@ -607,7 +602,7 @@ module eye_scan #(
       end else begin
         window_low[mph] <= 7'((chosen_first + 8'd1) >> 1);
         window_high     <= 7'(chosen_second >> 1);
-        window_odd      <= chosen_first[0] || chosen_second[0];
+        window_cpu      <= 7'((chosen_second - chosen_first + 8'd1) >> 1);
       end
     end
 
@@ -623,7 +618,6 @@ module eye_scan #(
 
       C_COLUMN_SEARCH:
         if (point_done) begin
-          compare_offset <= best_offset;
           going_down     <= 1'b1;
           first_column   <= 1'b0;
         end
@@ -634,16 +628,15 @@ module eye_scan #(
             column_open <= errors == 0;
             down_open   <= errors == 0;
             up_open     <= errors == 0;
-            lower_open  <= ZERO_THR;
-            upper_open  <= ZERO_THR;
+            open_height <= '0;
           end else if (going_down) begin
             if (down_open && errors == 0)
-              lower_open <= thr;
+              open_height <= open_height + threshold_step;
             else
               down_open <= 1'b0;
           end else begin
             if (up_open && errors == 0)
-              upper_open <= thr;
+              open_height <= open_height + threshold_step;
             else
               up_open <= 1'b0;
           end
@@ -675,7 +668,7 @@ module eye_scan #(
     endcase
 
   // RESULT WEIGHING
-  // A run is wider in UI when run_width * best_cpu > best_width * run_cpu. Both products are
+  // A run is wider in UI when run_width * best_cpu > best_width * window_cpu. Both products are
   // taken together, one bit of the codes per UI a cycle from the top, as a signed difference.
   logic               weighing;
   logic [2:0]         weigh_bit;
@@ -683,11 +676,10 @@ module eye_scan #(
   logic signed [14:0] weigh_next;
 
   assign run_width   = run_end - run_start;
-  assign run_cpu     = window_high - window_low[mph] + 7'(window_odd);
   assign result_busy = close_run || weighing;
   assign weigh_next  = (weigh_sum <<< 1)
                        + (best_cpu[weigh_bit] ? $signed({8'd0, run_width}) : 15'sd0)
-                       - (run_cpu[weigh_bit] ? $signed({8'd0, best_width}) : 15'sd0);
+                       - (window_cpu[weigh_bit] ? $signed({8'd0, best_width}) : 15'sd0);
 
   always_ff @(posedge clk)
     if (close_run) begin
@@ -729,9 +721,15 @@ module eye_scan #(
         best_mdly   <= 7'((8'(run_start) + 8'(run_end)) >> 1);
         best_edge   <= medge;
         best_height <= run_height;
-        best_cpu    <= run_cpu;
+        best_cpu    <= window_cpu;
       end
     end
+
+  assign point_valid  = control == C_THRESHOLD_POINT && point_done;
+  assign point_thr    = thr;
+  assign point_mph    = mph;
+  assign point_mdly   = mdly;
+  assign point_errors = errors;
 
   assign codes_per_ui = best_cpu;
   assign centre_mph   = best_mph;
