@@ -314,10 +314,11 @@ module eye_scan #(
   logic [7:0]  rise_first;
   logic [7:0]  rise_second;
   logic        rise_jumped;
-  logic [9:0]  rise_distance;
+  logic [8:0]  rise_distance;
   logic        fall_usable;
-  logic [9:0]  edge_distance;
+  logic [8:0]  edge_distance;
   logic        pick_rise;
+  logic        chosen_rise;
   logic [7:0]  chosen_first;
   logic [7:0]  chosen_second;
 
@@ -396,9 +397,9 @@ module eye_scan #(
 
   // Distance of the word jump from the middle of the two crossings, in sums of codes
   always_comb begin
-    logic signed [10:0] apart;
-    apart         = $signed({2'b00, jump_at, 1'b0}) - $signed(11'(first_crossing) + 11'(second_crossing));
-    edge_distance = 10'(apart < 0 ? -apart : apart);
+    logic signed [9:0] apart;
+    apart         = $signed({1'b0, jump_at, 1'b0}) - $signed(10'(first_crossing) + 10'(second_crossing));
+    edge_distance = 9'(apart < 0 ? -apart : apart);
   end
 
   assign fall_usable = crossings >= 3'd2;
@@ -412,8 +413,13 @@ module eye_scan #(
     else
       pick_rise = rise_distance >= edge_distance;
 
-  assign chosen_first  = pick_rise ? rise_first : first_crossing;
-  assign chosen_second = pick_rise ? rise_second : second_crossing;
+  // The edge is picked at the end of the first pass and then held in medge, while the crossings
+  // of both edges stay until the next phase select's first pass.
+  assign chosen_rise   = (control == C_EDGE_END) ? pick_rise : !medge;
+  assign chosen_first  = chosen_rise ? rise_first : first_crossing;
+  assign chosen_second = chosen_rise ? rise_second : second_crossing;
+  assign window_high   = 7'(chosen_second >> 1);
+  assign window_cpu    = 7'((chosen_second - chosen_first + 8'd1) >> 1);
 
   // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
@@ -601,8 +607,6 @@ module eye_scan #(
         rise_distance <= edge_distance;
       end else begin
         window_low[mph] <= 7'((chosen_first + 8'd1) >> 1);
-        window_high     <= 7'(chosen_second >> 1);
-        window_cpu      <= 7'((chosen_second - chosen_first + 8'd1) >> 1);
       end
     end
 
