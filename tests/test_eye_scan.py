@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parent.parent
-CASES = ["reset", "four_phases", "abort_first_pass", "abort_second_pass", "framing_steps", "one_phase_coarse", "dead_monitor", "no_phase", "frozen_phase",
+CASES = ["reset", "four_phases", "tracking", "tracking_phase_0", "tracking_phase_2", "abort_first_pass",
+         "abort_second_pass", "framing_steps", "one_phase_coarse", "dead_monitor", "no_phase", "frozen_phase",
          "unequal_phases"]
 
 

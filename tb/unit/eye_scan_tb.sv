@@ -160,6 +160,16 @@ module eye_scan_tb;
         extreme_clean <= extreme_clean + 1;
     end
 
+  // FIRST PASS LOG
+  logic       pass_clean  [4][2][128];
+  logic [5:0] pass_offset [4][2][128];
+
+  always @(posedge clk)
+    if (dut.control == dut.C_EDGE_POINT && dut.point_done) begin
+      pass_clean[mph][medge][mdly]  <= dut.clean;
+      pass_offset[mph][medge][mdly] <= dut.best_offset;
+    end
+
   // EXPECTED
   // First crossing with a clean code before it, and the next one
   function automatic int position_of(int phase, int code);
@@ -206,6 +216,44 @@ module eye_scan_tb;
       @(posedge clk);
       cycles++;
     end
+  endtask
+
+  // TRACKING
+  // Every code of the first pass away from a crossing and a word jump must be clean, at the
+  // stand-in's bit index less 16 after the jump, plus one offset common to the sweep.
+  task automatic check_tracking(string name, int phase);
+    int bad = failures;
+    for (int e = 0; e < 2; e++) begin
+      int common = -1000;
+      int checked = 0;
+      for (int d = 0; d < 128; d++) begin
+        int p = position_of(phase, d);
+        int into = p % codes_ui;
+        int from_crossing = into < codes_ui - into ? into : codes_ui - into;
+        int jump_code = jump[phase][e];
+        int expected = p / codes_ui - (jump_code >= 0 && d > jump_code ? 16 : 0);
+        if ((jump_code >= 0 && d >= jump_code - 1 && d <= jump_code + 1) ||
+            from_crossing <= ramp[phase] / 2)
+          continue;
+        checked++;
+        if (!pass_clean[phase][e][d]) begin
+          $display("FAIL %s: phase %0d edge %0d code %0d not clean", name, phase, e, d);
+          failures++;
+        end else if (common == -1000) begin
+          common = int'(pass_offset[phase][e][d]) - expected;
+        end else if (int'(pass_offset[phase][e][d]) - expected != common) begin
+          $display("FAIL %s: phase %0d edge %0d code %0d at offset %0d, expected %0d", name, phase, e,
+                   d, pass_offset[phase][e][d], common + expected);
+          failures++;
+        end
+      end
+      $display("%s: phase %0d edge %0d, %0d codes tracked", name, phase, e, checked);
+      if (checked < 40) begin
+        $display("FAIL %s: only %0d codes away from crossings", name, checked);
+        failures++;
+      end
+    end
+    if (failures == bad) $display("PASS %s", name);
   endtask
 
   // ABORT
@@ -387,6 +435,16 @@ module eye_scan_tb;
     check_scan("four_phases");
     glitch_code = -1;
     glitch_code_2 = -1;
+
+    // The best offset moves by a bit at each crossing and by a word at a jump on both edges, and
+    // the first pass must follow it at every code
+    phase_mask = 4'b0101;
+    jump = '{'{60, 100}, '{-1, -1}, '{30, 75}, '{-1, -1}};
+    check_scan("tracking");
+    check_tracking("tracking_phase_0", 0);
+    check_tracking("tracking_phase_2", 2);
+    phase_mask = 4'b1111;
+    jump = '{'{90, -1}, '{-1, 48}, '{110, 55}, '{-1, -1}};
 
     // Abort in the first pass and in the second, then a whole scan must still pass
     check_abort("abort_first_pass", 3000, 1'b0);
