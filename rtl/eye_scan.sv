@@ -104,6 +104,7 @@ module eye_scan #(
   logic [5:0]      track;
   logic            full_search;
   logic [3:0]      group;
+  logic [5:0]      window_next;
   logic [5:0]      window_base;
   logic [3:0][3:0] ones;
   logic            hit;
@@ -126,16 +127,21 @@ module eye_scan #(
     endcase
     around = $signed({2'b00, track}) + shift;
     if (!point_search)
-      window_base = best_offset;
+      window_next = best_offset;
     else if (full_search)
-      window_base = {group, 2'b00};
+      window_next = {group, 2'b00};
     else if (around < 0)
-      window_base = '0;
+      window_next = '0;
     else if (around > 8'sd60)
-      window_base = 6'd60;
+      window_next = 6'd60;
     else
-      window_base = 6'(around);
+      window_next = 6'(around);
   end
+
+  // The group's first offset is registered to keep its adder out of the counting path, so a new
+  // group waits a cycle in E_SETTLE before it counts.
+  always_ff @(posedge clk)
+    window_base <= window_next;
 
   // Each sampler's decisions, from the first one its offset in the group compares. Offsets
   // past 63 only come up for the samplers a measure point ignores.
@@ -199,7 +205,7 @@ module eye_scan #(
               engine     <= E_IDLE;
               point_done <= 1'b1;
             end else begin
-              engine <= E_COUNT;
+              engine <= E_SETTLE;
             end
           end
         default:
@@ -240,7 +246,7 @@ module eye_scan #(
             tally[i] <= tally[i] + 10'(ones[i]);
         end
 
-      // Later groups of the same point need no settling
+      // Later groups of the same point need no settling, only the cycle for window_base
       E_COMPARE: begin
         lane        <= lane + 1'b1;
         best_tally  <= running_tally;
@@ -252,11 +258,8 @@ module eye_scan #(
           end else if (last_group && group == 4'(LAST_AROUND)) begin
             locked <= 1'b0;
           end
-          engine_count <= 16'(search_words);
-          errors       <= '0;
-          for (int i = 1; i < 4; i++)
-            tally[i] <= '0;
-          group <= group + 1'b1;
+          engine_count <= '0;
+          group        <= group + 1'b1;
         end
       end
 
