@@ -676,7 +676,8 @@ module eye_scan #(
 
   // RESULT WEIGHING
   // A run is wider in UI when run_width * best_cpu > best_width * window_cpu. Both products are
-  // taken together, one bit of the codes per UI a cycle from the top, as a signed difference.
+  // taken together, one bit of the codes per UI a cycle from the top, as a signed difference,
+  // and its sign is read in an eighth cycle (weigh_bit 7).
   logic               weighing;
   logic [2:0]         weigh_bit;
   logic signed [14:0] weigh_sum;
@@ -692,7 +693,7 @@ module eye_scan #(
     if (close_run) begin
       weigh_bit <= 3'd6;
       weigh_sum <= '0;
-    end else if (weighing) begin
+    end else if (weighing && weigh_bit != 3'd7) begin
       weigh_bit <= weigh_bit - 1'b1;
       weigh_sum <= weigh_next;
     end
@@ -719,9 +720,9 @@ module eye_scan #(
     end else begin
       if (close_run)
         weighing <= found;
-      else if (weighing && weigh_bit == 0)
+      else if (weighing && weigh_bit == 3'd7)
         weighing <= 1'b0;
-      if ((close_run && !found) || (weighing && weigh_bit == 0 && weigh_next > 0)) begin
+      if ((close_run && !found) || (weighing && weigh_bit == 3'd7 && weigh_sum > 0)) begin
         found       <= 1'b1;
         best_width  <= run_width;
         best_mph    <= mph;
