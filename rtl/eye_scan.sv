@@ -108,6 +108,7 @@ module eye_scan #(
   logic [5:0]      window_base;
   logic [3:0][3:0] ones;
   logic            hit;
+  logic            point_clean;      // hit of the point's last group
   logic            last_group;
 
   assign search_words  = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
@@ -252,6 +253,7 @@ module eye_scan #(
         best_tally  <= running_tally;
         best_offset <= running_offset;
         if (lane == 2'd3) begin
+          point_clean <= hit;
           if (hit) begin
             locked <= 1'b1;
             track  <= running_offset;
@@ -310,7 +312,7 @@ module eye_scan #(
   logic        word_jump;
   logic        data_crossing;
   logic        step_back;
-  logic [7:0]  between;
+  logic [7:0]  between;         // the last clean code and this one, summed a cycle ahead
 
   // Rising edge results, kept while the falling edge runs
   logic        rise_usable;
@@ -389,14 +391,13 @@ module eye_scan #(
   // The monitor's word clock is retimed from ck1g6 on its own clock, so where that retiming
   // edge passes ck1g6 the word's framing moves by one decision, an offset step of 4, which
   // may come between the same two clean codes as a crossing.
-  assign clean         = best_tally < {3'd0, search_words};
+  assign clean         = point_clean;
   assign offset_change = {1'b0, best_offset} - {1'b0, last_clean_offset};
   assign word_jump     = $signed(offset_change) >= 7'sd8 || $signed(offset_change) <= -7'sd8;
   assign data_crossing = offset_change == 7'd1 || offset_change == 7'd5 || offset_change == 7'h7d ||
                          (word_jump && offset_change[3:0] == 4'd1);
   assign step_back     = offset_change == 7'h7f || offset_change == 7'd3 || offset_change == 7'h7b ||
                          (word_jump && offset_change[3:0] == 4'hf);
-  assign between       = {1'b0, last_clean_code} + {1'b0, mdly};
 
   // Distance of the word jump from the middle of the two crossings, in sums of codes
   always_comb begin
@@ -572,6 +573,10 @@ module eye_scan #(
     end
 
   // FIRST PASS BOOKKEEPING
+  // Both codes stay put while a point runs, so the sum is ready at point_done.
+  always_ff @(posedge clk)
+    between <= {1'b0, last_clean_code} + {1'b0, mdly};
+
   always_ff @(posedge clk)
     if (control == C_IDLE && start) begin
       have_clean <= 1'b0;
