@@ -89,6 +89,101 @@ Both counts (errors and checked words) saturate at 2^32 - 1 and clear when ``ena
 ``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without lock. It stays set
 until ``enable`` falls.
 
+Eye scan
+--------
+
+The eye scan compares the monitor's decisions with the data samplers' decisions on the same
+stream. Offset o pairs monitor bit j with data bit 4j+o of a stream that starts 32 bits before the
+monitor word's own position, so the 64 offsets cover every alignment the lane can have. A code is
+clean when fewer than one decision in eight mismatches at the best offset. Shifted copies of a PRBS
+differ in about half their bits, so only one offset is clean at a time.
+
+The phase selects in ``phase_mask`` are scanned one after another. Each one has two passes:
+
+- The first pass runs every delay code (0 to 127) at zero threshold, with the rising capture edge
+  and then the falling one. Between two clean codes the best offset steps by one at a data
+  crossing and by about 16 at a word jump. The edge with no jump, or with the jump farthest from
+  the eye, is kept, and its two crossings give the window of one UI and the codes per UI. A phase
+  select with fewer than two crossings on both edges is skipped, and the scan ends with ``fail``.
+- The second pass steps through the window by ``dly_step``. At each column a search point finds
+  the offset at zero threshold, then measure points step the threshold down from 128 and then up
+  from 128 by ``thr_step``, each streamed on ``point_valid``.
+
+The widest run of columns open at zero threshold gives the centre, the width and the height. Runs
+of different phase selects are compared in UI, because their codes per UI differ. A run is wider
+when run_width * best_cpu > best_width * run_cpu. The two products are formed together by a
+serial signed shift-and-add, one bit of the codes per UI a cycle, and the control waits the eight
+cycles this takes before it moves on.
+
+Offset search
+~~~~~~~~~~~~~
+
+A search point tallies four neighbouring offsets at a time, which hold each sampler once, over
+min(``words_per_point``, 127) words after ``SETTLE_WORDS`` (8) words of settling. Each sampler's
+eight decisions are picked from two words of data history by a shift of 0 to 8 decisions. The
+offsets from 32 up use the monitor word held two words, and those below 32 the word held one word,
+which meets the same data one word later.
+
+Once a clean offset L is known in a sweep, the groups below are tried in order, and the point stops
+at the first clean offset. Later groups of a point count fresh words with no settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Offsets
+     - Tried when
+   * - Tracked
+     - L-1 to L+2
+     - at every search point, which covers a crossing and a step back
+   * - Framing
+     - L-5 to L-2, then L+3 to L+6
+     - every offset of the tracked group misses in more than a quarter of the decisions
+   * - Word jump
+     - L-17 to L-14, then L+15 to L+18
+     - the framing groups found nothing clean
+   * - Full
+     - 0 to 3, 4 to 7, up to 60 to 63
+     - at the first point of a sweep, and at the next point after the groups around L found
+       nothing clean
+
+A code in a crossing misses in at most about a quarter of its decisions at L or L+1, so the
+tracked group alone decides it is not clean, and the wider groups are only paid for where the data
+has moved.
+Measure points count the mismatches of one offset, the search's best, saturating at 65,535.
+
+Reset and abort
+~~~~~~~~~~~~~~~
+
+Only the state machines, ``busy``, ``done``, ``fail``, the monitor codes (``mph``, ``mdly``,
+``medge``, ``thr``) and the results have a reset. The history, tallies, crossings, window and run
+registers have none, and every scan writes them before it reads them. ``point_thr``,
+``point_mph``, ``point_mdly`` and ``point_errors`` are the present codes and count, and they are
+valid only while ``point_valid`` is high, which is when ``regs`` latches them. ``window_low`` keeps
+each phase select's first column for the testbenches, and synthesis removes it.
+
+``abort`` is the registers' restart pulse. It returns the scan to idle at once, with ``busy``,
+``done`` and ``fail`` low, the monitor codes and results at their reset values, and it wins over
+``start``.
+
+Unit testbench
+~~~~~~~~~~~~~~
+
+``tests/test_eye_scan.py`` runs ``tb/unit/eye_scan_tb.sv`` with Icarus on a behavioural monitor:
+a PRBS7 eye of 60 threshold codes with uniform noise of 12 codes, a linear crossing and a
+configurable delay stretch, word jump and framing step per phase select. Its cases are:
+
+- four phase selects with jumps on one edge, both edges or neither, and two delay codes that sample
+  past the next crossing,
+- tracking, where the best offset moves by one bit at each crossing and by a word at a jump on
+  both edges. Every first-pass code away from a crossing and a jump must be clean, at the
+  behavioural monitor's bit index plus one offset common to the sweep,
+- an abort in the first pass and one at the first streamed point of the second pass, after which
+  the scan must stay idle with its codes at their reset values,
+- framing steps on the crossings, in the eye and after it,
+- coarse steps on one phase select, a dead monitor, no phase select, a frozen delay line, and two
+  phase selects whose codes per UI differ by a factor of two.
+
 Bring-up sequence
 -----------------
 
