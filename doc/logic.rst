@@ -121,8 +121,8 @@ Offset search
 A search point tallies four neighbouring offsets at a time, which hold each sampler once, over
 min(``words_per_point``, 127) words after ``SETTLE_WORDS`` (8) words of settling. Each sampler's
 eight decisions are picked from two words of data history by a shift of 0 to 8 decisions. The
-offsets from 32 up use the monitor word held two words, and those below 32 the word held one word,
-which meets the same data one word later.
+offsets from 32 up use the monitor word held two words. Those below 32 use the word held one word
+against data one word younger, which gives the same pairs a word earlier.
 
 Once a clean offset L is known in a sweep, the groups below are tried in order, and the point stops
 at the first clean offset. Later groups of a point count fresh words with no settling.

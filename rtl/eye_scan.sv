@@ -40,9 +40,9 @@ module eye_scan #(
 
   // DATA HISTORY
   // Offset o compares monitor bit j with data bit 4j + o of a stream that starts 32 bits before
-  // the monitor word's own position. Offsets from 32 up take the monitor word held two words
-  // and the history as it is. Offsets below 32 take the monitor word one word younger, which
-  // meets the same data one word later, so two words of history serve all 64.
+  // the monitor word's own position. Offsets from 32 up pair the monitor word held two words
+  // with history bit 4j + o - 32. Offsets below 32 pair the word held one word with history bit
+  // 4j + o, which gives the same pairs a word earlier, so two words of history serve all 64.
   logic [63:0] history;           // two words, oldest in bits 31:0
   logic [7:0]  mword_held;
   logic [7:0]  mword_late;
