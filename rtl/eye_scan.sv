@@ -74,12 +74,12 @@ module eye_scan #(
   endfunction
 
   // POINT ENGINE
-  // A search point tallies four neighbouring offsets a pass, which hold each sampler once.
-  // Once a clean offset is known, the first pass of the next point holds it, one below and two
-  // above (a crossing or a step back). Only if all four miss in more than a quarter of the
-  // decisions, so the data has moved elsewhere, does it try the groups around a framing step (4)
-  // and a word jump (16), and without a clean offset it searches all 16 groups at the next
-  // point. A measure point counts mismatches at one given offset.
+  // A search point tallies a group of four neighbouring offsets at a time, which hold each
+  // sampler once. Once a clean offset is known, the first group of the next point holds it, one
+  // below and two above (a crossing or a step back). Only if all four miss in more than a
+  // quarter of the decisions, so the data has moved elsewhere, does it try the groups around a
+  // framing step (4) and a word jump (16), and without a clean offset it searches all 16 groups
+  // at the next point. A measure point counts mismatches at one given offset.
   typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_COMPARE} engine_t;
 
   engine_t         engine;
