@@ -7,7 +7,9 @@ module eye_scan #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  /* verilator lint_off SYMRSVDWORD */
   input  logic        abort,            // pulse, wins over start
+  /* verilator lint_on SYMRSVDWORD */
   input  logic [31:0] word,
   input  logic [7:0]  mword,
   input  logic [15:0] words_per_point,

@@ -245,9 +245,20 @@ module regs (
     end
 
   // SCAN POINTS
-  // The last point is read straight from the eye scan's point outputs, which hold until the next
-  // point, so only the count is kept here.
+  // The eye scan's point outputs are valid only with point_valid, so the last point is held here.
+  // It has no reset and reads 0 until a scan has streamed its first point.
   logic [17:0] points;        // every point of four phase selects at every code
+  logic [7:0]  last_thr;
+  logic [1:0]  last_mph;
+  logic [6:0]  last_mdly;
+  logic [15:0] last_errors;
+  logic        have_point;
+
+  always_ff @(posedge clk)
+    if (point_valid)
+      {last_thr, last_mph, last_mdly, last_errors} <= {point_thr, point_mph, point_mdly, point_errors};
+
+  assign have_point = points != '0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -270,8 +281,8 @@ module regs (
       PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
       SCAN_RESULT:   rdata = {9'b0, scan_centre_mdly, 6'b0, scan_centre_mph, 1'b0, scan_codes_per_ui};
-      SCAN_POINT:    rdata = {9'b0, point_mdly, 6'b0, point_mph, point_thr};
-      SCAN_ERRORS:   rdata = {16'b0, point_errors};
+      SCAN_POINT:    rdata = have_point ? {9'b0, last_mdly, 6'b0, last_mph, last_thr} : '0;
+      SCAN_ERRORS:   rdata = have_point ? {16'b0, last_errors} : '0;
       SCAN_POINTS:   rdata = {14'b0, points};
       SCAN_EYE:      rdata = {8'b0, scan_eye_height, 9'b0, scan_eye_width};
       SETTLE_CYCLES: rdata = {16'b0, settle_cycles};
