@@ -9,6 +9,7 @@ module eye_scan_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        abort = 1'b0;
   logic [31:0] word = '0;
   logic [7:0]  mword = '0;
   logic [15:0] words_per_point = 16'd12;
@@ -32,7 +33,7 @@ module eye_scan_tb;
   logic [15:0] point_errors;
 
   eye_scan dut (
-    .clk, .rst_n, .start, .word, .mword, .words_per_point, .phase_mask, .dly_step, .thr_step,
+    .clk, .rst_n, .start, .abort, .word, .mword, .words_per_point, .phase_mask, .dly_step, .thr_step,
     .mph, .mdly, .medge, .thr, .busy, .done, .fail, .codes_per_ui, .centre_mph, .centre_mdly,
     .eye_width, .eye_height, .point_valid, .point_thr, .point_mph, .point_mdly, .point_errors
   );
@@ -144,13 +145,29 @@ module eye_scan_tb;
   int zero_errors [4][128];         // errors at zero threshold, -1 where not scanned
   int extreme_clean = 0;
 
+  // The scan keeps only the present phase select's high code and edge, so they are logged here
+  logic       scanned_edge [4];
+  logic [6:0] scanned_high [4];
+
   always @(posedge clk)
     if (point_valid) begin
       points <= points + 1;
+      scanned_edge[point_mph] <= medge;
+      scanned_high[point_mph] <= dut.window_high;
       if (point_thr == 8'd128)
         zero_errors[point_mph][point_mdly] <= point_errors;
       if ((point_thr < 8'd16 || point_thr > 8'd240) && point_errors == 0)
         extreme_clean <= extreme_clean + 1;
+    end
+
+  // FIRST PASS LOG
+  logic       pass_clean  [4][2][128];
+  logic [5:0] pass_offset [4][2][128];
+
+  always @(posedge clk)
+    if (dut.control == dut.C_EDGE_POINT && dut.point_done) begin
+      pass_clean[mph][medge][mdly]  <= dut.clean;
+      pass_offset[mph][medge][mdly] <= dut.best_offset;
     end
 
   // EXPECTED
@@ -201,6 +218,80 @@ module eye_scan_tb;
     end
   endtask
 
+  // TRACKING
+  // Every code of the first pass away from a crossing and a word jump must be clean, at the
+  // stand-in's bit index less 16 after the jump, plus one offset common to the sweep.
+  task automatic check_tracking(string name, int phase);
+    int bad = failures;
+    for (int e = 0; e < 2; e++) begin
+      int common = -1000;
+      int checked = 0;
+      for (int d = 0; d < 128; d++) begin
+        int p = position_of(phase, d);
+        int into = p % codes_ui;
+        int from_crossing = into < codes_ui - into ? into : codes_ui - into;
+        int jump_code = jump[phase][e];
+        int expected = p / codes_ui - (jump_code >= 0 && d > jump_code ? 16 : 0);
+        if ((jump_code >= 0 && d >= jump_code - 1 && d <= jump_code + 1) ||
+            from_crossing <= ramp[phase] / 2)
+          continue;
+        checked++;
+        if (!pass_clean[phase][e][d]) begin
+          $display("FAIL %s: phase %0d edge %0d code %0d not clean", name, phase, e, d);
+          failures++;
+        end else if (common == -1000) begin
+          common = int'(pass_offset[phase][e][d]) - expected;
+        end else if (int'(pass_offset[phase][e][d]) - expected != common) begin
+          $display("FAIL %s: phase %0d edge %0d code %0d at offset %0d, expected %0d", name, phase, e,
+                   d, pass_offset[phase][e][d], common + expected);
+          failures++;
+        end
+      end
+      $display("%s: phase %0d edge %0d, %0d codes tracked", name, phase, e, checked);
+      if (checked < 40) begin
+        $display("FAIL %s: only %0d codes away from crossings", name, checked);
+        failures++;
+      end
+    end
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
+  // ABORT
+  // Aborts a scan once it has run the given cycles, or at its first streamed point (the second
+  // pass), and checks that it stays as after reset.
+  task automatic check_abort(string name, int wait_cycles, bit at_point);
+    int bad = failures;
+    int cycles = 0;
+    int points_after;
+    @(posedge clk) start <= 1'b1;
+    @(posedge clk) start <= 1'b0;
+    while (cycles < wait_cycles || (at_point && !point_valid)) begin
+      @(posedge clk);
+      cycles++;
+    end
+    if (!busy) begin
+      $display("FAIL %s: scan not running after %0d cycles", name, cycles);
+      failures++;
+    end
+    @(posedge clk) abort <= 1'b1;
+    @(posedge clk) abort <= 1'b0;
+    points_after = points;
+    repeat (400) begin
+      @(posedge clk);
+      if (busy || done || fail || point_valid || mph !== 2'd0 || mdly !== 7'd0 || medge !== 1'b0 ||
+          thr !== 8'd128 || codes_per_ui !== 7'd0 || centre_mph !== 2'd0 || centre_mdly !== 7'd0 ||
+          eye_width !== 7'd0 || eye_height !== 8'd0) begin
+        $display("FAIL %s: after abort busy %b done %b fail %b valid %b mph %0d mdly %0d medge %b thr %0d codes %0d %0d %0d %0d %0d",
+                 name, busy, done, fail, point_valid, mph, mdly, medge, thr, codes_per_ui,
+                 centre_mph, centre_mdly, eye_width, eye_height);
+        failures++;
+        break;
+      end
+    end
+    $display("%s: aborted after %0d cycles", name, cycles);
+    if (failures == bad) $display("PASS %s", name);
+  endtask
+
   // CASES
   task automatic check_scan(string name);
     int bad = failures;
@@ -226,19 +317,19 @@ module eye_scan_tb;
       if (phase_mask[k]) begin
         int low = first_crossing(k);
         $display("%s: phase %0d edge %0d window %0d to %0d, expected edge %0d window %0d to %0d",
-                 name, k, dut.phase_edge[k], dut.window_low[k], dut.window_high[k],
+                 name, k, scanned_edge[k], dut.window_low[k], scanned_high[k],
                  expected_edge(k), low, low + codes_ui);
-        if (dut.phase_edge[k] !== 1'(expected_edge(k))) begin
+        if (scanned_edge[k] !== 1'(expected_edge(k))) begin
           $display("FAIL %s: phase %0d capture edge %0d, expected %0d", name, k,
-                   dut.phase_edge[k], expected_edge(k));
+                   scanned_edge[k], expected_edge(k));
           failures++;
         end
         if (difference(dut.window_low[k], low) > 1 ||
-            difference(dut.window_high[k], low + codes_ui) > 1) begin
+            difference(scanned_high[k], low + codes_ui) > 1) begin
           $display("FAIL %s: phase %0d window off by more than a code", name, k);
           failures++;
         end
-        expected_points += column_count(dut.window_low[k], dut.window_high[k],
+        expected_points += column_count(dut.window_low[k], scanned_high[k],
                                         dly_step == 0 ? 1 : dly_step)
                            * threshold_count(thr_step == 0 ? 1 : thr_step);
       end
@@ -270,7 +361,7 @@ module eye_scan_tb;
       $display("FAIL %s: height %0d codes", name, eye_height);
       failures++;
     end
-    if (medge !== dut.phase_edge[centre_mph] || mph !== centre_mph || mdly !== centre_mdly ||
+    if (medge !== scanned_edge[centre_mph] || mph !== centre_mph || mdly !== centre_mdly ||
         thr !== 8'd128) begin
       $display("FAIL %s: monitor left at mph %0d mdly %0d medge %0d thr %0d", name, mph, mdly,
                medge, thr);
@@ -345,6 +436,22 @@ module eye_scan_tb;
     glitch_code = -1;
     glitch_code_2 = -1;
 
+    // The best offset moves by a bit at each crossing and by a word at a jump on both edges, and
+    // the first pass must follow it at every code
+    phase_mask = 4'b0101;
+    jump = '{'{60, 100}, '{-1, -1}, '{30, 75}, '{-1, -1}};
+    check_scan("tracking");
+    check_tracking("tracking_phase_0", 0);
+    check_tracking("tracking_phase_2", 2);
+    phase_mask = 4'b1111;
+    jump = '{'{90, -1}, '{-1, 48}, '{110, 55}, '{-1, -1}};
+
+    // Abort in the first pass and in the second, then a whole scan must still pass
+    check_abort("abort_first_pass", 3000, 1'b0);
+    phase_mask = 4'b0010;
+    check_abort("abort_second_pass", 0, 1'b1);
+    phase_mask = 4'b1111;
+
     // The word's framing steps by one decision on the first crossing (phase 0), in the eye (1), on
     // the second crossing (2) and after it (3), with no word jump: the rising edge by default.
     jump = '{'{-1, -1}, '{-1, -1}, '{-1, -1}, '{-1, -1}};
@@ -399,7 +506,7 @@ module eye_scan_tb;
              centre_mph, centre_mdly, points);
     if (!done || !fail || centre_mph !== 2'd0 ||
         difference(centre_mdly, first_crossing(0) + codes_ui / 2) > 2 ||
-        points != column_count(dut.window_low[0], dut.window_high[0], dly_step)
+        points != column_count(dut.window_low[0], scanned_high[0], dly_step)
                   * threshold_count(thr_step)) begin
       $display("FAIL frozen_phase: done %b fail %b centre mph %0d mdly %0d points %0d", done, fail,
                centre_mph, centre_mdly, points);
