@@ -351,7 +351,10 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Few offsets a scan pass, no multipliers, resets only where needed, counters to their limits,
        at most 6,000 cells.
-     - Open, in the flow work (``flow-cpu-time``).
+     - In part. The eye scan tallies four neighbouring offsets a pass and weighs widths by shift and
+       add, data-path registers have no reset, and counts and time-outs are sized to their limits:
+       8,096 cells after the flow's synthesis at 570eef8 (17,100 before), still over 6,000
+       (``logic-cells``). Every earlier logic bench case passes.
    * - P6
      - The flow's settings fight the design (the platform's layer adjustment, incremental repair,
        hold left on ``d`` and ``m``).
@@ -363,13 +366,16 @@ issues that build the parts; the rows below say which are closed and which are s
      - The PRBS checker cannot lock to an inverted stream.
      - moderate
      - Seed on a window that mismatches on every bit too, flag it, count against the inverse.
-     - Open, in the flow work (logic bench cases to come).
+     - Built. The logic bench's inverted PRBS7 and PRBS31 cases lock with the flag set at every
+       corner and count exactly the 24 single-bit errors injected into each.
    * - P8
      - A restart does not abort a running step, so in 19 of 25 restart instants the new AGC start
        was dropped.
      - moderate
      - A restart aborts every engine and clears its state.
-     - Open, in the flow work (logic bench cases to come).
+     - Built. Every engine has a synchronous abort driven by the restart; the logic bench's 25 seeded
+       restarts (each step of the bring-up at each corner) all end with the codes of a clean start.
+       Without the eye scan's abort the three restarts during the scan failed.
    * - P9
      - CI fails on a wall-clock time-out (the offset bench used 27 of its 30 minutes on a loaded
        machine).

@@ -267,6 +267,25 @@ Logic
   and stopped on an unknown code, before the reset edge reaches the logic. The logic bench first
   showed the model 1111 until the logic drove a known code. Fixed in the model: its gain waits for
   a known code at start and holds through an unknown one, and the bench connects ``agc`` directly.
+- **A restart left the engines running.** A restart reset only the sequencer, so offset
+  calibration, the AGC loop, the PRBS checker and the eye scan went on with their old step, and in
+  19 of 25 restart instants the new AGC start was dropped while the loop was busy (design review
+  finding P8). Fixed with a synchronous abort on every engine, driven by the registers' restart; the
+  logic bench's 25 seeded restarts spread over every step and corner now end with the codes of a
+  clean start.
+- **The PRBS checker never locked to an inverted stream.** It seeded only on a window that follows
+  the recurrence, which an inverted PRBS31 misses on every bit, so bring-up ended in a time-out with
+  fail code "no pattern" (finding P7). Fixed by also seeding on a window that misses on every bit,
+  flagging the inversion in STATUS and counting errors against the inverted expectation.
+- **The logic bench's codes hung on the simulator's event order.** Reset was released on a clock
+  edge, so whether the word-clock divider started on that edge or the next depended on Icarus's
+  order of events, and one trim moved by a code between otherwise equal runs. The bench now
+  releases reset between clock edges.
+- **The eye scan's tracked offsets from 32 up compared against the wrong monitor word.** In the
+  two-word history those offsets were first paired with the raw monitor word instead of the one held
+  two words, so nothing on the falling capture edge was clean, the edge choice went wrong and the scan
+  took three times its cycles. The unit bench's four-phase case caught it, and those offsets now
+  pair with the word held two words.
 
 Loops bench
 -----------
