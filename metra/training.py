@@ -24,9 +24,9 @@ LOOP_SCALE = 256
 REGISTER_WAIT = 16384
 BENCH_WAIT = REGISTER_WAIT // LOOP_SCALE
 
-# The settle and change waits are stored in steps of 64 cycles, so a scaled wait must be whole steps.
-if BENCH_WAIT % 64:
-    raise ImportError(f"a bench wait of {BENCH_WAIT} cycles is not a whole number of the registers' 64-cycle steps")
+# Every wait is a power of two in the registers, so a scaled wait must be one.
+if BENCH_WAIT <= 0 or BENCH_WAIT & (BENCH_WAIT - 1):
+    raise ImportError(f"a bench wait of {BENCH_WAIT} cycles is not a power of two, which the wait codes need")
 
 SUMMARY = re.compile(r"^logic_tb: corner (\S+): (\d+) cases, (\d+) checks, (\d+) failures, (\d+) assertion failures$",
                      re.M)

@@ -13,27 +13,37 @@ module agc_loop #(
   input  logic        abort,          // synchronous, back to idle at agc 0000
   /* verilator lint_on SYMRSVDWORD */
   input  logic        det_sync,
-  input  logic [15:0] wait_cycles,
+  input  logic [4:0]  wait_code,      // 2^n cycles after each step, up to 2^16
   output logic [3:0]  agc,
   output logic [1:0]  dsel,
   output logic        busy,
   output logic        done
 );
 
-  localparam int unsigned COUNT_BITS = $clog2(DSEL_SETTLE + SAMPLE_GAP + 1);
+  localparam int unsigned COUNT_BITS  = 17;
+  localparam int unsigned SHORT_BITS  = $clog2(DSEL_SETTLE + SAMPLE_GAP + 1);
   localparam int unsigned SAMPLE_BITS = $clog2(SAMPLES + 1);
 
   typedef enum logic [2:0] {IDLE, WAIT, SETTLE, SAMPLE, DECIDE} state_t;
 
   state_t                 state;
-  logic [15:0]            wait_count;
-  logic [COUNT_BITS-1:0]  count;
+  logic [COUNT_BITS-1:0]  count;        // up in the wait, down in the settling and between samples
+  logic [31:0]            count_bits;
+  logic                   waited;
+  logic                   short_done;
+  logic [COUNT_BITS-1:0]  short_next;
   logic [SAMPLE_BITS-1:0] samples;
   logic [SAMPLE_BITS-1:0] highs;
   logic                   at_upper;     // reading det at the upper threshold
   logic                   det_high;
 
-  assign det_high = highs > SAMPLE_BITS'(SAMPLES / 2);
+  assign det_high   = highs > SAMPLE_BITS'(SAMPLES / 2);
+  assign count_bits = {{(32 - COUNT_BITS){count[COUNT_BITS-1]}}, count};
+  assign waited     = count_bits[wait_code];
+
+  // The settling and the gap between samples are short and count down in the low bits alone
+  assign short_done = count[SHORT_BITS-1:0] == '0;
+  assign short_next = COUNT_BITS'(count[SHORT_BITS-1:0] - 1'b1);
 
   // STEPS
   // Only the state and the codes sent to the lane are reset. The waits and the sample tallies
@@ -64,16 +74,16 @@ module agc_loop #(
 
         // Loops settling after a gain change
         WAIT:
-          if (wait_count == 0)
+          if (waited)
             state <= SETTLE;
 
         SETTLE:
-          if (count == 0)
+          if (short_done)
             state <= SAMPLE;
 
         // Majority of spaced samples
         SAMPLE:
-          if (count == 0 && samples == SAMPLE_BITS'(SAMPLES - 1))
+          if (short_done && samples == SAMPLE_BITS'(SAMPLES - 1))
             state <= DECIDE;
 
         DECIDE:
@@ -104,34 +114,32 @@ module agc_loop #(
   always_ff @(posedge clk)
     case (state)
       IDLE: begin
-        at_upper   <= 1'b1;
-        wait_count <= wait_cycles;
+        at_upper <= 1'b1;
+        count    <= '0;
       end
 
-      WAIT: begin
-        wait_count <= wait_count - 1'b1;
-        count      <= COUNT_BITS'(DSEL_SETTLE);
-      end
+      WAIT:
+        count <= waited ? COUNT_BITS'(DSEL_SETTLE) : count + 1'b1;
 
       SETTLE: begin
-        if (count != 0)
-          count <= count - 1'b1;
+        if (!short_done)
+          count <= short_next;
         samples <= '0;
         highs   <= '0;
       end
 
       SAMPLE:
-        if (count == 0) begin
+        if (short_done) begin
           highs   <= highs + SAMPLE_BITS'(det_sync);
           samples <= samples + 1'b1;
           count   <= COUNT_BITS'(SAMPLE_GAP - 1);
         end else begin
-          count <= count - 1'b1;
+          count <= short_next;
         end
 
+      // The wait counts up from 0, and a threshold change goes straight to the settling
       DECIDE: begin
-        wait_count <= wait_cycles;
-        count      <= COUNT_BITS'(DSEL_SETTLE);
+        count <= (at_upper && !det_high) ? COUNT_BITS'(DSEL_SETTLE) : '0;
         if (at_upper && !det_high)
           at_upper <= 1'b0;
         else if (!at_upper && !det_high && agc != 4'b0000)

@@ -9,13 +9,13 @@ module bringup_seq #(
   input  logic        restart,            // pulse
   input  logic        scan_request,       // pulse, honoured when ready
   input  logic        scan_in_bringup,
-  input  logic [15:0] settle_cycles,
-  input  logic [15:0] change_wait,
-  input  logic [9:0]  cal_timeout,
-  input  logic [23:0] light_timeout,
-  input  logic [19:0] agc_timeout,
-  input  logic [11:0] prbs_timeout,
-  input  logic [25:0] scan_timeout,
+  input  logic [4:0]  settle_code,        // each 2^n cycles
+  input  logic [4:0]  change_code,
+  input  logic [4:0]  cal_timeout_code,
+  input  logic [4:0]  light_timeout_code,
+  input  logic [4:0]  agc_timeout_code,
+  input  logic [3:0]  prbs_timeout_code,
+  input  logic [4:0]  scan_timeout_code,
 
   // Step results
   input  logic        det_sync,
@@ -63,32 +63,35 @@ module bringup_seq #(
     FAILED       = 4'd9
   } state_t;
 
-  localparam int unsigned COUNT_BITS = 26;                        // the longest limit, SCAN_TIMEOUT
+  localparam int unsigned COUNT_BITS = 27;                        // up to 2^26 cycles
   localparam int unsigned RUN_BITS   = $clog2(LIGHT_RUN + 1);
 
   state_t                state;
   logic [COUNT_BITS-1:0] count;       // cycles in the present state
-  logic [COUNT_BITS-1:0] limit;       // wait or time-out of the present state
+  logic [4:0]            limit_code;  // wait or time-out of the present state
+  logic [31:0]           count_bits;
   logic                  expired;
   logic [RUN_BITS-1:0]   light_run;
   logic                  started;
 
-  // One counter and one comparison serve every step. The limit is read from the registers on
-  // every cycle, so a wait written during its own step still takes effect.
+  // One counter serves every step, and a step's limit of 2^n cycles is bit n of it. Codes above
+  // 26 read the top bit. A code written during its own step after the count has passed it takes
+  // effect when bit n next rises, within one more wait.
   always_comb
     case (state)
-      SETTLE:       limit = COUNT_BITS'(settle_cycles);
-      CALIBRATE:    limit = COUNT_BITS'(cal_timeout);
+      SETTLE:       limit_code = settle_code;
+      CALIBRATE:    limit_code = cal_timeout_code;
       LIGHT_SETUP,
-      LIGHT_SETTLE: limit = COUNT_BITS'(change_wait);
-      LIGHT:        limit = COUNT_BITS'(light_timeout);
-      AGC:          limit = COUNT_BITS'(agc_timeout);
-      PRBS:         limit = COUNT_BITS'(prbs_timeout);
-      SCAN:         limit = scan_timeout;
-      default:      limit = '1;
+      LIGHT_SETTLE: limit_code = change_code;
+      LIGHT:        limit_code = light_timeout_code;
+      AGC:          limit_code = agc_timeout_code;
+      PRBS:         limit_code = 5'(prbs_timeout_code);
+      SCAN:         limit_code = scan_timeout_code;
+      default:      limit_code = 5'd31;
     endcase
 
-  assign expired = count >= limit;
+  assign count_bits = {{(32 - COUNT_BITS){count[COUNT_BITS-1]}}, count};
+  assign expired    = count_bits[limit_code];
 
   // A step's done is read only from the second cycle after its start pulse, so a done held
   // from an earlier run is not taken for this one.

@@ -45,12 +45,9 @@ module metra_logic (
 
   // REGISTER OUTPUTS
   logic        restart, scan_request, prbs_clear, scan_in_bringup, prbs_mode;
-  logic [15:0] settle_cycles, change_wait, agc_wait;
-  logic [11:0] prbs_timeout;
-  logic [9:0]  cal_timeout;
-  logic [23:0] light_timeout;
-  logic [19:0] agc_timeout;
-  logic [25:0] scan_timeout;
+  logic [4:0]  settle_code, change_code, agc_wait_code;
+  logic [4:0]  cal_timeout_code, light_timeout_code, agc_timeout_code, scan_timeout_code;
+  logic [3:0]  prbs_timeout_code;
   logic [15:0] scan_words_per_point;
   logic [3:0]  scan_phase_mask;
   logic [6:0]  scan_dly_step;
@@ -90,7 +87,8 @@ module metra_logic (
   bringup_seq sequencer (
     .clk(clk_word), .rst_n(rst_word_n),
     .restart, .scan_request, .scan_in_bringup,
-    .settle_cycles, .change_wait, .cal_timeout, .light_timeout, .agc_timeout, .prbs_timeout, .scan_timeout,
+    .settle_code, .change_code, .cal_timeout_code, .light_timeout_code, .agc_timeout_code,
+    .prbs_timeout_code, .scan_timeout_code,
     .det_sync, .cal_done, .cal_fail, .agc_done, .prbs_locked, .prbs_timed_out, .scan_done, .scan_fail,
     .cal(seq_cal), .agc_lowest_gain, .light_search,
     .cal_start, .agc_start, .scan_start, .prbs_enable,
@@ -105,13 +103,13 @@ module metra_logic (
 
   // Light and the lower AGC threshold share the lowest detector level, so the top level is the upper one.
   agc_loop #(.UPPER_DSEL(2'd3), .LOWER_DSEL(2'd0)) gain_loop (
-    .clk(clk_word), .rst_n(rst_word_n), .start(agc_start), .abort(restart), .det_sync, .wait_cycles(agc_wait),
+    .clk(clk_word), .rst_n(rst_word_n), .start(agc_start), .abort(restart), .det_sync, .wait_code(agc_wait_code),
     .agc(loop_agc), .dsel(loop_dsel), .busy(agc_busy), .done(agc_done)
   );
 
   prbs_check prbs_checker (
     .clk(clk_word), .rst_n(rst_word_n), .enable(prbs_enable && !prbs_clear), .abort(restart), .mode(prbs_mode),
-    .word, .timeout_words(prbs_timeout),
+    .word, .timeout_code(prbs_timeout_code),
     .locked(prbs_locked), .timed_out(prbs_timed_out), .inverted(prbs_inverted), .errors(prbs_errors),
     .checked_words(prbs_words)
   );
@@ -145,8 +143,8 @@ module metra_logic (
     .logic_agc, .logic_dsel, .logic_cal(seq_cal),
     .t0, .t1, .t2, .t3, .mtrim, .thr, .mph, .mdly, .medge, .agc, .dsel, .cal,
     .restart, .scan_request, .prbs_clear, .scan_in_bringup, .prbs_mode,
-    .settle_cycles, .change_wait, .agc_wait, .cal_timeout, .light_timeout, .agc_timeout,
-    .prbs_timeout, .scan_timeout, .scan_words_per_point, .scan_phase_mask, .scan_dly_step, .scan_thr_step,
+    .settle_code, .change_code, .agc_wait_code, .cal_timeout_code, .light_timeout_code, .agc_timeout_code,
+    .scan_timeout_code, .prbs_timeout_code, .scan_words_per_point, .scan_phase_mask, .scan_dly_step, .scan_thr_step,
     .ready, .fail, .fail_code, .seq_state, .det_sync,
     .prbs_locked, .prbs_timed_out, .prbs_inverted, .prbs_errors, .prbs_words,
     .cal_unbracketed, .cal_busy, .cal_done, .cal_fail, .agc_busy, .agc_done,

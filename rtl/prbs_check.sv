@@ -4,8 +4,7 @@ module prbs_check #(
   parameter int unsigned LOSS_BITS    = 8,     // mismatches that make a word bad
   parameter int unsigned LOSS_WORDS   = 8,     // bad words in a row that drop lock
   parameter int unsigned ERROR_BITS   = 16,    // error count, saturating
-  parameter int unsigned WORD_BITS    = 32,    // checked words, saturating
-  parameter int unsigned TIMEOUT_BITS = 12
+  parameter int unsigned WORD_BITS    = 32     // checked words, saturating
 ) (
   input  logic                    clk,
   input  logic                    rst_n,
@@ -15,7 +14,7 @@ module prbs_check #(
   /* verilator lint_on SYMRSVDWORD */
   input  logic                    mode,           // 0 PRBS7, 1 PRBS31
   input  logic [31:0]             word,           // earliest bit in bit 0
-  input  logic [TIMEOUT_BITS-1:0] timeout_words,
+  input  logic [3:0]              timeout_code,   // 2^n words
   output logic                    locked,
   output logic                    timed_out,
   output logic                    inverted,       // polarity of the present seed
@@ -33,24 +32,21 @@ module prbs_check #(
                    : window[bit_index - 7] ^ window[bit_index - 6];
   endfunction
 
-  // Next expected word, generated from the last expected one
-  function automatic logic [31:0] extend(input logic mode_31, input logic [31:0] last);
+  // One set of taps predicts the word both ways. While searching, each bit is predicted from
+  // the received bits before it. Otherwise the predicted bits feed the later ones, which
+  // extends the generator from the last expected word. The generator runs in the received
+  // polarity, and an inverted stream follows the recurrence with each bit inverted.
+  function automatic logic [31:0] predict(input logic mode_31, input logic generate_word, input logic invert,
+                                          input logic [31:0] earlier, input logic [31:0] current);
     logic [63:0] window;
-    window = {32'b0, last};
-    for (int unsigned i = 32; i < 64; i++)
-      window[i] = tap(mode_31, window, i);
-    return window[63:32];
-  endfunction
-
-  // Mismatches of the received word against its own earlier bits
-  function automatic logic [31:0] self_mismatch(input logic mode_31, input logic [31:0] earlier,
-                                                input logic [31:0] current);
-    logic [63:0] window;
-    logic [31:0] mismatch;
+    logic [31:0] predicted;
     window = {current, earlier};
-    for (int unsigned i = 32; i < 64; i++)
-      mismatch[i - 32] = window[i] ^ tap(mode_31, window, i);
-    return mismatch;
+    for (int unsigned i = 32; i < 64; i++) begin
+      predicted[i - 32] = tap(mode_31, window, i) ^ (generate_word && invert);
+      if (generate_word)
+        window[i] = predicted[i - 32];
+    end
+    return predicted;
   endfunction
 
   function automatic logic [5:0] popcount(input logic [31:0] value);
@@ -67,23 +63,26 @@ module prbs_check #(
   state_t                  state;
   logic                    enable_q;
   logic                    previous_valid;
-  logic [31:0]             history;         // last received word while searching, else last expected
+  logic [31:0]             history;         // last received word while searching, else last predicted
   logic                    take_word;
-  logic [31:0]             expected;
-  logic [31:0]             received;        // word in true polarity
   logic [RUN_BITS-1:0]     clean_run;
   logic [RUN_BITS-1:0]     bad_run;
-  logic [TIMEOUT_BITS-1:0] words_waited;
-  logic [31:0]             window_mismatch;
+  logic [15:0]             words_waited;
+  logic                    waited;
+  logic                    searching;
+  logic [31:0]             predicted;
+  logic [31:0]             difference;
   logic                    both_levels;
   logic                    seed_true, seed_inverted;
   logic [5:0]              mismatches;
   logic [ERROR_BITS:0]     error_sum;
   logic                    pattern_lost;
 
-  assign expected   = extend(mode, history);
-  assign received   = word ^ {32{inverted}};
-  assign mismatches = popcount(received ^ expected);
+  assign searching  = state == SEARCH;
+  assign predicted  = predict(mode, !searching, inverted, history, word);
+  assign difference = word ^ predicted;
+  assign mismatches = popcount(difference);
+  assign waited     = words_waited[timeout_code];
   assign error_sum  = {1'b0, errors} + (ERROR_BITS + 1)'(mismatches);
 
   // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error rate.
@@ -93,10 +92,9 @@ module prbs_check #(
   // An inverted stream fails the recurrence on every bit, so a window that mismatches everywhere
   // seeds too. A seed needs both levels in the window, so a dead input (all zero or all one) never
   // seeds in either polarity.
-  assign window_mismatch = self_mismatch(mode, history, word);
   assign both_levels     = {word, history} != '0 && {word, history} != '1;
-  assign seed_true       = previous_valid && both_levels && window_mismatch == '0;
-  assign seed_inverted   = previous_valid && both_levels && window_mismatch == '1;
+  assign seed_true       = previous_valid && both_levels && difference == '0;
+  assign seed_inverted   = previous_valid && both_levels && difference == '1;
 
   // CONTROL AND STATUS
   always_ff @(posedge clk or negedge rst_n)
@@ -117,7 +115,7 @@ module prbs_check #(
         timed_out <= 1'b0;
         inverted  <= 1'b0;
       end else begin
-        if (state != LOCKED && words_waited >= timeout_words)
+        if (state != LOCKED && waited)
           timed_out <= 1'b1;
 
         // Counts start again with every test
@@ -134,7 +132,7 @@ module prbs_check #(
             end
 
           LOCKING:
-            if (received != expected)
+            if (difference != '0)
               state <= SEARCH;
             else if (clean_run + 1'b1 >= RUN_BITS'(LOCK_WORDS)) begin
               state  <= LOCKED;
@@ -157,18 +155,17 @@ module prbs_check #(
     end
 
   // DATA PATH
-  // One register holds the received word for the seed and then the expected one, in true
-  // polarity, which the generator extends. It takes the received word again whenever the checker
-  // goes back to searching.
-  assign take_word = !enable || abort || state == SEARCH || pattern_lost || (state == LOCKING && received != expected);
+  // One register holds the received word for the seed and then the predicted one, which the
+  // generator extends. It takes the received word again whenever the checker goes back to searching.
+  assign take_word = !enable || abort || state == SEARCH || pattern_lost || (state == LOCKING && difference != '0);
 
   always_ff @(posedge clk) begin
     previous_valid <= enable && !abort;
-    history        <= take_word ? word ^ {32{state == SEARCH && seed_inverted}} : expected;
+    history        <= take_word ? word : predicted;
 
     if (!enable || abort || pattern_lost)
       words_waited <= '0;
-    else if (state != LOCKED && words_waited < timeout_words)
+    else if (state != LOCKED && !waited)
       words_waited <= words_waited + 1'b1;
 
     case (state)

@@ -1,11 +1,11 @@
-// Register block: control, waits and time-outs, status, counts and an override for every lane code.
+// Register block: control, wait and time-out codes, status, counts and an override for every lane code.
 module regs (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  addr,
   input  logic        write,
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [31:0] wdata,          // bits 30:26 are in no field
+  input  logic [31:0] wdata,          // some bits are in no field
   /* verilator lint_on UNUSEDSIGNAL */
   output logic [31:0] rdata,
 
@@ -29,20 +29,20 @@ module regs (
   output logic [1:0]  dsel,
   output logic        cal,
 
-  // Control
+  // Control, every wait and time-out as n for 2^n cycles
   output logic        restart,            // pulses
   output logic        scan_request,
   output logic        prbs_clear,
   output logic        scan_in_bringup,
   output logic        prbs_mode,
-  output logic [15:0] settle_cycles,
-  output logic [15:0] change_wait,
-  output logic [15:0] agc_wait,
-  output logic [9:0]  cal_timeout,
-  output logic [23:0] light_timeout,
-  output logic [19:0] agc_timeout,
-  output logic [11:0] prbs_timeout,
-  output logic [25:0] scan_timeout,
+  output logic [4:0]  settle_code,
+  output logic [4:0]  change_code,
+  output logic [4:0]  agc_wait_code,
+  output logic [4:0]  cal_timeout_code,
+  output logic [4:0]  light_timeout_code,
+  output logic [4:0]  agc_timeout_code,
+  output logic [4:0]  scan_timeout_code,
+  output logic [3:0]  prbs_timeout_code,
   output logic [15:0] scan_words_per_point,
   output logic [3:0]  scan_phase_mask,
   output logic [6:0]  scan_dly_step,
@@ -82,128 +82,86 @@ module regs (
 );
 
   // ADDRESSES
-  localparam logic [7:0] ID             = 8'h00;
-  localparam logic [7:0] CONTROL        = 8'h01;
-  localparam logic [7:0] STATUS         = 8'h02;
-  localparam logic [7:0] FAIL_CODE      = 8'h03;
-  localparam logic [7:0] PRBS_ERRORS    = 8'h04;
-  localparam logic [7:0] PRBS_WORDS     = 8'h05;
-  localparam logic [7:0] SCAN_RESULT    = 8'h06;
-  localparam logic [7:0] SCAN_POINT     = 8'h07;
-  localparam logic [7:0] SCAN_ERRORS    = 8'h08;
-  localparam logic [7:0] SCAN_POINTS    = 8'h09;
-  localparam logic [7:0] SCAN_EYE       = 8'h0A;
-  localparam logic [7:0] SETTLE_CYCLES  = 8'h10;
-  localparam logic [7:0] CHANGE_WAIT    = 8'h11;
-  localparam logic [7:0] AGC_WAIT       = 8'h12;
-  localparam logic [7:0] CAL_TIMEOUT    = 8'h13;
-  localparam logic [7:0] LIGHT_TIMEOUT  = 8'h14;
-  localparam logic [7:0] AGC_TIMEOUT    = 8'h15;
-  localparam logic [7:0] PRBS_TIMEOUT   = 8'h16;
-  localparam logic [7:0] SCAN_TIMEOUT   = 8'h17;
-  localparam logic [7:0] SCAN_WORDS     = 8'h18;
-  localparam logic [7:0] SCAN_SETTINGS  = 8'h19;
-  localparam logic [7:0] CODE_T0        = 8'h20;
-  localparam logic [7:0] CODE_T1        = 8'h21;
-  localparam logic [7:0] CODE_T2        = 8'h22;
-  localparam logic [7:0] CODE_T3        = 8'h23;
-  localparam logic [7:0] CODE_MTRIM     = 8'h24;
-  localparam logic [7:0] CODE_THR       = 8'h25;
-  localparam logic [7:0] CODE_MPH       = 8'h26;
-  localparam logic [7:0] CODE_MDLY      = 8'h27;
-  localparam logic [7:0] CODE_MEDGE     = 8'h28;
-  localparam logic [7:0] CODE_AGC       = 8'h29;
-  localparam logic [7:0] CODE_DSEL      = 8'h2A;
-  localparam logic [7:0] CODE_CAL       = 8'h2B;
+  localparam logic [7:0] ID            = 8'h00;
+  localparam logic [7:0] CONTROL       = 8'h01;
+  localparam logic [7:0] STATUS        = 8'h02;
+  localparam logic [7:0] PRBS_ERRORS   = 8'h03;
+  localparam logic [7:0] PRBS_WORDS    = 8'h04;
+  localparam logic [7:0] SCAN_RESULT   = 8'h05;
+  localparam logic [7:0] SCAN_POINT    = 8'h06;
+  localparam logic [7:0] SCAN_ERRORS   = 8'h07;
+  localparam logic [7:0] SCAN_POINTS   = 8'h08;
+  localparam logic [7:0] WAITS         = 8'h10;
+  localparam logic [7:0] TIMEOUTS      = 8'h11;
+  localparam logic [7:0] SCAN_SETTINGS = 8'h12;
+  localparam logic [7:0] OVERRIDE      = 8'h18;
+  localparam logic [7:0] TRIMS         = 8'h19;
+  localparam logic [7:0] CODES         = 8'h1A;
 
   localparam logic [31:0] ID_VALUE = 32'h4D54_5241;   // "MTRA"
 
-  // Waits cover the slow loops' settling (13.3 us at slow, 10,700 word cycles) with margin,
-  // and 16,384 cycles is 20.5 us, beyond the 20 us settling limit of the loops.
-  localparam logic [15:0] DEFAULT_WAIT          = 16'd16_384;
-  localparam logic [9:0]  DEFAULT_CAL_TIMEOUT   = 10'h3C0;
-  localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFC0;
-  localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFC0;
-  localparam logic [11:0] DEFAULT_PRBS_TIMEOUT  = 12'hFC0;
-  localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFC0;
+  // DEFAULTS
+  // 2^14 cycles is 20.5 us, beyond the loops' 20 us settling limit and the 13.3 us they take at slow.
+  localparam logic [4:0] DEFAULT_WAIT          = 5'd14;
+  localparam logic [4:0] DEFAULT_CAL_TIMEOUT   = 5'd10;
+  localparam logic [4:0] DEFAULT_LIGHT_TIMEOUT = 5'd24;
+  localparam logic [4:0] DEFAULT_AGC_TIMEOUT   = 5'd20;
+  localparam logic [4:0] DEFAULT_SCAN_TIMEOUT  = 5'd26;
+  localparam logic [3:0] DEFAULT_PRBS_TIMEOUT  = 4'd12;
+  localparam logic [3:0] DEFAULT_SCAN_WORDS    = 4'd6;
+  localparam logic [3:0] DEFAULT_PHASE_MASK    = 4'b1111;
 
-  // The settle and change waits and every time-out are kept in steps of 64 cycles, so their
-  // bits 5:0 are not stored and read 0. AGC_WAIT stays in cycles because agc_loop counts it.
-  localparam int unsigned STEP = 6;
-  localparam logic [15:0] DEFAULT_SCAN_WORDS    = 16'd64;
-  localparam logic [3:0]  DEFAULT_PHASE_MASK    = 4'b1111;
+  logic [3:0] scan_words_code;
 
-  logic [15:STEP] settle_steps, change_steps;
-  logic [9:STEP]  cal_steps;
-  logic [23:STEP] light_steps;
-  logic [19:STEP] agc_steps;
-  logic [11:STEP] prbs_steps;
-  logic [25:STEP] scan_steps;
-
-  assign settle_cycles = {settle_steps, STEP'(0)};
-  assign change_wait   = {change_steps, STEP'(0)};
-  assign cal_timeout   = {cal_steps, STEP'(0)};
-  assign light_timeout = {light_steps, STEP'(0)};
-  assign agc_timeout   = {agc_steps, STEP'(0)};
-  assign prbs_timeout  = {prbs_steps, STEP'(0)};
-  assign scan_timeout  = {scan_steps, STEP'(0)};
+  assign scan_words_per_point = 16'(1) << scan_words_code;
 
   // OVERRIDES
-  // One enable and one value per code, so each code either follows the logic or is held.
-  logic        override_t0, override_t1, override_t2, override_t3, override_mtrim, override_thr;
-  logic        override_mph, override_mdly, override_medge, override_agc, override_dsel, override_cal;
-  logic [5:0]  forced_t0, forced_t1, forced_t2, forced_t3, forced_mtrim;
-  logic [7:0]  forced_thr;
-  logic [1:0]  forced_mph;
-  logic [6:0]  forced_mdly;
-  logic        forced_medge;
-  logic [3:0]  forced_agc;
-  logic [1:0]  forced_dsel;
-  logic        forced_cal;
+  // Bit k of OVERRIDE holds lane code k in the order t0, t1, t2, t3, mtrim, thr, mph, mdly, medge,
+  // agc, dsel, cal. TRIMS and CODES take the forced values and read back the codes on the lane's
+  // port, so the forced values need no reset and reach the lane only through a set override bit.
+  logic [11:0] override;
+  logic [29:0] forced_trims;      // t0 in bits 5:0 up to mtrim in 29:24
+  logic [24:0] forced_codes;      // thr, mph, mdly, medge, agc, dsel and cal from bit 0 up
+  logic [29:0] lane_trims;
+  logic [24:0] lane_codes;
 
-  assign t0    = override_t0    ? forced_t0    : logic_t0;
-  assign t1    = override_t1    ? forced_t1    : logic_t1;
-  assign t2    = override_t2    ? forced_t2    : logic_t2;
-  assign t3    = override_t3    ? forced_t3    : logic_t3;
-  assign mtrim = override_mtrim ? forced_mtrim : logic_mtrim;
-  assign thr   = override_thr   ? forced_thr   : logic_thr;
-  assign mph   = override_mph   ? forced_mph   : logic_mph;
-  assign mdly  = override_mdly  ? forced_mdly  : logic_mdly;
-  assign medge = override_medge ? forced_medge : logic_medge;
-  assign agc   = override_agc   ? forced_agc   : logic_agc;
-  assign dsel  = override_dsel  ? forced_dsel  : logic_dsel;
-  assign cal   = override_cal   ? forced_cal   : logic_cal;
+  assign t0    = override[0]  ? forced_trims[5:0]   : logic_t0;
+  assign t1    = override[1]  ? forced_trims[11:6]  : logic_t1;
+  assign t2    = override[2]  ? forced_trims[17:12] : logic_t2;
+  assign t3    = override[3]  ? forced_trims[23:18] : logic_t3;
+  assign mtrim = override[4]  ? forced_trims[29:24] : logic_mtrim;
+  assign thr   = override[5]  ? forced_codes[7:0]   : logic_thr;
+  assign mph   = override[6]  ? forced_codes[9:8]   : logic_mph;
+  assign mdly  = override[7]  ? forced_codes[16:10] : logic_mdly;
+  assign medge = override[8]  ? forced_codes[17]    : logic_medge;
+  assign agc   = override[9]  ? forced_codes[21:18] : logic_agc;
+  assign dsel  = override[10] ? forced_codes[23:22] : logic_dsel;
+  assign cal   = override[11] ? forced_codes[24]    : logic_cal;
+
+  assign lane_trims = {mtrim, t3, t2, t1, t0};
+  assign lane_codes = {cal, dsel, agc, medge, mdly, mph, thr};
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      restart              <= 1'b0;
-      scan_request         <= 1'b0;
-      prbs_clear           <= 1'b0;
-      scan_in_bringup      <= 1'b0;
-      prbs_mode            <= 1'b0;
-      settle_steps         <= DEFAULT_WAIT[15:STEP];
-      change_steps         <= DEFAULT_WAIT[15:STEP];
-      agc_wait             <= DEFAULT_WAIT;
-      cal_steps            <= DEFAULT_CAL_TIMEOUT[9:STEP];
-      light_steps          <= DEFAULT_LIGHT_TIMEOUT[23:STEP];
-      agc_steps            <= DEFAULT_AGC_TIMEOUT[19:STEP];
-      prbs_steps           <= DEFAULT_PRBS_TIMEOUT[11:STEP];
-      scan_steps           <= DEFAULT_SCAN_TIMEOUT[25:STEP];
-      scan_words_per_point <= DEFAULT_SCAN_WORDS;
-      scan_phase_mask      <= DEFAULT_PHASE_MASK;
-      scan_dly_step        <= 7'd1;
-      scan_thr_step        <= 8'd1;
-      {override_t0, override_t1, override_t2, override_t3, override_mtrim, override_thr} <= '0;
-      {override_mph, override_mdly, override_medge, override_agc, override_dsel, override_cal} <= '0;
-      {forced_t0, forced_t1, forced_t2, forced_t3, forced_mtrim} <= '0;
-      forced_thr   <= 8'd128;
-      forced_mph   <= '0;
-      forced_mdly  <= '0;
-      forced_medge <= 1'b0;
-      forced_agc   <= '0;
-      forced_dsel  <= '0;
-      forced_cal   <= 1'b0;
+      restart            <= 1'b0;
+      scan_request       <= 1'b0;
+      prbs_clear         <= 1'b0;
+      scan_in_bringup    <= 1'b0;
+      prbs_mode          <= 1'b0;
+      settle_code        <= DEFAULT_WAIT;
+      change_code        <= DEFAULT_WAIT;
+      agc_wait_code      <= DEFAULT_WAIT;
+      cal_timeout_code   <= DEFAULT_CAL_TIMEOUT;
+      light_timeout_code <= DEFAULT_LIGHT_TIMEOUT;
+      agc_timeout_code   <= DEFAULT_AGC_TIMEOUT;
+      scan_timeout_code  <= DEFAULT_SCAN_TIMEOUT;
+      prbs_timeout_code  <= DEFAULT_PRBS_TIMEOUT;
+      scan_words_code    <= DEFAULT_SCAN_WORDS;
+      scan_phase_mask    <= DEFAULT_PHASE_MASK;
+      scan_dly_step      <= 7'd1;
+      scan_thr_step      <= 8'd1;
+      override           <= '0;
     end else begin
       restart      <= 1'b0;
       scan_request <= 1'b0;
@@ -218,31 +176,24 @@ module regs (
             scan_in_bringup <= wdata[8];
             prbs_mode       <= wdata[9];
           end
-          SETTLE_CYCLES: settle_steps         <= wdata[15:STEP];
-          CHANGE_WAIT:   change_steps         <= wdata[15:STEP];
-          AGC_WAIT:      agc_wait             <= wdata[15:0];
-          CAL_TIMEOUT:   cal_steps            <= wdata[9:STEP];
-          LIGHT_TIMEOUT: light_steps          <= wdata[23:STEP];
-          AGC_TIMEOUT:   agc_steps            <= wdata[19:STEP];
-          PRBS_TIMEOUT:  prbs_steps           <= wdata[11:STEP];
-          SCAN_TIMEOUT:  scan_steps           <= wdata[25:STEP];
-          SCAN_WORDS:    scan_words_per_point <= wdata[15:0];
-          SCAN_SETTINGS: {scan_thr_step, scan_dly_step, scan_phase_mask} <= {wdata[23:16], wdata[14:8], wdata[3:0]};
-          CODE_T0:       {override_t0, forced_t0}       <= {wdata[31], wdata[21:16]};
-          CODE_T1:       {override_t1, forced_t1}       <= {wdata[31], wdata[21:16]};
-          CODE_T2:       {override_t2, forced_t2}       <= {wdata[31], wdata[21:16]};
-          CODE_T3:       {override_t3, forced_t3}       <= {wdata[31], wdata[21:16]};
-          CODE_MTRIM:    {override_mtrim, forced_mtrim} <= {wdata[31], wdata[21:16]};
-          CODE_THR:      {override_thr, forced_thr}     <= {wdata[31], wdata[23:16]};
-          CODE_MPH:      {override_mph, forced_mph}     <= {wdata[31], wdata[17:16]};
-          CODE_MDLY:     {override_mdly, forced_mdly}   <= {wdata[31], wdata[22:16]};
-          CODE_MEDGE:    {override_medge, forced_medge} <= {wdata[31], wdata[16]};
-          CODE_AGC:      {override_agc, forced_agc}     <= {wdata[31], wdata[19:16]};
-          CODE_DSEL:     {override_dsel, forced_dsel}   <= {wdata[31], wdata[17:16]};
-          CODE_CAL:      {override_cal, forced_cal}     <= {wdata[31], wdata[16]};
+          WAITS:
+            {agc_wait_code, change_code, settle_code} <= {wdata[20:16], wdata[12:8], wdata[4:0]};
+          TIMEOUTS:
+            {prbs_timeout_code, scan_timeout_code, agc_timeout_code, light_timeout_code, cal_timeout_code}
+              <= wdata[23:0];
+          SCAN_SETTINGS:
+            {scan_words_code, scan_thr_step, scan_dly_step, scan_phase_mask}
+              <= {wdata[27:24], wdata[23:16], wdata[14:8], wdata[3:0]};
+          OVERRIDE: override <= wdata[11:0];
           default: ;
         endcase
     end
+
+  always_ff @(posedge clk)
+    if (write && addr == TRIMS)
+      forced_trims <= wdata[29:0];
+    else if (write && addr == CODES)
+      forced_codes <= wdata[24:0];
 
   // SCAN POINTS
   // The last point is read straight from the eye scan's point outputs, which hold until the next
@@ -266,36 +217,20 @@ module regs (
                               cal_fail, cal_done, cal_busy, cal_unbracketed,
                               prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
                               seq_state, fail_code, 2'b0, fail, ready};
-      FAIL_CODE:     rdata = {28'b0, fail_code};
       PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
-      SCAN_RESULT:   rdata = {9'b0, scan_centre_mdly, 6'b0, scan_centre_mph, 1'b0, scan_codes_per_ui};
+      SCAN_RESULT:   rdata = {1'b0, scan_eye_height, scan_eye_width, scan_centre_mph, scan_centre_mdly,
+                              scan_codes_per_ui};
       SCAN_POINT:    rdata = {9'b0, point_mdly, 6'b0, point_mph, point_thr};
       SCAN_ERRORS:   rdata = {16'b0, point_errors};
       SCAN_POINTS:   rdata = {14'b0, points};
-      SCAN_EYE:      rdata = {8'b0, scan_eye_height, 9'b0, scan_eye_width};
-      SETTLE_CYCLES: rdata = {16'b0, settle_cycles};
-      CHANGE_WAIT:   rdata = {16'b0, change_wait};
-      AGC_WAIT:      rdata = {16'b0, agc_wait};
-      CAL_TIMEOUT:   rdata = {22'b0, cal_timeout};
-      LIGHT_TIMEOUT: rdata = {8'b0, light_timeout};
-      AGC_TIMEOUT:   rdata = {12'b0, agc_timeout};
-      PRBS_TIMEOUT:  rdata = {20'b0, prbs_timeout};
-      SCAN_TIMEOUT:  rdata = {6'b0, scan_timeout};
-      SCAN_WORDS:    rdata = {16'b0, scan_words_per_point};
-      SCAN_SETTINGS: rdata = {8'b0, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};
-      CODE_T0:       rdata = {override_t0, 9'b0, forced_t0, 10'b0, t0};
-      CODE_T1:       rdata = {override_t1, 9'b0, forced_t1, 10'b0, t1};
-      CODE_T2:       rdata = {override_t2, 9'b0, forced_t2, 10'b0, t2};
-      CODE_T3:       rdata = {override_t3, 9'b0, forced_t3, 10'b0, t3};
-      CODE_MTRIM:    rdata = {override_mtrim, 9'b0, forced_mtrim, 10'b0, mtrim};
-      CODE_THR:      rdata = {override_thr, 7'b0, forced_thr, 8'b0, thr};
-      CODE_MPH:      rdata = {override_mph, 13'b0, forced_mph, 14'b0, mph};
-      CODE_MDLY:     rdata = {override_mdly, 8'b0, forced_mdly, 9'b0, mdly};
-      CODE_MEDGE:    rdata = {override_medge, 14'b0, forced_medge, 15'b0, medge};
-      CODE_AGC:      rdata = {override_agc, 11'b0, forced_agc, 12'b0, agc};
-      CODE_DSEL:     rdata = {override_dsel, 13'b0, forced_dsel, 14'b0, dsel};
-      CODE_CAL:      rdata = {override_cal, 14'b0, forced_cal, 15'b0, cal};
+      WAITS:         rdata = {11'b0, agc_wait_code, 3'b0, change_code, 3'b0, settle_code};
+      TIMEOUTS:      rdata = {8'b0, prbs_timeout_code, scan_timeout_code, agc_timeout_code, light_timeout_code,
+                              cal_timeout_code};
+      SCAN_SETTINGS: rdata = {4'b0, scan_words_code, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};
+      OVERRIDE:      rdata = {20'b0, override};
+      TRIMS:         rdata = {2'b0, lane_trims};
+      CODES:         rdata = {7'b0, lane_codes};
       default:       rdata = '0;
     endcase
 

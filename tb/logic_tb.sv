@@ -6,19 +6,17 @@ module logic_tb;
   // REGISTER ADDRESSES
   localparam logic [7:0] CONTROL       = 8'h01;
   localparam logic [7:0] STATUS        = 8'h02;
-  localparam logic [7:0] PRBS_ERRORS   = 8'h04;
-  localparam logic [7:0] PRBS_WORDS    = 8'h05;
-  localparam logic [7:0] SCAN_POINT    = 8'h07;
-  localparam logic [7:0] SCAN_ERRORS   = 8'h08;
-  localparam logic [7:0] SCAN_POINTS   = 8'h09;
-  localparam logic [7:0] SETTLE_CYCLES = 8'h10;
-  localparam logic [7:0] CHANGE_WAIT   = 8'h11;
-  localparam logic [7:0] AGC_WAIT      = 8'h12;
-  localparam logic [7:0] LIGHT_TIMEOUT = 8'h14;
-  localparam logic [7:0] AGC_TIMEOUT   = 8'h15;
-  localparam logic [7:0] PRBS_TIMEOUT  = 8'h16;
-  localparam logic [7:0] SCAN_WORDS    = 8'h18;
-  localparam logic [7:0] SCAN_SETTINGS = 8'h19;
+  localparam logic [7:0] PRBS_ERRORS   = 8'h03;
+  localparam logic [7:0] PRBS_WORDS    = 8'h04;
+  localparam logic [7:0] SCAN_POINT    = 8'h06;
+  localparam logic [7:0] SCAN_ERRORS   = 8'h07;
+  localparam logic [7:0] SCAN_POINTS   = 8'h08;
+  localparam logic [7:0] WAITS         = 8'h10;
+  localparam logic [7:0] TIMEOUTS      = 8'h11;
+  localparam logic [7:0] SCAN_SETTINGS = 8'h12;
+  localparam logic [4:0] CAL_TIMEOUT   = 5'd10;     // register default
+  localparam logic [4:0] SCAN_TIMEOUT  = 5'd26;
+  localparam logic [3:0] PRBS_TIMEOUT  = 4'd7;      // 128 words
 
   // SEQUENCER STEPS
   localparam logic [3:0] CALIBRATE    = 4'd1;
@@ -161,7 +159,15 @@ module logic_tb;
   // BRING-UP
   logic [31:0] control_bits;
 
+  function automatic int power_code(input int cycles);
+    if (cycles <= 0 || (cycles & (cycles - 1)) != 0)
+      $fatal(1, "logic_tb: %0d is not a power of two, which the wait and time-out codes need", cycles);
+    return $clog2(cycles);
+  endfunction
+
   task automatic start_bringup(input int wait_cycles, input bit prbs31, input bit scan);
+    int wait_code;
+
     // Reset is released between clock edges. Released on an edge, the synchroniser would see it
     // on that edge or the next depending on the simulator's event order, which moves the divider.
     rst_n = 1'b0;
@@ -169,14 +175,13 @@ module logic_tb;
     @(negedge ck1g6);
     rst_n = 1'b1;
     repeat (7) @(posedge ck1g6);
-    write_register(SETTLE_CYCLES, wait_cycles);
-    write_register(CHANGE_WAIT, wait_cycles);
-    write_register(AGC_WAIT, wait_cycles);
-    write_register(LIGHT_TIMEOUT, 2 * wait_cycles);
-    write_register(AGC_TIMEOUT, 16 * wait_cycles);
-    write_register(PRBS_TIMEOUT, 128);
-    write_register(SCAN_WORDS, scan_words);
-    write_register(SCAN_SETTINGS, (scan_thr_step << 16) | (scan_dly_step << 8) | scan_mask);
+    // Waits and time-outs are 2^n cycles: the light time-out is twice the wait, the AGC's 16 times
+    wait_code = power_code(wait_cycles);
+    write_register(WAITS, (wait_code << 16) | (wait_code << 8) | wait_code);
+    write_register(TIMEOUTS, (PRBS_TIMEOUT << 20) | (SCAN_TIMEOUT << 15) | ((wait_code + 4) << 10)
+                             | ((wait_code + 1) << 5) | CAL_TIMEOUT);
+    write_register(SCAN_SETTINGS, (power_code(scan_words) << 24) | (scan_thr_step << 16) | (scan_dly_step << 8)
+                                  | scan_mask);
     control_bits = (prbs31 << 9) | (scan << 8);
     write_register(CONTROL, control_bits);
   endtask

@@ -10,12 +10,12 @@ module agc_loop_tb;
   logic        start = 1'b0;
   logic        abort = 1'b0;
   logic        det_sync;
-  logic [15:0] wait_cycles = '0;
+  logic [4:0]  wait_code = '0;      // waits of 2^n cycles, rounded up from the cycles a case asks for
   logic [3:0]  agc;
   logic [1:0]  dsel;
   logic        busy, done;
 
-  agc_loop dut (.clk, .rst_n, .start, .abort, .det_sync, .wait_cycles, .agc, .dsel, .busy, .done);
+  agc_loop dut (.clk, .rst_n, .start, .abort, .det_sync, .wait_code, .agc, .dsel, .busy, .done);
 
   always #0.625 clk = !clk;
 
@@ -85,7 +85,7 @@ module agc_loop_tb;
 
   // CASES
   task automatic run_loop(int wait_count, output logic [3:0] code, output int cycles);
-    wait_cycles <= 16'(wait_count);
+    wait_code <= 5'($clog2(wait_count));
     @(posedge clk) start <= 1'b1;
     @(posedge clk) start <= 1'b0;
     @(posedge clk);
@@ -156,7 +156,7 @@ module agc_loop_tb;
     bad = failures;
     amplitude_ua = 1000;
     repeat (LOOP_CYCLES + 10) @(posedge clk);
-    wait_cycles <= 16'(LOOP_CYCLES + 20);
+    wait_code <= 5'($clog2(LOOP_CYCLES + 20));
     @(posedge clk) start <= 1'b1;
     @(posedge clk) start <= 1'b0;
     wait (agc == 4'b0111);
@@ -190,7 +190,7 @@ module agc_loop_tb;
     bad = failures;
     amplitude_ua = 1000;
     repeat (LOOP_CYCLES + 10) @(posedge clk);
-    wait_cycles <= 16'(LOOP_CYCLES + 20);
+    wait_code <= 5'($clog2(LOOP_CYCLES + 20));
     @(posedge clk) start <= 1'b1;
     @(posedge clk) start <= 1'b0;
     wait (agc == 4'b0011);

@@ -129,12 +129,16 @@ module metra_logic_tb;
     repeat (4) @(posedge ck1g6);
     rst_n = 1'b1;
     repeat (8) @(posedge ck1g6);
-    write_register(8'h10, 32'd200);      // settle
-    write_register(8'h11, 32'd200);      // change wait
-    write_register(8'h12, 32'd100);      // AGC wait
-    write_register(8'h14, 32'd3000);     // light time-out
-    write_register(8'h16, 32'd300);      // PRBS time-out
+    // Waits and time-outs are 2^n cycles: settle and change 256, AGC wait 128, light time-out 4096,
+    // PRBS time-out 512 words, the others at their defaults
+    write_register(8'h10, (32'd7 << 16) | (32'd8 << 8) | 32'd8);
+    write_register(8'h11, timeouts(5'd20, 5'd26));
   endtask
+
+  // Calibration 2^10, light 2^12, PRBS 2^9
+  function automatic logic [31:0] timeouts(input logic [4:0] agc_code, input logic [4:0] scan_code);
+    return (32'd9 << 20) | (32'(scan_code) << 15) | (32'(agc_code) << 10) | (32'd12 << 5) | 32'd10;
+  endfunction
 
   task automatic wait_outcome(input int limit);
     int cycles;
@@ -167,9 +171,9 @@ module metra_logic_tb;
     check("bringup_ready", agc == 4'b0011, $sformatf("AGC code %b, expected 0011", agc));
     check("bringup_ready", !cal && thr == 8'd128, $sformatf("cal %b thr %0d after bring-up", cal, thr));
     repeat (100) @(posedge clk_word);
-    read_register(8'h05, value);
-    check("bringup_ready", value >= 100, $sformatf("%0d words checked", value));
     read_register(8'h04, value);
+    check("bringup_ready", value >= 100, $sformatf("%0d words checked", value));
+    read_register(8'h03, value);
     check("bringup_ready", value == 0, $sformatf("%0d PRBS errors", value));
     read_register(8'h02, value);
     check("bringup_ready", value[0] && value[13] && value[11:8] == 4'd8, $sformatf("status %h", value));
@@ -179,15 +183,20 @@ module metra_logic_tb;
 
     // Overrides
     bad = failures;
-    write_register(8'h21, 32'h8000_0000 | (32'h3B << 16));
+    write_register(8'h19, 32'h3B << 6);
+    check("override", trimmed(t1, 1), "t1 forced without its override bit");
+    write_register(8'h18, 32'h2);
     check("override", t1 == 6'h3B, $sformatf("t1 %h with override 3b", t1));
-    read_register(8'h21, value);
-    check("override", value == (32'h8000_0000 | (32'h3B << 16) | 32'h3B), $sformatf("T1 register %h", value));
-    write_register(8'h21, 32'h0000_0000);
+    read_register(8'h19, value);
+    check("override", value[11:6] == 6'h3B && value[5:0] == t0, $sformatf("TRIMS %h", value));
+    write_register(8'h18, 32'h0);
     check("override", trimmed(t1, 1), "t1 not back to its calibrated code");
-    write_register(8'h29, 32'h8000_0000 | (32'h3 << 16));
-    check("override", agc == 4'b0011, $sformatf("agc %b with override 0011", agc));
-    write_register(8'h29, 32'h0);
+    write_register(8'h1A, (32'h3 << 18) | 32'd128);
+    write_register(8'h18, 32'h200);
+    check("override", agc == 4'b0011 && thr == 8'd128, $sformatf("agc %b with override 0011", agc));
+    read_register(8'h1A, value);
+    check("override", value[21:18] == 4'b0011 && value[7:0] == thr, $sformatf("CODES %h", value));
+    write_register(8'h18, 32'h0);
     if (failures == bad) $display("PASS override");
 
     // A sampler beyond the trim range
@@ -228,14 +237,14 @@ module metra_logic_tb;
     // AGC and eye scan past their time-outs
     bad = failures;
     bring_up(3000, 200, -150, 40, -310, 110);
-    write_register(8'h15, 32'd150);
+    write_register(8'h11, timeouts(5'd7, 5'd26));      // AGC time-out 128
     wait_outcome(40000);
     check("fail_agc", fail && fail_code == 4'd3, $sformatf("fail %b code %0d", fail, fail_code));
     if (failures == bad) $display("PASS fail_agc");
 
     bad = failures;
     bring_up(3000, 200, -150, 40, -310, 110);
-    write_register(8'h17, 32'd50);
+    write_register(8'h11, timeouts(5'd20, 5'd6));      // scan time-out 64
     write_register(8'h01, 32'h100);
     wait_outcome(40000);
     check("fail_scan", fail && fail_code == 4'd5, $sformatf("fail %b code %0d", fail, fail_code));

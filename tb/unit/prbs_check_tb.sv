@@ -11,7 +11,7 @@ module prbs_check_tb;
   logic        enable = 1'b0;
   logic        mode = 1'b0;
   logic [31:0] word = '0;
-  logic [11:0] timeout_words = 12'd1000;
+  logic [3:0]  timeout_code = 4'd10;   // 1024 words
   logic        locked, timed_out, small_locked, small_timed_out;
   logic [15:0] errors, small_errors;
   logic [31:0] checked_words, small_checked;
@@ -26,13 +26,13 @@ module prbs_check_tb;
   always #0.5 clk = !clk;
 
   prbs_check dut (
-    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_words,
+    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_code,
     .locked, .timed_out, .inverted, .errors, .checked_words
   );
 
   // Saturation is checked on a copy with a low limit
   prbs_check #(.ERROR_BITS(7), .WORD_BITS(7)) dut_small (
-    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_words,
+    .clk, .rst_n, .enable, .abort, .mode, .word, .timeout_code,
     .locked(small_locked), .timed_out(small_timed_out), .inverted(small_inverted),
     .errors(small_errors[6:0]), .checked_words(small_checked[6:0])
   );
@@ -202,16 +202,16 @@ module prbs_check_tb;
   task automatic test_dead(input logic [31:0] value, input logic prbs31, input string name);
     int bad;
     bad = failures;
-    timeout_words = 40;
+    timeout_code = 5;   // 32 words
     restart(prbs31);
-    send_constant(value, 30);
-    check(name, !timed_out, "timed out before timeout_words");
-    send_constant(value, 20);
-    check(name, timed_out, "no time-out after timeout_words");
+    send_constant(value, 24);
+    check(name, !timed_out, "timed out before 32 words");
+    send_constant(value, 16);
+    check(name, timed_out, "no time-out after 32 words");
     check(name, !locked, "locked on a dead input");
     send_constant(value, 200);
     check(name, !locked, "locked on a dead input later");
-    timeout_words = 1000;
+    timeout_code = 10;
     if (failures == bad) $display("PASS %s", name);
   endtask
 
