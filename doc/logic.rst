@@ -50,8 +50,8 @@ clock of ``ck1g6`` divided by 2.
 starts the divider, then in the ``clk_word`` domain. Only state that must be known after reset has
 an asynchronous reset: the state machines, the codes sent to the lane, the status flags, the
 register fields with a reset value, the counts that can be read, and the synchronisers. Data-path
-registers (the 1:2 pair, the checker's history, the calibration's tallies, waits and sample counts)
-have none, because each is written before it is read. The kit's only asynchronous flop has set and
+registers (the 1:2 pair, the monitor word, the checker's history, the calibration's tallies, waits
+and sample counts) and the forced code values have none, because each is written before it is read. The kit's only asynchronous flop has set and
 reset pins, so every reset flop also costs a tie cell. No output is unknown during or after reset
 (bench ``reset``). ``det`` comes from the lane's comparator with no clock relation and passes
 ``sync2`` before any use.
@@ -81,20 +81,21 @@ The checker follows the stream's own recurrence:
 - PRBS7: bit n is bit n-7 xor bit n-6 (x^7 + x^6 + 1), as ``metra/prbs.py`` generates it.
 - PRBS31: bit n is bit n-31 xor bit n-28 (x^31 + x^28 + 1).
 
-While searching, each received word is predicted from itself and the word before. A word whose 32
-bits all match the prediction, in a 64-bit window holding both levels, seeds the generator. An
-inverted stream fails the recurrence on every bit, so a window whose 32 predictions all miss seeds
-too, with the inversion flag set. A dead input (all zero or all one) never seeds in either polarity.
-After a seed the checker compares the received words, inverted where the flag is set, with the
-generated ones. Eight clean words in a row give lock, and any mismatch before lock sends it back to
+While searching, each received word is predicted from itself and the word before. A word holding
+both levels whose 32 bits all match the prediction seeds the generator. An inverted stream fails the
+recurrence on every bit, so a word whose 32 predictions all miss seeds too, with the inversion flag
+set. Any 32 bits of either stream, true or inverted, hold both levels, so a dead input (all zero or
+all one) never seeds in either polarity. After a seed the generator runs in the received polarity
+(each generated bit inverted where the flag is set) and the checker compares the received words
+with it. The search and the generator share one set of taps. Eight clean words in a row give lock, and any mismatch before lock sends it back to
 searching. Once locked it counts every mismatched bit against the expectation of its own polarity.
 Eight words in a row that each miss in eight bits or more mean the pattern is lost rather than
 received with errors, so the checker drops lock and seeds again with a fresh time-out, keeping its
 counts. Bit errors spread thinner than eight in a word never drop lock, however long they last.
 
-The error count is 16 bits and the checked-word count 32 bits. Both saturate and clear when
-``enable`` rises. ``timed_out`` is set when ``timeout_words`` words pass after ``enable`` without
-lock, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15) gives the
+The error count is 12 bits and the checked-word count 32 bits. Both saturate and clear when
+``enable`` rises. ``timed_out`` is set when 2^n words pass after ``enable`` without lock, where n is
+``timeout_code``, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15) gives the
 polarity of the present seed and clears with ``enable`` low. ``abort`` acts as ``enable`` low for
 one cycle.
 
@@ -102,8 +103,10 @@ Bring-up sequence
 -----------------
 
 The sequencer starts on release of reset and goes through the steps below. Every wait and time-out
-is a register in word-clock cycles, compared with one counter that restarts at each step. The
-waits default to 16,384 cycles (20.5 us). That covers the slow loops' settling, 13.3 us at slow in
+is 2^n word-clock cycles, with n held in a register as a code. One counter restarts at each step,
+and the step's limit is reached when its bit n rises. A code written during its own step, after the
+count has passed 2^n, takes effect the next time bit n rises. The waits default to 2^14 cycles
+(20.5 us). That covers the slow loops' settling, 13.3 us at slow in
 the ``loops`` bench (about 10,700 cycles), and the 20 us settling limit of the loops.
 
 .. list-table::
@@ -112,47 +115,47 @@ the ``loops`` bench (about 10,700 cycles), and the 20 us settling limit of the l
    * - Step
      - Lane codes
      - Ends when
-     - Wait or time-out register
+     - Wait or time-out code
      - Fail code on time-out
    * - Settle
      - ``cal`` high, ``agc`` 1111, ``thr`` 128
      - the wait has passed
-     - ``SETTLE_CYCLES``
+     - ``WAITS`` 4:0
      -
    * - Calibrate
      - ``cal`` high, ``agc`` 1111, ``thr`` 128
      - ``offset_cal`` is done
-     - ``CAL_TIMEOUT``
+     - ``TIMEOUTS`` 4:0
      - 1
    * - Light setup
      - ``agc`` 0000, ``dsel`` 0
      - the wait has passed
-     - ``CHANGE_WAIT``
+     - ``WAITS`` 12:8
      -
    * - Light
      - ``agc`` 0000, ``dsel`` 0
      - ``det`` is high for 16 cycles in a row
-     - ``LIGHT_TIMEOUT``
+     - ``TIMEOUTS`` 9:5
      - 2
    * - Light settle
      - ``agc`` 0000, ``dsel`` 0
      - the wait has passed
-     - ``CHANGE_WAIT``
+     - ``WAITS`` 12:8
      -
    * - AGC
      - from ``agc_loop``
      - ``agc_loop`` is done
-     - ``AGC_TIMEOUT``, and ``AGC_WAIT`` after each step
+     - ``TIMEOUTS`` 14:10, and ``WAITS`` 20:16 after each step
      - 3
    * - PRBS
      - unchanged
      - the checker locks
-     - ``PRBS_TIMEOUT``
+     - ``TIMEOUTS`` 23:20
      - 4
    * - Scan (optional)
      - monitor codes from ``eye_scan``
      - ``eye_scan`` is done
-     - ``SCAN_TIMEOUT``
+     - ``TIMEOUTS`` 19:15
      - 5
    * - Ready
      - unchanged
@@ -208,9 +211,10 @@ Register map
 
 The register port runs on ``clk_word``. A write takes ``reg_wdata`` when ``reg_write`` is high at a
 rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` with no extra cycle. Addresses
-not listed read 0 and ignore writes. Each field is only as wide as its limit needs. Bits above a
-field are not stored and read 0. ``SETTLE_CYCLES``, ``CHANGE_WAIT`` and the five time-outs are kept
-in steps of 64 cycles (80 ns), so their bits 5:0 are not stored either and read 0.
+not listed read 0 and ignore writes, and bits outside the fields read 0. Every wait, time-out,
+scan step and word count is a power of two held as its exponent n (the value is 2^n), so each
+takes 3 to 5 bits. Status is read from the engines' own registers, and nothing the engines hold is
+stored again here.
 
 .. list-table::
    :header-rows: 1
@@ -239,113 +243,86 @@ in steps of 64 cycles (80 ns), so their bits 5:0 are not stored either and read 
        calibration busy, done, fail, 24 and 25 AGC busy, done, 26 to 28 eye scan busy, done, fail
      -
    * - 0x03
-     - ``FAIL_CODE``
-     - R
-     - 3:0 fail code
-     -
-   * - 0x04
      - ``PRBS_ERRORS``
      - R
-     - 15:0 bit errors since lock, saturating
+     - 11:0 bit errors since lock, saturating
      -
-   * - 0x05
+   * - 0x04
      - ``PRBS_WORDS``
      - R
      - 31:0 words checked since lock, saturating
      -
-   * - 0x06
+   * - 0x05
      - ``SCAN_RESULT``
      - R
-     - 6:0 codes per UI, 9:8 centre phase select, 22:16 centre delay code
+     - 6:0 codes per UI, 13:7 centre delay code, 15:14 centre phase select, 22:16 eye width in
+       delay codes, 30:23 eye height in threshold codes
      -
-   * - 0x07
+   * - 0x06
      - ``SCAN_POINT``
      - R
      - last point: 7:0 threshold, 9:8 phase select, 22:16 delay code
      -
-   * - 0x08
+   * - 0x07
      - ``SCAN_ERRORS``
      - R
      - 15:0 mismatches of the last point
      -
-   * - 0x09
+   * - 0x08
      - ``SCAN_POINTS``
      - R
      - 17:0 points since the scan started, saturating
      -
-   * - 0x0A
-     - ``SCAN_EYE``
-     - R
-     - 6:0 eye width in delay codes, 23:16 eye height in threshold codes
-     -
    * - 0x10
-     - ``SETTLE_CYCLES``
+     - ``WAITS``
      - R/W
-     - 15:6 wait after reset
-     - 16,384
+     - 4:0 settle after reset, 12:8 change wait after calibration and after light, 20:16 wait after
+       each AGC step
+     - 14, 14, 14
    * - 0x11
-     - ``CHANGE_WAIT``
+     - ``TIMEOUTS``
      - R/W
-     - 15:6 wait after calibration and after light
-     - 16,384
+     - 4:0 calibration, 9:5 light, 14:10 AGC, 19:15 eye scan, 23:20 PRBS lock in words (for the
+       sequencer and the checker)
+     - 10, 24, 20, 26, 12
    * - 0x12
-     - ``AGC_WAIT``
-     - R/W
-     - 15:0 wait after each AGC step
-     - 16,384
-   * - 0x13
-     - ``CAL_TIMEOUT``
-     - R/W
-     - 9:6 cycles
-     - 960
-   * - 0x14
-     - ``LIGHT_TIMEOUT``
-     - R/W
-     - 23:6 cycles
-     - 0xFFFFC0
-   * - 0x15
-     - ``AGC_TIMEOUT``
-     - R/W
-     - 19:6 cycles
-     - 0xFFFC0
-   * - 0x16
-     - ``PRBS_TIMEOUT``
-     - R/W
-     - 11:6 words, for the sequencer and the checker
-     - 4,032
-   * - 0x17
-     - ``SCAN_TIMEOUT``
-     - R/W
-     - 25:6 cycles
-     - 0x3FFFFC0
-   * - 0x18
-     - ``SCAN_WORDS``
-     - R/W
-     - 15:0 words per scan point
-     - 64
-   * - 0x19
      - ``SCAN_SETTINGS``
      - R/W
-     - 3:0 phase selects scanned, 14:8 delay step, 23:16 threshold step
-     - 0x0001010F
-   * - 0x20 to 0x2B
-     - code registers
+     - 3:0 phase selects scanned, 10:8 delay step, 18:16 threshold step, 27:24 words per point
+     - 0xF, 0, 0, 6
+   * - 0x18
+     - ``OVERRIDE``
      - R/W
-     - 31 override, value to force from bit 16 up, code on the lane's port from bit 0 up (read
-       only)
-     - 0, threshold value 128
+     - bit k set forces code k, in the order ``t0``, ``t1``, ``t2``, ``t3``, ``mtrim``, ``thr``,
+       ``mph``, ``mdly``, ``medge``, ``agc``, ``dsel``, ``cal``
+     - 0
+   * - 0x19
+     - ``TRIMS``
+     - R/W
+     - 5:0 ``t0``, 11:6 ``t1``, 17:12 ``t2``, 23:18 ``t3``, 29:24 ``mtrim``
+     -
+   * - 0x1A
+     - ``CODES``
+     - R/W
+     - 7:0 ``thr``, 9:8 ``mph``, 16:10 ``mdly``, 17 ``medge``, 21:18 ``agc``, 23:22 ``dsel``, 24
+       ``cal``
+     -
 
-The widths follow the bring-up's needs. A calibration takes 10 trials of 18 cycles, so
-``CAL_TIMEOUT`` holds five times that. The AGC takes at most five steps of ``AGC_WAIT`` and its
-sampling, so ``AGC_TIMEOUT`` covers them at the longest wait. The checker locks about ten words
-after a clean seed, so ``PRBS_TIMEOUT`` gives it hundreds of tries. ``LIGHT_TIMEOUT`` (21 ms) and
-``SCAN_TIMEOUT`` (84 ms) keep their former ranges. The waits hold four times the 16,384-cycle
-default.
+The sequencer's counter holds 2^26 cycles, so a code above 26 acts as 26, and ``WAITS`` 20:16
+stops at 2^16 in the same way. ``SCAN_SETTINGS`` gives the eye scan 2^n words per point (up to
+2^15) and steps of 2^n delay and threshold codes.
 
-The code registers are, in address order: ``t0``, ``t1``, ``t2``, ``t3``, ``mtrim``, ``thr``,
-``mph``, ``mdly``, ``medge``, ``agc``, ``dsel`` and ``cal``. With bit 31 clear the lane sees the
-logic's code. With it set the lane sees the forced value and the logic runs on unaware, so an
-override of ``agc`` or ``cal`` during bring-up can make a step fail.
+A write to ``TRIMS`` or ``CODES`` sets the values to force, and a read returns the codes on the
+lane's port. With bit k of ``OVERRIDE`` clear the lane sees the logic's code k. With it set the
+lane sees the forced value and the logic runs on unaware, so an override of ``agc`` or ``cal``
+during bring-up can make a step fail. The forced values have no reset, so they must be written
+before their override bit is set.
+
+The defaults follow the bring-up's needs. A calibration takes 10 trials of 18 cycles, well within
+its 1,024. The AGC takes at most five steps of its wait and sampling, which 2^20 cycles cover at
+the longest wait. The checker locks about ten words after a clean seed, so 4,096 words give it
+hundreds of tries. The light time-out (21 ms) and the eye-scan time-out (84 ms) keep their former
+ranges. The waits can be set to four times the 2^14-cycle default.
 
 Testbenches
 -----------

@@ -66,7 +66,7 @@ module metra_logic (
   logic [3:0]  loop_agc;
   logic [1:0]  loop_dsel;
   logic        prbs_locked, prbs_timed_out, prbs_inverted;
-  logic [15:0] prbs_errors;
+  logic [11:0] prbs_errors;
   logic [31:0] prbs_words;
   logic        scan_busy, scan_done, scan_fail;
   logic [1:0]  scan_mph;

@@ -28,19 +28,19 @@ module offset_cal #(
   localparam int unsigned TRIALS   = 10;    // two extremes, six bits, then the result and one above
   localparam logic [3:0]  LAST_BIT = 4'd7;
   localparam int unsigned WORDS    = 8;     // 8 decisions a word, the last one dropped for 63
-  localparam int unsigned SETTLE_BITS = $clog2(SETTLE_WORDS + 1);
+  localparam int unsigned COUNT_BITS = $clog2(SETTLE_WORDS + 1) > 3 ? $clog2(SETTLE_WORDS + 1) : 3;
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
 
   state_t                  state;
-  logic [SETTLE_BITS-1:0]  settle_count;
-  logic [2:0]              word_count;
+  logic [COUNT_BITS-1:0]   count;               // down in the settling, up over the words
+  logic                    last_word;
   logic [3:0]              trial;
-  logic [5:0]              trims [SAMPLERS];
+  logic [5:0]              trims [SAMPLERS];    // the lane gets these plus stepped_up
   logic [5:0]              ones [SAMPLERS];     // decisions above the trip point
   logic [SAMPLERS-1:0]     low_majority;        // majority at code -32
   logic [SAMPLERS-1:0]     flagged;
-  logic [SAMPLERS-1:0]     stepped_up;          // result of the search plus one on trial
+  logic [SAMPLERS-1:0]     stepped_up;          // the code above the search's result on trial, or kept
   logic [5:0]              found_imbalance [SAMPLERS];
 
   // DECISIONS OF ONE WORD
@@ -76,8 +76,8 @@ module offset_cal #(
   endfunction
 
   // Distance of a 63-decision count from an even split, doubled
-  function automatic logic [5:0] imbalance(input logic [5:0] count);
-    return (count > 6'd31) ? 6'(2 * count - 63) : 6'(63 - 2 * count);
+  function automatic logic [5:0] imbalance(input logic [5:0] tally);
+    return (tally > 6'd31) ? 6'(2 * tally - 63) : 6'(63 - 2 * tally);
   endfunction
 
   // SEARCH
@@ -91,6 +91,7 @@ module offset_cal #(
       busy    <= 1'b0;
       done    <= 1'b0;
       fail    <= 1'b0;
+      stepped_up <= '0;
       for (int s = 0; s < SAMPLERS; s++)
         trims[s] <= '0;
     end else if (abort) begin
@@ -99,6 +100,7 @@ module offset_cal #(
       busy    <= 1'b0;
       done    <= 1'b0;
       fail    <= 1'b0;
+      stepped_up <= '0;
       for (int s = 0; s < SAMPLERS; s++)
         trims[s] <= '0;
     end else begin
@@ -109,17 +111,18 @@ module offset_cal #(
             done    <= 1'b0;
             fail    <= 1'b0;
             flagged <= '0;
+            stepped_up <= '0;
             state   <= SETTLE;
             for (int s = 0; s < SAMPLERS; s++)
               trims[s] <= 6'b100000;
           end
 
         SETTLE:
-          if (settle_count == 0)
+          if (count == 0)
             state <= COUNT;
 
         COUNT:
-          if (word_count == 3'(WORDS - 1))
+          if (last_word)
             state <= DECIDE;
 
         DECIDE: begin
@@ -136,11 +139,11 @@ module offset_cal #(
               trims[s] <= next_trim(trims[s], trial, ones[s][5] != low_majority[s]);
             end else if (trial == LAST_BIT + 4'd1) begin
               // The search ends on the last code before the majority changes. The code above
-              // it is counted too, and the one nearer an even split is kept.
-              if (trims[s] != 6'b011111)
-                trims[s] <= trims[s] + 1'b1;
-            end else if (stepped_up[s] && imbalance(ones[s]) >= found_imbalance[s]) begin
-              trims[s] <= trims[s] - 1'b1;
+              // it is counted too, and the one nearer an even split is kept. The step up is a
+              // flag added on the way to the lane, so the trims need no adder and subtractor.
+              stepped_up[s] <= trims[s] != 6'b011111;
+            end else if (imbalance(ones[s]) >= found_imbalance[s]) begin
+              stepped_up[s] <= 1'b0;
             end
           if (trial == 4'(TRIALS - 1)) begin
             busy  <= 1'b0;
@@ -158,46 +161,47 @@ module offset_cal #(
     end
 
   // COUNTS
+  // One counter runs the settling down to 0 and then the words up from 0
+  assign last_word = count == COUNT_BITS'(WORDS - 1);
+
   always_ff @(posedge clk)
     case (state)
       IDLE: begin
-        trial        <= '0;
-        settle_count <= SETTLE_BITS'(SETTLE_WORDS);
+        trial <= '0;
+        count <= COUNT_BITS'(SETTLE_WORDS);
       end
 
       SETTLE: begin
-        settle_count <= settle_count - 1'b1;
-        word_count   <= '0;
+        if (count != 0)
+          count <= count - 1'b1;
         for (int s = 0; s < SAMPLERS; s++)
           ones[s] <= '0;
       end
 
       COUNT: begin
         for (int s = 0; s < SAMPLERS; s++)
-          ones[s] <= ones[s] + 6'(count_ones(decisions(word, mword, s, word_count == 3'(WORDS - 1))));
-        word_count <= word_count + 1'b1;
+          ones[s] <= ones[s] + 6'(count_ones(decisions(word, mword, s, last_word)));
+        count <= count + 1'b1;
       end
 
       DECIDE: begin
-        trial        <= trial + 1'b1;
-        settle_count <= SETTLE_BITS'(SETTLE_WORDS);
+        trial <= trial + 1'b1;
+        count <= COUNT_BITS'(SETTLE_WORDS);
         for (int s = 0; s < SAMPLERS; s++)
-          if (trial == 0) begin
+          if (trial == 0)
             low_majority[s] <= ones[s][5];
-          end else if (trial == LAST_BIT + 4'd1) begin
-            stepped_up[s]      <= trims[s] != 6'b011111;
+          else if (trial == LAST_BIT + 4'd1)
             found_imbalance[s] <= imbalance(ones[s]);
-          end
       end
 
       default: ;
     endcase
 
   assign unbracketed = flagged;
-  assign trim0       = trims[0];
-  assign trim1       = trims[1];
-  assign trim2       = trims[2];
-  assign trim3       = trims[3];
-  assign trim_mon    = trims[4];
+  assign trim0       = trims[0] + 6'(stepped_up[0]);
+  assign trim1       = trims[1] + 6'(stepped_up[1]);
+  assign trim2       = trims[2] + 6'(stepped_up[2]);
+  assign trim3       = trims[3] + 6'(stepped_up[3]);
+  assign trim_mon    = trims[4] + 6'(stepped_up[4]);
 
 endmodule

@@ -3,7 +3,7 @@ module prbs_check #(
   parameter int unsigned LOCK_WORDS   = 8,     // clean words in a row before lock
   parameter int unsigned LOSS_BITS    = 8,     // mismatches that make a word bad
   parameter int unsigned LOSS_WORDS   = 8,     // bad words in a row that drop lock
-  parameter int unsigned ERROR_BITS   = 16,    // error count, saturating
+  parameter int unsigned ERROR_BITS   = 12,    // error count, saturating
   parameter int unsigned WORD_BITS    = 32     // checked words, saturating
 ) (
   input  logic                    clk,
@@ -22,7 +22,7 @@ module prbs_check #(
   output logic [WORD_BITS-1:0]    checked_words
 );
 
-  localparam int unsigned RUN_BITS = $clog2(LOCK_WORDS + LOSS_WORDS + 1);
+  localparam int unsigned RUN_BITS = $clog2((LOCK_WORDS > LOSS_WORDS ? LOCK_WORDS : LOSS_WORDS) + 1);
 
   // SEQUENCE
   // Stream bit n is bit n-7 xor bit n-6 (PRBS7) or bit n-31 xor bit n-28 (PRBS31), as in
@@ -65,8 +65,8 @@ module prbs_check #(
   logic                    previous_valid;
   logic [31:0]             history;         // last received word while searching, else last predicted
   logic                    take_word;
-  logic [RUN_BITS-1:0]     clean_run;
-  logic [RUN_BITS-1:0]     bad_run;
+  logic [RUN_BITS-1:0]     run;             // clean words while locking, bad words once locked
+  logic                    lock_now;
   logic [15:0]             words_waited;
   logic                    waited;
   logic                    searching;
@@ -87,12 +87,13 @@ module prbs_check #(
 
   // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error rate.
   // The checker seeds again with a fresh time-out and keeps its counts.
-  assign pattern_lost = state == LOCKED && mismatches >= 6'(LOSS_BITS) && bad_run + 1'b1 >= RUN_BITS'(LOSS_WORDS);
+  assign pattern_lost = state == LOCKED && mismatches >= 6'(LOSS_BITS) && run + 1'b1 >= RUN_BITS'(LOSS_WORDS);
+  assign lock_now     = run + 1'b1 >= RUN_BITS'(LOCK_WORDS);
 
   // An inverted stream fails the recurrence on every bit, so a window that mismatches everywhere
-  // seeds too. A seed needs both levels in the window, so a dead input (all zero or all one) never
-  // seeds in either polarity.
-  assign both_levels     = {word, history} != '0 && {word, history} != '1;
+  // seeds too. A seed needs both levels in the word, so a dead input (all zero or all one) never
+  // seeds in either polarity. Every 32 bits of either stream, true or inverted, hold both levels.
+  assign both_levels     = word != '0 && word != '1;
   assign seed_true       = previous_valid && both_levels && difference == '0;
   assign seed_inverted   = previous_valid && both_levels && difference == '1;
 
@@ -134,7 +135,7 @@ module prbs_check #(
           LOCKING:
             if (difference != '0)
               state <= SEARCH;
-            else if (clean_run + 1'b1 >= RUN_BITS'(LOCK_WORDS)) begin
+            else if (lock_now) begin
               state  <= LOCKED;
               locked <= 1'b1;
             end
@@ -169,14 +170,12 @@ module prbs_check #(
       words_waited <= words_waited + 1'b1;
 
     case (state)
-      SEARCH: begin
-        clean_run <= '0;
-        bad_run   <= '0;
-      end
+      SEARCH:
+        run <= '0;
       LOCKING:
-        clean_run <= clean_run + 1'b1;
+        run <= lock_now ? '0 : run + 1'b1;
       LOCKED:
-        bad_run <= (mismatches < 6'(LOSS_BITS)) ? '0 : bad_run + 1'b1;
+        run <= (mismatches < 6'(LOSS_BITS)) ? '0 : run + 1'b1;
       default: ;
     endcase
   end

@@ -57,7 +57,7 @@ module regs (
   input  logic        prbs_locked,
   input  logic        prbs_timed_out,
   input  logic        prbs_inverted,
-  input  logic [15:0] prbs_errors,
+  input  logic [11:0] prbs_errors,
   input  logic [31:0] prbs_words,
   input  logic [4:0]  cal_unbracketed,
   input  logic        cal_busy,
@@ -111,9 +111,13 @@ module regs (
   localparam logic [3:0] DEFAULT_SCAN_WORDS    = 4'd6;
   localparam logic [3:0] DEFAULT_PHASE_MASK    = 4'b1111;
 
+  // Scan words and steps are powers of two too
   logic [3:0] scan_words_code;
+  logic [2:0] scan_dly_code, scan_thr_code;
 
   assign scan_words_per_point = 16'(1) << scan_words_code;
+  assign scan_dly_step        = 7'(1) << scan_dly_code;
+  assign scan_thr_step        = 8'(1) << scan_thr_code;
 
   // OVERRIDES
   // Bit k of OVERRIDE holds lane code k in the order t0, t1, t2, t3, mtrim, thr, mph, mdly, medge,
@@ -159,8 +163,8 @@ module regs (
       prbs_timeout_code  <= DEFAULT_PRBS_TIMEOUT;
       scan_words_code    <= DEFAULT_SCAN_WORDS;
       scan_phase_mask    <= DEFAULT_PHASE_MASK;
-      scan_dly_step      <= 7'd1;
-      scan_thr_step      <= 8'd1;
+      scan_dly_code      <= '0;
+      scan_thr_code      <= '0;
       override           <= '0;
     end else begin
       restart      <= 1'b0;
@@ -182,8 +186,8 @@ module regs (
             {prbs_timeout_code, scan_timeout_code, agc_timeout_code, light_timeout_code, cal_timeout_code}
               <= wdata[23:0];
           SCAN_SETTINGS:
-            {scan_words_code, scan_thr_step, scan_dly_step, scan_phase_mask}
-              <= {wdata[27:24], wdata[23:16], wdata[14:8], wdata[3:0]};
+            {scan_words_code, scan_thr_code, scan_dly_code, scan_phase_mask}
+              <= {wdata[27:24], wdata[18:16], wdata[10:8], wdata[3:0]};
           OVERRIDE: override <= wdata[11:0];
           default: ;
         endcase
@@ -217,7 +221,7 @@ module regs (
                               cal_fail, cal_done, cal_busy, cal_unbracketed,
                               prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
                               seq_state, fail_code, 2'b0, fail, ready};
-      PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
+      PRBS_ERRORS:   rdata = {20'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
       SCAN_RESULT:   rdata = {1'b0, scan_eye_height, scan_eye_width, scan_centre_mph, scan_centre_mdly,
                               scan_codes_per_ui};
@@ -227,7 +231,7 @@ module regs (
       WAITS:         rdata = {11'b0, agc_wait_code, 3'b0, change_code, 3'b0, settle_code};
       TIMEOUTS:      rdata = {8'b0, prbs_timeout_code, scan_timeout_code, agc_timeout_code, light_timeout_code,
                               cal_timeout_code};
-      SCAN_SETTINGS: rdata = {4'b0, scan_words_code, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};
+      SCAN_SETTINGS: rdata = {4'b0, scan_words_code, 5'b0, scan_thr_code, 5'b0, scan_dly_code, 4'b0, scan_phase_mask};
       OVERRIDE:      rdata = {20'b0, override};
       TRIMS:         rdata = {2'b0, lane_trims};
       CODES:         rdata = {7'b0, lane_codes};

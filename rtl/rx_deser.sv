@@ -39,13 +39,15 @@ module rx_deser (
   assign clk_word = half;
 
   // 800 MHz SIDE
+  // The monitor word is not an output of the top and needs no reset. It holds a real word from
+  // the second word-clock edge, before the engines that read it leave reset.
   always_ff @(posedge clk_word or negedge rst_word_n)
-    if (!rst_word_n) begin
-      word  <= '0;
-      mword <= '0;
-    end else begin
-      word  <= pair_data;
-      mword <= pair_monitor;
-    end
+    if (!rst_word_n)
+      word <= '0;
+    else
+      word <= pair_data;
+
+  always_ff @(posedge clk_word)
+    mword <= pair_monitor;
 
 endmodule

@@ -180,8 +180,8 @@ module logic_tb;
     write_register(WAITS, (wait_code << 16) | (wait_code << 8) | wait_code);
     write_register(TIMEOUTS, (PRBS_TIMEOUT << 20) | (SCAN_TIMEOUT << 15) | ((wait_code + 4) << 10)
                              | ((wait_code + 1) << 5) | CAL_TIMEOUT);
-    write_register(SCAN_SETTINGS, (power_code(scan_words) << 24) | (scan_thr_step << 16) | (scan_dly_step << 8)
-                                  | scan_mask);
+    write_register(SCAN_SETTINGS, (power_code(scan_words) << 24) | (power_code(scan_thr_step) << 16)
+                                  | (power_code(scan_dly_step) << 8) | scan_mask);
     control_bits = (prbs31 << 9) | (scan << 8);
     write_register(CONTROL, control_bits);
   endtask

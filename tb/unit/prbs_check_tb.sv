@@ -13,7 +13,7 @@ module prbs_check_tb;
   logic [31:0] word = '0;
   logic [3:0]  timeout_code = 4'd10;   // 1024 words
   logic        locked, timed_out, small_locked, small_timed_out;
-  logic [15:0] errors, small_errors;
+  logic [11:0] errors, small_errors;
   logic [31:0] checked_words, small_checked;
   logic        inverted, small_inverted;
   logic        abort = 1'b0;
@@ -37,7 +37,7 @@ module prbs_check_tb;
     .errors(small_errors[6:0]), .checked_words(small_checked[6:0])
   );
 
-  assign small_errors[15:7]  = '0;
+  assign small_errors[11:7]  = '0;
   assign small_checked[31:7] = '0;
 
   // STREAMS
