@@ -61,8 +61,7 @@ module prbs_check #(
   typedef enum logic [1:0] {SEARCH, LOCKING, LOCKED} state_t;
 
   state_t                  state;
-  logic                    enable_q;
-  logic                    previous_valid;
+  logic                    enable_q;        // the word before was received enabled
   logic [31:0]             history;         // last received word while searching, else last predicted
   logic                    take_word;
   logic [RUN_BITS-1:0]     run;             // clean words while locking, bad words once locked
@@ -94,8 +93,8 @@ module prbs_check #(
   // seeds too. A seed needs both levels in the word, so a dead input (all zero or all one) never
   // seeds in either polarity. Every 32 bits of either stream, true or inverted, hold both levels.
   assign both_levels     = word != '0 && word != '1;
-  assign seed_true       = previous_valid && both_levels && difference == '0;
-  assign seed_inverted   = previous_valid && both_levels && difference == '1;
+  assign seed_true       = enable_q && both_levels && difference == '0;
+  assign seed_inverted   = enable_q && both_levels && difference == '1;
 
   // CONTROL AND STATUS
   always_ff @(posedge clk or negedge rst_n)
@@ -161,8 +160,7 @@ module prbs_check #(
   assign take_word = !enable || abort || state == SEARCH || pattern_lost || (state == LOCKING && difference != '0);
 
   always_ff @(posedge clk) begin
-    previous_valid <= enable && !abort;
-    history        <= take_word ? word : predicted;
+    history <= take_word ? word : predicted;
 
     if (!enable || abort || pattern_lost)
       words_waited <= '0;
