@@ -86,20 +86,20 @@ module offset_cal #(
   // kept between trials are written before they are read.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state   <= IDLE;
-      flagged <= '0;
-      busy    <= 1'b0;
-      done    <= 1'b0;
-      fail    <= 1'b0;
+      state      <= IDLE;
+      flagged    <= '0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
       stepped_up <= '0;
       for (int s = 0; s < SAMPLERS; s++)
         trims[s] <= '0;
     end else if (abort) begin
-      state   <= IDLE;
-      flagged <= '0;
-      busy    <= 1'b0;
-      done    <= 1'b0;
-      fail    <= 1'b0;
+      state      <= IDLE;
+      flagged    <= '0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
       stepped_up <= '0;
       for (int s = 0; s < SAMPLERS; s++)
         trims[s] <= '0;
@@ -107,12 +107,12 @@ module offset_cal #(
       case (state)
         IDLE:
           if (start) begin
-            busy    <= 1'b1;
-            done    <= 1'b0;
-            fail    <= 1'b0;
-            flagged <= '0;
+            busy       <= 1'b1;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            flagged    <= '0;
             stepped_up <= '0;
-            state   <= SETTLE;
+            state      <= SETTLE;
             for (int s = 0; s < SAMPLERS; s++)
               trims[s] <= 6'b100000;
           end
