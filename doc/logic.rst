@@ -51,10 +51,10 @@ starts the divider, then in the ``clk_word`` domain. Only state that must be kno
 an asynchronous reset: the state machines, the codes sent to the lane, the status flags, the
 register fields with a reset value, the counts that can be read, and the synchronisers. Data-path
 registers (the 1:2 pair, the monitor word, the checker's history, the calibration's tallies, waits
-and sample counts) and the forced code values have none, because each is written before it is read. The kit's only asynchronous flop has set and
-reset pins, so every reset flop also costs a tie cell. No output is unknown during or after reset
-(bench ``reset``). ``det`` comes from the lane's comparator with no clock relation and passes
-``sync2`` before any use.
+and sample counts) and the forced code values have none, because each is written before it is read.
+The kit's only asynchronous flop has set and reset pins, so every reset flop also costs a tie cell.
+No output is unknown during or after reset (bench ``reset``). ``det`` comes from the lane's
+comparator with no clock relation and passes ``sync2`` before any use.
 
 Data path
 ---------
@@ -86,18 +86,19 @@ both levels whose 32 bits all match the prediction seeds the generator. An inver
 recurrence on every bit, so a word whose 32 predictions all miss seeds too, with the inversion flag
 set. Any 32 bits of either stream, true or inverted, hold both levels, so a dead input (all zero or
 all one) never seeds in either polarity. After a seed the generator runs in the received polarity
-(each generated bit inverted where the flag is set) and the checker compares the received words
-with it. The search and the generator share one set of taps. Eight clean words in a row give lock, and any mismatch before lock sends it back to
-searching. Once locked it counts every mismatched bit against the expectation of its own polarity.
-Eight words in a row that each miss in eight bits or more mean the pattern is lost rather than
-received with errors, so the checker drops lock and seeds again with a fresh time-out, keeping its
-counts. Bit errors spread thinner than eight in a word never drop lock, however long they last.
+(each generated bit inverted where the flag is set) and the checker compares the received words with
+it. The search and the generator share one set of taps. Eight clean words in a row give lock, and
+any mismatch before lock sends it back to searching. Once locked it counts every mismatched bit
+against the expectation of its own polarity. Eight words in a row that each miss in eight bits or
+more mean the pattern is lost rather than received with errors, so the checker drops lock and seeds
+again with a fresh time-out, keeping its counts. Bit errors spread thinner than eight in a word
+never drop lock, however long they last.
 
 The error count is 12 bits and the checked-word count 32 bits. Both saturate and clear when
 ``enable`` rises. ``timed_out`` is set when 2^n words pass after ``enable`` without lock, where n is
-``timeout_code``, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15) gives the
-polarity of the present seed and clears with ``enable`` low. ``abort`` acts as ``enable`` low for
-one cycle.
+``timeout_code``, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15)
+gives the polarity of the present seed and clears with ``enable`` low. ``abort`` acts as ``enable``
+low for one cycle.
 
 Bring-up sequence
 -----------------
@@ -165,8 +166,8 @@ the ``loops`` bench (about 10,700 cycles), and the 20 us settling limit of the l
 
 In the AGC step ``agc_loop`` adds a switch (lower gain) while ``det`` is high at ``dsel`` 3, and
 takes one off only when ``det`` is low at ``dsel`` 0, the level that also detects light. The levels
-are about 3.6 dB apart, so the window between them (about 11 dB) holds an AGC step of 3.3 to 4 dB with
-room to spare and the loop cannot hunt.
+are about 3.6 dB apart, so the window between them (about 11 dB) holds an AGC step of 3.3 to 4 dB
+with room to spare and the loop cannot hunt.
 
 ``STATUS`` bits 11:8 give the step in the order of the table, from 0 (Settle) to 8 (Ready), and 9
 after a fail.
@@ -360,9 +361,9 @@ never together, ``cal`` only in settle and calibration, no lock on a dead input 
 lock. The cases are: calibration in the dark (and fail code 2 with no light), bring-up to lock on
 PRBS7 with light on throughout (trims within 10 mV of the dark ones), the eye scan from Ready (codes
 per UI within 3 of the parameter file's delay table, at least one UI covered, one contiguous eye),
-bring-up on PRBS31, AGC at 1 mApp, the same bring-up with twice each wait (the same codes), a sampler
-offset beyond the trim range (fail code 1, that trim left at 0), and all-zero and all-one input
-(fail code 4, no lock). Two cases send an inverted PRBS7 and an inverted PRBS31 stream (the
+bring-up on PRBS31, AGC at 1 mApp, the same bring-up with twice each wait (the same codes), a
+sampler offset beyond the trim range (fail code 1, that trim left at 0), and all-zero and all-one
+input (fail code 4, no lock). Two cases send an inverted PRBS7 and an inverted PRBS31 stream (the
 decisions are inverted while ``cal`` is low) and inject 24 single-bit errors, one every three words,
 once the lane is Ready. They must lock with the inversion flag set and count exactly 24 errors.
 
@@ -375,10 +376,10 @@ must reach Ready with the clean bring-up's AGC and dsel codes, its trims within 
 bring-ups' noise), and the monitor codes at reset.
 
 The bench prints ``failures``, ``cases``, ``checks``, ``restarts``, ``restart_failures`` and
-``cpu_minutes``, the CPU time of its iverilog and vvp runs over the three corners, which the
-project row ``logic_bench_cpu`` in ``signoff/logic.toml`` holds to 4 minutes. It writes the training trace and the eye scan's points
-for the plots. The planted fault ``logic_prbs_seed`` lets the checker seed on dead words, which the
-dead-input cases catch.
+``cpu_minutes``, the CPU time of its iverilog and vvp runs over the three corners, which the project
+row ``logic_bench_cpu`` in ``signoff/logic.toml`` holds to 4 minutes. It writes the training trace
+and the eye scan's points for the plots. The planted fault ``logic_prbs_seed`` lets the checker seed
+on dead words, which the dead-input cases catch.
 
 ``metra/training.py`` runs the same bench's bring-up and eye scan on one parameter file for the
 benches that need the logic's codes: ``lane`` (trims, AGC and the eye centre, from which the data
