@@ -104,6 +104,14 @@ def test_the_unbracketed_case_passes_on_the_typical_model(image, tmp_path):
     assert found["checks"] >= 7
 
 
+def test_a_wait_that_is_not_a_power_of_two_stops_the_run(image, tmp_path):
+    # The registers hold every wait as 2^n, so a bench wait of 96 cycles cannot be written
+    copy, values = training.bench_params(ROOT / "rnm/params/typical.txt", tmp_path)
+    with pytest.raises(TrainingError, match="not a power of two"):
+        training.run_bench(image, copy, tmp_path, "unbracketed_offset",
+                           [f"+rnm_phase={training.start_phase(values)}", "+wait=96"])
+
+
 def test_an_unreadable_restart_instant_stops_the_run(image, tmp_path):
     copy, values = training.bench_params(ROOT / "rnm/params/typical.txt", tmp_path)
     with pytest.raises(TrainingError, match="vvp"):
