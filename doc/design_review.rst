@@ -353,7 +353,7 @@ issues that build the parts; the rows below say which are closed and which are s
        at most 6,000 cells.
      - In part. The eye scan tallies four neighbouring offsets a pass and weighs widths by shift and
        add, data-path registers have no reset, and counts and time-outs are sized to their limits:
-       8,096 cells after the flow's synthesis at 570eef8 (17,100 before), still over 6,000
+       7,476 cells after the flow's synthesis at 33f79e9 (17,100 before), still over 6,000
        (``logic-cells``). Every earlier logic bench case passes.
    * - P6
      - The flow's settings fight the design (the platform's layer adjustment, incremental repair,
