@@ -35,7 +35,7 @@ module eye_scan #(
   output logic [15:0] point_errors
 );
 
-  localparam int unsigned SEARCH_WORDS = 127;   // keeps a tally within 10 bits
+  localparam int unsigned SEARCH_WORDS = 127;
   localparam int unsigned LAST_GROUP   = 15;    // 64 offsets in groups of four
   localparam int unsigned LAST_AROUND  = 4;
   localparam logic [7:0]  ZERO_THR     = 8'd128;
@@ -76,51 +76,56 @@ module eye_scan #(
   endfunction
 
   // POINT ENGINE
-  // A search point tallies a group of four neighbouring offsets at a time, which hold each
-  // sampler once. Once a clean offset is known, the first group of the next point holds it, one
-  // below and two above (a crossing or a step back). Only if all four miss in more than a
+  // A search point tries one offset at a time and stops at the first clean one. Its offsets come
+  // in groups of four. Once a clean offset is known, the first group of the next point holds it,
+  // one below and two above (a crossing or a step back). Only if all four miss in more than a
   // quarter of the decisions, so the data has moved elsewhere, does it try the groups around a
   // framing step (4) and a word jump (16), and without a clean offset it searches all 16 groups
-  // at the next point. A measure point counts mismatches at one given offset.
+  // at the next point. A measure point counts mismatches at the last clean offset.
   typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_COMPARE} engine_t;
 
-  engine_t         engine;
-  logic            point_start;
-  logic            point_search;
-  logic            point_fresh;      // first point of a sweep, nothing to track yet
-  logic            point_done;
-  logic [15:0]     engine_count;
-  logic [15:0]     errors;           // sampler 0 while searching
-  logic [9:0]      tally [1:3];
-  logic [1:0]      lane;
-  logic [9:0]      lane_tally;
-  logic [5:0]      lane_offset;
-  logic            lower;
-  logic [9:0]      running_tally;
-  logic [5:0]      running_offset;
-  logic [9:0]      best_tally;
-  logic [5:0]      best_offset;
-  logic [6:0]      search_words;
-  logic [8:0]      quarter_words;    // a quarter of the decisions missed
-  logic            locked;
-  logic [5:0]      track;
-  logic            full_search;
-  logic [3:0]      group;
-  logic [5:0]      window_next;
-  logic [5:0]      window_base;
-  logic [3:0][3:0] ones;
-  logic            hit;
-  logic            point_clean;      // hit of the point's last group
-  logic            last_group;
+  engine_t     engine;
+  logic        point_start;
+  logic        point_search;
+  logic        point_fresh;        // first point of a sweep, nothing to track yet
+  logic        point_done;
+  logic [15:0] engine_count;
+  logic [15:0] errors;
+  logic [5:0]  best_offset;        // last clean offset, tracked from point to point
+  logic [6:0]  search_words;
+  logic        locked;
+  logic        full_search;
+  logic [3:0]  group;
+  logic [1:0]  lane;
+  logic        near;               // an offset of the tracked group missed in at most a quarter
+  logic [5:0]  offset_next;
+  logic [5:0]  offset;
+  logic [3:0]  ones;
+  logic        hit;
+  logic        quarter;
+  logic        point_clean;
+  logic        last_group;
 
-  assign search_words  = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
-                                                               : words_per_point[6:0];
-  assign quarter_words = {1'b0, search_words, 1'b0};
+  assign search_words = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
+                                                              : words_per_point[6:0];
+
+  // The tracked offset is tried first, then one above, one below and two above, so a clean code
+  // costs one count.
+  logic [1:0] lane_step;
+
+  always_comb
+    case (lane)
+      2'd0:    lane_step = 2'd1;
+      2'd1:    lane_step = 2'd2;
+      2'd2:    lane_step = 2'd0;
+      default: lane_step = 2'd3;
+    endcase
 
   // Group of four offsets: the tracked one less one, then 4 and 16 either side, or 4 * group
   always_comb begin
     logic signed [7:0] shift;
     logic signed [7:0] around;
+    logic [5:0]        first;
     case (group)
       4'd0:    shift = -8'sd1;
       4'd1:    shift = -8'sd5;
@@ -128,54 +133,43 @@ module eye_scan #(
       4'd3:    shift = -8'sd17;
       default: shift = 8'sd15;
     endcase
-    around = $signed({2'b00, track}) + shift;
-    if (!point_search)
-      window_next = best_offset;
-    else if (full_search)
-      window_next = {group, 2'b00};
-    else if (around < 0)
-      window_next = '0;
+    around = $signed({2'b00, best_offset}) + shift;
+    if (around < 0)
+      first = '0;
     else if (around > 8'sd60)
-      window_next = 6'd60;
+      first = 6'd60;
     else
-      window_next = 6'(around);
+      first = 6'(around);
+    if (!point_search)
+      offset_next = best_offset;
+    else if (full_search)
+      offset_next = {group, lane};
+    else
+      offset_next = first + 6'(lane_step);
   end
 
-  // The group's first offset is registered to keep its adder out of the counting path, so a new
-  // group waits a cycle in E_SETTLE before it counts.
+  // The offset is registered to keep its adder out of the counting path, so a new offset waits a
+  // cycle in E_SETTLE before it counts.
   always_ff @(posedge clk)
-    window_base <= window_next;
+    offset <= offset_next;
 
-  // Each sampler's decisions, from the first one its offset in the group compares. Offsets
-  // past 63 only come up for the samplers a measure point ignores.
-  logic [7:0] monitor;
-  logic [3:0] wrapped;            // samplers below the group's first, one decision on
+  // Decisions of the offset's sampler, from the one its offset compares first
+  logic [7:0]  monitor;
+  logic [14:0] decisions;
+  logic [7:0]  aligned;
 
-  assign monitor = window_base[5] ? mword_late : mword_held;
-  assign wrapped = (4'd1 << window_base[1:0]) - 4'd1;
-
-  for (genvar s = 0; s < 4; s++) begin : sampler
-    logic [15:0] decisions;
-    logic [7:0]  aligned;
-    logic [3:0]  first;
-    for (genvar m = 0; m < 16; m++) begin : decision
-      assign decisions[m] = history[4 * m + s];
-    end
-    assign first   = {1'b0, window_base[4:2]} + 4'(wrapped[s]);
-    assign aligned = 8'(decisions >> first);
-    assign ones[s] = count_ones(aligned ^ monitor);
+  assign monitor = offset[5] ? mword_late : mword_held;
+  for (genvar m = 0; m < 15; m++) begin : decision
+    assign decisions[m] = history[4 * m + offset[1:0]];
   end
+  assign aligned = 8'(decisions >> offset[4:2]);
+  assign ones    = count_ones(aligned ^ monitor);
 
-  // The group's four tallies go through one comparator, a sampler a cycle
-  assign lane_tally     = (lane == 0) ? 10'(errors) : tally[lane];
-  assign lane_offset    = {window_base[5:2] + 4'(lane < window_base[1:0]), lane};
-  assign lower          = lane_tally < best_tally;
-  assign running_tally  = lower ? lane_tally : best_tally;
-  assign running_offset = lower ? lane_offset : best_offset;
-  assign hit            = running_tally < {3'd0, search_words};
-  assign last_group     = full_search ? group == 4'(LAST_GROUP)
-                                      : group == 4'(LAST_AROUND) ||
-                                        (group == 0 && running_tally <= {1'b0, quarter_words});
+  assign hit        = errors < 16'(search_words);
+  assign quarter    = errors <= {8'd0, search_words, 1'b0};
+  assign last_group = lane == 2'd3 &&
+                      (full_search ? group == 4'(LAST_GROUP)
+                                   : group == 4'(LAST_AROUND) || (group == 0 && (near || quarter)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -203,13 +197,11 @@ module eye_scan #(
             end
           end
         E_COMPARE:
-          if (lane == 2'd3) begin
-            if (hit || last_group) begin
-              engine     <= E_IDLE;
-              point_done <= 1'b1;
-            end else begin
-              engine <= E_SETTLE;
-            end
+          if (hit || last_group) begin
+            engine     <= E_IDLE;
+            point_done <= 1'b1;
+          end else begin
+            engine <= E_SETTLE;
           end
         default:
           engine <= E_IDLE;
@@ -221,9 +213,9 @@ module eye_scan #(
       E_IDLE:
         if (point_start) begin
           engine_count <= 16'(SETTLE_WORDS);
-          best_tally   <= '1;
           group        <= '0;
           lane         <= '0;
+          near         <= 1'b0;
           full_search  <= point_fresh || !locked;
           locked       <= locked && !point_fresh;
         end
@@ -232,8 +224,6 @@ module eye_scan #(
         if (engine_count == 0) begin
           engine_count <= point_search ? 16'(search_words) : words_per_point;
           errors       <= '0;
-          for (int i = 1; i < 4; i++)
-            tally[i] <= '0;
         end else begin
           engine_count <= engine_count - 1'b1;
         end
@@ -244,26 +234,23 @@ module eye_scan #(
           if (errors > 16'hffff - 16'd8)
             errors <= 16'hffff;
           else
-            errors <= errors + 16'(point_search ? ones[0] : ones[window_base[1:0]]);
-          for (int i = 1; i < 4; i++)
-            tally[i] <= tally[i] + 10'(ones[i]);
+            errors <= errors + 16'(ones);
         end
 
-      // Later groups of the same point need no settling, only the cycle for window_base
+      // Later offsets of the same point need no settling, only the cycle for the offset register
       E_COMPARE: begin
-        lane        <= lane + 1'b1;
-        best_tally  <= running_tally;
-        best_offset <= running_offset;
-        if (lane == 2'd3) begin
-          point_clean <= hit;
-          if (hit) begin
-            locked <= 1'b1;
-            track  <= running_offset;
-          end else if (last_group && group == 4'(LAST_AROUND)) begin
-            locked <= 1'b0;
-          end
-          engine_count <= '0;
-          group        <= group + 1'b1;
+        point_clean  <= hit;
+        engine_count <= '0;
+        lane         <= lane + 1'b1;
+        if (lane == 2'd3)
+          group <= group + 1'b1;
+        if (group == 0 && quarter)
+          near <= 1'b1;
+        if (hit) begin
+          locked      <= 1'b1;
+          best_offset <= offset;
+        end else if (last_group && !full_search && group == 4'(LAST_AROUND)) begin
+          locked <= 1'b0;
         end
       end
 
@@ -683,26 +670,32 @@ module eye_scan #(
 
   // RESULT WEIGHING
   // A run is wider in UI when run_width * best_cpu > best_width * window_cpu. Both products are
-  // taken together, one bit of the codes per UI a cycle from the top, as a signed difference,
-  // and its sign is read in an eighth cycle (weigh_bit 7).
-  logic               weighing;
-  logic [2:0]         weigh_bit;
-  logic signed [14:0] weigh_sum;
-  logic signed [14:0] weigh_next;
+  // taken together as a signed difference, one bit of the codes per UI a cycle from the bottom.
+  // The bit shifted out each cycle only matters as a whole, so one flop remembers whether any was
+  // set, and the sign is read in an eighth cycle (weigh_bit 7).
+  logic              weighing;
+  logic [2:0]        weigh_bit;
+  logic signed [8:0] weigh_sum;
+  logic              weigh_rest;     // a bit below weigh_sum was set
+  logic signed [9:0] weigh_next;
+  logic              wider;
 
   assign run_width   = run_end - run_start;
   assign result_busy = close_run || weighing;
-  assign weigh_next  = (weigh_sum <<< 1)
-                       + (best_cpu[weigh_bit] ? $signed({8'd0, run_width}) : 15'sd0)
-                       - (window_cpu[weigh_bit] ? $signed({8'd0, best_width}) : 15'sd0);
+  assign weigh_next  = 10'(weigh_sum)
+                       + (best_cpu[weigh_bit] ? $signed({3'd0, run_width}) : 10'sd0)
+                       - (window_cpu[weigh_bit] ? $signed({3'd0, best_width}) : 10'sd0);
+  assign wider       = weigh_sum > 0 || (weigh_sum == 0 && weigh_rest);
 
   always_ff @(posedge clk)
     if (close_run) begin
-      weigh_bit <= 3'd6;
-      weigh_sum <= '0;
+      weigh_bit  <= '0;
+      weigh_sum  <= '0;
+      weigh_rest <= 1'b0;
     end else if (weighing && weigh_bit != 3'd7) begin
-      weigh_bit <= weigh_bit - 1'b1;
-      weigh_sum <= weigh_next;
+      weigh_bit  <= weigh_bit + 1'b1;
+      weigh_sum  <= 9'(weigh_next >>> 1);
+      weigh_rest <= weigh_rest || weigh_next[0];
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -729,7 +722,7 @@ module eye_scan #(
         weighing <= found;
       else if (weighing && weigh_bit == 3'd7)
         weighing <= 1'b0;
-      if ((close_run && !found) || (weighing && weigh_bit == 3'd7 && weigh_sum > 0)) begin
+      if ((close_run && !found) || (weighing && weigh_bit == 3'd7 && wider)) begin
         found       <= 1'b1;
         best_width  <= run_width;
         best_mph    <= mph;
