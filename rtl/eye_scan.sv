@@ -160,7 +160,9 @@ module eye_scan #(
 
   assign monitor = offset[5] ? mword_late : mword_held;
   for (genvar m = 0; m < 15; m++) begin : decision
-    assign decisions[m] = history[4 * m + offset[1:0]];
+    logic [3:0] samplers;
+    assign samplers     = history[4 * m +: 4];
+    assign decisions[m] = samplers[offset[1:0]];
   end
   assign aligned = 8'(decisions >> offset[4:2]);
   assign ones    = count_ones(aligned ^ monitor);
@@ -273,7 +275,7 @@ module eye_scan #(
   // Each phase select has its first pass, both capture edges over every delay code at zero
   // threshold, and then its second pass over the UI found, before the next phase select.
   typedef enum logic [3:0] {
-    C_IDLE, C_EDGE_POINT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
+    C_IDLE, C_EDGE_POINT, C_EDGE_WAIT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
     C_PHASE_END, C_RESULT, C_FINISH
   } control_t;
 
@@ -311,10 +313,11 @@ module eye_scan #(
   logic [8:0]  rise_distance;
   logic        fall_usable;
   logic [8:0]  edge_distance;
+  logic [8:0]  distance;        // edge_distance a cycle later
   logic        pick_rise;
-  logic        chosen_rise;
   logic [7:0]  chosen_first;
   logic [7:0]  chosen_second;
+  logic [6:0]  start_code;
 
   // Window of one UI, crossing to crossing, of the phase select being scanned. The testbenches
   // read every phase select's low code after the scan, so window_low keeps them all, and
@@ -404,15 +407,20 @@ module eye_scan #(
     else if (!jumped)
       pick_rise = 1'b0;
     else
-      pick_rise = rise_distance >= edge_distance;
+      pick_rise = rise_distance >= distance;
 
   // The edge is picked at the end of the first pass and then held in medge, while the crossings
-  // of both edges stay until the next phase select's first pass.
-  assign chosen_rise   = (control == C_EDGE_END) ? pick_rise : !medge;
-  assign chosen_first  = chosen_rise ? rise_first : first_crossing;
-  assign chosen_second = chosen_rise ? rise_second : second_crossing;
+  // of both edges stay until the next phase select's first pass. The distance and the codes per
+  // UI are registered to keep their arithmetic out of the edge choice and the weighing.
+  always_ff @(posedge clk) begin
+    distance   <= edge_distance;
+    window_cpu <= 7'((chosen_second - chosen_first + 8'd1) >> 1);
+  end
+
+  assign start_code    = 7'(((pick_rise ? rise_first : first_crossing) + 8'd1) >> 1);
+  assign chosen_first  = medge ? first_crossing : rise_first;
+  assign chosen_second = medge ? second_crossing : rise_second;
   assign window_high   = 7'(chosen_second >> 1);
-  assign window_cpu    = 7'((chosen_second - chosen_first + 8'd1) >> 1);
 
   // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
@@ -464,12 +472,15 @@ module eye_scan #(
         C_EDGE_POINT:
           if (point_done) begin
             if (mdly == 7'd127) begin
-              control <= C_EDGE_END;
+              control <= C_EDGE_WAIT;
             end else begin
               mdly        <= mdly + 1'b1;
               point_start <= 1'b1;
             end
           end
+
+        C_EDGE_WAIT:
+          control <= C_EDGE_END;
 
         // A phase select with no two crossings on either edge is left out and fails the scan
         C_EDGE_END:
@@ -480,7 +491,7 @@ module eye_scan #(
             control     <= C_EDGE_POINT;
           end else if (rise_usable || fall_usable) begin
             medge       <= !pick_rise;
-            mdly        <= 7'((chosen_first + 8'd1) >> 1);
+            mdly        <= start_code;
             thr         <= ZERO_THR;
             point_start <= 1'b1;
             control     <= C_COLUMN_SEARCH;
@@ -601,9 +612,9 @@ module eye_scan #(
         rise_first    <= first_crossing;
         rise_second   <= second_crossing;
         rise_jumped   <= jumped;
-        rise_distance <= edge_distance;
+        rise_distance <= distance;
       end else begin
-        window_low[mph] <= 7'((chosen_first + 8'd1) >> 1);
+        window_low[mph] <= start_code;
       end
     end
 
