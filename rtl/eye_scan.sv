@@ -101,6 +101,7 @@ module eye_scan #(
   logic [5:0]  offset_next;
   logic [5:0]  offset;
   logic [3:0]  ones;
+  logic [3:0]  ones_late;          // a word behind, so a new offset settles one cycle more
   logic        hit;
   logic        quarter;
   logic        point_clean;
@@ -166,6 +167,9 @@ module eye_scan #(
   end
   assign aligned = 8'(decisions >> offset[4:2]);
   assign ones    = count_ones(aligned ^ monitor);
+
+  always_ff @(posedge clk)
+    ones_late <= ones;
 
   assign hit        = errors < 16'(search_words);
   assign quarter    = errors <= {8'd0, search_words, 1'b0};
@@ -236,13 +240,13 @@ module eye_scan #(
           if (errors > 16'hffff - 16'd8)
             errors <= 16'hffff;
           else
-            errors <= errors + 16'(ones);
+            errors <= errors + 16'(ones_late);
         end
 
       // Later offsets of the same point need no settling, only the cycle for the offset register
       E_COMPARE: begin
         point_clean  <= hit;
-        engine_count <= '0;
+        engine_count <= 16'd1;
         lane         <= lane + 1'b1;
         if (lane == 2'd3)
           group <= group + 1'b1;
