@@ -121,20 +121,23 @@ The phase selects in ``phase_mask`` are scanned one after another. Each one has 
 The widest run of columns open at zero threshold gives the centre, the width and the height. Runs
 of different phase selects are compared in UI, because their codes per UI differ. A run is wider
 when run_width * best_cpu > best_width * run_cpu. The two products are formed together by a
-serial signed shift-and-add, one bit of the codes per UI a cycle, and the control waits the eight
-cycles this takes before it moves on.
+serial signed add and shift, one bit of the codes per UI a cycle from the lowest, in a 9-bit sum.
+The bits shifted out of the sum only matter together, so one flop records whether any was set.
+The control waits the eight cycles this takes before it moves on.
 
 Offset search
 ~~~~~~~~~~~~~
 
-A search point tallies four neighbouring offsets at a time, which hold each sampler once, over
-min(``words_per_point``, 127) words after ``SETTLE_WORDS`` (8) words of settling. Each sampler's
-eight decisions are picked from two words of data history by a shift of 0 to 8 decisions. The
-offsets from 32 up use the monitor word held two words. Those below 32 use the word held one word
-against data one word younger, which gives the same pairs a word earlier.
+A search point counts one offset at a time over min(``words_per_point``, 127) words, the first
+after ``SETTLE_WORDS`` (8) words of settling, and stops at the first clean offset. Offset o takes
+sampler o mod 4, and its eight decisions are picked from two words of data history by a shift of 0
+to 7 decisions. The offsets from 32 up use the monitor word held two words. Those below 32 use the
+word held one word against data one word younger, which gives the same pairs a word earlier. The
+mismatch count of a word is registered before it is summed, so a later offset of the same point
+waits two cycles, with no settling, before it counts fresh words.
 
-Once a clean offset L is known in a sweep, the groups below are tried in order, and the point stops
-at the first clean offset. Later groups of a point count fresh words with no settling.
+Once a clean offset L is known in a sweep, the groups below are tried in order. Within the tracked
+group L is tried first, then L+1, L-1 and L+2, so a clean code costs one count.
 
 .. list-table::
    :header-rows: 1
@@ -158,14 +161,17 @@ at the first clean offset. Later groups of a point count fresh words with no set
 
 A code in a crossing misses in at most about a quarter of its decisions at L or L+1, so the
 tracked group alone decides it is not clean, and the wider groups are only paid for where the data
-has moved.
-Measure points count the mismatches of one offset, the search's best, saturating at 65,535.
+has moved. Only the last clean offset is kept.
+
+Measure points count the mismatches of the last clean offset, saturating at 65,535. A column whose
+search finds no clean offset is measured at the clean offset of an earlier column, and it is
+closed either way.
 
 Reset and abort
 ~~~~~~~~~~~~~~~
 
 Only the state machines, ``busy``, ``done``, ``fail``, the monitor codes (``mph``, ``mdly``,
-``medge``, ``thr``) and the results have a reset. The history, tallies, crossings, window and run
+``medge``, ``thr``) and the results have a reset. The history, counts, crossings, window and run
 registers have none, and every scan writes them before it reads them. ``point_thr``,
 ``point_mph``, ``point_mdly`` and ``point_errors`` are the present codes and count, and they are
 valid only while ``point_valid`` is high, which is when ``regs`` latches them. ``window_low`` keeps

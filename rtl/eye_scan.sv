@@ -149,8 +149,8 @@ module eye_scan #(
       offset_next = first + 6'(lane_step);
   end
 
-  // The offset is registered to keep its adder out of the counting path, so a new offset waits a
-  // cycle in E_SETTLE before it counts.
+  // The offset is registered to keep its adder out of the counting path, and the count a word
+  // later, so a new offset waits two cycles in E_SETTLE before it counts.
   always_ff @(posedge clk)
     offset <= offset_next;
 
@@ -243,7 +243,7 @@ module eye_scan #(
             errors <= errors + 16'(ones_late);
         end
 
-      // Later offsets of the same point need no settling, only the cycle for the offset register
+      // Later offsets of the same point skip the settling, but wait for the offset and count registers
       E_COMPARE: begin
         point_clean  <= hit;
         engine_count <= 16'd1;
