@@ -42,18 +42,20 @@ module eye_scan #(
 
   // DATA HISTORY
   // Offset o compares monitor bit j with data bit 4j + o of a stream that starts 32 bits before
-  // the monitor word's own position. Offsets from 32 up pair the monitor word held two words
-  // with history bit 4j + o - 32. Offsets below 32 pair the word held one word with history bit
-  // 4j + o, which gives the same pairs a word earlier, so two words of history serve all 64.
-  logic [63:0] history;           // two words, oldest in bits 31:0
+  // the monitor word's own position. Offsets from 32 up pair the monitor word held one word with
+  // bit 4j + o - 32 of the held data word and the present one. Offsets below 32 pair the present
+  // monitor word with bit 4j + o of the same two data words, which gives the same pairs a word
+  // later, so one word of history serves all 64.
+  logic [31:0] history;
+  logic [59:0] data;              // present word from bit 32 up
   logic [7:0]  mword_held;
-  logic [7:0]  mword_late;
 
   always_ff @(posedge clk) begin
-    history    <= {word, history[63:32]};
+    history    <= word;
     mword_held <= mword;
-    mword_late <= mword_held;
   end
+
+  assign data = {word[27:0], history};
 
   function automatic logic majority(input logic a, input logic b, input logic c);
     return (a & b) | (c & (a ^ b));
@@ -159,10 +161,10 @@ module eye_scan #(
   logic [14:0] decisions;
   logic [7:0]  aligned;
 
-  assign monitor = offset[5] ? mword_late : mword_held;
+  assign monitor = offset[5] ? mword_held : mword;
   for (genvar m = 0; m < 15; m++) begin : decision
     logic [3:0] samplers;
-    assign samplers     = history[4 * m +: 4];
+    assign samplers     = data[4 * m +: 4];
     assign decisions[m] = samplers[offset[1:0]];
   end
   assign aligned = 8'(decisions >> offset[4:2]);
