@@ -297,7 +297,6 @@ module eye_scan #(
 
   // Crossings and word jumps along one edge's delay sweep, positions as sums of two codes
   logic        have_clean;
-  logic [6:0]  last_clean_code;
   logic [5:0]  last_clean_offset;
   logic [2:0]  crossings;       // counted on past two, so a step back after them undoes the right one
   logic [7:0]  first_crossing;
@@ -309,20 +308,17 @@ module eye_scan #(
   logic        word_jump;
   logic        data_crossing;
   logic        step_back;
-  logic [7:0]  between;         // the last clean code and this one, summed a cycle ahead
+  logic [7:0]  between;         // the last clean code and the present one, summed
 
   // Rising edge results, kept while the falling edge runs
   logic        rise_usable;
-  logic [7:0]  rise_first;
-  logic [7:0]  rise_second;
   logic        rise_jumped;
   logic [8:0]  rise_distance;
-  logic        fall_usable;
+  logic        sweep_usable;
   logic [8:0]  edge_distance;
   logic [8:0]  distance;        // edge_distance a cycle later
   logic        pick_rise;
-  logic [7:0]  chosen_first;
-  logic [7:0]  chosen_second;
+  logic        rerun;           // the rising edge's sweep again, since it was picked
   logic [6:0]  start_code;
 
   // Window of one UI, crossing to crossing, of the phase select being scanned. The testbenches
@@ -404,29 +400,28 @@ module eye_scan #(
     edge_distance = 9'(apart < 0 ? -apart : apart);
   end
 
-  assign fall_usable = crossings >= 3'd2;
+  assign sweep_usable = crossings >= 3'd2;
   always_comb
     if (!rise_usable)
       pick_rise = 1'b0;
-    else if (!fall_usable || !rise_jumped)
+    else if (!sweep_usable || !rise_jumped)
       pick_rise = 1'b1;
     else if (!jumped)
       pick_rise = 1'b0;
     else
       pick_rise = rise_distance >= distance;
 
-  // The edge is picked at the end of the first pass and then held in medge, while the crossings
-  // of both edges stay until the next phase select's first pass. The distance and the codes per
-  // UI are registered to keep their arithmetic out of the edge choice and the weighing.
+  // The edge is picked at the end of the first pass and then held in medge. Only the last sweep's
+  // crossings are kept, so a picked rising edge is swept again before the second pass. The
+  // distance and the codes per UI are registered to keep their arithmetic out of the edge choice
+  // and the weighing.
   always_ff @(posedge clk) begin
     distance   <= edge_distance;
-    window_cpu <= 7'((chosen_second - chosen_first + 8'd1) >> 1);
+    window_cpu <= 7'((second_crossing - first_crossing + 8'd1) >> 1);
   end
 
-  assign start_code    = 7'(((pick_rise ? rise_first : first_crossing) + 8'd1) >> 1);
-  assign chosen_first  = medge ? first_crossing : rise_first;
-  assign chosen_second = medge ? second_crossing : rise_second;
-  assign window_high   = 7'(chosen_second >> 1);
+  assign start_code  = 7'((first_crossing + 8'd1) >> 1);
+  assign window_high = 7'(second_crossing >> 1);
 
   // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
@@ -488,15 +483,20 @@ module eye_scan #(
         C_EDGE_WAIT:
           control <= C_EDGE_END;
 
-        // A phase select with no two crossings on either edge is left out and fails the scan
+        // A phase select with no two crossings on either edge, or on the rising edge swept again,
+        // is left out and fails the scan
         C_EDGE_END:
-          if (!medge) begin
+          if (!medge && !rerun) begin
             medge       <= 1'b1;
             mdly        <= '0;
             point_start <= 1'b1;
             control     <= C_EDGE_POINT;
-          end else if (rise_usable || fall_usable) begin
-            medge       <= !pick_rise;
+          end else if (medge && pick_rise) begin
+            medge       <= 1'b0;
+            mdly        <= '0;
+            point_start <= 1'b1;
+            control     <= C_EDGE_POINT;
+          end else if (sweep_usable) begin
             mdly        <= start_code;
             thr         <= ZERO_THR;
             point_start <= 1'b1;
@@ -579,19 +579,21 @@ module eye_scan #(
     end
 
   // FIRST PASS BOOKKEEPING
-  // Both codes stay put while a point runs, so the sum is ready at point_done.
+  // The sweep steps the delay code by one a point, so the sum moves on by one, or restarts at
+  // twice a clean code, plus one.
   always_ff @(posedge clk)
-    between <= {1'b0, last_clean_code} + {1'b0, mdly};
+    if (control == C_EDGE_POINT && point_done)
+      between <= clean ? {mdly, 1'b1} : between + 1'b1;
 
   always_ff @(posedge clk)
     if (control == C_IDLE && start) begin
       have_clean <= 1'b0;
       crossings  <= '0;
       jumped     <= 1'b0;
+      rerun      <= 1'b0;
       scan_mask  <= phase_mask;
     end else if (control == C_EDGE_POINT && point_done && clean) begin
       have_clean        <= 1'b1;
-      last_clean_code   <= mdly;
       last_clean_offset <= best_offset;
       if (have_clean && word_jump && !jumped) begin
         jumped  <= 1'b1;
@@ -613,13 +615,12 @@ module eye_scan #(
       have_clean <= 1'b0;
       crossings  <= '0;
       jumped     <= 1'b0;
-      if (!medge) begin
+      rerun <= medge && pick_rise;
+      if (!medge && !rerun) begin
         rise_usable   <= crossings >= 3'd2;
-        rise_first    <= first_crossing;
-        rise_second   <= second_crossing;
         rise_jumped   <= jumped;
         rise_distance <= distance;
-      end else begin
+      end else if (!(medge && pick_rise)) begin
         window_low[mph] <= start_code;
       end
     end
