@@ -302,7 +302,6 @@ module eye_scan #(
   logic [7:0]  first_crossing;
   logic [7:0]  second_crossing;
   logic        jumped;
-  logic [7:0]  jump_at;
   logic        clean;
   logic [6:0]  offset_change;
   logic        word_jump;
@@ -313,10 +312,14 @@ module eye_scan #(
   // Rising edge results, kept while the falling edge runs
   logic        rise_usable;
   logic        rise_jumped;
-  logic [8:0]  rise_distance;
+  logic [6:0]  rise_jump;       // code of the rising edge's word jump
+  logic        past_rise_jump;  // this sweep has passed rise_jump
+  logic        rise_before;     // ... before its own jump
+  logic        jump_same;       // ... at its own jump
+  logic signed [9:0] balance;
   logic        sweep_usable;
-  logic [8:0]  edge_distance;
-  logic [8:0]  distance;        // edge_distance a cycle later
+  logic        farther;
+  logic        rise_farther;    // farther a cycle later
   logic        pick_rise;
   logic        rerun;           // the rising edge's sweep again, since it was picked
   logic [6:0]  start_code;
@@ -393,12 +396,12 @@ module eye_scan #(
   assign step_back     = offset_change == 7'h7f || offset_change == 7'd3 || offset_change == 7'h7b ||
                          (word_jump && offset_change[3:0] == 4'hf);
 
-  // Distance of the word jump from the middle of the two crossings, in sums of codes
-  always_comb begin
-    logic signed [9:0] apart;
-    apart         = $signed({1'b0, jump_at, 1'b0}) - $signed(10'(first_crossing) + 10'(second_crossing));
-    edge_distance = 9'(apart < 0 ? -apart : apart);
-  end
+  // The rising edge's jump is at least as far from the middle of the falling edge's crossings as
+  // the falling edge's jump when (rise - fall) * (rise + fall - first - second) is not negative.
+  // The first factor's sign is the order of the two jumps along the falling sweep. Every code of
+  // the sweep adds one to balance for each jump already passed and takes one for each crossing,
+  // so balance ends at the second factor negated, in codes, and no distance is formed.
+  assign farther = jump_same || (rise_before ? balance >= 0 : balance <= 0);
 
   assign sweep_usable = crossings >= 3'd2;
   always_comb
@@ -409,15 +412,15 @@ module eye_scan #(
     else if (!jumped)
       pick_rise = 1'b0;
     else
-      pick_rise = rise_distance >= distance;
+      pick_rise = rise_farther;
 
   // The edge is picked at the end of the first pass and then held in medge. Only the last sweep's
   // crossings are kept, so a picked rising edge is swept again before the second pass. The
-  // distance and the codes per UI are registered to keep their arithmetic out of the edge choice
-  // and the weighing.
+  // comparison and the codes per UI are registered to keep their arithmetic out of the edge
+  // choice and the weighing.
   always_ff @(posedge clk) begin
-    distance   <= edge_distance;
-    window_cpu <= 7'((second_crossing - first_crossing + 8'd1) >> 1);
+    rise_farther <= farther;
+    window_cpu   <= 7'((second_crossing - first_crossing + 8'd1) >> 1);
   end
 
   assign start_code  = 7'((first_crossing + 8'd1) >> 1);
@@ -579,6 +582,19 @@ module eye_scan #(
     end
 
   // FIRST PASS BOOKKEEPING
+  // A step back that undoes a crossing leaves the codes it was counted for in balance, which
+  // shifts the middle by that many codes at most.
+  always_ff @(posedge clk)
+    if ((control == C_IDLE && start) || control == C_EDGE_END) begin
+      balance        <= '0;
+      past_rise_jump <= 1'b0;
+    end else if (control == C_EDGE_POINT && point_done) begin
+      balance <= balance + 10'(past_rise_jump) + 10'(jumped) - 10'(crossings != 0)
+                 - 10'(crossings >= 3'd2);
+      if (medge && mdly == rise_jump)
+        past_rise_jump <= 1'b1;
+    end
+
   // The sweep steps the delay code by one a point, so the sum moves on by one, or restarts at
   // twice a clean code, plus one.
   always_ff @(posedge clk)
@@ -596,8 +612,11 @@ module eye_scan #(
       have_clean        <= 1'b1;
       last_clean_offset <= best_offset;
       if (have_clean && word_jump && !jumped) begin
-        jumped  <= 1'b1;
-        jump_at <= between;
+        jumped      <= 1'b1;
+        rise_before <= past_rise_jump;
+        jump_same   <= mdly == rise_jump;
+        if (!medge && !rerun)
+          rise_jump <= mdly;
       end
       if (have_clean && data_crossing) begin
         if (crossings == 3'd0)
@@ -619,7 +638,6 @@ module eye_scan #(
       if (!medge && !rerun) begin
         rise_usable   <= crossings >= 3'd2;
         rise_jumped   <= jumped;
-        rise_distance <= distance;
       end else if (!(medge && pick_rise)) begin
         window_low[mph] <= start_code;
       end
