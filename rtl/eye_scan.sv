@@ -322,6 +322,9 @@ module eye_scan #(
   logic        rise_farther;    // farther a cycle later
   logic        pick_rise;
   logic        rerun;           // the rising edge's sweep again, since it was picked
+  logic        to_fall;
+  logic        to_rerun;
+  logic        to_columns;
   logic [6:0]  start_code;
 
   // Window of one UI, crossing to crossing, of the phase select being scanned. The testbenches
@@ -423,6 +426,12 @@ module eye_scan #(
     window_cpu   <= 7'((second_crossing - first_crossing + 8'd1) >> 1);
   end
 
+  // A usable rising edge with no jump is picked whatever the falling edge gives, so the falling
+  // sweep is left out.
+  assign to_fall    = !medge && !rerun && !(sweep_usable && !jumped);
+  assign to_rerun   = medge && pick_rise;
+  assign to_columns = !to_fall && !to_rerun && sweep_usable;
+
   assign start_code  = 7'((first_crossing + 8'd1) >> 1);
   assign window_high = 7'(second_crossing >> 1);
 
@@ -489,17 +498,12 @@ module eye_scan #(
         // A phase select with no two crossings on either edge, or on the rising edge swept again,
         // is left out and fails the scan
         C_EDGE_END:
-          if (!medge && !rerun) begin
-            medge       <= 1'b1;
+          if (to_fall || to_rerun) begin
+            medge       <= to_fall;
             mdly        <= '0;
             point_start <= 1'b1;
             control     <= C_EDGE_POINT;
-          end else if (medge && pick_rise) begin
-            medge       <= 1'b0;
-            mdly        <= '0;
-            point_start <= 1'b1;
-            control     <= C_EDGE_POINT;
-          end else if (sweep_usable) begin
+          end else if (to_columns) begin
             mdly        <= start_code;
             thr         <= ZERO_THR;
             point_start <= 1'b1;
@@ -634,13 +638,13 @@ module eye_scan #(
       have_clean <= 1'b0;
       crossings  <= '0;
       jumped     <= 1'b0;
-      rerun <= medge && pick_rise;
-      if (!medge && !rerun) begin
-        rise_usable   <= crossings >= 3'd2;
-        rise_jumped   <= jumped;
-      end else if (!(medge && pick_rise)) begin
-        window_low[mph] <= start_code;
+      rerun <= to_rerun;
+      if (to_fall) begin
+        rise_usable <= crossings >= 3'd2;
+        rise_jumped <= jumped;
       end
+      if (to_columns)
+        window_low[mph] <= start_code;
     end
 
   // SECOND PASS BOOKKEEPING
