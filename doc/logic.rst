@@ -109,14 +109,24 @@ differ in about half their bits, so only one offset is clean at a time.
 
 The phase selects in ``phase_mask`` are scanned one after another. Each one has two passes:
 
-- The first pass runs every delay code (0 to 127) at zero threshold, with the rising capture edge
-  and then the falling one. Between two clean codes the best offset steps by one at a data
-  crossing and by about 16 at a word jump. The edge with no jump, or with the jump farthest from
-  the eye, is kept, and its two crossings give the window of one UI and the codes per UI. A phase
-  select with fewer than two crossings on both edges is skipped, and the scan ends with ``fail``.
+- The first pass runs every delay code (0 to 127) at zero threshold with the rising capture
+  edge. Between two clean codes the best offset steps by one at a data crossing and by about 16
+  at a word jump. A rising edge with two crossings and no jump is kept at once. Otherwise the
+  falling edge is swept as well, and the edge with no jump, or with the jump farthest from the
+  eye, is kept. Its two crossings give the window of one UI and the codes per UI. A phase select
+  with fewer than two crossings on both edges is skipped, and the scan ends with ``fail``.
 - The second pass steps through the window by ``dly_step``. At each column a search point finds
   the offset at zero threshold, then measure points step the threshold down from 128 and then up
   from 128 by ``thr_step``, each streamed on ``point_valid``.
+
+Only the crossings of the last sweep are held. A rising edge that is kept after the falling sweep
+is therefore swept again, and the window comes from that sweep (with ``fail`` if it no longer holds
+two crossings). The distances of the two jumps from the middle of the falling edge's crossings are
+not formed. The rising jump is at least as far out when (rise - fall) * (rise + fall - first -
+second) is not negative, in codes. The first factor's sign is the order of the two jumps along the
+falling sweep. For the second, a counter gains one at every code for each jump already passed and
+loses one for each crossing, so it ends at the factor negated. A step back that undoes a crossing
+leaves the codes between in the counter, which moves the middle by half as many codes.
 
 The widest run of columns open at zero threshold gives the centre, the width and the height. Runs
 of different phase selects are compared in UI, because their codes per UI differ. A run is wider

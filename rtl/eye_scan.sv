@@ -278,8 +278,8 @@ module eye_scan #(
   logic [6:0]  run_width;
 
   // SCAN CONTROL
-  // Each phase select has its first pass, both capture edges over every delay code at zero
-  // threshold, and then its second pass over the UI found, before the next phase select.
+  // Each phase select has its first pass, one or both capture edges over every delay code at
+  // zero threshold, and then its second pass over the UI found, before the next phase select.
   typedef enum logic [3:0] {
     C_IDLE, C_EDGE_POINT, C_EDGE_WAIT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
     C_PHASE_END, C_RESULT, C_FINISH
@@ -313,9 +313,11 @@ module eye_scan #(
   logic        rise_usable;
   logic        rise_jumped;
   logic [6:0]  rise_jump;       // code of the rising edge's word jump
-  logic        past_rise_jump;  // this sweep has passed rise_jump
-  logic        rise_before;     // ... before its own jump
-  logic        jump_same;       // ... at its own jump
+
+  // Edge choice
+  logic        past_rise_jump;  // the sweep has reached rise_jump
+  logic        rise_before;     // rise_jump passed before the falling edge's jump
+  logic        jump_same;       // both jumps at one code
   logic signed [9:0] balance;
   logic        sweep_usable;
   logic        farther;
@@ -587,7 +589,7 @@ module eye_scan #(
 
   // FIRST PASS BOOKKEEPING
   // A step back that undoes a crossing leaves the codes it was counted for in balance, which
-  // shifts the middle by that many codes at most.
+  // moves the middle by half as many codes.
   always_ff @(posedge clk)
     if ((control == C_IDLE && start) || control == C_EDGE_END) begin
       balance        <= '0;
