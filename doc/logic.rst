@@ -111,32 +111,45 @@ differ in about half their bits, so only one offset is clean at a time.
 
 The phase selects in ``phase_mask`` are scanned one after another. Each one has two passes:
 
-- The first pass runs every delay code (0 to 127) at zero threshold, with the rising capture edge
-  and then the falling one. Between two clean codes the best offset steps by one at a data
-  crossing and by about 16 at a word jump. The edge with no jump, or with the jump farthest from
-  the eye, is kept, and its two crossings give the window of one UI and the codes per UI. A phase
-  select with fewer than two crossings on both edges is skipped, and the scan ends with ``fail``.
+- The first pass runs every delay code (0 to 127) at zero threshold with the rising capture
+  edge. Between two clean codes the best offset steps by one at a data crossing and by about 16
+  at a word jump. A rising edge with two crossings and no jump is kept at once. Otherwise the
+  falling edge is swept as well, and the edge with no jump, or with the jump farthest from the
+  eye, is kept. Its two crossings give the window of one UI and the codes per UI. A phase select
+  with fewer than two crossings on both edges is skipped, and the scan ends with ``fail``.
 - The second pass steps through the window by ``dly_step``. At each column a search point finds
   the offset at zero threshold, then measure points step the threshold down from 128 and then up
   from 128 by ``thr_step``, each streamed on ``point_valid``.
 
+Only the crossings of the last sweep are held. A rising edge that is kept after the falling sweep
+is therefore swept again, and the window comes from that sweep (with ``fail`` if it no longer holds
+two crossings). The distances of the two jumps from the middle of the falling edge's crossings are
+not formed. The rising jump is at least as far out when (rise - fall) * (rise + fall - first -
+second) is not negative, in codes. The first factor's sign is the order of the two jumps along the
+falling sweep. For the second, a counter gains one at every code for each jump already passed and
+loses one for each crossing, so it ends at the factor negated. A step back that undoes a crossing
+leaves the codes between in the counter, which moves the middle by half as many codes.
+
 The widest run of columns open at zero threshold gives the centre, the width and the height. Runs
 of different phase selects are compared in UI, because their codes per UI differ. A run is wider
 when run_width * best_cpu > best_width * run_cpu. The two products are formed together by a
-serial signed shift-and-add, one bit of the codes per UI a cycle, and the control waits the eight
-cycles this takes before it moves on.
+serial signed add and shift, one bit of the codes per UI a cycle from the lowest, in a 9-bit sum.
+The bits shifted out of the sum only matter together, so one flop records whether any was set.
+The control waits the eight cycles this takes before it moves on.
 
 Offset search
 ~~~~~~~~~~~~~
 
-A search point tallies four neighbouring offsets at a time, which hold each sampler once, over
-min(``words_per_point``, 127) words after ``SETTLE_WORDS`` (8) words of settling. Each sampler's
-eight decisions are picked from two words of data history by a shift of 0 to 8 decisions. The
-offsets from 32 up use the monitor word held two words. Those below 32 use the word held one word
-against data one word younger, which gives the same pairs a word earlier.
+A search point counts one offset at a time over min(``words_per_point``, 127) words, the first
+after ``SETTLE_WORDS`` (8) words of settling, and stops at the first clean offset. Offset o takes
+sampler o mod 4, and its eight decisions are picked from two words of data history by a shift of 0
+to 7 decisions. The offsets from 32 up use the monitor word held two words. Those below 32 use the
+word held one word against data one word younger, which gives the same pairs a word earlier. The
+mismatch count of a word is registered before it is summed, so a later offset of the same point
+waits two cycles, with no settling, before it counts fresh words.
 
-Once a clean offset L is known in a sweep, the groups below are tried in order, and the point stops
-at the first clean offset. Later groups of a point count fresh words with no settling.
+Once a clean offset L is known in a sweep, the groups below are tried in order. Within the tracked
+group L is tried first, then L+1, L-1 and L+2, so a clean code costs one count.
 
 .. list-table::
    :header-rows: 1
@@ -160,14 +173,17 @@ at the first clean offset. Later groups of a point count fresh words with no set
 
 A code in a crossing misses in at most about a quarter of its decisions at L or L+1, so the
 tracked group alone decides it is not clean, and the wider groups are only paid for where the data
-has moved.
-Measure points count the mismatches of one offset, the search's best, saturating at 65,535.
+has moved. Only the last clean offset is kept.
+
+Measure points count the mismatches of the last clean offset, saturating at 65,535. A column whose
+search finds no clean offset is measured at the clean offset of an earlier column, and it is
+closed either way.
 
 Reset and abort
 ~~~~~~~~~~~~~~~
 
 Only the state machines, ``busy``, ``done``, ``fail``, the monitor codes (``mph``, ``mdly``,
-``medge``, ``thr``) and the results have a reset. The history, tallies, crossings, window and run
+``medge``, ``thr``) and the results have a reset. The history, counts, crossings, window and run
 registers have none, and every scan writes them before it reads them. ``point_thr``,
 ``point_mph``, ``point_mdly`` and ``point_errors`` are the present codes and count, and they are
 valid only while ``point_valid`` is high, which is when ``regs`` latches them. ``window_low`` keeps

@@ -35,25 +35,27 @@ module eye_scan #(
   output logic [15:0] point_errors
 );
 
-  localparam int unsigned SEARCH_WORDS = 127;   // keeps a tally within 10 bits
+  localparam int unsigned SEARCH_WORDS = 127;
   localparam int unsigned LAST_GROUP   = 15;    // 64 offsets in groups of four
   localparam int unsigned LAST_AROUND  = 4;
   localparam logic [7:0]  ZERO_THR     = 8'd128;
 
   // DATA HISTORY
   // Offset o compares monitor bit j with data bit 4j + o of a stream that starts 32 bits before
-  // the monitor word's own position. Offsets from 32 up pair the monitor word held two words
-  // with history bit 4j + o - 32. Offsets below 32 pair the word held one word with history bit
-  // 4j + o, which gives the same pairs a word earlier, so two words of history serve all 64.
-  logic [63:0] history;           // two words, oldest in bits 31:0
+  // the monitor word's own position. Offsets from 32 up pair the monitor word held one word with
+  // bit 4j + o - 32 of the held data word and the present one. Offsets below 32 pair the present
+  // monitor word with bit 4j + o of the same two data words, which gives the same pairs a word
+  // later, so one word of history serves all 64.
+  logic [31:0] history;
+  logic [59:0] data;              // present word from bit 32 up
   logic [7:0]  mword_held;
-  logic [7:0]  mword_late;
 
   always_ff @(posedge clk) begin
-    history    <= {word, history[63:32]};
+    history    <= word;
     mword_held <= mword;
-    mword_late <= mword_held;
   end
+
+  assign data = {word[27:0], history};
 
   function automatic logic majority(input logic a, input logic b, input logic c);
     return (a & b) | (c & (a ^ b));
@@ -76,51 +78,57 @@ module eye_scan #(
   endfunction
 
   // POINT ENGINE
-  // A search point tallies a group of four neighbouring offsets at a time, which hold each
-  // sampler once. Once a clean offset is known, the first group of the next point holds it, one
-  // below and two above (a crossing or a step back). Only if all four miss in more than a
+  // A search point tries one offset at a time and stops at the first clean one. Its offsets come
+  // in groups of four. Once a clean offset is known, the first group of the next point holds it,
+  // one below and two above (a crossing or a step back). Only if all four miss in more than a
   // quarter of the decisions, so the data has moved elsewhere, does it try the groups around a
   // framing step (4) and a word jump (16), and without a clean offset it searches all 16 groups
-  // at the next point. A measure point counts mismatches at one given offset.
+  // at the next point. A measure point counts mismatches at the last clean offset.
   typedef enum logic [1:0] {E_IDLE, E_SETTLE, E_COUNT, E_COMPARE} engine_t;
 
-  engine_t         engine;
-  logic            point_start;
-  logic            point_search;
-  logic            point_fresh;      // first point of a sweep, nothing to track yet
-  logic            point_done;
-  logic [15:0]     engine_count;
-  logic [15:0]     errors;           // sampler 0 while searching
-  logic [9:0]      tally [1:3];
-  logic [1:0]      lane;
-  logic [9:0]      lane_tally;
-  logic [5:0]      lane_offset;
-  logic            lower;
-  logic [9:0]      running_tally;
-  logic [5:0]      running_offset;
-  logic [9:0]      best_tally;
-  logic [5:0]      best_offset;
-  logic [6:0]      search_words;
-  logic [8:0]      quarter_words;    // a quarter of the decisions missed
-  logic            locked;
-  logic [5:0]      track;
-  logic            full_search;
-  logic [3:0]      group;
-  logic [5:0]      window_next;
-  logic [5:0]      window_base;
-  logic [3:0][3:0] ones;
-  logic            hit;
-  logic            point_clean;      // hit of the point's last group
-  logic            last_group;
+  engine_t     engine;
+  logic        point_start;
+  logic        point_search;
+  logic        point_fresh;        // first point of a sweep, nothing to track yet
+  logic        point_done;
+  logic [15:0] engine_count;
+  logic [15:0] errors;
+  logic [5:0]  best_offset;        // last clean offset, tracked from point to point
+  logic [6:0]  search_words;
+  logic        locked;
+  logic        full_search;
+  logic [3:0]  group;
+  logic [1:0]  lane;
+  logic        near;               // an offset of the tracked group missed in at most a quarter
+  logic [5:0]  offset_next;
+  logic [5:0]  offset;
+  logic [3:0]  ones;
+  logic [3:0]  ones_late;          // a word behind, so a new offset settles one cycle more
+  logic        hit;
+  logic        quarter;
+  logic        point_clean;
+  logic        last_group;
 
-  assign search_words  = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
-                                                               : words_per_point[6:0];
-  assign quarter_words = {1'b0, search_words, 1'b0};
+  assign search_words = (words_per_point > 16'(SEARCH_WORDS)) ? 7'(SEARCH_WORDS)
+                                                              : words_per_point[6:0];
+
+  // The tracked offset is tried first, then one above, one below and two above, so a clean code
+  // costs one count.
+  logic [1:0] lane_step;
+
+  always_comb
+    case (lane)
+      2'd0:    lane_step = 2'd1;
+      2'd1:    lane_step = 2'd2;
+      2'd2:    lane_step = 2'd0;
+      default: lane_step = 2'd3;
+    endcase
 
   // Group of four offsets: the tracked one less one, then 4 and 16 either side, or 4 * group
   always_comb begin
     logic signed [7:0] shift;
     logic signed [7:0] around;
+    logic [5:0]        first;
     case (group)
       4'd0:    shift = -8'sd1;
       4'd1:    shift = -8'sd5;
@@ -128,54 +136,48 @@ module eye_scan #(
       4'd3:    shift = -8'sd17;
       default: shift = 8'sd15;
     endcase
-    around = $signed({2'b00, track}) + shift;
-    if (!point_search)
-      window_next = best_offset;
-    else if (full_search)
-      window_next = {group, 2'b00};
-    else if (around < 0)
-      window_next = '0;
+    around = $signed({2'b00, best_offset}) + shift;
+    if (around < 0)
+      first = '0;
     else if (around > 8'sd60)
-      window_next = 6'd60;
+      first = 6'd60;
     else
-      window_next = 6'(around);
+      first = 6'(around);
+    if (!point_search)
+      offset_next = best_offset;
+    else if (full_search)
+      offset_next = {group, lane};
+    else
+      offset_next = first + 6'(lane_step);
   end
 
-  // The group's first offset is registered to keep its adder out of the counting path, so a new
-  // group waits a cycle in E_SETTLE before it counts.
+  // The offset is registered to keep its adder out of the counting path, and the count a word
+  // later, so a new offset waits two cycles in E_SETTLE before it counts.
   always_ff @(posedge clk)
-    window_base <= window_next;
+    offset <= offset_next;
 
-  // Each sampler's decisions, from the first one its offset in the group compares. Offsets
-  // past 63 only come up for the samplers a measure point ignores.
-  logic [7:0] monitor;
-  logic [3:0] wrapped;            // samplers below the group's first, one decision on
+  // Decisions of the offset's sampler, from the one its offset compares first
+  logic [7:0]  monitor;
+  logic [14:0] decisions;
+  logic [7:0]  aligned;
 
-  assign monitor = window_base[5] ? mword_late : mword_held;
-  assign wrapped = (4'd1 << window_base[1:0]) - 4'd1;
-
-  for (genvar s = 0; s < 4; s++) begin : sampler
-    logic [15:0] decisions;
-    logic [7:0]  aligned;
-    logic [3:0]  first;
-    for (genvar m = 0; m < 16; m++) begin : decision
-      assign decisions[m] = history[4 * m + s];
-    end
-    assign first   = {1'b0, window_base[4:2]} + 4'(wrapped[s]);
-    assign aligned = 8'(decisions >> first);
-    assign ones[s] = count_ones(aligned ^ monitor);
+  assign monitor = offset[5] ? mword_held : mword;
+  for (genvar m = 0; m < 15; m++) begin : decision
+    logic [3:0] samplers;
+    assign samplers     = data[4 * m +: 4];
+    assign decisions[m] = samplers[offset[1:0]];
   end
+  assign aligned = 8'(decisions >> offset[4:2]);
+  assign ones    = count_ones(aligned ^ monitor);
 
-  // The group's four tallies go through one comparator, a sampler a cycle
-  assign lane_tally     = (lane == 0) ? 10'(errors) : tally[lane];
-  assign lane_offset    = {window_base[5:2] + 4'(lane < window_base[1:0]), lane};
-  assign lower          = lane_tally < best_tally;
-  assign running_tally  = lower ? lane_tally : best_tally;
-  assign running_offset = lower ? lane_offset : best_offset;
-  assign hit            = running_tally < {3'd0, search_words};
-  assign last_group     = full_search ? group == 4'(LAST_GROUP)
-                                      : group == 4'(LAST_AROUND) ||
-                                        (group == 0 && running_tally <= {1'b0, quarter_words});
+  always_ff @(posedge clk)
+    ones_late <= ones;
+
+  assign hit        = errors < 16'(search_words);
+  assign quarter    = errors <= {8'd0, search_words, 1'b0};
+  assign last_group = lane == 2'd3 &&
+                      (full_search ? group == 4'(LAST_GROUP)
+                                   : group == 4'(LAST_AROUND) || (group == 0 && (near || quarter)));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -203,13 +205,11 @@ module eye_scan #(
             end
           end
         E_COMPARE:
-          if (lane == 2'd3) begin
-            if (hit || last_group) begin
-              engine     <= E_IDLE;
-              point_done <= 1'b1;
-            end else begin
-              engine <= E_SETTLE;
-            end
+          if (hit || last_group) begin
+            engine     <= E_IDLE;
+            point_done <= 1'b1;
+          end else begin
+            engine <= E_SETTLE;
           end
         default:
           engine <= E_IDLE;
@@ -221,9 +221,9 @@ module eye_scan #(
       E_IDLE:
         if (point_start) begin
           engine_count <= 16'(SETTLE_WORDS);
-          best_tally   <= '1;
           group        <= '0;
           lane         <= '0;
+          near         <= 1'b0;
           full_search  <= point_fresh || !locked;
           locked       <= locked && !point_fresh;
         end
@@ -232,8 +232,6 @@ module eye_scan #(
         if (engine_count == 0) begin
           engine_count <= point_search ? 16'(search_words) : words_per_point;
           errors       <= '0;
-          for (int i = 1; i < 4; i++)
-            tally[i] <= '0;
         end else begin
           engine_count <= engine_count - 1'b1;
         end
@@ -244,26 +242,23 @@ module eye_scan #(
           if (errors > 16'hffff - 16'd8)
             errors <= 16'hffff;
           else
-            errors <= errors + 16'(point_search ? ones[0] : ones[window_base[1:0]]);
-          for (int i = 1; i < 4; i++)
-            tally[i] <= tally[i] + 10'(ones[i]);
+            errors <= errors + 16'(ones_late);
         end
 
-      // Later groups of the same point need no settling, only the cycle for window_base
+      // Later offsets of the same point skip the settling, but wait for the offset and count registers
       E_COMPARE: begin
-        lane        <= lane + 1'b1;
-        best_tally  <= running_tally;
-        best_offset <= running_offset;
-        if (lane == 2'd3) begin
-          point_clean <= hit;
-          if (hit) begin
-            locked <= 1'b1;
-            track  <= running_offset;
-          end else if (last_group && group == 4'(LAST_AROUND)) begin
-            locked <= 1'b0;
-          end
-          engine_count <= '0;
-          group        <= group + 1'b1;
+        point_clean  <= hit;
+        engine_count <= 16'd1;
+        lane         <= lane + 1'b1;
+        if (lane == 2'd3)
+          group <= group + 1'b1;
+        if (group == 0 && quarter)
+          near <= 1'b1;
+        if (hit) begin
+          locked      <= 1'b1;
+          best_offset <= offset;
+        end else if (last_group && !full_search && group == 4'(LAST_AROUND)) begin
+          locked <= 1'b0;
         end
       end
 
@@ -283,10 +278,10 @@ module eye_scan #(
   logic [6:0]  run_width;
 
   // SCAN CONTROL
-  // Each phase select has its first pass, both capture edges over every delay code at zero
-  // threshold, and then its second pass over the UI found, before the next phase select.
+  // Each phase select has its first pass, one or both capture edges over every delay code at
+  // zero threshold, and then its second pass over the UI found, before the next phase select.
   typedef enum logic [3:0] {
-    C_IDLE, C_EDGE_POINT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
+    C_IDLE, C_EDGE_POINT, C_EDGE_WAIT, C_EDGE_END, C_COLUMN_SEARCH, C_THRESHOLD_POINT, C_COLUMN_END,
     C_PHASE_END, C_RESULT, C_FINISH
   } control_t;
 
@@ -302,32 +297,37 @@ module eye_scan #(
 
   // Crossings and word jumps along one edge's delay sweep, positions as sums of two codes
   logic        have_clean;
-  logic [6:0]  last_clean_code;
   logic [5:0]  last_clean_offset;
   logic [2:0]  crossings;       // counted on past two, so a step back after them undoes the right one
   logic [7:0]  first_crossing;
   logic [7:0]  second_crossing;
   logic        jumped;
-  logic [7:0]  jump_at;
   logic        clean;
   logic [6:0]  offset_change;
   logic        word_jump;
   logic        data_crossing;
   logic        step_back;
-  logic [7:0]  between;         // the last clean code and this one, summed a cycle ahead
+  logic [7:0]  between;         // the last clean code and the present one, summed
 
   // Rising edge results, kept while the falling edge runs
   logic        rise_usable;
-  logic [7:0]  rise_first;
-  logic [7:0]  rise_second;
   logic        rise_jumped;
-  logic [8:0]  rise_distance;
-  logic        fall_usable;
-  logic [8:0]  edge_distance;
+  logic [6:0]  rise_jump;       // code of the rising edge's word jump
+
+  // Edge choice
+  logic        past_rise_jump;  // the sweep has reached rise_jump
+  logic        rise_before;     // rise_jump passed before the falling edge's jump
+  logic        jump_same;       // both jumps at one code
+  logic signed [9:0] balance;
+  logic        sweep_usable;
+  logic        farther;
+  logic        rise_farther;    // farther a cycle later
   logic        pick_rise;
-  logic        chosen_rise;
-  logic [7:0]  chosen_first;
-  logic [7:0]  chosen_second;
+  logic        rerun;           // the rising edge's sweep again, since it was picked
+  logic        to_fall;
+  logic        to_rerun;
+  logic        to_columns;
+  logic [6:0]  start_code;
 
   // Window of one UI, crossing to crossing, of the phase select being scanned. The testbenches
   // read every phase select's low code after the scan, so window_low keeps them all, and
@@ -401,31 +401,41 @@ module eye_scan #(
   assign step_back     = offset_change == 7'h7f || offset_change == 7'd3 || offset_change == 7'h7b ||
                          (word_jump && offset_change[3:0] == 4'hf);
 
-  // Distance of the word jump from the middle of the two crossings, in sums of codes
-  always_comb begin
-    logic signed [9:0] apart;
-    apart         = $signed({1'b0, jump_at, 1'b0}) - $signed(10'(first_crossing) + 10'(second_crossing));
-    edge_distance = 9'(apart < 0 ? -apart : apart);
-  end
+  // The rising edge's jump is at least as far from the middle of the falling edge's crossings as
+  // the falling edge's jump when (rise - fall) * (rise + fall - first - second) is not negative.
+  // The first factor's sign is the order of the two jumps along the falling sweep. Every code of
+  // the sweep adds one to balance for each jump already passed and takes one for each crossing,
+  // so balance ends at the second factor negated, in codes, and no distance is formed.
+  assign farther = jump_same || (rise_before ? balance >= 0 : balance <= 0);
 
-  assign fall_usable = crossings >= 3'd2;
+  assign sweep_usable = crossings >= 3'd2;
   always_comb
     if (!rise_usable)
       pick_rise = 1'b0;
-    else if (!fall_usable || !rise_jumped)
+    else if (!sweep_usable || !rise_jumped)
       pick_rise = 1'b1;
     else if (!jumped)
       pick_rise = 1'b0;
     else
-      pick_rise = rise_distance >= edge_distance;
+      pick_rise = rise_farther;
 
-  // The edge is picked at the end of the first pass and then held in medge, while the crossings
-  // of both edges stay until the next phase select's first pass.
-  assign chosen_rise   = (control == C_EDGE_END) ? pick_rise : !medge;
-  assign chosen_first  = chosen_rise ? rise_first : first_crossing;
-  assign chosen_second = chosen_rise ? rise_second : second_crossing;
-  assign window_high   = 7'(chosen_second >> 1);
-  assign window_cpu    = 7'((chosen_second - chosen_first + 8'd1) >> 1);
+  // The edge is picked at the end of the first pass and then held in medge. Only the last sweep's
+  // crossings are kept, so a picked rising edge is swept again before the second pass. The
+  // comparison and the codes per UI are registered to keep their arithmetic out of the edge
+  // choice and the weighing.
+  always_ff @(posedge clk) begin
+    rise_farther <= farther;
+    window_cpu   <= 7'((second_crossing - first_crossing + 8'd1) >> 1);
+  end
+
+  // A usable rising edge with no jump is picked whatever the falling edge gives, so the falling
+  // sweep is left out.
+  assign to_fall    = !medge && !rerun && !(sweep_usable && !jumped);
+  assign to_rerun   = medge && pick_rise;
+  assign to_columns = !to_fall && !to_rerun && sweep_usable;
+
+  assign start_code  = 7'((first_crossing + 8'd1) >> 1);
+  assign window_high = 7'(second_crossing >> 1);
 
   // STATE AND CODES
   always_ff @(posedge clk or negedge rst_n)
@@ -477,23 +487,26 @@ module eye_scan #(
         C_EDGE_POINT:
           if (point_done) begin
             if (mdly == 7'd127) begin
-              control <= C_EDGE_END;
+              control <= C_EDGE_WAIT;
             end else begin
               mdly        <= mdly + 1'b1;
               point_start <= 1'b1;
             end
           end
 
-        // A phase select with no two crossings on either edge is left out and fails the scan
+        C_EDGE_WAIT:
+          control <= C_EDGE_END;
+
+        // A phase select with no two crossings on either edge, or on the rising edge swept again,
+        // is left out and fails the scan
         C_EDGE_END:
-          if (!medge) begin
-            medge       <= 1'b1;
+          if (to_fall || to_rerun) begin
+            medge       <= to_fall;
             mdly        <= '0;
             point_start <= 1'b1;
             control     <= C_EDGE_POINT;
-          end else if (rise_usable || fall_usable) begin
-            medge       <= !pick_rise;
-            mdly        <= 7'((chosen_first + 8'd1) >> 1);
+          end else if (to_columns) begin
+            mdly        <= start_code;
             thr         <= ZERO_THR;
             point_start <= 1'b1;
             control     <= C_COLUMN_SEARCH;
@@ -575,23 +588,41 @@ module eye_scan #(
     end
 
   // FIRST PASS BOOKKEEPING
-  // Both codes stay put while a point runs, so the sum is ready at point_done.
+  // A step back that undoes a crossing leaves the codes it was counted for in balance, which
+  // moves the middle by half as many codes.
   always_ff @(posedge clk)
-    between <= {1'b0, last_clean_code} + {1'b0, mdly};
+    if ((control == C_IDLE && start) || control == C_EDGE_END) begin
+      balance        <= '0;
+      past_rise_jump <= 1'b0;
+    end else if (control == C_EDGE_POINT && point_done) begin
+      balance <= balance + 10'(past_rise_jump) + 10'(jumped) - 10'(crossings != 0)
+                 - 10'(crossings >= 3'd2);
+      if (medge && mdly == rise_jump)
+        past_rise_jump <= 1'b1;
+    end
+
+  // The sweep steps the delay code by one a point, so the sum moves on by one, or restarts at
+  // twice a clean code, plus one.
+  always_ff @(posedge clk)
+    if (control == C_EDGE_POINT && point_done)
+      between <= clean ? {mdly, 1'b1} : between + 1'b1;
 
   always_ff @(posedge clk)
     if (control == C_IDLE && start) begin
       have_clean <= 1'b0;
       crossings  <= '0;
       jumped     <= 1'b0;
+      rerun      <= 1'b0;
       scan_mask  <= phase_mask;
     end else if (control == C_EDGE_POINT && point_done && clean) begin
       have_clean        <= 1'b1;
-      last_clean_code   <= mdly;
       last_clean_offset <= best_offset;
       if (have_clean && word_jump && !jumped) begin
-        jumped  <= 1'b1;
-        jump_at <= between;
+        jumped      <= 1'b1;
+        rise_before <= past_rise_jump;
+        jump_same   <= mdly == rise_jump;
+        if (!medge && !rerun)
+          rise_jump <= mdly;
       end
       if (have_clean && data_crossing) begin
         if (crossings == 3'd0)
@@ -609,15 +640,13 @@ module eye_scan #(
       have_clean <= 1'b0;
       crossings  <= '0;
       jumped     <= 1'b0;
-      if (!medge) begin
-        rise_usable   <= crossings >= 3'd2;
-        rise_first    <= first_crossing;
-        rise_second   <= second_crossing;
-        rise_jumped   <= jumped;
-        rise_distance <= edge_distance;
-      end else begin
-        window_low[mph] <= 7'((chosen_first + 8'd1) >> 1);
+      rerun <= to_rerun;
+      if (to_fall) begin
+        rise_usable <= crossings >= 3'd2;
+        rise_jumped <= jumped;
       end
+      if (to_columns)
+        window_low[mph] <= start_code;
     end
 
   // SECOND PASS BOOKKEEPING
@@ -683,26 +712,32 @@ module eye_scan #(
 
   // RESULT WEIGHING
   // A run is wider in UI when run_width * best_cpu > best_width * window_cpu. Both products are
-  // taken together, one bit of the codes per UI a cycle from the top, as a signed difference,
-  // and its sign is read in an eighth cycle (weigh_bit 7).
-  logic               weighing;
-  logic [2:0]         weigh_bit;
-  logic signed [14:0] weigh_sum;
-  logic signed [14:0] weigh_next;
+  // taken together as a signed difference, one bit of the codes per UI a cycle from the bottom.
+  // The bit shifted out each cycle only matters as a whole, so one flop remembers whether any was
+  // set, and the sign is read in an eighth cycle (weigh_bit 7).
+  logic              weighing;
+  logic [2:0]        weigh_bit;
+  logic signed [8:0] weigh_sum;
+  logic              weigh_rest;     // a bit below weigh_sum was set
+  logic signed [9:0] weigh_next;
+  logic              wider;
 
   assign run_width   = run_end - run_start;
   assign result_busy = close_run || weighing;
-  assign weigh_next  = (weigh_sum <<< 1)
-                       + (best_cpu[weigh_bit] ? $signed({8'd0, run_width}) : 15'sd0)
-                       - (window_cpu[weigh_bit] ? $signed({8'd0, best_width}) : 15'sd0);
+  assign weigh_next  = 10'(weigh_sum)
+                       + (best_cpu[weigh_bit] ? $signed({3'd0, run_width}) : 10'sd0)
+                       - (window_cpu[weigh_bit] ? $signed({3'd0, best_width}) : 10'sd0);
+  assign wider       = weigh_sum > 0 || (weigh_sum == 0 && weigh_rest);
 
   always_ff @(posedge clk)
     if (close_run) begin
-      weigh_bit <= 3'd6;
-      weigh_sum <= '0;
+      weigh_bit  <= '0;
+      weigh_sum  <= '0;
+      weigh_rest <= 1'b0;
     end else if (weighing && weigh_bit != 3'd7) begin
-      weigh_bit <= weigh_bit - 1'b1;
-      weigh_sum <= weigh_next;
+      weigh_bit  <= weigh_bit + 1'b1;
+      weigh_sum  <= 9'(weigh_next >>> 1);
+      weigh_rest <= weigh_rest || weigh_next[0];
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -729,7 +764,7 @@ module eye_scan #(
         weighing <= found;
       else if (weighing && weigh_bit == 3'd7)
         weighing <= 1'b0;
-      if ((close_run && !found) || (weighing && weigh_bit == 3'd7 && weigh_sum > 0)) begin
+      if ((close_run && !found) || (weighing && weigh_bit == 3'd7 && wider)) begin
         found       <= 1'b1;
         best_width  <= run_width;
         best_mph    <= mph;
