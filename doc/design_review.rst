@@ -351,10 +351,10 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Few offsets a scan pass, no multipliers, resets only where needed, counters to their limits,
        at most 6,000 cells.
-     - In part. The eye scan tallies four neighbouring offsets a pass and weighs widths by shift and
-       add, data-path registers have no reset, and counts and time-outs are sized to their limits:
-       7,476 cells after the flow's synthesis at 33f79e9 (17,100 before), still over 6,000
-       (``logic-cells``). Every earlier logic bench case passes.
+     - In part. The eye scan counts one bit offset at a time, tracking the last clean one, and weighs
+       widths by shift and add; data-path registers have no reset; waits and time-outs are powers of
+       two and counts are sized to their limits: 6,619 cells after the flow's synthesis at bb53c9b
+       (17,100 before), still over 6,000 (``logic-cells``). Every earlier logic bench case passes.
    * - P6
      - The flow's settings fight the design (the platform's layer adjustment, incremental repair,
        hold left on ``d`` and ``m``).

@@ -55,7 +55,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Logic through the stock flow: route violations, setup and hold slack at slow and fast with a 5 % derate | none, at least 0 ps | not in CI yet (over an hour a run); at global routing +105 / +362 ps setup, -27.9 / -23.3 ps hold (listed) | slow, fast | `flow` | flow, layout estimate |
 | Monitor capture margin of the chosen edge | at least 20 ps | 56.0 ps (63.8 typical, 67.3 fast) | slow | `monitor` | schematic and arithmetic |
 | Logic bench: failed checks and assertions, one RTL around the three corner models, inverted PRBS7 and PRBS31 with injected errors and 25 seeded restarts among its cases | none | 0 of 444 checks in 58 cases, 25 of 25 restarts end with a clean start's codes | typical, slow, fast | `logic` | model |
-| Logic bench's CPU time for the three corner models | at most 4 minutes | 2.44 minutes | | `logic` at 4729ac3 | printed by the bench |
+| Logic bench's CPU time for the three corner models | at most 4 minutes | 1.96 minutes | | `logic` at bb53c9b | printed by the bench |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.5 mV, 150 | typical | `offset` | schematic with the logic's codes |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
