@@ -288,6 +288,15 @@ def sampler_delays(wave, case, ports, vdd):
     return delays
 
 
+def clock_to_output(wave, case, ports, vdd):
+    """Smallest delay from a rising ck1g6 edge to a change of any word output, in seconds."""
+    time = wave["time"]
+    edges = crossings(time, wave[f"v({net(case, 'ck1g6', ports)})"], vdd / 2, 1)
+    changes = np.concatenate([in_window(crossings(time, wave[f"v({net(case, f'd{n}', ports)})"], vdd / 2))
+                              for n in range(WORD_BITS)])
+    return float(since_edge(changes, edges).min())
+
+
 def edge_time(time, values, vdd):
     """20 to 80 % time of the last rising edge."""
     return crossings(time, values, 0.8 * vdd, 1)[-1] - crossings(time, values, 0.2 * vdd, 1)[-1]
@@ -342,12 +351,14 @@ def report(wave, ports, flops, bits, vdd, folder):
     slacks = {}
     delays = []
     edges = []
+    outputs = []
     table = ["flop,case,setup_ps,hold_ps"]
     for case in CASES:
         for name, (setup, hold) in flop_slacks(wave, case, ports, flops, vdd).items():
             slacks[(name, case)] = (setup, hold)
             table.append(f"{name},{case},{setup * 1e12:.2f},{hold * 1e12:.2f}")
         delays += sampler_delays(wave, case, ports, vdd)
+        outputs.append(clock_to_output(wave, case, ports, vdd))
         edges += [edge_time(time, wave[f"v(ck{phase}_{case})"], vdd) for phase in PHASES]
         edges += [edge_time(time, wave[f"v({net(case, f'lck{phase}', ports)})"], vdd) for phase in PHASES]
         received = words(wave, case, ports, vdd)
@@ -364,6 +375,7 @@ def report(wave, ports, flops, bits, vdd, folder):
     print(f"hold_slack_ps = {hold * 1e12:.2f}")
     print(f"sr_delay_min_ps = {min(delays) * 1e12:.2f}")
     print(f"sr_delay_max_ps = {max(delays) * 1e12:.2f}")
+    print(f"ck1g6_to_word_min_ps = {min(outputs) * 1e12:.2f}")
     print(f"clock_edge_max_ps = {max(edges) * 1e12:.2f}")
     current = -np.interp(np.linspace(2e-9, 4e-9, 2001), time, wave["i(vdd)"]).mean()
     print(f"demux_power_uw = {current * vdd * 1e6 / len(CASES):.2f}")

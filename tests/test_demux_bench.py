@@ -104,6 +104,34 @@ def test_flop_slacks_from_a_wave_table():
     assert setup == pytest.approx(bench.PERIOD - 45 * PS - bench.FLOP_SETUP, abs=0.01 * PS)
 
 
+def word_wave(delays):
+    """ck1g6 every word period from 100 ps, and word bit n toggling delays[n] after every other edge."""
+    time = np.arange(0, 4400, 0.5) * PS
+    clock_edges = 100 * PS + bench.WORD_PERIOD * np.arange(8)
+    wave = {"time": time,
+            "v(ck1g6_weak)": square(time, [t for edge in clock_edges for t in (edge, edge + bench.WORD_PERIOD / 2)])}
+    for n in range(bench.WORD_BITS):
+        wave[f"v(d{n}_weak)"] = square(time, [edge + delays[n] for edge in clock_edges[1::2]])
+    return wave
+
+
+def test_clock_to_output_is_the_earliest_word_change():
+    delays = [(40 + n) * PS for n in range(bench.WORD_BITS)]
+    delays[9] = 23 * PS
+    ports = ["ck1g6", *[f"d{n}" for n in range(bench.WORD_BITS)], "vdd", "vss"]
+    delay = bench.clock_to_output(word_wave(delays), "weak", ports, vdd=1.0)
+    assert delay == pytest.approx(23 * PS, abs=0.01 * PS)
+
+
+def test_clock_to_output_without_word_changes_fails():
+    ports = ["ck1g6", *[f"d{n}" for n in range(bench.WORD_BITS)], "vdd", "vss"]
+    wave = word_wave([40 * PS] * bench.WORD_BITS)
+    for n in range(bench.WORD_BITS):
+        wave[f"v(d{n}_weak)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        bench.clock_to_output(wave, "weak", ports, vdd=1.0)
+
+
 # DEMUX LEVEL AND STIMULUS
 
 def test_every_demux_flop_is_found():
