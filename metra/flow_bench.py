@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 import time
+from collections import Counter
 from pathlib import Path
 
 from . import characterise
@@ -122,6 +123,48 @@ def cell_count(log):
     return rows["Total"] - physical
 
 
+def synthesis_cells(stat):
+    """Cells after the flow's synthesis, from Yosys's statistics of the flat top module."""
+    return int(one_match(r"^\s+(\d+)\s+[\d.]+\s+cells\s*$", stat, "cell total in the synthesis statistics"))
+
+
+def netlist_cells(text):
+    """Instances of each cell type in a flat gate-level netlist, taps, fill and decaps left out."""
+    modules = re.findall(r"^module\s+\S+\s*\((.*?)^endmodule\b", text, re.M | re.S)
+    if len(modules) != 1:
+        raise FlowError(f"expected one flat module in the netlist, found {len(modules)}")
+    instances = re.findall(r"^\s*([A-Za-z_]\w*)\s+(?:\\\S+|[A-Za-z_][\w$.\[\]]*)\s*\(", modules[0], re.M)
+    counts = Counter(cell for cell in instances if cell not in ("module", "input", "output", "inout", "wire"))
+    if not counts:
+        raise FlowError("the netlist has no cell instances")
+    return {cell: count for cell, count in counts.items() if not re.match(r"(TAPCELL|FILLER|DECAP)", cell)}
+
+
+def tie_cells(cells):
+    return sum(count for cell, count in cells.items() if re.match(r"TIE(HI|LO)", cell))
+
+
+def step_cpu_minutes(logs):
+    """User and system CPU of each flow step, from the time line at the end of its log."""
+    steps = {}
+    for path in sorted(Path(logs).glob("*.log")):
+        times = re.findall(rf"CPU time: user {NUMBER} sys {NUMBER}", read(path))
+        if times:
+            steps[path.stem] = sum(float(user) + float(system) for user, system in times) / 60
+    if not steps:
+        raise FlowError(f"no flow step log in {logs} gives its CPU time")
+    return steps
+
+
+def threads(logs):
+    """Most threads any OpenROAD step of the flow was started with."""
+    counts = [int(count) for path in Path(logs).glob("*.log")
+              for count in re.findall(r"^\[INFO ORD-0030\] Using (\d+) thread", read(path), re.M)]
+    if not counts:
+        raise FlowError(f"no flow step log in {logs} gives its thread count")
+    return max(counts)
+
+
 # TIMING AT ONE CORNER
 
 def library_files(run):
@@ -198,6 +241,13 @@ def figures(run, slack):
     for corner, total in power.items():
         values[f"logic_power_{corner}_mw"] = total
     values["logic_cells"] = cell_count(final_log)
+    values["synth_cells"] = synthesis_cells(read(reports / "synth_stat.txt"))
+    cells = netlist_cells(read(results / "6_final.v"))
+    values["tie_cells"] = tie_cells(cells)
+    values["cell_types"] = len(cells)
+    values["flow_threads"] = threads(logs)
+    for step, minutes in step_cpu_minutes(logs).items():
+        values[f"cpu_{step}_minutes"] = minutes
     values["logic_area_um2"] = area
     values["logic_utilisation_pct"] = utilisation
     return values

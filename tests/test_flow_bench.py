@@ -9,12 +9,15 @@ from metra.flow_bench import FlowError
 CASES = Path(__file__).parent / "cases" / "flow"
 
 
-def run_folder(tmp_path, sdc="final.sdc", route="route.log", finish="finish.rpt", report="report.log"):
+def run_folder(tmp_path, sdc="final.sdc", route="route.log", finish="finish.rpt", report="report.log",
+               stat="synth_stat.txt", netlist="final.v"):
     results, logs, reports = flow_bench.folders(tmp_path)
-    for folder in (results, logs, reports):
+    for folder in (results, reports):
         folder.mkdir(parents=True)
+    shutil.copytree(CASES / "logs", logs)
     for case, target in ((sdc, results / "6_final.sdc"), (route, logs / "5_2_route.log"),
-                         (finish, reports / "6_finish.rpt"), (report, logs / "6_report.log")):
+                         (finish, reports / "6_finish.rpt"), (report, logs / "6_report.log"),
+                         (stat, reports / "synth_stat.txt"), (netlist, results / "6_final.v")):
         if case:
             shutil.copy(CASES / case, target)
     return tmp_path
@@ -37,6 +40,11 @@ def test_figures_of_a_finished_run(tmp_path):
     assert values["logic_power_slow_mw"] == pytest.approx(0.238)
     assert values["logic_cells"] == 20085 - 782
     assert values["logic_area_um2"] == pytest.approx(2408)
+    assert values["synth_cells"] == 5873
+    assert (values["tie_cells"], values["cell_types"]) == (3, 4)
+    assert values["flow_threads"] == 2
+    assert values["cpu_4_1_cts_minutes"] == pytest.approx(20)
+    assert values["cpu_1_2_yosys_minutes"] == pytest.approx(14.6 / 60)
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -64,6 +72,20 @@ def test_derate_is_read_from_the_final_sdc():
     assert flow_bench.derate_pct((CASES / "final_no_derate.sdc").read_text()) == 0
 
 
+def test_cells_of_the_final_netlist_leave_out_taps_fill_and_decaps():
+    cells = flow_bench.netlist_cells((CASES / "final.v").read_text())
+    assert cells == {"AND2x2_ASAP7_75t_L": 2, "DFFASRHQNx1_ASAP7_75t_L": 2,
+                     "TIEHIx1_ASAP7_75t_L": 2, "TIELOx1_ASAP7_75t_L": 1}
+    assert flow_bench.tie_cells(cells) == 3
+
+
+def test_step_cpu_adds_user_and_system_time():
+    steps = flow_bench.step_cpu_minutes(CASES / "logs")
+    assert steps == {"1_2_yosys": pytest.approx(14.6 / 60), "2_1_floorplan": pytest.approx(10.55 / 60),
+                     "4_1_cts": pytest.approx(20)}
+    assert flow_bench.threads(CASES / "logs") == 2
+
+
 @pytest.mark.parametrize("report", ["finish.rpt", "finish_fast_first.rpt"])
 def test_power_is_read_under_its_own_corner(report):
     power = flow_bench.power_mw((CASES / report).read_text())
@@ -72,7 +94,7 @@ def test_power_is_read_under_its_own_corner(report):
 
 # MISSING OR GARBLED REPORTS
 
-@pytest.mark.parametrize("missing", ["sdc", "route", "finish", "report"])
+@pytest.mark.parametrize("missing", ["sdc", "route", "finish", "report", "stat", "netlist"])
 def test_a_missing_report_fails(tmp_path, missing):
     slack = {"slow": (1.0, 1.0), "fast": (1.0, 1.0)}
     with pytest.raises(FlowError, match="missing"):
@@ -98,6 +120,25 @@ def test_power_without_the_fast_corner_fails():
 def test_a_timing_run_with_an_error_or_no_hold_slack_fails(log, message):
     with pytest.raises(FlowError, match=message):
         sta(log)
+
+
+def test_synthesis_statistics_without_a_cell_total_fail():
+    with pytest.raises(FlowError, match="cell total"):
+        flow_bench.synthesis_cells((CASES / "synth_stat_garbled.txt").read_text())
+
+
+@pytest.mark.parametrize("netlist, message", [("final_no_cells.v", "no cell"), ("final_two_modules.v", "found 2")])
+def test_a_netlist_with_no_cells_or_two_modules_fails(netlist, message):
+    with pytest.raises(FlowError, match=message):
+        flow_bench.netlist_cells((CASES / netlist).read_text())
+
+
+def test_step_logs_without_time_or_threads_fail(tmp_path):
+    (tmp_path / "2_1_floorplan.log").write_text("read_db 2_floorplan.odb\n")
+    with pytest.raises(FlowError, match="CPU time"):
+        flow_bench.step_cpu_minutes(tmp_path)
+    with pytest.raises(FlowError, match="thread"):
+        flow_bench.threads(tmp_path)
 
 
 def test_a_cell_usage_without_a_total_fails():
