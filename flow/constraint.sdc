@@ -25,9 +25,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# d and m leave the lane's demux on the rising edge of ck1g6.
+# d and m leave the lane's demux on the rising edge of ck1g6. The minimum is the demux bench's
+# ck1g6_to_word_min_ps at fast on the schematic, 19.74 ps (signoff sim signoff/metra.toml demux
+# --corner fast), rounded down.
+set lane_clock_to_output_min 19.7
 set_input_delay -max [expr {$ck1g6_period * $io_fraction}] -clock ck1g6 [get_ports {d[*] m[*]}]
-set_input_delay -min 0 -clock ck1g6 [get_ports {d[*] m[*]}]
+set_input_delay -min $lane_clock_to_output_min -clock ck1g6 [get_ports {d[*] m[*]}]
 
 # The register port is driven and read on the word clock that the logic sends out, so its delays
 # count from that clock at the clk_word port.
