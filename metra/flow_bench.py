@@ -82,9 +82,16 @@ def derate_pct(sdc):
 
 
 def power_mw(report):
-    """Total power of each corner, from the final report's report_power sections."""
+    """Total power of each corner, from the final report's report_power section.
+
+    The timing paths earlier in the report name their corners too, so only the text under the power
+    heading is read, up to the next heading.
+    """
+    heading = re.search(r"^\S+ report_power\s*\n-+\s*\n(.*?)(?=^=+\s*$|\Z)", report, re.M | re.S)
+    if not heading:
+        raise FlowError("the final report has no report_power section")
     power = {}
-    for corner, section in re.findall(r"^Corner: (\S+)\s*\n(.*?)(?=^Corner: |\Z)", report, re.M | re.S):
+    for corner, section in re.findall(r"^Corner: (\S+)\s*\n(.*?)(?=^Corner: |\Z)", heading.group(1), re.M | re.S):
         total = re.search(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}", section, re.M)
         if not total:
             raise FlowError(f"the final report's power at corner {corner} has no total")

@@ -111,6 +111,14 @@ def test_a_garbled_derate_fails():
         flow_bench.derate_pct((CASES / "final_garbled.sdc").read_text())
 
 
+def test_corners_of_timing_paths_are_not_taken_for_power():
+    report = (CASES / "finish.rpt").read_text()
+    without_power = report[:report.index("finish report_power")]
+    assert "Corner: fast" in without_power
+    with pytest.raises(FlowError, match="no report_power"):
+        flow_bench.power_mw(without_power)
+
+
 def test_power_without_the_fast_corner_fails():
     with pytest.raises(FlowError, match="fast"):
         flow_bench.power_mw((CASES / "finish_no_fast.rpt").read_text())
