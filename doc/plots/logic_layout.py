@@ -9,6 +9,9 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[2]
 LAYER_PROPERTIES = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
 SIZE = 800
+# Routing metals M2 to M7 only. The wells, implants, cell outlines and die area of the kit's
+# layer file cover the whole core and hide the routing.
+SHOWN = {(20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0)}
 
 
 def main():
@@ -23,6 +26,13 @@ def main():
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
+        view.set_layer_properties(layer, properties)
+        layer.next()
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     output.parent.mkdir(parents=True, exist_ok=True)
