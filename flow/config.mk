@@ -11,9 +11,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DESIGN_DIR)/rtl/*.sv))
 export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
 export CORNER             = WC
 
-# Low-threshold cells, with super-low ones for timing repair to swap in. With the regular cells the
-# PRBS error count and the eye scan's window arithmetic miss the word clock at the slow corner.
-export ASAP7_USE_VT = LVT SLVT
+# Low-threshold cells alone. With the regular cells the PRBS error count and the eye scan's window
+# arithmetic miss the word clock at the slow corner. A second threshold set doubles the distinct cell
+# types, and the router's pin access is paid for each of them.
+export ASAP7_USE_VT = LVT
 # ABC works to the word clock, which nearly all the logic runs on. The platform's adder map is left
 # out: its full-adder cells ripple, and ABC's own mapping of the same adders is about 1.1 ns faster
 # on the PRBS error count at the slow corner.
@@ -28,6 +29,14 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
+# TIMING REPAIR
+# The repair after the tree runs in post_cts.tcl, once the SDC has been read again against the
+# built tree. The flow unsets SDC_FILE by then, so the hook takes the SDC under its own name.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DESIGN_DIR)/post_cts.tcl
+export METRA_SDC_FILE         = $(FLOW_DESIGN_DIR)/constraint.sdc
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # REPAIR EFFORT
 # Timing repair works on the worst tenth of the failing endpoints, to hold the run's CPU time.
 export TNS_END_PERCENT = 10
@@ -39,7 +48,12 @@ export SKIP_LAST_GASP  = 1
 export BUFFER_PORTS_ARGS = -inputs
 
 # FLOORPLAN
-export CORE_UTILIZATION  = 45
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.45
+
+# ROUTING
+# The platform's own FASTROUTE_TCL fixes the layer adjustment at 0.25 and ignores this setting.
+export FASTROUTE_TCL            = $(FLOW_DESIGN_DIR)/fastroute.tcl
+export ROUTING_LAYER_ADJUSTMENT = 0.30

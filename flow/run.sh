@@ -16,7 +16,7 @@ mkdir -p "$run"
 # ORFS does not track its configuration, so every run starts from an empty folder.
 rm -rf "$run/design" "$run/results" "$run/logs" "$run/reports" "$run/objects"
 mkdir -p "$run/design/rtl"
-cp "$root"/flow/config.mk "$root"/flow/constraint.sdc "$run/design/"
+cp "$root"/flow/{config.mk,constraint.sdc,post_cts.tcl,fastroute.tcl} "$run/design/"
 cp "$root"/rtl/*.sv "$run/design/rtl/"
 
 # FLOW
