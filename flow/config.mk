@@ -27,7 +27,9 @@ export ADDER_MAP_FILE =
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN = 10
+# The register port's hold paths lose about 10 ps from placement to routed parasitics, so the repair
+# aims 20 ps above zero.
+export HOLD_SLACK_MARGIN = 20
 
 # TIMING REPAIR
 # The repair after the tree runs in post_cts.tcl, once the SDC has been read again against the
@@ -43,6 +45,14 @@ export TNS_END_PERCENT = 10
 export SKIP_LAST_GASP  = 1
 
 # PLACEMENT
+# Timing-driven global placement is off. On one stand-in of the logic it stopped twice on the same
+# failed assertion in OpenSTA's required-time search, and the setup slack does not need it.
+# Padding in placement leaves room beside each cell's pins. It cut pin access from 1.7 to 0.2 CPU
+# minutes and the detailed router's first iterations by about a tenth.
+export GPL_TIMING_DRIVEN = 0
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Outputs are left unbuffered. A port buffer on clk_word makes the tree builder take the word clock
 # as already buffered and skip its 2,000 flops.
 export BUFFER_PORTS_ARGS = -inputs
