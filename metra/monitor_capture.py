@@ -1,15 +1,16 @@
 """Monitor 1:4 and capture: delay table, latency and capture instants on transistors, capture margin by arithmetic."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench_sources, delay_bench, demux_bench, lane, measure
+from . import bench_sources, delay_bench, demux_bench, lane, measure, monitor_nodes
 from .characterise import DELAY_CODES, rising_edges
-from .lane import EDGE, PERIOD, ROOT, UI, LaneError
+from .lane import EDGE, NUMBER, PERIOD, ROOT, UI, LaneError
 
 WORD_PERIOD = 4 * PERIOD
 PHASES = 4
@@ -262,9 +263,12 @@ def clocks(delays):
     return lines + [""]
 
 
-def control(vectors, stop, data_file):
+def control(vectors, stop, data_file, draws=None):
+    """Control lines; draws maps a device's delvtrand (@n.xcap.xretime.n1[delvtrand]) to the value set on it
+    before the run."""
+    alters = [f"alter {name} = {value:.6e}" for name, value in (draws or {}).items()]
     # The delay bench's integration and step ceiling
-    return [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+    return [".control", *alters, "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
             "option method=trap reltol=2e-3 klu", f"tran {delay_bench.STEP} {stop:.6e} 0 {delay_bench.MAX_STEP}",
             f"wrdata {data_file} {' '.join(vectors)}", ".endc", ".end", ""]
 
@@ -371,8 +375,21 @@ CHAIN_VECTORS = sorted({"v(ckm)", "v(qm)", "v(ck1g6)", "v(xcap.ckc)", *[f"v(xcap
                         *[f"v({net})" for data, clock, _ in FLOPS.values() for net in (data, clock)]})
 
 
-def chain_deck(vdd, data_file):
-    """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high."""
+def capture_start(vdd, instance="xcap"):
+    """.ic lines that hold every node the capture's level starts by nodeset at that level, scaled to vdd."""
+    lines = []
+    for line in (ROOT / "spice/monitor_capture.sp").read_text().splitlines():
+        if line.startswith(".nodeset"):
+            for node, value in re.findall(rf"v\(([\w.#]+)\)=({NUMBER})", line):
+                lines.append(f".ic v({instance}.{node})={float(value) * vdd / monitor_nodes.LEVEL_VDD:.4f}")
+    if not lines:
+        raise CaptureError("the capture's level starts no node")
+    return lines
+
+
+def chain_deck(vdd, data_file, draws=None):
+    """The 1:4 and capture on a clean monitor clock and a clean ck1g6, medge low and then high, with the
+    deck's own mismatch draw or, for the devices in draws, the values given there."""
     stop = CHAIN_PERIODS * PERIOD
     switch = EDGE_SWITCH_PERIODS * PERIOD
     lines = ["METRA monitor 1:4 and capture on clean clocks", f".option seed={lane.LANE_MISMATCH_SEED}",
@@ -392,7 +409,11 @@ def chain_deck(vdd, data_file):
              f"Rmedge medges medge {CODE_SOURCE_OHMS}",
              "xcap qm ckm ck1g6 medge m0 m1 m2 m3 vdd vss monitor_capture",
              *[f"Cm{bit} m{bit} 0 {WORD_LOAD}" for bit in range(4)], "",
-             *control(CHAIN_VECTORS, stop, data_file)]
+             "* OPERATING POINT",
+             "* The level's nodesets are lost once the operating point falls back to source stepping, and a drawn",
+             "* latch can then settle to a one or in between, so the start state is held during the operating point.",
+             *capture_start(vdd), "",
+             *control(CHAIN_VECTORS, stop, data_file, draws)]
     return "\n".join(lines), switch, stop
 
 
@@ -507,10 +528,14 @@ def delay_points(wave, settings, starts, vdd):
     return points, own
 
 
-def chain_points(wave, switch, vdd):
+def chain_points(wave, switch, vdd, steady_sync=True):
     """Latency from the newest decision's ckm edge to the word change, from the sync flop's lck edge to the
     word change, lck after ckm, ckm's high time, the capture edges after the rising edge of ck1g6 with
-    medge 0 and 1, the words checked and the 1:4's flop slacks."""
+    medge 0 and 1, the words checked and the 1:4's flop slacks.
+
+    steady_sync False drops the check that every word changes the same time after its sync edge, for a
+    caller that does not use that latency. The word's midpoint moves with the lines that change and their
+    direction, and on the lane's draw the load flops' rising and falling outputs differ by 2 to 4 ps."""
     time, level = wave["time"], vdd / 2
     clock = rising_edges(time, wave["v(ckm)"], level)
     high = falling_edges(time, wave["v(ckm)"], level)
@@ -561,7 +586,7 @@ def chain_points(wave, switch, vdd):
         if after.size == 0 or changes[after[0]] - taken > 2 * PERIOD:
             raise CaptureError(f"no word change within two periods of the sync edge at {taken * 1e12:.1f} ps")
         syncs.append((changes[after[0]] + settled[after[0]]) / 2 - taken)
-    if not syncs or np.ptp(syncs) > STEADY:
+    if not syncs or (steady_sync and np.ptp(syncs) > STEADY):
         raise CaptureError(f"the word changes {syncs} s after the sync edge, not a steady time")
     local = local[local > clock[0]]
     lags = local - clock[last_before(clock, local, PERIOD / 2, "monitor clock edge")]
@@ -682,6 +707,50 @@ def capture_parameters(figures):
                 "capture_s": [figures["capture_rise_ps"] * 1e-12, figures["capture_fall_ps"] * 1e-12]}
     except KeyError as error:
         raise CaptureError(f"the capture figures lack {error}") from None
+
+
+# THE LANE'S OWN DRAW
+# The chain deck alone, with the lane's drawn values on the capture and on the monitor clock's output
+# buffer, gives the parameter file's latency and capture instants. The ckm high time of the chain deck
+# stands for every setting's, which the monitor bench finds within 0.6 ps of it.
+
+# Lane instance, its cell, and the chain deck's instance that stands for it
+CHAIN_PARTS = [("xlane.xmcap", "monitor_capture", "xcap"), ("xlane.xmck.xbuf", "clk_buf", "xckm")]
+
+
+def chain_parameters(chain):
+    """The parameter file's monitor_latency_s and capture_s from a chain run, with its figures for the log."""
+    values = [chain.latency, chain.rise, chain.fall, chain.high]
+    if not np.all(np.isfinite(values)):
+        raise CaptureError("the chain run gives a time that is not finite")
+    if not 0 < chain.latency < 2 * WORD_PERIOD:
+        raise CaptureError(f"a monitor latency of {chain.latency * 1e12:.1f} ps is outside 0 to two word periods")
+    if not 0 <= chain.rise < chain.fall < WORD_PERIOD:
+        raise CaptureError(f"the capture edges at {chain.rise * 1e12:.1f} and {chain.fall * 1e12:.1f} ps are not "
+                           "in order within a word period")
+    if not PERIOD < chain.fall - chain.rise < 3 * PERIOD:
+        raise CaptureError(f"the capture edges are {(chain.fall - chain.rise) * 1e12:.1f} ps apart, not about "
+                           "half a word period")
+    parameters = {"monitor_latency_s": chain.latency, "capture_s": [chain.rise, chain.fall]}
+    figures = {"monitor_latency_ps": chain.latency * 1e12, "capture_rise_ps": chain.rise * 1e12,
+               "capture_fall_ps": chain.fall * 1e12, "monitor_word_skew_ps": chain.skew * 1e12,
+               "capture_sync_lag_ps": chain.lag * 1e12, "capture_setup_slack_ps": chain.setup_slack * 1e12,
+               "capture_hold_slack_ps": chain.hold_slack * 1e12, "capture_words_checked": chain.words}
+    return parameters, figures
+
+
+def drawn_chain(folder, vdd, draws):
+    """Latency and capture instants of the 1:4 and capture with the lane's drawn values, as chain_parameters
+    gives them. draws maps each chain deck device's delvtrand to the lane's value."""
+    check_cells()
+    if not draws:
+        raise CaptureError("no drawn values for the chain deck")
+    bad = [name for name, value in draws.items() if not np.isfinite(value)]
+    if bad:
+        raise CaptureError(f"the drawn value of {bad[0]} is not finite")
+    text, switch, stop = chain_deck(vdd, "DATA_FILE", draws)
+    wave = simulate(Path(folder), "capture_chain_drawn", text, CHAIN_VECTORS, stop)
+    return chain_parameters(chain_points(wave, switch, vdd, steady_sync=False))
 
 
 # FULL SWEEP

@@ -4,7 +4,9 @@ module regs (
   input  logic        rst_n,
   input  logic [7:0]  addr,
   input  logic        write,
-  input  logic [31:0] wdata,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [31:0] wdata,          // bits 30:26 are in no field
+  /* verilator lint_on UNUSEDSIGNAL */
   output logic [31:0] rdata,
 
   // Codes from the logic
@@ -33,14 +35,14 @@ module regs (
   output logic        prbs_clear,
   output logic        scan_in_bringup,
   output logic        prbs_mode,
-  output logic [31:0] settle_cycles,
-  output logic [31:0] change_wait,
+  output logic [15:0] settle_cycles,
+  output logic [15:0] change_wait,
   output logic [15:0] agc_wait,
-  output logic [31:0] cal_timeout,
-  output logic [31:0] light_timeout,
-  output logic [31:0] agc_timeout,
-  output logic [31:0] prbs_timeout,
-  output logic [31:0] scan_timeout,
+  output logic [9:0]  cal_timeout,
+  output logic [23:0] light_timeout,
+  output logic [19:0] agc_timeout,
+  output logic [11:0] prbs_timeout,
+  output logic [25:0] scan_timeout,
   output logic [15:0] scan_words_per_point,
   output logic [3:0]  scan_phase_mask,
   output logic [6:0]  scan_dly_step,
@@ -54,7 +56,8 @@ module regs (
   input  logic        det_sync,
   input  logic        prbs_locked,
   input  logic        prbs_timed_out,
-  input  logic [31:0] prbs_errors,
+  input  logic        prbs_inverted,
+  input  logic [15:0] prbs_errors,
   input  logic [31:0] prbs_words,
   input  logic [4:0]  cal_unbracketed,
   input  logic        cal_busy,
@@ -117,14 +120,33 @@ module regs (
 
   // Waits cover the slow loops' settling (13.3 us at slow, 10,700 word cycles) with margin,
   // and 16,384 cycles is 20.5 us, beyond the 20 us settling limit of the loops.
-  localparam logic [31:0] DEFAULT_WAIT          = 32'd16_384;
-  localparam logic [31:0] DEFAULT_CAL_TIMEOUT   = 32'h0010_0000;
-  localparam logic [31:0] DEFAULT_LIGHT_TIMEOUT = 32'h0100_0000;
-  localparam logic [31:0] DEFAULT_AGC_TIMEOUT   = 32'h0010_0000;
-  localparam logic [31:0] DEFAULT_PRBS_TIMEOUT  = 32'h0001_0000;
-  localparam logic [31:0] DEFAULT_SCAN_TIMEOUT  = 32'h0400_0000;
+  localparam logic [15:0] DEFAULT_WAIT          = 16'd16_384;
+  localparam logic [9:0]  DEFAULT_CAL_TIMEOUT   = 10'h3C0;
+  localparam logic [23:0] DEFAULT_LIGHT_TIMEOUT = 24'hFF_FFC0;
+  localparam logic [19:0] DEFAULT_AGC_TIMEOUT   = 20'hF_FFC0;
+  localparam logic [11:0] DEFAULT_PRBS_TIMEOUT  = 12'hFC0;
+  localparam logic [25:0] DEFAULT_SCAN_TIMEOUT  = 26'h3FF_FFC0;
+
+  // The settle and change waits and every time-out are kept in steps of 64 cycles, so their
+  // bits 5:0 are not stored and read 0. AGC_WAIT stays in cycles because agc_loop counts it.
+  localparam int unsigned STEP = 6;
   localparam logic [15:0] DEFAULT_SCAN_WORDS    = 16'd64;
   localparam logic [3:0]  DEFAULT_PHASE_MASK    = 4'b1111;
+
+  logic [15:STEP] settle_steps, change_steps;
+  logic [9:STEP]  cal_steps;
+  logic [23:STEP] light_steps;
+  logic [19:STEP] agc_steps;
+  logic [11:STEP] prbs_steps;
+  logic [25:STEP] scan_steps;
+
+  assign settle_cycles = {settle_steps, STEP'(0)};
+  assign change_wait   = {change_steps, STEP'(0)};
+  assign cal_timeout   = {cal_steps, STEP'(0)};
+  assign light_timeout = {light_steps, STEP'(0)};
+  assign agc_timeout   = {agc_steps, STEP'(0)};
+  assign prbs_timeout  = {prbs_steps, STEP'(0)};
+  assign scan_timeout  = {scan_steps, STEP'(0)};
 
   // OVERRIDES
   // One enable and one value per code, so each code either follows the logic or is held.
@@ -160,14 +182,14 @@ module regs (
       prbs_clear           <= 1'b0;
       scan_in_bringup      <= 1'b0;
       prbs_mode            <= 1'b0;
-      settle_cycles        <= DEFAULT_WAIT;
-      change_wait          <= DEFAULT_WAIT;
-      agc_wait             <= DEFAULT_WAIT[15:0];
-      cal_timeout          <= DEFAULT_CAL_TIMEOUT;
-      light_timeout        <= DEFAULT_LIGHT_TIMEOUT;
-      agc_timeout          <= DEFAULT_AGC_TIMEOUT;
-      prbs_timeout         <= DEFAULT_PRBS_TIMEOUT;
-      scan_timeout         <= DEFAULT_SCAN_TIMEOUT;
+      settle_steps         <= DEFAULT_WAIT[15:STEP];
+      change_steps         <= DEFAULT_WAIT[15:STEP];
+      agc_wait             <= DEFAULT_WAIT;
+      cal_steps            <= DEFAULT_CAL_TIMEOUT[9:STEP];
+      light_steps          <= DEFAULT_LIGHT_TIMEOUT[23:STEP];
+      agc_steps            <= DEFAULT_AGC_TIMEOUT[19:STEP];
+      prbs_steps           <= DEFAULT_PRBS_TIMEOUT[11:STEP];
+      scan_steps           <= DEFAULT_SCAN_TIMEOUT[25:STEP];
       scan_words_per_point <= DEFAULT_SCAN_WORDS;
       scan_phase_mask      <= DEFAULT_PHASE_MASK;
       scan_dly_step        <= 7'd1;
@@ -196,14 +218,14 @@ module regs (
             scan_in_bringup <= wdata[8];
             prbs_mode       <= wdata[9];
           end
-          SETTLE_CYCLES: settle_cycles        <= wdata;
-          CHANGE_WAIT:   change_wait          <= wdata;
+          SETTLE_CYCLES: settle_steps         <= wdata[15:STEP];
+          CHANGE_WAIT:   change_steps         <= wdata[15:STEP];
           AGC_WAIT:      agc_wait             <= wdata[15:0];
-          CAL_TIMEOUT:   cal_timeout          <= wdata;
-          LIGHT_TIMEOUT: light_timeout        <= wdata;
-          AGC_TIMEOUT:   agc_timeout          <= wdata;
-          PRBS_TIMEOUT:  prbs_timeout         <= wdata;
-          SCAN_TIMEOUT:  scan_timeout         <= wdata;
+          CAL_TIMEOUT:   cal_steps            <= wdata[9:STEP];
+          LIGHT_TIMEOUT: light_steps          <= wdata[23:STEP];
+          AGC_TIMEOUT:   agc_steps            <= wdata[19:STEP];
+          PRBS_TIMEOUT:  prbs_steps           <= wdata[11:STEP];
+          SCAN_TIMEOUT:  scan_steps           <= wdata[25:STEP];
           SCAN_WORDS:    scan_words_per_point <= wdata[15:0];
           SCAN_SETTINGS: {scan_thr_step, scan_dly_step, scan_phase_mask} <= {wdata[23:16], wdata[14:8], wdata[3:0]};
           CODE_T0:       {override_t0, forced_t0}       <= {wdata[31], wdata[21:16]};
@@ -222,29 +244,29 @@ module regs (
         endcase
     end
 
-  // SCAN POINT CAPTURE
+  // SCAN POINTS
+  // The eye scan's point outputs are valid only with point_valid, so the last point is held here.
+  // It has no reset and reads 0 until a scan has streamed its first point.
+  logic [17:0] points;        // every point of four phase selects at every code
   logic [7:0]  last_thr;
   logic [1:0]  last_mph;
   logic [6:0]  last_mdly;
   logic [15:0] last_errors;
-  logic [31:0] points;
+  logic        have_point;
+
+  always_ff @(posedge clk)
+    if (point_valid)
+      {last_thr, last_mph, last_mdly, last_errors} <= {point_thr, point_mph, point_mdly, point_errors};
+
+  assign have_point = points != '0;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      last_thr    <= '0;
-      last_mph    <= '0;
-      last_mdly   <= '0;
-      last_errors <= '0;
-      points      <= '0;
-    end else if (scan_start) begin
+    if (!rst_n)
       points <= '0;
-    end else if (point_valid) begin
-      last_thr    <= point_thr;
-      last_mph    <= point_mph;
-      last_mdly   <= point_mdly;
-      last_errors <= point_errors;
-      points      <= (points == '1) ? points : points + 1;
-    end
+    else if (scan_start)
+      points <= '0;
+    else if (point_valid && points != '1)
+      points <= points + 1'b1;
 
   // READS
   always_comb
@@ -253,24 +275,24 @@ module regs (
       CONTROL:       rdata = {22'b0, prbs_mode, scan_in_bringup, 8'b0};
       STATUS:        rdata = {3'b0, scan_fail, scan_done, scan_busy, agc_done, agc_busy,
                               cal_fail, cal_done, cal_busy, cal_unbracketed,
-                              1'b0, prbs_timed_out, prbs_locked, det_sync,
+                              prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
                               seq_state, fail_code, 2'b0, fail, ready};
       FAIL_CODE:     rdata = {28'b0, fail_code};
-      PRBS_ERRORS:   rdata = prbs_errors;
+      PRBS_ERRORS:   rdata = {16'b0, prbs_errors};
       PRBS_WORDS:    rdata = prbs_words;
       SCAN_RESULT:   rdata = {9'b0, scan_centre_mdly, 6'b0, scan_centre_mph, 1'b0, scan_codes_per_ui};
-      SCAN_POINT:    rdata = {9'b0, last_mdly, 6'b0, last_mph, last_thr};
-      SCAN_ERRORS:   rdata = {16'b0, last_errors};
-      SCAN_POINTS:   rdata = points;
+      SCAN_POINT:    rdata = have_point ? {9'b0, last_mdly, 6'b0, last_mph, last_thr} : '0;
+      SCAN_ERRORS:   rdata = have_point ? {16'b0, last_errors} : '0;
+      SCAN_POINTS:   rdata = {14'b0, points};
       SCAN_EYE:      rdata = {8'b0, scan_eye_height, 9'b0, scan_eye_width};
-      SETTLE_CYCLES: rdata = settle_cycles;
-      CHANGE_WAIT:   rdata = change_wait;
+      SETTLE_CYCLES: rdata = {16'b0, settle_cycles};
+      CHANGE_WAIT:   rdata = {16'b0, change_wait};
       AGC_WAIT:      rdata = {16'b0, agc_wait};
-      CAL_TIMEOUT:   rdata = cal_timeout;
-      LIGHT_TIMEOUT: rdata = light_timeout;
-      AGC_TIMEOUT:   rdata = agc_timeout;
-      PRBS_TIMEOUT:  rdata = prbs_timeout;
-      SCAN_TIMEOUT:  rdata = scan_timeout;
+      CAL_TIMEOUT:   rdata = {22'b0, cal_timeout};
+      LIGHT_TIMEOUT: rdata = {8'b0, light_timeout};
+      AGC_TIMEOUT:   rdata = {12'b0, agc_timeout};
+      PRBS_TIMEOUT:  rdata = {20'b0, prbs_timeout};
+      SCAN_TIMEOUT:  rdata = {6'b0, scan_timeout};
       SCAN_WORDS:    rdata = {16'b0, scan_words_per_point};
       SCAN_SETTINGS: rdata = {8'b0, scan_thr_step, 1'b0, scan_dly_step, 4'b0, scan_phase_mask};
       CODE_T0:       rdata = {override_t0, 9'b0, forced_t0, 10'b0, t0};
