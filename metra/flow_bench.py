@@ -132,7 +132,7 @@ def cell_count(log):
 
 def synthesis_cells(stat):
     """Cells after the flow's synthesis, from Yosys's statistics of the flat top module."""
-    return int(one_match(r"^\s+(\d+)\s+[\d.]+\s+cells\s*$", stat, "cell total in the synthesis statistics"))
+    return int(one_match(rf"^\s+(\d+)\s+{characterise.NUMBER}\s+cells\s*$", stat, "cell total in the synthesis statistics"))
 
 
 def netlist_cells(text):

@@ -130,6 +130,11 @@ def test_a_timing_run_with_an_error_or_no_hold_slack_fails(log, message):
         sta(log)
 
 
+def test_synthesis_cells_with_the_area_in_exponent_form():
+    stat = (CASES / "synth_stat.txt").read_text().replace(" 5873  985.331 cells", " 8157 1.11E+03 cells")
+    assert flow_bench.synthesis_cells(stat) == 8157
+
+
 def test_synthesis_statistics_without_a_cell_total_fail():
     with pytest.raises(FlowError, match="cell total"):
         flow_bench.synthesis_cells((CASES / "synth_stat_garbled.txt").read_text())
