@@ -52,5 +52,10 @@ Both meet the violation and slack targets, but the hold slack at fast is thin. T
 register port input (``reg_wdata`` into ``registers.forced_t3``) behind seven hold buffers, which the
 flow repaired to its 10 ps margin with placement parasitics and which lost about 9 ps after
 routing. Run C takes 23.1 CPU minutes and run D 24.6, with the bench's own timing runs (about
-0.2 minutes) still to add, which leaves no room for a loaded machine or a slightly larger logic. The next attempt raises the hold margin to 20 ps, turns
-timing-driven placement off, and pads cells in placement to ease the first detailed-routing passes.
+0.2 minutes) still to add, which leaves no room for a loaded machine or a larger logic.
+
+We then raised the hold margin to 20 ps, turned timing-driven placement off, and padded cells in
+placement (two sites a side in global placement, one in detailed placement). On the same stand-in
+this gave 0 violations in four iterations at both floorplans, pin access fell from 1.7 to 0.2 CPU
+minutes, and the whole run took 18.8 CPU minutes at 40 % utilisation and 17.7 at 30 %, with hold
+slack of 13.4 and 9.2 ps at fast. The 30 % floorplan was kept.
