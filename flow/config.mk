@@ -27,9 +27,11 @@ export ADDER_MAP_FILE =
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-# The register port's hold paths lose about 10 ps from placement to routed parasitics, so the repair
-# aims 20 ps above zero.
-export HOLD_SLACK_MARGIN = 20
+# The register port's hold paths lose about 10 ps from placement to routed parasitics, so the hold
+# repair aims 20 ps above zero. Without a setup margin the PRBS checker's history update ended 7.5 ps
+# above zero at slow after routing.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 30
 
 # TIMING REPAIR
 # The repair after the tree runs in post_cts.tcl, once the SDC has been read again against the
