@@ -8,8 +8,8 @@ estimate_parasitics -placement
 
 # With both corners in one session, the output hold checks at fast take the clk_word port's latency
 # at slow, about 140 ps too late, and the resizer stops on them without touching the rest. Outputs
-# are left out of this repair and given back their hold checks after it. Timed one corner at a time,
-# they hold by more than 100 ps.
+# are left out of this repair and given back their hold checks after it. Timed one corner at a time
+# on the routed logic, they hold by at least 40 ps.
 set_false_path -hold -to [all_outputs]
 repair_timing_helper
 unset_path_exceptions -hold -to [all_outputs]
