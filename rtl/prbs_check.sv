@@ -24,29 +24,18 @@ module prbs_check #(
 
   localparam int unsigned RUN_BITS = $clog2((LOCK_WORDS > LOSS_WORDS ? LOCK_WORDS : LOSS_WORDS) + 1);
 
-  // SEQUENCE
+  // GENERATOR
   // Stream bit n is bit n-7 xor bit n-6 (PRBS7) or bit n-31 xor bit n-28 (PRBS31), as in
-  // metra/prbs.py. Bit 32+i of the window is predicted from earlier bits.
-  function automatic logic tap(input logic mode_31, input logic [63:0] window, input int unsigned bit_index);
-    return mode_31 ? window[bit_index - 31] ^ window[bit_index - 28]
-                   : window[bit_index - 7] ^ window[bit_index - 6];
-  endfunction
-
-  // One set of taps predicts the word both ways. While searching, each bit is predicted from
-  // the received bits before it. Otherwise the predicted bits feed the later ones, which
-  // extends the generator from the last expected word. The generator runs in the received
-  // polarity, and an inverted stream follows the recurrence with each bit inverted.
-  function automatic logic [31:0] predict(input logic mode_31, input logic generate_word, input logic invert,
-                                          input logic [31:0] earlier, input logic [31:0] current);
+  // metra/prbs.py. PRBS7 is generated from its polynomial raised to the fourth power, bit n-28 xor
+  // bit n-24, which the stream satisfies too. The two patterns then share the tap at 28, and no
+  // bit of a word depends on more than one bit generated in the same word. An inverted stream
+  // follows the same recurrence with every new bit inverted.
+  function automatic logic [31:0] extend(input logic mode_31, input logic invert, input logic [31:0] earlier);
     logic [63:0] window;
-    logic [31:0] predicted;
-    window = {current, earlier};
-    for (int unsigned i = 32; i < 64; i++) begin
-      predicted[i - 32] = tap(mode_31, window, i) ^ (generate_word && invert);
-      if (generate_word)
-        window[i] = predicted[i - 32];
-    end
-    return predicted;
+    window = {32'b0, earlier};
+    for (int unsigned i = 32; i < 64; i++)
+      window[i] = window[i - 28] ^ (mode_31 ? window[i - 31] : window[i - 24]) ^ invert;
+    return window[63:32];
   endfunction
 
   function automatic logic [5:0] popcount(input logic [31:0] value);
@@ -62,39 +51,40 @@ module prbs_check #(
 
   state_t                  state;
   logic                    enable_q;        // the word before was received enabled
-  logic [31:0]             history;         // last received word while searching, else last predicted
+  logic [31:0]             history;         // the seed, then the last expected word
   logic                    take_word;
   logic [RUN_BITS-1:0]     run;             // clean words while locking, bad words once locked
   logic                    lock_now;
   logic [15:0]             words_waited;
   logic                    waited;
-  logic                    searching;
-  logic [31:0]             predicted;
+  logic [31:0]             expected;
   logic [31:0]             difference;
   logic                    both_levels;
-  logic                    seed_true, seed_inverted;
+  logic                    seed_missed;
   logic [5:0]              mismatches;
+  logic [5:0]              pending;         // mismatches of the word before, if it was checked
+  logic                    bad_word;        // the word before missed in LOSS_BITS or more
   logic [ERROR_BITS:0]     error_sum;
   logic                    pattern_lost;
 
-  assign searching  = state == SEARCH;
-  assign predicted  = predict(mode, !searching, inverted, history, word);
-  assign difference = word ^ predicted;
+  assign expected   = extend(mode, inverted, history);
+  assign difference = word ^ expected;
   assign mismatches = popcount(difference);
   assign waited     = words_waited[timeout_code];
-  assign error_sum  = {1'b0, errors} + (ERROR_BITS + 1)'(mismatches);
+  assign error_sum  = {1'b0, errors} + (ERROR_BITS + 1)'(pending);
+  assign lock_now   = run + 1'b1 >= RUN_BITS'(LOCK_WORDS);
+
+  // A word with both levels is taken as the seed, and the words after it must follow it. A missed
+  // word sends the checker back to searching in the other polarity, so an inverted stream locks
+  // on the second try. A dead input (all zero or all one) never seeds, because every 32 bits of
+  // either stream, true or inverted, hold both levels.
+  assign both_levels = word != '0 && word != '1;
+  assign seed_missed = state == LOCKING && difference != '0;
 
   // A run of words that each miss by LOSS_BITS or more is a lost pattern, not a bit error rate.
-  // The checker seeds again with a fresh time-out and keeps its counts.
-  assign pattern_lost = state == LOCKED && mismatches >= 6'(LOSS_BITS) && run + 1'b1 >= RUN_BITS'(LOSS_WORDS);
-  assign lock_now     = run + 1'b1 >= RUN_BITS'(LOCK_WORDS);
-
-  // An inverted stream fails the recurrence on every bit, so a window that mismatches everywhere
-  // seeds too. A seed needs both levels in the word, so a dead input (all zero or all one) never
-  // seeds in either polarity. Every 32 bits of either stream, true or inverted, hold both levels.
-  assign both_levels     = word != '0 && word != '1;
-  assign seed_true       = enable_q && both_levels && difference == '0;
-  assign seed_inverted   = enable_q && both_levels && difference == '1;
+  // The checker seeds again with a fresh time-out and keeps its counts. The count of a word and
+  // its verdict are registered and used a word later, to keep the popcount out of the control.
+  assign pattern_lost = state == LOCKED && bad_word && run + 1'b1 >= RUN_BITS'(LOSS_WORDS);
 
   // CONTROL AND STATUS
   always_ff @(posedge clk or negedge rst_n)
@@ -122,25 +112,25 @@ module prbs_check #(
         if (!enable_q) begin
           errors        <= '0;
           checked_words <= '0;
+        end else begin
+          errors <= error_sum[ERROR_BITS] ? '1 : error_sum[ERROR_BITS-1:0];
         end
 
         case (state)
           SEARCH:
-            if (seed_true || seed_inverted) begin
-              inverted <= seed_inverted;
-              state    <= LOCKING;
-            end
+            if (both_levels)
+              state <= LOCKING;
 
           LOCKING:
-            if (difference != '0)
-              state <= SEARCH;
-            else if (lock_now) begin
+            if (seed_missed) begin
+              state    <= SEARCH;
+              inverted <= !inverted;
+            end else if (lock_now) begin
               state  <= LOCKED;
               locked <= 1'b1;
             end
 
           LOCKED: begin
-            errors        <= error_sum[ERROR_BITS] ? '1 : error_sum[ERROR_BITS-1:0];
             checked_words <= (checked_words == '1) ? checked_words : checked_words + 1'b1;
             if (pattern_lost) begin
               locked <= 1'b0;
@@ -155,12 +145,13 @@ module prbs_check #(
     end
 
   // DATA PATH
-  // One register holds the received word for the seed and then the predicted one, which the
-  // generator extends. It takes the received word again whenever the checker goes back to searching.
-  assign take_word = !enable || abort || state == SEARCH || pattern_lost || (state == LOCKING && difference != '0);
+  // One register holds the seed and then the expected word, which the generator extends
+  assign take_word = state == SEARCH || seed_missed || pattern_lost;
 
   always_ff @(posedge clk) begin
-    history <= take_word ? word : predicted;
+    history  <= take_word ? word : expected;
+    pending  <= (enable && !abort && state == LOCKED) ? mismatches : '0;
+    bad_word <= state == LOCKED && mismatches >= 6'(LOSS_BITS);
 
     if (!enable || abort || pattern_lost)
       words_waited <= '0;
@@ -173,7 +164,7 @@ module prbs_check #(
       LOCKING:
         run <= lock_now ? '0 : run + 1'b1;
       LOCKED:
-        run <= (mismatches < 6'(LOSS_BITS)) ? '0 : run + 1'b1;
+        run <= (pattern_lost || !bad_word) ? '0 : run + 1'b1;
       default: ;
     endcase
   end

@@ -240,6 +240,8 @@ module prbs_check_tb;
       start += 32;
       @(negedge clk);
     end
+    // A word's errors reach the count a word later
+    send(1'b0, start, 1, lock_word);
     check(name, small_errors == LIMIT, $sformatf("%0d errors at a limit of %0d", small_errors, LIMIT));
     check(name, errors == 128, $sformatf("%0d errors for 128 inverted bits", errors));
     send(1'b0, start, 150, lock_word);
@@ -273,6 +275,8 @@ module prbs_check_tb;
     word = stream_word(prbs31, start) ^ 32'h0000_00FF;
     start += 32;
     @(negedge clk);
+    check(name, locked, "lock lost before the eighth bad word was registered");
+    send(prbs31, start, 1, lock_word);
     check(name, !locked, "lock held after eight words of eight mismatches");
     check(name, errors == 7 * 16 + 8 * 8, $sformatf("%0d errors for %0d mismatched bits", errors, 7 * 16 + 8 * 8));
     counted = checked_words;
