@@ -46,10 +46,21 @@ module offset_cal_tb;
     return noise > offset_uv[sampler] + code * step_uv[sampler];
   endfunction
 
+  // A word the calibration counts must be decided with the trims it has sent. State 2 is COUNT.
+  logic [5:0]  word_trim [SAMPLERS];
+  int          stale_words = 0;
+
+  always @(posedge clk)
+    if (dut.state == 2'd2)
+      for (int s = 0; s < SAMPLERS; s++)
+        if (word_trim[s] !== dut_trim(s))
+          stale_words++;
+
   always @(posedge clk) begin
     logic [31:0] next_word;
     logic [7:0]  next_mword;
     for (int s = 0; s < SAMPLERS; s++) begin
+      word_trim[s] <= lane_trim[s][LANE_WORDS - 1];
       for (int i = LANE_WORDS - 1; i > 0; i--)
         lane_trim[s][i] <= lane_trim[s][i - 1];
       lane_trim[s][0] <= dut_trim(s);
@@ -81,6 +92,7 @@ module offset_cal_tb;
       expected[s] = lowest > 0 || highest < 0;
     end
 
+    stale_words = 0;
     @(posedge clk) start <= 1'b1;
     @(posedge clk) start <= 1'b0;
     @(posedge clk);
@@ -116,6 +128,10 @@ module offset_cal_tb;
     end
     if (busy) begin
       $display("FAIL %s: busy with done", name);
+      failures++;
+    end
+    if (stale_words > 0) begin
+      $display("FAIL %s: %0d sampler words counted before their trim reached them", name, stale_words);
       failures++;
     end
     if (failures == bad) $display("PASS %s", name);
