@@ -201,8 +201,9 @@ module regs (
 
   // SCAN POINTS
   // The eye scan's point outputs are valid only with point_valid, so the last point is held here.
-  // It has no reset and reads 0 until a scan has streamed its first point.
-  logic [17:0] points;        // every point of four phase selects at every code
+  // It has no reset and reads 0 until a scan has streamed its first point. A scan of four phase
+  // selects at every delay and threshold code gives about 132,000 points, so the count never wraps.
+  logic [17:0] points;
   logic [7:0]  last_thr;
   logic [1:0]  last_mph;
   logic [6:0]  last_mdly;
@@ -213,40 +214,43 @@ module regs (
     if (point_valid)
       {last_thr, last_mph, last_mdly, last_errors} <= {point_thr, point_mph, point_mdly, point_errors};
 
-  assign have_point = points != '0;
-
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      points <= '0;
-    else if (scan_start)
-      points <= '0;
-    else if (point_valid && points != '1)
-      points <= points + 1'b1;
+    if (!rst_n) begin
+      points     <= '0;
+      have_point <= 1'b0;
+    end else if (scan_start) begin
+      points     <= '0;
+      have_point <= 1'b0;
+    end else if (point_valid) begin
+      points     <= points + 1'b1;
+      have_point <= 1'b1;
+    end
 
   // READS
+  // Every readable address is below 0x20, so the case decodes five bits and the rest only gate it
+  logic [31:0] selected;
+
+  assign rdata = (addr[7:5] == 3'b0) ? selected : '0;
+
   always_comb
-    case (addr)
-      ID:            rdata = ID_VALUE;
-      CONTROL:       rdata = {22'b0, prbs_mode, scan_in_bringup, 8'b0};
-      STATUS:        rdata = {3'b0, scan_fail, scan_done, scan_busy, agc_done, agc_busy,
+    case ({3'b0, addr[4:0]})
+      ID:            selected = ID_VALUE;
+      CONTROL:       selected = {22'b0, prbs_mode, scan_in_bringup, 8'b0};
+      STATUS:        selected = {3'b0, scan_fail, scan_done, scan_busy, agc_done, agc_busy,
                               cal_fail, cal_done, cal_busy, cal_unbracketed,
                               prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
                               seq_state, fail_code, 2'b0, fail, ready};
-      PRBS_ERRORS:   rdata = {20'b0, prbs_errors};
-      PRBS_WORDS:    rdata = prbs_words;
-      SCAN_RESULT:   rdata = {1'b0, scan_eye_height, scan_eye_width, scan_centre_mph, scan_centre_mdly,
+      PRBS_ERRORS:   selected = {20'b0, prbs_errors};
+      PRBS_WORDS:    selected = prbs_words;
+      SCAN_RESULT:   selected = {1'b0, scan_eye_height, scan_eye_width, scan_centre_mph, scan_centre_mdly,
                               scan_codes_per_ui};
-      SCAN_POINT:    rdata = have_point ? {9'b0, last_mdly, 6'b0, last_mph, last_thr} : '0;
-      SCAN_ERRORS:   rdata = have_point ? {16'b0, last_errors} : '0;
-      SCAN_POINTS:   rdata = {14'b0, points};
-      WAITS:         rdata = {11'b0, agc_wait_code, 3'b0, change_code, 3'b0, settle_code};
-      TIMEOUTS:      rdata = {8'b0, prbs_timeout_code, scan_timeout_code, agc_timeout_code, light_timeout_code,
-                              cal_timeout_code};
-      SCAN_SETTINGS: rdata = {4'b0, scan_words_code, 5'b0, scan_thr_code, 5'b0, scan_dly_code, 4'b0, scan_phase_mask};
-      OVERRIDE:      rdata = {20'b0, override};
-      TRIMS:         rdata = {2'b0, lane_trims};
-      CODES:         rdata = {7'b0, lane_codes};
-      default:       rdata = '0;
+      SCAN_POINT:    selected = have_point ? {9'b0, last_mdly, 6'b0, last_mph, last_thr} : '0;
+      SCAN_ERRORS:   selected = have_point ? {16'b0, last_errors} : '0;
+      SCAN_POINTS:   selected = {14'b0, points};
+      OVERRIDE:      selected = {20'b0, override};
+      TRIMS:         selected = {2'b0, lane_trims};
+      CODES:         selected = {7'b0, lane_codes};
+      default:       selected = '0;
     endcase
 
 endmodule
