@@ -76,29 +76,59 @@ a crossing can fall between the same two codes.
 PRBS checker
 ------------
 
-The checker follows the stream's own recurrence:
+The checker generates the expected stream from a seed and compares every received word with it.
+The patterns are those of ``metra/prbs.py``:
 
-- PRBS7: bit n is bit n-7 xor bit n-6 (x^7 + x^6 + 1), as ``metra/prbs.py`` generates it.
+- PRBS7: bit n is bit n-7 xor bit n-6 (x^7 + x^6 + 1).
 - PRBS31: bit n is bit n-31 xor bit n-28 (x^31 + x^28 + 1).
 
-While searching, each received word is predicted from itself and the word before. A word holding
-both levels whose 32 bits all match the prediction seeds the generator. An inverted stream fails the
-recurrence on every bit, so a word whose 32 predictions all miss seeds too, with the inversion flag
-set. Any 32 bits of either stream, true or inverted, hold both levels, so a dead input (all zero or
-all one) never seeds in either polarity. After a seed the generator runs in the received polarity
-(each generated bit inverted where the flag is set) and the checker compares the received words with
-it. The search and the generator share one set of taps. Eight clean words in a row give lock, and
-any mismatch before lock sends it back to searching. Once locked it counts every mismatched bit
-against the expectation of its own polarity. Eight words in a row that each miss in eight bits or
-more mean the pattern is lost rather than received with errors, so the checker drops lock and seeds
-again with a fresh time-out, keeping its counts. Bit errors spread thinner than eight in a word
-never drop lock, however long they last.
+We generate PRBS7 from its polynomial raised to the fourth power, x^28 + x^24 + 1, so bit n is bit
+n-28 xor bit n-24. Every PRBS7 stream satisfies this recurrence too, and the two patterns then share
+the tap at 28. A word is generated from the 31 bits before it, and only its last eight bits depend
+on bits generated in the same word, so the generator is two gates deep.
+
+While searching, the checker takes any received word that holds both levels as its seed. The
+following words must match the words generated from it, and eight clean words in a row give lock.
+A mismatch before lock sends the checker back to searching with the other polarity, so an inverted
+stream locks on the second seed, with the inversion flag set (``STATUS`` bit 15). A clean stream
+of either polarity locks within about 18 words. In the inverted polarity every generated bit is
+inverted, which is the same recurrence with the constant term. Any 32 bits of either stream hold
+both levels, so a dead input (all zero or all one) never seeds. The seed condition is on the
+received word alone, so it also holds for the wrong pattern, but such a seed misses on the next
+word.
+
+Once locked, the checker counts every mismatched bit against the expectation of its own polarity.
+A word's count is registered and added to the error count one word later, so the popcount stays
+out of the control path. Eight words in a row that each miss in eight bits or more mean the
+pattern is lost rather than received with errors. The checker then drops lock one word after the
+eighth such word and seeds again with a fresh time-out, keeping its counts. Bit errors spread
+thinner than eight in a word never drop lock, however long they last.
 
 The error count is 12 bits and the checked-word count 32 bits. Both saturate and clear when
 ``enable`` rises. ``timed_out`` is set when 2^n words pass after ``enable`` without lock, where n is
-``timeout_code``, and it stays set until ``enable`` falls. The inversion flag (``STATUS`` bit 15)
-gives the polarity of the present seed and clears with ``enable`` low. ``abort`` acts as ``enable``
-low for one cycle.
+``timeout_code``, and it stays set until ``enable`` falls. The inversion flag gives the polarity
+of the present seed, so it is meaningful only with lock, and it clears with ``enable`` low.
+``abort`` acts as ``enable`` low for one cycle.
+
+Offset calibration
+------------------
+
+``offset_cal`` runs with ``cal`` high, which mutes the S2D so that each sampler decides its own
+offset and the noise. All five samplers are calibrated together in ten trials. Each trial sets the
+trims, waits ``SETTLE_WORDS`` (8) words and then tallies 63 decisions of every sampler. The tallies
+take two decisions of each sampler from each word, over 32 words (the last word gives one). A
+tally of 32 or more is a majority of ones.
+
+- Trials 0 and 1 set every trim to -32 and to +31. A sampler whose majority is the same at both
+  ends is not bracketed by the trim range. It is flagged in ``unbracketed`` and kept at code 0,
+  and the calibration ends with ``fail``.
+- Trials 2 to 7 are a successive approximation in offset binary, from the MSB down. A bit stays set
+  while the majority still reads as it did at -32.
+- Trial 8 counts the result and trial 9 the code above it. The code nearer an even split is kept.
+
+One decision step serves the five samplers in turn. After each trial's tallies it takes one cycle
+a sampler, and sampler k's trim changes k cycles after sampler 0's. The later samplers settle
+longer than ``SETTLE_WORDS``, never shorter. A trial takes 46 cycles and a calibration 460.
 
 Eye scan
 --------
@@ -310,7 +340,12 @@ rising edge, and ``reg_rdata`` shows the register at ``reg_addr`` with no extra 
 not listed read 0 and ignore writes, and bits outside the fields read 0. Every wait, time-out,
 scan step and word count is a power of two held as its exponent n (the value is 2^n), so each
 takes 3 to 5 bits. Status is read from the engines' own registers, and nothing the engines hold is
-stored again here.
+stored again here, except the eye scan's last point.
+
+The waits, time-outs and scan settings (0x10 to 0x12) can be written but read 0. After the flow's
+synthesis every readable bit costs about three cells in the read multiplexer, and software knows
+what it wrote. Only the lower five address bits are decoded for a read, and any address from 0x20
+up reads 0.
 
 .. list-table::
    :header-rows: 1
@@ -367,23 +402,23 @@ stored again here.
    * - 0x08
      - ``SCAN_POINTS``
      - R
-     - 17:0 points since the scan started, saturating
+     - 17:0 points since the scan started (a scan gives at most about 132,000, so it never wraps)
      -
    * - 0x10
      - ``WAITS``
-     - R/W
+     - W
      - 4:0 settle after reset, 12:8 change wait after calibration and after light, 20:16 wait after
        each AGC step
      - 14, 14, 14
    * - 0x11
      - ``TIMEOUTS``
-     - R/W
+     - W
      - 4:0 calibration, 9:5 light, 14:10 AGC, 19:15 eye scan, 23:20 PRBS lock in words (for the
        sequencer and the checker)
      - 10, 24, 20, 26, 12
    * - 0x12
      - ``SCAN_SETTINGS``
-     - R/W
+     - W
      - 3:0 phase selects scanned, 10:8 delay step, 18:16 threshold step, 27:24 words per point
      - 0xF, 0, 0, 6
    * - 0x18
@@ -414,11 +449,11 @@ lane sees the forced value and the logic runs on unaware, so an override of ``ag
 during bring-up can make a step fail. The forced values have no reset, so they must be written
 before their override bit is set.
 
-The defaults follow the bring-up's needs. A calibration takes 10 trials of 18 cycles, well within
-its 1,024. The AGC takes at most five steps of its wait and sampling, which 2^20 cycles cover at
-the longest wait. The checker locks about ten words after a clean seed, so 4,096 words give it
-hundreds of tries. The light time-out (21 ms) and the eye-scan time-out (84 ms) keep their former
-ranges. The waits can be set to four times the 2^14-cycle default.
+The defaults follow the bring-up's needs. A calibration takes 460 cycles, well within its 1,024. The
+AGC takes at most five steps of its wait and sampling, which 2^20 cycles cover at the longest wait.
+The checker locks about ten words after a clean seed, so 4,096 words give it hundreds of tries. The
+light time-out (21 ms) and the eye-scan time-out (84 ms) keep their former ranges. The waits can be
+set to four times the 2^14-cycle default.
 
 Testbenches
 -----------
@@ -433,6 +468,12 @@ line or a missing PASS line:
   set at eight offsets each and count every flipped bit, the flag clears on a true stream, and an
   abort drops lock and flag at once. The PRBS7 stream is written by ``metra/prbs.py``, and the
   time-reversed stream must fail.
+- ``tb/unit/offset_cal_tb.sv`` (run by ``tests/test_rtl_cal.py``): five noisy stand-in samplers
+  with a latency of six words, in range, beyond either end of the range and after an abort. Every
+  trim must end within half a step and a quarter of the noise of its sampler's offset, and every
+  unbracketed sampler must be flagged and left at 0. No word may be tallied for a sampler before
+  its present trim has reached the decisions, which a calibration with ``SETTLE_WORDS`` at 1 must
+  violate.
 - ``tb/unit/rx_deser_tb.sv``: every data and monitor word holds consecutive stream bits with the
   earliest in bit 0, and the word clock is ``ck1g6`` divided by 2.
 - ``tb/unit/metra_logic_tb.sv``: the whole top on a noise-free behavioural lane (trims, detector
