@@ -88,14 +88,14 @@ the tap at 28. A word is generated from the 31 bits before it, and only its last
 on bits generated in the same word, so the generator is two gates deep.
 
 While searching, the checker takes any received word that holds both levels as its seed. The
-following words must match the words generated from it, and eight clean words in a row give lock.
-A mismatch before lock sends the checker back to searching with the other polarity, so an inverted
-stream locks on the second seed, with the inversion flag set (``STATUS`` bit 15). A clean stream
-of either polarity locks within about 18 words. In the inverted polarity every generated bit is
-inverted, which is the same recurrence with the constant term. Any 32 bits of either stream hold
-both levels, so a dead input (all zero or all one) never seeds. The seed condition is on the
-received word alone, so it also holds for the wrong pattern, but such a seed misses on the next
-word.
+following words must match the words generated from it, and eight clean words in a row give lock. A
+mismatch before lock sends the checker back to searching with the other polarity, so an inverted
+stream locks on the second seed, with the inversion flag set (``STATUS`` bit 15). A clean true
+stream locks on its ninth word, and an inverted one on its eleventh. In the inverted polarity every
+generated bit is inverted, which is the same recurrence with the constant term. Any 32 bits of
+either stream hold both levels, so a dead input (all zero or all one) never seeds. The seed
+condition is on the received word alone, so it also holds for the wrong pattern, but such a seed
+misses on the next word.
 
 Once locked, the checker counts every mismatched bit against the expectation of its own polarity.
 A word's count is registered and added to the error count one word later, so the popcount stays
