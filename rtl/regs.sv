@@ -227,7 +227,9 @@ module regs (
     end
 
   // READS
-  // Every readable address is below 0x20, so the case decodes five bits and the rest only gate it
+  // Waits, time-outs and scan settings are write-only, because every readable bit costs about three
+  // cells in this multiplexer. Every readable address is below 0x20, so the case decodes five bits
+  // and the upper three only gate the result.
   logic [31:0] selected;
 
   assign rdata = (addr[7:5] == 3'b0) ? selected : '0;
@@ -237,13 +239,13 @@ module regs (
       ID:            selected = ID_VALUE;
       CONTROL:       selected = {22'b0, prbs_mode, scan_in_bringup, 8'b0};
       STATUS:        selected = {3'b0, scan_fail, scan_done, scan_busy, agc_done, agc_busy,
-                              cal_fail, cal_done, cal_busy, cal_unbracketed,
-                              prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
-                              seq_state, fail_code, 2'b0, fail, ready};
+                                 cal_fail, cal_done, cal_busy, cal_unbracketed,
+                                 prbs_inverted, prbs_timed_out, prbs_locked, det_sync,
+                                 seq_state, fail_code, 2'b0, fail, ready};
       PRBS_ERRORS:   selected = {20'b0, prbs_errors};
       PRBS_WORDS:    selected = prbs_words;
       SCAN_RESULT:   selected = {1'b0, scan_eye_height, scan_eye_width, scan_centre_mph, scan_centre_mdly,
-                              scan_codes_per_ui};
+                                 scan_codes_per_ui};
       SCAN_POINT:    selected = have_point ? {9'b0, last_mdly, 6'b0, last_mph, last_thr} : '0;
       SCAN_ERRORS:   selected = have_point ? {16'b0, last_errors} : '0;
       SCAN_POINTS:   selected = {14'b0, points};
