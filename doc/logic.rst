@@ -85,7 +85,7 @@ The patterns are those of ``metra/prbs.py``:
 We generate PRBS7 from its polynomial raised to the fourth power, x^28 + x^24 + 1, so bit n is bit
 n-28 xor bit n-24. Every PRBS7 stream satisfies this recurrence too, and the two patterns then share
 the tap at 28. A word is generated from the 31 bits before it, and only its last eight bits depend
-on bits generated in the same word, so the generator is two gates deep.
+on bits generated in the same word, so no bit needs more than two steps of the recurrence.
 
 While searching, the checker takes any received word that holds both levels as its seed. The
 following words must match the words generated from it, and eight clean words in a row give lock. A
