@@ -287,6 +287,32 @@ Logic
   took three times its cycles. The unit bench's four-phase case caught it, and those offsets now
   pair with the word held two words.
 
+- **The calibration unit bench stopped catching a short settle.** Once each sampler's majority
+  tallied 32 words a trial, a few words counted before the new trim arrived no longer moved it, so
+  the case with one settle word passed. The bench now checks that every tallied word was decided
+  with the trims on the port, which a short settle breaks about 120 times a case.
+
+Logic flow
+----------
+
+- **Hold missed on the lane inputs ``d`` and ``m`` by 28 and 23 ps.** Their minimum input delay was
+  0, and ``clk_word`` is the pair registers' load select, so the word clock reaches their D pins as
+  data and the resizer passed over some of these endpoints. Fixed with the demux bench's measured
+  clock-to-output at fast (19.7 ps) as the minimum input delay, and a post-tree step that buffers
+  any lane input still short of the hold margin (it added none in the runs of record).
+- **The flow's hold repair stopped early.** With both corners in one session, the output hold checks
+  at fast take the ``clk_word`` port's latency at slow, about 140 ps wrong, and the resizer stopped on
+  them with 316 endpoints untouched. The repair after the tree now leaves the outputs' hold checks
+  out and restores them after it; one corner at a time, output hold on the routed logic holds by at
+  least 40 ps.
+- **Timing-driven placement crashed.** At 45 % utilisation global placement stopped twice on a failed
+  assertion in OpenSTA's required-time search, called from the rebuffering that timing-driven
+  placement runs. It is turned off (``GPL_TIMING_DRIVEN = 0``).
+- **The flow cost more than CI could carry.** Pin access took 1.7 CPU minutes and was paid twice, and
+  two threshold-voltage cell sets doubled the cell types. Low-threshold cells alone and two sites of
+  padding a side in global placement (one in detailed placement) cut pin access to 0.2 CPU minutes,
+  and a run of the 8,157-cell logic took 22.5 CPU minutes with a clean route in four iterations.
+
 Loops bench
 -----------
 
