@@ -805,12 +805,12 @@ Logic
 -----
 
 The logic (``rtl/``, described in ``doc/logic.rst``) deserialises the word, checks PRBS7 and
-PRBS31, calibrates the five samplers' offsets, runs the AGC, scans the eye with the monitor and
-sequences the bring-up, each step with a time-out and a fail code. It closes its loops around
-real-number models of the lane (``rnm/``) that read each corner's parameter file, written by the
-model bench's fit (``make model-params``).
+PRBS31 in either polarity, calibrates the five samplers' offsets, runs the AGC, scans the eye with
+the monitor and sequences the bring-up, each step with a time-out and a fail code. A restart aborts
+every running step. It closes its loops around real-number models of the lane (``rnm/``) that read
+each corner's parameter file, written by the model bench's fit (``make model-params``).
 
-.. list-table:: Bench ``logic``, one RTL around the model of each corner (``signoff sim`` run before this datasheet, on the parameter files of ``make model-params``)
+.. list-table:: Bench ``logic``, one RTL around the model of each corner (``python3 -m metra.logic_bench`` at commit ce98ed1, on the parameter files of ``make model-params``)
    :header-rows: 1
 
    * - Figure
@@ -818,14 +818,14 @@ model bench's fit (``make model-params``).
      - Slow
      - Fast
      - Limit
-   * - Failed checks and assertions, all 27 cases (192 checks)
+   * - Failed checks and assertions, all 58 cases (444 checks, 25 seeded restarts over the three)
      - 0
      - 0
      - 0
      - none (row ``logic_failures``)
    * - Trims found at 100 uApp (t0, t1, t2, t3, monitor)
-     - 5, 3, 3, 4, 2
-     - 21, 14, 14, 16, 11
+     - 5, 3, 3, 3, 2
+     - 21, 14, 15, 15, 12
      - 3, 2, 3, 2, 1
      -
    * - AGC code at 100 uApp
@@ -834,25 +834,27 @@ model bench's fit (``make model-params``).
      - 0000
      -
    * - Codes per UI measured by the eye scan
-     - 50
+     - 48
      - 41
-     - 50
+     - 49
      -
    * - Eye centre (phase select, delay code) and the data samplers' correction (ps)
-     - 0, 43; -0.02
-     - 0, 44; 1.57
-     - 0, 29; -1.99
+     - 0, 42; -0.88
+     - 0, 43; 0.50
+     - 0, 30; -1.26
      -
    * - Eye width (codes) and height (threshold codes)
-     - 36, 160
-     - 28, 64
+     - 32, 192
+     - 24, 64
      - 40, 192
      -
 
 Every wait of the logic and the models' loop lag are scaled by 1/256 in this bench to fit CI; the
-case ``double_wait`` checks that twice each wait gives the same codes. The threshold axis of the scan
-uses the parameter file's design value of 2.3 mV a code, because the monitor slice is not in the lane
-yet; the monitor bench measures 2.9 to 3.2 mV a code. The bench takes about 3.8 CPU minutes.
+case ``double_wait`` checks that twice each wait gives the same codes. Inverted PRBS7 and PRBS31
+streams with 24 injected single-bit errors lock with the inversion flag set and count exactly 24 at
+every corner. Restarts at 25 seeded instants, spread over every step of the bring-up and the three
+corners, each end with the codes of a clean start. The bench took 2.61 CPU minutes for the three
+corners (row ``logic_bench_cpu``, at most 4).
 
 .. image:: img/logic_training_trace_typical.png
 
@@ -907,21 +909,20 @@ operating point, and every lane-level figure would need a rerun. The analyses an
 Logic layout
 ------------
 
-The logic goes through the kit's stock OpenROAD flow by one script (``make flow``, bench ``flow``,
-``doc/flow.rst``): constraints in ps with a 5 % derate, the slow and fast Liberty corners, and the
-routed design timed at each corner alone. It is about 17,000 cells (2,555 um2 at 49 % of the core).
-One run takes well over an hour on this machine, so the flow is not yet in CI, and its rows stand
-in the open list. At global routing (run ``sim_clean`` of ``doc/flow.rst``, placement parasitics,
-a layout estimate) setup slack is +105 ps at slow and +362 ps at fast, and hold misses by 27.9 ps at
-slow and 23.3 ps at fast on the lane inputs ``d`` and ``m``. The detailed router's first pass left 4,278
-violations, and the run was stopped in its second pass at 3,222. The flow's power estimate at 800 MHz
-is 0.73 mW at slow (0.30 mW of it leakage) with OpenSTA's default activity, or 0.029 pJ/bit at
-25.6 Gb/s. Added to the lane's 0.345 pJ/bit at typical (schematic), the receiver takes about
-0.37 pJ/bit, against 0.8. No layout plot is given, as no run has reached the routed GDS.
+The logic goes through the kit's stock OpenROAD flow by one script (``make flow``, bench ``flow`` in
+CI, ``doc/flow.rst``): constraints in ps with a 5 % derate, the slow and fast Liberty corners
+repaired in one session with the repair after the tree in the project's own hook, and the routed
+design timed at each corner alone. In the run of record (``signoff sim signoff/metra.toml flow`` at
+commit ce98ed1) the logic is 5,757 cells after synthesis, routes with no violation, and holds setup
+by 283.4 ps at slow and hold by 12.3 ps at fast, in 16.3 CPU minutes on two threads. Its power at
+800 MHz is 0.564 mW at fast and 0.453 mW at slow, OpenSTA's estimate with its default activity (a
+flow estimate), or 0.022 pJ/bit at 25.6 Gb/s. Added to the lane's 0.354 pJ/bit at typical
+(schematic, bench ``lane`` at 7180d6c), the receiver takes about 0.38 pJ/bit, against 0.8.
+
+.. image:: img/logic_layout.png
 
 Not measured yet
 ----------------
 
-The monitor slice and capture are not in the lane, so the eye scan is not yet read against the
-monitor on transistors, and the flow's routed figures and its planted fault are not in CI. The open
-list ``signoff/pending`` names each, with every row still unmet.
+The open list ``signoff/pending`` names every row still unmet and every part not built, with its
+best figure.

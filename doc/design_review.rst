@@ -351,17 +351,22 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Few offsets a scan pass, no multipliers, resets only where needed, counters to their limits,
        at most 6,000 cells.
-     - In part. The eye scan counts one bit offset at a time, tracking the last clean one, and weighs
+     - Built. The eye scan counts one bit offset at a time, tracking the last clean one, and weighs
        widths by shift and add; data-path registers have no reset; waits and time-outs are powers of
-       two and counts are sized to their limits: 6,619 cells after the flow's synthesis at bb53c9b
-       (17,100 before), still over 6,000 (``logic-cells``). Every earlier logic bench case passes.
+       two, counts are sized to their limits, PRBS7 shares PRBS31's tap through its fourth-power
+       recurrence, and one calibration step serves the five samplers in turn. The flow bench prints
+       5,757 cells after synthesis and 345 tie cells (row ``flow_cells``, at most 6,000; 17,103 and
+       2,114 before). Every earlier logic bench case passes.
    * - P6
      - The flow's settings fight the design (the platform's layer adjustment, incremental repair,
        hold left on ``d`` and ``m``).
      - serious
      - The closing recipe, the project's own ``FASTROUTE_TCL``, no incremental repair, a measured
        minimum input delay.
-     - Open, in the flow work (the four flow rows and ``fault-layout``).
+     - Built. The flow bench runs in CI: no route violation, setup +283.4 ps at slow and hold
+       +12.3 ps at fast with the 5 % derate, each corner timed alone on the routed design, in 16.3 CPU
+       minutes on two threads (``signoff sim`` at ce98ed1). The minimum input delay on ``d`` and
+       ``m`` is the demux bench's 19.7 ps at fast. The planted derate fault runs in CI.
    * - P7
      - The PRBS checker cannot lock to an inverted stream.
      - moderate

@@ -18,7 +18,7 @@ module offset_cal_tb;
   logic [5:0]  trim0, trim1, trim2, trim3, trim_mon;
 
   offset_cal dut (
-    .clk, .rst_n, .start, .word, .mword, .busy, .done, .fail, .unbracketed,
+    .clk, .rst_n, .start, .abort(1'b0), .word, .mword, .busy, .done, .fail, .unbracketed,
     .trim0, .trim1, .trim2, .trim3, .trim_mon
   );
 

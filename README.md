@@ -52,7 +52,9 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Largest monitor delay step | at most 3 ps | 1.71 ps | slow | `delay` | schematic |
 | Monitor threshold each side of zero | at least 300 mV | 359.8 mV | typical | `monitor` | schematic |
 | Largest monitor threshold step, reversals | at most 4 mV, none | 3.20 mV, 0 | fast | `monitor` | schematic |
-| Logic through the stock flow: route violations, setup and hold slack at slow and fast with a 5 % derate | none, at least 0 ps | not in CI yet (over an hour a run); at global routing +105 / +362 ps setup, -27.9 / -23.3 ps hold (listed) | slow, fast | `flow` | flow, layout estimate |
+| Logic through the stock flow: route violations, setup and hold slack at slow and fast with a 5 % derate | none, at least 0 ps | 0; +283.4 ps setup (slow), +12.3 ps hold (fast) | slow, fast | `flow` at ce98ed1 | flow, routed with extracted parasitics |
+| Logic's cells after the flow's synthesis, and one flow run's CPU time on two threads | at most 6,000 cells, at most 25 minutes | 5,757 cells (345 tie cells added by the floorplan), 16.3 minutes | | `flow` at ce98ed1 | flow |
+| Logic's power at 800 MHz | | 0.564 mW (0.022 pJ/bit at 25.6 Gb/s) | fast | `flow` at ce98ed1 | flow estimate, OpenSTA's default activity |
 | Monitor capture margin of the chosen edge | at least 20 ps | 56.0 ps (63.8 typical, 67.3 fast) | slow | `monitor` | schematic and arithmetic |
 | Logic bench: failed checks and assertions, one RTL around the three corner models, inverted PRBS7 and PRBS31 with injected errors and 25 seeded restarts among its cases | none | 0 of 444 checks in 58 cases, 25 of 25 restarts end with a clean start's codes | typical, slow, fast | `logic` | model |
 | Logic bench's CPU time for the three corner models | at most 4 minutes | 1.96 minutes | | `logic` at bb53c9b | printed by the bench |
@@ -89,7 +91,7 @@ On a fresh machine with the tools of the design environment (ngspice 45, xschem,
 | Run the tia, noise, loops and model benches at every corner and the lane at slow with the TIA's wire loads as drawn (a copy of the tree with `tia_wire=1`) | `make single-loads` |
 | Run the lane at slow on a second mismatch draw | `make lane-second-draw` |
 | Tabulate those runs against a whole sign-off run (`doc/wire_loads.rst`) | `make wire-loads` |
-| Take the logic through the stock OpenROAD flow on asap7 and plot its layout (over an hour) | `make flow` |
+| Take the logic through the stock OpenROAD flow on asap7 and plot its layout (about 16 CPU minutes) | `make flow` |
 
 `.ci/run` installs what the tests need (pip packages from `requirements.txt`), runs `make check`, and at the end prints its own CPU time (user and system time of every process it waited for) and wall time, pass or fail. `make lane CORNER=slow` runs another corner, and `make netlists` only builds the leaf netlists. Other benches run with `signoff sim signoff/metra.toml BENCH --corner CORNER`, with BENCH one of `lane`, `model`, `tia`, `noise`, `loops`, `amp`, `sampler`, `demux`, `delay`, `monitor`, `overload`, `offset`, `logic`, `reset`. The logic benches need Icarus Verilog (`iverilog`, `vvp`), and the tests also run Verilator's lint and Yosys.
 
