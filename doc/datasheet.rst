@@ -115,7 +115,7 @@ outputs, and the parameter file does not use that instant. With the
 measured latency and capture instants in place of the design values, the lane's runs at every corner
 (commit efa339c) gave the same codes and the same figures as the table below.
 
-.. list-table:: Bench ``lane``, schematic with the logic's codes and doubled TIA wire loads, and the model's figures from the same run (``signoff sim`` runs at each corner at commit 7180d6c; the runs at f4c2764, before the scan's read-back, and at efa339c, with the monitor's latency and capture instants from the lane's draw, gave the same figures)
+.. list-table:: Bench ``lane``, schematic with the logic's codes and doubled TIA wire loads, and the model's figures from the same run (the clean-clone ``.ci/run`` at commit 61d4eb0, with the logic of the flow work; the ``signoff sim`` runs at 7180d6c and efa339c, on the earlier logic, gave the same figures but at slow, 184.2 mVppd and 3.4 %)
    :header-rows: 1
 
    * - Figure
@@ -130,7 +130,7 @@ measured latency and capture instants in place of the design values, the lane's 
      - 0 / at least 127
    * - Eye height at the sampler input (mVppd)
      - 425.7
-     - 184.2
+     - 181.4
      - 480.4
      - at least 60 (slow)
    * - Eye width at the sampler input (UI)
@@ -139,19 +139,19 @@ measured latency and capture instants in place of the design values, the lane's 
      - 0.789
      - at least 0.55 (slow)
    * - Model's eye height on the same bits and phase (mVppd)
-     - 493.2
-     - 190.5
-     - 545.3
+     - 494.3
+     - 190.6
+     - 545.1
      -
    * - Model against transistors, eye height (%)
      - 15.9
-     - 3.4
+     - 5.0
      - 13.5
      - at most 20
    * - Trims the logic found (t0, t1, t2, t3; monitor)
-     - 5, 3, 4, 3; 0
-     - 22, 16, 14, 15; 3
-     - 3, 2, 2, 2; 0
+     - 5, 3, 4, 4; 1
+     - 20, 16, 14, 16; 3
+     - 4, 2, 3, 2; 0
      -
    * - AGC code the logic found
      - 0000
@@ -243,20 +243,20 @@ point) is compared with the model monitor's, the lane's input at the monitor's s
 against the threshold; a point agrees when every decision does. The capture is left out of these
 decks, and the monitor clock and its buffers carry the default draw.
 
-.. list-table:: Eye scan read back at typical (bench ``lane``, ``signoff sim`` at commit 7180d6c)
+.. list-table:: Eye scan read back at typical (bench ``lane`` in the clean-clone ``.ci/run`` at commit 61d4eb0)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - Scanned eye height, against the transistor eye (mVppd)
-     - 433.4 against 425.7 (1.8 %)
+     - 433.7 against 425.7 (1.9 %)
      - at most 20 %
    * - Scanned eye width, against the transistor eye (UI)
-     - 0.800 against 0.855 (0.055 UI)
+     - 0.917 against 0.855 (0.062 UI)
      - at most 0.1 UI
    * - Scan points whose transistor decisions all agree with the model monitor's
-     - 10 of 12 (83.3 %), 144 decisions
+     - 12 of 12 (100 %), 144 decisions
      - at least 75 %
    * - Transistor monitor's edge against the model's sampling instant (ps)
      - -2.0
@@ -771,7 +771,7 @@ at typical, characterises each sampler's trip point and trim step on transistors
 ``offset_cal`` in Icarus on those characterised samplers, and measures each trip point again on
 transistors at the codes the logic found.
 
-.. list-table:: Bench ``offset``, typical, schematic with the logic's codes (``signoff sim`` run before this datasheet)
+.. list-table:: Bench ``offset``, typical, schematic with the logic's codes (the clean-clone ``.ci/run`` at commit 61d4eb0, whose calibration shares one step between the five samplers)
    :header-rows: 1
 
    * - Figure
@@ -781,16 +781,16 @@ transistors at the codes the logic found.
      - 150
      - at least 150
    * - Worst residual offset after trim (mV)
-     - 3.75 (the monitor; 3.25 for the data samplers)
+     - 4.55 (a data sampler; 4.5 for the monitor)
      - at most 10
    * - Samplers the extremes did not bracket
      - 0
      -
    * - Untrimmed offset, mean / sigma (mV)
-     - 0.89 / 9.48
+     - 0.92 / 9.56
      -
    * - Residual sigma (mV)
-     - 1.48
+     - 1.40
      -
 
 The decisions in the Icarus run carry 4.3 mV rms of noise: the model's 23.0 mV at the sampler input

@@ -38,7 +38,8 @@ Findings
        monitor with the data bit at its best offset (``eye_scan``; logic bench). The slice and the
        capture are in the lane (ports ``thr``, ``mtrim``, ``medge`` and ``m``), and the lane runs
        error-free with them at every corner. At typical the lane bench reads 12 of the scan's points
-       back on the transistor monitor slice fed with the lane's own sampler input (10 of 12 agree,
+       back on the transistor monitor slice fed with the lane's own sampler input (12 of 12 agree in the
+       clean-clone run at 61d4eb0,
        project row ``scan_agreement``); the capture is not in those decks.
    * - R3
      - The lane transient starts with the slow loops at the operating point of the first bit, far

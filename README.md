@@ -14,19 +14,19 @@ METRA is one 25.6 Gb/s NRZ optical receive lane for the electrical side of a 25G
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junctions and estimated wire loads, the TIA's input and RGC wire loads doubled as the stand-in for layout) or from the model fitted to it, and names its bench and the corner of its worst value. The lane rows come from `signoff sim` runs of the lane at each corner made after the last change to the design (the monitor in the lane, breakpoint-free sources, 160 bits sent, the eye scan's read-back); the datasheet names each run, and the others come from the runs it names. CI repeats every one of them, and the last clean-clone `.ci/run` printed its own CPU and wall time, given in the last row.
+Every figure below comes from the schematic (transistors with junctions and estimated wire loads, the TIA's input and RGC wire loads doubled as the stand-in for layout) or from the model fitted to it, and names its bench and the corner of its worst value. The lane, offset, logic and flow rows come from the clean-clone `.ci/run` at commit 61d4eb0, after the last change to the design and the logic; the datasheet names each run, and the others come from the runs it names. CI repeats every one of them, and that run printed its own CPU and wall time, given in the last row.
 
 | Figure | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 100 uApp, through pad and trace, on the logic's trims, AGC code and phase | 0 | 0 of 144 bits at each corner (160 sent) | typical, slow, fast | `lane` | schematic |
-| Eye height at the sampler input | at least 60 mVppd | 184.2 mVppd (425.7 at typical) | slow | `lane` | schematic |
+| Eye height at the sampler input | at least 60 mVppd | 181.4 mVppd (425.7 at typical) | slow | `lane` | schematic |
 | Eye width at the sampler input | at least 0.55 UI | 0.789 UI (0.855 at typical) | fast | `lane` | schematic |
 | Energy per bit, every supply and the reference, monitor included | at most 0.8 pJ/bit | 0.354 pJ/bit (0.467 at fast) | typical | `lane` | schematic |
-| Model against transistor eye height, same bits and phase | at most 20 % | 15.9 % (3.4 at slow, 13.5 at fast) | typical | `lane` | model and schematic |
-| Sampling phase from the logic's eye scan, against the transistor eye's centre | | -0.091 UI (-0.061 typical, 0.001 slow) | fast | `lane` | schematic |
+| Model against transistor eye height, same bits and phase | at most 20 % | 15.9 % (5.0 at slow, 13.5 at fast) | typical | `lane` | model and schematic |
+| Sampling phase from the logic's eye scan, against the transistor eye's centre | | -0.091 UI (-0.061 typical, -0.046 slow) | fast | `lane` | schematic |
 | Lane's operating point: the method that completed for the whole lane at its codes and for its transient (0 is plain Newton) | no source stepping | 0 at each corner, and on a second draw at slow; the seed without back end by dynamic gmin stepping | typical, slow, fast | `lane` | schematic |
 | Monitor offset, zero-trim step, latency and capture edges for the model, from the lane's own draw | | 2.4 to 3.0 mV, 3.9 to 7.0 mV a code; 324.8 to 406.1 ps; edges 44.4 to 82.5 ps and 366.8 to 414.1 ps after `ck1g6` | typical, slow, fast | `lane` | schematic |
-| The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.8 % (433.4 against 425.7 mVppd), 0.055 UI, 83.3 % (10 of 12) | typical | `lane` | model and schematic |
+| The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.9 % (433.7 against 425.7 mVppd), 0.062 UI, 100 % (12 of 12) | typical | `lane` | model and schematic |
 | Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
 | Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
 | Model error rate at 100 uApp, best phase, worst sampler at the logic's trim | at most 1e-12 | 1e-5.8 at slow, missed (1e-13.9 typical, 1e-15.0 fast) | slow | `lane` (its model part) | model, 7.24 uArms and 0.5 ps rms assumed |
@@ -59,10 +59,10 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Logic bench: failed checks and assertions, one RTL around the three corner models, inverted PRBS7 and PRBS31 with injected errors and 25 seeded restarts among its cases | none | 0 of 444 checks in 58 cases, 25 of 25 restarts end with a clean start's codes | typical, slow, fast | `logic` | model |
 | Logic bench's CPU time for the three corner models | at most 4 minutes | 1.96 minutes | | `logic` at bb53c9b | printed by the bench |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
-| Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 3.5 mV, 150 | typical | `offset` | schematic with the logic's codes |
+| Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 4.55 mV, 150 | typical | `offset` | schematic with the logic's codes |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
 | TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
-| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off and faults (the flow not in it yet) | at most 200 CPU minutes with the flow; 150 and 40 minutes of wall time on eight cores without it | 72.8 CPU minutes, 14.6 minutes of wall time (90.5 and 18.0 at 0d6a505, 105.4 and 20.7 at b05c49c, each with other runs beside it) | | `.ci/run` at commit 82052fd | printed by the run |
+| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off, the flow and the four faults | at most 200 CPU minutes | 114.7 CPU minutes, 29.1 minutes of wall time on eight cores (77.5 and 15.2 at 66023ab, before the flow joined) | | `.ci/run` at commit 61d4eb0 | printed by the run |
 
 The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, and runs on the trims, AGC code and sampling phase that the logic found on the model of its corner. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
