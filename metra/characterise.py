@@ -18,6 +18,10 @@ SWEEP_STEP = 5e-6
 NOISE_START = 1e6
 NOISE_BAND = 19e9  # brick wall at 0.75 of the bit rate, for the .noise figure
 NOISE_STOP = 100e9  # the samplers see the output's whole band
+ARM_NOISE_STOP = 1e12
+ARM_SENSE_OHMS = 1e3  # CCVS on each held node's current, so the sense adds no noise of its own
+ARM_WINDOW_DROP = 0.1  # of vdd, on the output common mode
+ARM_WINDOW_STOP = 300e-12
 AGC_CODES = (0, 1, 3, 7, 15)
 # Cells of the lane's back end, left out of its front-only level
 BACK_CELLS = {"clk_buf", "sampler_slice", "demux", "monitor_clock", "monitor_slice", "monitor_capture"}
@@ -48,6 +52,8 @@ class Characterisation:
     noise_input_rms: float  # A, input-referred, NOISE_START to NOISE_BAND
     noise_output_rms: float  # V at the sampler input, same band
     noise_output_whole_rms: float  # V at the sampler input, NOISE_START to NOISE_STOP
+    strongarm_noise_rms: np.ndarray  # V at the sampler input, each data sampler's StrongARM alone
+    strongarm_window: np.ndarray  # s, each StrongARM's integration window
     transimpedance_dbohm: dict  # AGC code to TIA with S2D at 100 MHz
     offsets: np.ndarray  # data samplers' trip points at trim code 0, V
     trim_steps: np.ndarray  # V a code
@@ -401,6 +407,147 @@ def samplers(folder, vdd, common_mode, devices, draws):
     return offsets, steps
 
 
+# STRONGARM NOISE IN EVALUATION
+
+def arm_devices(paths, draws):
+    """The StrongARM's own devices of a slice and their drawn values, as (path below xarm, value)."""
+    if len(paths) != len(draws):
+        raise CharacteriseError(f"{len(draws)} drawn values for {len(paths)} slice devices")
+    kept = [(path.split(".", 1)[1], value) for path, value in zip(paths, draws) if path.startswith("xarm.")]
+    if not kept:
+        raise CharacteriseError("the sampler slice holds no StrongARM instance xarm")
+    return kept
+
+
+def arm_noise_deck(common_mode, paths, draws, files):
+    """Each lane sampler's StrongARM with its draw, clock high and every integrating and output node held at
+    vdd, as at the start of evaluation. The current into each held mid node is sensed by a CCVS."""
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    lines = ["METRA StrongARM: input-referred noise in evaluation, integrating nodes held at their precharge",
+             f".option seed={lane.LANE_MISMATCH_SEED}",
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(), "",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vclk clk 0 {vdd}", "",
+             "* INPUT",
+             f"Vcm cm 0 {common_mode:.6f}",
+             "Vdiff dm cm dc 0 ac 1",
+             "Einp inp cm dm cm 0.5",
+             "Einn inn cm dm cm -0.5", ""]
+    for k in range(SAMPLERS):
+        lines += [f"xarm{k} inp inn clk outp{k} outn{k} midp{k} midn{k} vdd vss strongarm",
+                  *[f"V{node}{k} {node}{k} vdd 0" for node in ("midp", "midn", "outp", "outn")],
+                  f"Hsp{k} senp{k} 0 Vmidp{k} {ARM_SENSE_OHMS:g}",
+                  f"Hsn{k} senn{k} 0 Vmidn{k} {ARM_SENSE_OHMS:g}", ""]
+
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for k in range(SAMPLERS):
+        control += [f"alter {delvt_name(path, f'xarm{k}')} = {value:.6e}"
+                    for path, value in arm_devices(paths, draws[k])]
+    control += ["ac lin 1 1e8 1e8"]
+    for k in range(SAMPLERS):
+        control += [f"let gain = mag(v(senp{k})-v(senn{k}))", f'echo "arm_gain{k} = $&gain"']
+    for k in range(SAMPLERS):
+        control += [f"noise v(senp{k},senn{k}) Vdiff dec 20 {NOISE_START:g} {ARM_NOISE_STOP:g}",
+                    f"setplot noise{2 * k + 1}", f"wrdata {files[k]} onoise_spectrum"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def arm_window_deck(common_mode, paths, draws, data):
+    """Four slices at trim 0 with the lane's draws, inputs at the common mode, one clock edge at 100 ps."""
+    header, netlist = lane.setting("SIGNOFF_HEADER"), lane.setting("SIGNOFF_NETLIST")
+    edge = lane.CLOCK_EDGE
+    lines = ["METRA StrongARM: integration window from the clock edge to the outputs' fall",
+             f".option seed={lane.LANE_MISMATCH_SEED}",
+             f'.include "{header}"', f'.include "{netlist}"', *lane.parameters(),
+             f'.include "{ROOT / "spice/sampler.sp"}"', "",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vcm cm 0 {common_mode:.6f}",
+             f"Vck cks 0 PULSE(0 {{vdd}} 100p {edge} {edge} {PERIOD / 2 - edge:.6e} {PERIOD:.6e})", ""]
+    for k in range(SAMPLERS):
+        lines += [f"Rinp{k} cm inp{k} 100", f"Rinn{k} cm inn{k} 100",
+                  f"Rck{k} cks ckr{k} {lane.CLOCK_SOURCE_OHMS}", f"xcb{k} ckr{k} ckb{k} vdd vss clk_buf",
+                  f"xs{k} inp{k} inn{k} ckb{k} {' '.join(['vss'] * TRIM_BITS)} q{k} qb{k} vdd vss sampler_slice", ""]
+    vectors = [f"v({node})" for k in range(SAMPLERS) for node in (f"ckb{k}", f"xs{k}.outp", f"xs{k}.outn")]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}"]
+    for k in range(SAMPLERS):
+        control += [f"alter {delvt_name(path, f'xs{k}')} = {value:.6e}" for path, value in zip(paths, draws[k])]
+    control += [f"tran 0.5p {ARM_WINDOW_STOP:g} uic", f"wrdata {data} {' '.join(vectors)}"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def falling_crossing(time, value, level, after):
+    index = np.nonzero((value[1:] < level) & (value[:-1] >= level) & (time[1:] > after))[0]
+    if not index.size:
+        return None
+    i = index[0]
+    return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+
+
+def integration_window(time, clock, outp, outn, vdd, after):
+    """From the clock's first rise through vdd/2 after after to the output common mode's fall by
+    ARM_WINDOW_DROP of vdd."""
+    time, clock = measure._waveform(time, clock, "clock")
+    for name, value in (("outp", outp), ("outn", outn)):
+        measure._waveform(time, value, name)
+    edges = rising_edges(time, clock, vdd / 2)
+    edges = edges[edges > after]
+    if not edges.size:
+        raise CharacteriseError(f"the StrongARM's clock does not rise after {after * 1e12:.0f} ps")
+    common = (np.asarray(outp, dtype=float) + np.asarray(outn, dtype=float)) / 2
+    end = falling_crossing(time, common, (1 - ARM_WINDOW_DROP) * vdd, edges[0])
+    if end is None:
+        raise CharacteriseError("the StrongARM's outputs do not fall after its clock edge")
+    return float(end - edges[0])
+
+
+def window_rms(frequency, density, window):
+    """sqrt of the integral of density^2 sinc^2(f T): the rms of the density's noise averaged over a window T.
+
+    The density is interpolated in log-log onto its own points and a grid of 1/(32 T), and carried on as white
+    past its last point, where the sinc^2 averages 1/2 of its envelope.
+    """
+    frequency, density = measure._waveform(frequency, density, "noise")
+    if not (np.isfinite(window) and window > 0):
+        raise CharacteriseError(f"the integration window must be positive, not {window}")
+    if frequency[0] <= 0 or np.any(density <= 0):
+        raise CharacteriseError("the noise spectrum needs positive frequencies and densities")
+    if frequency[-1] < 4 / window:
+        raise CharacteriseError(f"the noise spectrum stops at {frequency[-1]:.3g} Hz, short of four sinc lobes "
+                                f"of a {window * 1e12:.1f} ps window")
+    fine = np.arange(frequency[0], frequency[-1], 1 / (32 * window))
+    grid = np.union1d(frequency, fine)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
+    weighted = power * np.sinc(grid * window) ** 2
+    inside = np.sum(np.diff(grid) * (weighted[1:] + weighted[:-1]) / 2)
+    tail = density[-1] ** 2 / (2 * np.pi ** 2 * window ** 2 * frequency[-1])
+    return float(np.sqrt(inside + tail))
+
+
+def strongarm_noise(folder, vdd, common_mode, paths, draws):
+    """Each data sampler's StrongARM noise referred to its input, and its integration window.
+
+    ngspice has no transient device noise, so the evaluation phase is taken at its start: a .noise of the
+    current into the held integrating nodes, averaged over the window by sinc^2 as the mid nodes integrate
+    it, and divided by the same deck's differential transconductance.
+    """
+    data = folder / "arm_window.data"
+    lane.run(folder, "arm_window", arm_window_deck(common_mode, paths, draws, data), [data])
+    names = [f"v({node})" for k in range(SAMPLERS) for node in (f"ckb{k}", f"xs{k}.outp", f"xs{k}.outn")]
+    wave = measure.read_wrdata(data, names)
+    windows = np.array([integration_window(wave["time"], wave[f"v(ckb{k})"], wave[f"v(xs{k}.outp)"],
+                                           wave[f"v(xs{k}.outn)"], vdd, 50e-12) for k in range(SAMPLERS)])
+
+    files = [folder / f"arm_noise_{k}.data" for k in range(SAMPLERS)]
+    log = lane.run(folder, "arm_noise", arm_noise_deck(common_mode, paths, draws, files), files)
+    gains = figures(log, [f"arm_gain{k}" for k in range(SAMPLERS)])
+    noise = []
+    for k in range(SAMPLERS):
+        gain = gains[f"arm_gain{k}"]
+        if gain <= 0:
+            raise CharacteriseError(f"StrongARM {k} shows no differential gain into its held nodes")
+        spectrum = measure.read_wrdata(files[k], ["onoise_spectrum"])
+        noise.append(window_rms(spectrum["time"], spectrum["onoise_spectrum"], windows[k]) / gain)
+    return np.array(noise), windows
+
+
 # MONITOR CLOCK DELAY
 
 def monitor_cells():
@@ -498,6 +645,7 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         raise CharacteriseError(f"{probe} draws {small['probe']:.6g} in the lane and {large['probe']:.6g} in its "
                                 "front-only level, so the two decks do not share one mismatch draw")
     offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"])
+    arm_noise, arm_windows = strongarm_noise(folder, vdd, large["common_mode"], paths, small["draws"])
 
     missing = monitor_cells()
     table = None
@@ -514,8 +662,8 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
     return Characterisation(
         pulse=small["pulse"], step=small["step"], sweep_current=large["current"], sweep_output=large["output"],
         noise_input_rms=small["noise_input_rms"], noise_output_rms=small["noise_output_rms"],
-        noise_output_whole_rms=small["noise_output_whole_rms"],
-        transimpedance_dbohm=large["transimpedance"], offsets=offsets, trim_steps=steps, delay_table=table,
+        noise_output_whole_rms=small["noise_output_whole_rms"], strongarm_noise_rms=arm_noise,
+        strongarm_window=arm_windows, transimpedance_dbohm=large["transimpedance"], offsets=offsets, trim_steps=steps, delay_table=table,
         operating_point=small["operating_point"], nodesets=small["nodesets"])
 
 

@@ -41,20 +41,39 @@ def load(path):
                              offsets=data["offsets"], jitter_rms=float(data["jitter_rms"]))
 
 
-def sampler_noise_rate(blocks, fitted, phases):
-    referred = model.WienerModel(pulse=fitted.pulse, step=fitted.step, sweep_current=fitted.sweep_current,
-                                 sweep_output=fitted.sweep_output, offsets=fitted.offsets,
-                                 noise_rms=blocks.noise_output_whole_rms / fitted.dc_gain())
-    return referred.worst_rate(AMPLITUDE, phases)[0]
+def with_noise(fitted, noise_rms):
+    return model.WienerModel(pulse=fitted.pulse, step=fitted.step, sweep_current=fitted.sweep_current,
+                             sweep_output=fitted.sweep_output, offsets=fitted.offsets, noise_rms=noise_rms,
+                             jitter_rms=fitted.jitter_rms)
+
+
+def sampler_noise(blocks, fitted):
+    """Input-equivalent noise on the eye's own scale: the sampler input's whole-band noise and the worst
+    StrongARM's own noise, added in power and referred back through the DC gain, A."""
+    arm = np.atleast_1d(np.asarray(blocks.strongarm_noise_rms, dtype=float))
+    if arm.size != len(blocks.offsets) or not np.all(np.isfinite(arm)) or np.any(arm <= 0):
+        raise model.ModelError(f"the StrongARM noise is not measured for every data sampler: {arm}")
+    whole = blocks.noise_output_whole_rms
+    if not (np.isfinite(whole) and whole > 0):
+        raise model.ModelError(f"the sampler input's whole-band noise must be positive, not {whole}")
+    return float(np.hypot(whole, arm.max())) / fitted.dc_gain()
 
 
 def model_figures(blocks, fitted):
-    """The model's figures at 100 uApp, with the noise and jitter that its rates assume."""
+    """The model's figures at 100 uApp, with the noise and jitter that its rates assume.
+
+    The fitted model carries the input-referred .noise figure to NOISE_BAND, which the sensitivity row is
+    defined on. The error rate is read with the noise the samplers see (sampler_noise), since the eye is
+    in DC-equivalent input current and the brick wall keeps noise that the chain's roll-off removes."""
     eye = fitted.prbs_eye(AMPLITUDE)
     reach = int(round(SEARCH_UI * fitted.samples_per_ui))
     phases = np.arange(int(round(eye["centre"])) - reach, int(round(eye["centre"])) + reach + 1)
-    rate, best = fitted.worst_rate(AMPLITUDE, phases)
+    consistent = with_noise(fitted, sampler_noise(blocks, fitted))
+    without_arm = with_noise(fitted, blocks.noise_output_whole_rms / fitted.dc_gain())
+    rate, best = consistent.worst_rate(AMPLITUDE, phases)
     sensitivity, reached = fitted.sensitivity(phases)
+    sensitivity_consistent, reached_consistent = consistent.sensitivity(phases)
+    arm = np.asarray(blocks.strongarm_noise_rms, dtype=float)
     figures = {
         "eye_height_mv": eye["height_mv"],
         "eye_width_ui": eye["width_ui"],
@@ -62,15 +81,18 @@ def model_figures(blocks, fitted):
         "eye_centre_ps": (eye["centre"] * fitted.step - UI / 2) * 1e12,
         "best_phase_ps": (best * fitted.step - UI / 2) * 1e12,
         "ber_log10_100uapp": rate,
+        "ber_log10_100uapp_input_referred": fitted.worst_rate(AMPLITUDE, phases)[0],
+        "ber_log10_100uapp_sampler_noise": without_arm.worst_rate(AMPLITUDE, phases)[0],
         "sensitivity_uapp": sensitivity * 1e6,
         "sensitivity_reached": int(reached),
+        "sensitivity_consistent_uapp": sensitivity_consistent * 1e6,
+        "sensitivity_consistent_reached": int(reached_consistent),
         "noise_input_uarms": blocks.noise_input_rms * 1e6,
+        "noise_consistent_uarms": consistent.noise_rms * 1e6,
         "noise_sampler_mvrms": blocks.noise_output_rms * 1e3,
-        "jitter_ps_rms": fitted.jitter_rms * 1e12,
-        # The same rate with the samplers' own noise, the output's whole band referred back through the DC gain
-        # in place of the input-referred figure to 19 GHz, which counts noise the lane's roll-off removes.
         "noise_sampler_whole_mvrms": blocks.noise_output_whole_rms * 1e3,
-        "ber_log10_100uapp_sampler_noise": sampler_noise_rate(blocks, fitted, phases),
+        "strongarm_noise_mvrms": float(arm.max()) * 1e3,
+        "jitter_ps_rms": fitted.jitter_rms * 1e12,
         "dc_gain_kohm": fitted.dc_gain() / 1e3,
         "sweep_gain_kohm": float(np.interp(0, blocks.sweep_current, np.gradient(blocks.sweep_output,
                                                                                  blocks.sweep_current))) / 1e3,
@@ -79,6 +101,9 @@ def model_figures(blocks, fitted):
     for k, (offset, step) in enumerate(zip(blocks.offsets, blocks.trim_steps)):
         figures[f"sampler{k}_offset_mv"] = offset * 1e3
         figures[f"sampler{k}_trim_step_mv"] = step * 1e3
+    for k, (noise, window) in enumerate(zip(arm, blocks.strongarm_window)):
+        figures[f"strongarm{k}_noise_mvrms"] = float(noise) * 1e3
+        figures[f"strongarm{k}_window_ps"] = float(window) * 1e12
     for code, value in blocks.transimpedance_dbohm.items():
         figures[f"zt_agc{code}_dbohm"] = value
     figures["delay_table_characterised"] = int(blocks.delay_table is not None)

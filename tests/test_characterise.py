@@ -215,3 +215,85 @@ def test_band_rms_past_the_spectrum_fails():
     frequency = np.logspace(6, 10, 41)
     with pytest.raises(CharacteriseError, match="not to"):
         characterise.band_rms(frequency, np.ones(frequency.size), 19e9)
+
+
+# STRONGARM NOISE
+
+def test_window_rms_of_white_noise_is_a_noise_bandwidth_of_half_over_t():
+    frequency = np.logspace(6, 12, 121)
+    window = 15e-12
+    rms = characterise.window_rms(frequency, np.full(frequency.size, 6e-9), window)
+    assert rms == pytest.approx(6e-9 / np.sqrt(2 * window), rel=2e-3)
+
+
+def test_window_rms_of_a_single_pole_matches_its_autocorrelation():
+    # One-sided S / (1 + (f/fc)^2), averaged over T: S / 2T (1 - (1 - exp(-aT)) / aT) with a = 2 pi fc
+    frequency = np.logspace(6, 12, 121)
+    corner, window = 10e9, 15e-12
+    density = 6e-9 / np.sqrt(1 + (frequency / corner) ** 2)
+    a = 2 * np.pi * corner * window
+    expected = 6e-9 * np.sqrt((1 - (1 - np.exp(-a)) / a) / (2 * window))
+    assert characterise.window_rms(frequency, density, window) == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("frequency, density, window", [
+    (np.logspace(6, 12, 121), np.full(121, 6e-9), 0.0),
+    (np.logspace(6, 10, 81), np.full(81, 6e-9), 15e-12),
+    (np.logspace(6, 12, 121), np.r_[np.full(120, 6e-9), np.nan], 15e-12),
+    (np.logspace(6, 12, 121), np.r_[np.full(120, 6e-9), 0.0], 15e-12),
+    (np.logspace(12, 6, 121), np.full(121, 6e-9), 15e-12),
+    (np.logspace(6, 12, 121), np.full(100, 6e-9), 15e-12),
+])
+def test_window_rms_refuses_a_garbled_spectrum_or_window(frequency, density, window):
+    with pytest.raises((CharacteriseError, characterise.measure.MeasureError)):
+        characterise.window_rms(frequency, density, window)
+
+
+def arm_waveforms(start, width, vdd=0.7):
+    time = np.arange(0, 300e-12, 0.5e-12)
+    clock = np.clip((time - start) / 10e-12 + 0.5, 0, 1) * vdd
+    # Outputs held at vdd, then falling at 35 and 42 mV/ps: the common mode is 70 mV down at start + width
+    fall = np.clip(time - (start + width - 0.07 / 38.5e9), 0, None) * 35e9
+    outp = np.clip(vdd - fall, 0, vdd)
+    outn = np.clip(vdd - fall * 1.2, 0, vdd)
+    return time, clock, outp, outn
+
+
+def test_integration_window_runs_from_the_clock_edge_to_the_outputs_fall():
+    time, clock, outp, outn = arm_waveforms(110e-12, 9e-12)
+    assert characterise.integration_window(time, clock, outp, outn, 0.7, 50e-12) == pytest.approx(9e-12, abs=0.05e-12)
+
+
+def test_integration_window_ignores_a_start_up_glitch_and_fails_without_a_fall():
+    time, clock, outp, outn = arm_waveforms(110e-12, 9e-12)
+    clock[(time > 2e-12) & (time < 6e-12)] = 0.7
+    assert characterise.integration_window(time, clock, outp, outn, 0.7, 50e-12) < 10e-12
+    with pytest.raises(CharacteriseError, match="do not fall"):
+        characterise.integration_window(time, clock, np.full(time.size, 0.7), outn * 0 + 0.7, 0.7, 50e-12)
+    with pytest.raises(CharacteriseError, match="does not rise"):
+        characterise.integration_window(time, clock * 0, outp, outn, 0.7, 50e-12)
+
+
+def test_arm_devices_keep_the_strongarm_and_its_draws():
+    paths = ["xarm.n1", "xtrim.n4", "xarm.n2", "xlatch.n1"]
+    assert characterise.arm_devices(paths, [1.0, 2.0, 3.0, 4.0]) == [("n1", 1.0), ("n2", 3.0)]
+    with pytest.raises(CharacteriseError):
+        characterise.arm_devices(paths, [1.0, 2.0])
+    with pytest.raises(CharacteriseError):
+        characterise.arm_devices(["xlatch.n1"], [1.0])
+
+
+def test_arm_noise_deck_holds_the_nodes_and_senses_without_noise(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    paths = ["xarm.n2", "xtrim.n1"]
+    draws = {k: [0.001 * (k + 1), 0.5] for k in range(characterise.SAMPLERS)}
+    files = [f"arm_noise_{k}.data" for k in range(characterise.SAMPLERS)]
+    lines = characterise.arm_noise_deck(0.49, paths, draws, files).split("\n")
+    assert "Vclk clk 0 {vdd}" in lines
+    assert "Vmidp2 midp2 vdd 0" in lines and "Voutn2 outn2 vdd 0" in lines
+    assert "Hsp2 senp2 0 Vmidp2 1000" in lines
+    assert "alter @n.xarm3.n2[delvtrand] = 4.000000e-03" in lines
+    assert not any("xtrim" in line for line in lines)
+    # Each noise analysis makes a spectrum plot and a total plot
+    assert lines.index("setplot noise5") == lines.index("noise v(senp2,senn2) Vdiff dec 20 1e+06 1e+12") + 1

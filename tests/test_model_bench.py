@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from metra import lane, model_bench
@@ -86,3 +87,45 @@ def test_write_params_with_monitor_converts_the_capture_figures(monkeypatch, tmp
     del figures["capture_fall_ps"]
     with pytest.raises(model_bench.monitor_capture.CaptureError):
         model_bench.write_params(tmp_path, 0.7, None, None, monitor=True, agc_sense=False)
+
+
+# ERROR RATE ON THE SAMPLERS' SCALE
+
+def blocks_with_noise(whole=30e-3, arm=(40e-3, 10e-3, 20e-3, 5e-3)):
+    from test_params import small_blocks
+    blocks = small_blocks()
+    blocks.noise_output_whole_rms = whole
+    blocks.strongarm_noise_rms = np.array(arm)
+    return blocks
+
+
+def test_sampler_noise_adds_the_worst_strongarm_in_power_through_the_dc_gain():
+    blocks = blocks_with_noise()
+    fitted = model_bench.fit(blocks)
+    assert model_bench.sampler_noise(blocks, fitted) == pytest.approx(50e-3 / fitted.dc_gain(), rel=1e-9)
+
+
+@pytest.mark.parametrize("arm", [(40e-3, 10e-3, 20e-3), (40e-3, 10e-3, float("nan"), 5e-3), (0.0,) * 4])
+def test_sampler_noise_without_every_strongarm_fails(arm):
+    blocks = blocks_with_noise(arm=arm)
+    with pytest.raises(model_bench.model.ModelError, match="StrongARM"):
+        model_bench.sampler_noise(blocks, model_bench.fit(blocks))
+
+
+def test_model_figures_read_the_row_on_the_samplers_noise_and_keep_the_brick_wall_for_sensitivity():
+    blocks = blocks_with_noise(whole=12e-3, arm=(9e-3, 1e-3, 1e-3, 1e-3))
+    fitted = model_bench.fit(blocks)
+    figures, _ = model_bench.model_figures(blocks, fitted)
+    assert figures["noise_consistent_uarms"] == pytest.approx(15e-3 / fitted.dc_gain() * 1e6, rel=1e-9)
+    assert figures["strongarm_noise_mvrms"] == pytest.approx(9.0)
+    eye = fitted.prbs_eye(model_bench.AMPLITUDE)
+    reach = fitted.samples_per_ui
+    phases = np.arange(int(round(eye["centre"])) - reach, int(round(eye["centre"])) + reach + 1)
+    consistent = model_bench.with_noise(fitted, 15e-3 / fitted.dc_gain())
+    assert figures["ber_log10_100uapp"] == pytest.approx(consistent.worst_rate(model_bench.AMPLITUDE, phases)[0])
+    assert figures["ber_log10_100uapp_input_referred"] == pytest.approx(
+        fitted.worst_rate(model_bench.AMPLITUDE, phases)[0])
+    assert figures["sensitivity_uapp"] == pytest.approx(fitted.sensitivity(phases)[0] * 1e6)
+    # More noise, a worse rate: the row's figure is not the brick-wall one
+    assert figures["ber_log10_100uapp"] != pytest.approx(figures["ber_log10_100uapp_input_referred"], abs=0.1)
+    assert figures["ber_log10_100uapp"] > figures["ber_log10_100uapp_sampler_noise"]

@@ -22,7 +22,8 @@ def small_blocks(delay_table=None):
     output = 0.3 * np.tanh(current / 100e-6)
     return Characterisation(
         pulse=pulse, step=UI / SAMPLES, sweep_current=current, sweep_output=output, noise_input_rms=7e-6,
-        noise_output_rms=15e-3, noise_output_whole_rms=18e-3,
+        noise_output_rms=15e-3, noise_output_whole_rms=18e-3, strongarm_noise_rms=np.full(4, 1.5e-3),
+        strongarm_window=np.full(4, 8.5e-12),
         transimpedance_dbohm={0: 50.0, 1: 47.0, 3: 44.0, 7: 41.0, 15: 38.0},
         offsets=np.array([-6.5e-3, 3.9e-3, 11e-3, -4.4e-3]), trim_steps=np.array([1.1e-3, 1.0e-3, 0.9e-3, 1.2e-3]),
         delay_table=delay_table, operating_point={})
