@@ -22,6 +22,9 @@ ARM_NOISE_STOP = 1e12
 ARM_SENSE_OHMS = 1e3  # CCVS on each held node's current, so the sense adds no noise of its own
 ARM_WINDOW_DROP = 0.1  # of vdd, on the output common mode
 ARM_WINDOW_STOP = 300e-12
+# The clock buffers start from 0 V (uic) and kick their outputs to about 0.3 V in the first picoseconds,
+# so clock edges before this are not taken.
+ARM_CLOCK_AFTER = 50e-12
 AGC_CODES = (0, 1, 3, 7, 15)
 # Cells of the lane's back end, left out of its front-only level
 BACK_CELLS = {"clk_buf", "sampler_slice", "demux", "monitor_clock", "monitor_slice", "monitor_capture"}
@@ -482,8 +485,8 @@ def falling_crossing(time, value, level, after):
 
 
 def integration_window(time, clock, outp, outn, vdd, after):
-    """From the clock's first rise through vdd/2 after after to the output common mode's fall by
-    ARM_WINDOW_DROP of vdd."""
+    """From the clock's first rise through vdd/2 later than after to the output common mode's fall by
+    ARM_WINDOW_DROP of vdd, when the cross-coupled pair takes over from the input pair."""
     time, clock = measure._waveform(time, clock, "clock")
     for name, value in (("outp", outp), ("outn", outn)):
         measure._waveform(time, value, name)
@@ -525,15 +528,16 @@ def strongarm_noise(folder, vdd, common_mode, paths, draws):
     """Each data sampler's StrongARM noise referred to its input, and its integration window.
 
     ngspice has no transient device noise, so the evaluation phase is taken at its start: a .noise of the
-    current into the held integrating nodes, averaged over the window by sinc^2 as the mid nodes integrate
-    it, and divided by the same deck's differential transconductance.
+    current into the held mid nodes, weighted by sinc^2 over the window as the mid nodes integrate it, and
+    divided by the same deck's differential transconductance. Noise after the window is left out, since the
+    first phase's gain divides it.
     """
     data = folder / "arm_window.data"
     lane.run(folder, "arm_window", arm_window_deck(common_mode, paths, draws, data), [data])
     names = [f"v({node})" for k in range(SAMPLERS) for node in (f"ckb{k}", f"xs{k}.outp", f"xs{k}.outn")]
     wave = measure.read_wrdata(data, names)
     windows = np.array([integration_window(wave["time"], wave[f"v(ckb{k})"], wave[f"v(xs{k}.outp)"],
-                                           wave[f"v(xs{k}.outn)"], vdd, 50e-12) for k in range(SAMPLERS)])
+                                           wave[f"v(xs{k}.outn)"], vdd, ARM_CLOCK_AFTER) for k in range(SAMPLERS)])
 
     files = [folder / f"arm_noise_{k}.data" for k in range(SAMPLERS)]
     log = lane.run(folder, "arm_noise", arm_noise_deck(common_mode, paths, draws, files), files)
