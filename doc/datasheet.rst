@@ -273,12 +273,23 @@ Model
 The model is a Wiener model. Its linear part is the lane's small-signal pulse response from the
 photodiode to the sampler input, taken from one ``.ac`` of the whole lane (clocks held low, so the
 samplers load the chain in precharge) by inverse FFT at 32 points a UI. Its static part, the
-chain's limiting, comes from a DC sweep of the front end and chain with the slow loops held. Noise is the lane's ``.noise`` figure referred to the input over 20 MHz to 19.2 GHz,
-and the clock carries 0.5 ps rms of jitter. Each data sampler's offset and trim step come from the
-lane's own mismatch draw. The error rate is an estimate from the model at the best phase and the
+chain's limiting, comes from a DC sweep of the front end and chain with the slow loops held. The
+clock carries 0.5 ps rms of jitter. Each data sampler's offset and trim step come from the lane's
+own mismatch draw.
+
+The noise of the error rate is the noise the samplers see: the whole-band noise at the sampler
+input (1 MHz to 100 GHz, the lane's ``.noise``) and each StrongARM's own input-referred noise, added
+in power and referred to the input through the DC gain, on the same scale as the eye. The
+StrongARM's noise comes from a ``.noise`` of its evaluation phase with the integrating nodes held at
+their precharge, weighted by sinc squared over the integration window (clock edge to the output
+common mode falling 10 % of the supply, 6 to 12 ps) and divided by the same deck's
+transconductance. It is 1.5 to 1.6 mVrms and moves the rate by under 0.05 decade. The input-referred
+figure to 19.2 GHz is kept for the stretch sensitivity row alone, as the specification defines it,
+and the bench prints the sensitivity on both figures. The real-number models' parameter files still
+carry the 19.2 GHz figure. The error rate is an estimate from the model at the best phase and the
 worst sampler, with that noise and jitter; a transient run proves no low error rate.
 
-.. list-table:: The model fitted to the schematic, read at the trims the logic found (the ``lane`` runs of the lane table, model part; bench ``model`` makes the same fit)
+.. list-table:: The model fitted to the schematic, read at the trims the logic found (eye, swing, gain, offsets and steps from the ``lane`` runs of the lane table, model part; noise, error rate and sensitivity from ``signoff sim`` runs of bench ``model`` at commit 5eb4a0d, which makes the same fit)
    :header-rows: 1
 
    * - Figure
@@ -301,20 +312,30 @@ worst sampler, with that noise and jitter; a transient run proves no low error r
      - 361
      - 393
      -
-   * - Input-referred noise assumed, to 19.2 GHz (uArms)
-     - 5.18
-     - 7.24
-     - 4.72
+   * - Noise of the error rate, input-referred through the DC gain (uArms)
+     - 5.06
+     - 5.38
+     - 5.56
+     -
+   * - Whole-band noise at the sampler input (mVrms); the StrongARM's own (mVrms)
+     - 27.7; 1.49
+     - 17.8; 1.59
+     - 33.5; 1.51
      -
    * - log10 error rate at 100 uApp
-     - -13.9
-     - -5.8
-     - -15.0
-     - at most -12 (project row)
-   * - Sensitivity at 1e-12 (uApp)
-     - 91
-     - 168
-     - 87
+     - -14.4
+     - -8.7
+     - -11.4
+     - at most -12 (row ``model_error_rate``)
+   * - Input-referred noise to 19.2 GHz, for the sensitivity row (uArms)
+     - 5.18
+     - 7.25
+     - 4.72
+     -
+   * - Sensitivity at 1e-12 (uApp), on the 19.2 GHz figure; on the error rate's noise
+     - 91; 89
+     - 168; 125
+     - 88; 103
      - at most 60 (stretch)
    * - Transimpedance to the sampler input at DC (kOhm)
      - 5.49
@@ -336,14 +357,11 @@ The offsets are trip points against 0 V at the sampler input. Calibration runs w
 the logic trims each sampler to the level the sampler input rests at with no signal (5.9 mV at fast,
 for example), and the error rate is read at those trims.
 
-At slow the model's error rate at 100 uApp is 1e-5.8, far from 1e-12. The whole lane's noise
-referred to the input is 7.24 uArms there, well above the 4.42 uArms of the front end alone
-(``noise``), because the chain's noise counts too and because a brick wall at 19.2 GHz keeps noise
-that the slow corner's own roll-off removes. With the noise the samplers themselves see, over the
-whole band and referred back through the DC gain, the estimate is 1e-8.7. The slow eye would need
-about 4.1 uArms for 1e-12. Its attempts are recorded in ``doc/attempts``. The bathtub below is drawn
-at trim 0, with the offsets in its legend (lane run at slow, model part); at the logic's trims the
-worst sampler's rate at the best phase is 1e-5.8.
+At slow the model's error rate at 100 uApp is 1e-8.7, and at fast 1e-11.4, both short of 1e-12.
+At slow the front end and chain's noise is too high for the slow eye, and at fast the chain passes
+noise above 19.2 GHz that the earlier brick-wall figure left out. Earlier attempts at the slow noise
+are recorded in ``doc/attempts``. The bathtub below is drawn at trim 0 on the 19.2 GHz figure, with
+the offsets in its legend (lane run at slow, model part).
 
 .. image:: img/model_bathtub_slow.png
 

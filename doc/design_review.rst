@@ -322,9 +322,12 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - The error rate's sigma from the whole-band sampler-input noise and the StrongARM's own noise,
        referred through the DC gain; the brick-wall figure for the stretch row only.
-     - Open, in the margin work. The model bench prints the consistent figure beside the row's
-       (``ber_log10_100uapp_sampler_noise``, without the StrongARM's own noise yet); the row still
-       reads the brick-wall figure (``model_error_rate``, listed).
+     - Built in the model. ``ber_log10_100uapp`` reads the whole-band sampler-input noise and the
+       StrongARM's own noise (a ``.noise`` of its evaluation phase over its integration window)
+       through the DC gain: -14.40, -8.68 and -11.44 at typical, slow and fast (``signoff sim`` runs of
+       ``model`` at 5eb4a0d). The brick-wall figure is printed as
+       ``ber_log10_100uapp_input_referred`` and serves the stretch sensitivity row alone. Row
+       ``model_error_rate`` misses at slow and fast (listed) until the front end is redesigned.
    * - P2
      - The S2D attenuates (gain 0.64) ahead of CH1, so at slow CH1 adds as much noise power as the
        TIA, and the ``noise`` bench stops before it.

@@ -260,6 +260,16 @@ Monitor
   reversals and 14 ps steps at typical, where the delay bench shows none. The parameter files now
   take their table from the delay bench's own deck, with the buffered phases probed.
 
+Model
+-----
+
+- **The model's error rate set noise and eye on different scales.** The eye is in DC-equivalent input
+  current, but sigma was the input-referred density integrated to a 19.2 GHz brick wall, which kept
+  noise the slow corner's roll-off removes and dropped what fast's chain passes above 19.2 GHz
+  (design review finding P1): the row read -5.8 at slow and -15.0 at fast. The rate now takes the
+  whole-band noise at the sampler input and the StrongARM's own noise through the DC gain, -8.7 at
+  slow and -11.4 at fast; the brick-wall figure stays for the stretch sensitivity row.
+
 Logic
 -----
 

@@ -29,8 +29,8 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.9 % (433.7 against 425.7 mVppd), 0.062 UI, 100 % (12 of 12) | typical | `lane` | model and schematic |
 | Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
 | Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
-| Model error rate at 100 uApp, best phase, worst sampler at the logic's trim | at most 1e-12 | 1e-5.8 at slow, missed (1e-13.9 typical, 1e-15.0 fast) | slow | `lane` (its model part) | model, 7.24 uArms and 0.5 ps rms assumed |
-| Model sensitivity at 1e-12 (stretch) | at most 60 uApp | 168 uApp (91 at typical) | slow | `lane` (its model part) | model, same noise and jitter |
+| Model error rate at 100 uApp, best phase, worst sampler at the logic's trim, on the noise the samplers see (whole-band sampler-input noise and the StrongARM's own, through the DC gain) | at most 1e-12 | 1e-8.7 at slow and 1e-11.4 at fast, missed (1e-14.4 typical) | slow | `model` at 5eb4a0d | model, 5.06 to 5.56 uArms and 0.5 ps rms |
+| Model sensitivity at 1e-12 (stretch), on the input-referred noise to 19.2 GHz as the specification defines it | at most 60 uApp | 168 uApp (91 at typical; 125 at slow on the error rate's noise) | slow | `lane` (its model part) | model, 7.25 uArms and 0.5 ps rms |
 | Input-referred noise to 19.2 GHz, front end into CH1 (stretch) | at most 3.5 uArms | 4.41 uArms (4.03 at typical) | slow | `noise` | schematic |
 | TIA with S2D, transimpedance | at least 48 dBOhm | 49.76 dBOhm | slow | `tia` | schematic |
 | TIA with S2D, -3 dB bandwidth | at least 16 GHz | 16.58 GHz | slow | `tia` | schematic |
