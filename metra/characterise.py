@@ -1,6 +1,7 @@
 """Block characterisation at the corner, with the lane's own hierarchy and mismatch draw, for the fitted model."""
 
 import re
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -29,11 +30,9 @@ AGC_CODES = (0, 1, 3, 7, 15)
 # Cells of the lane's back end, left out of its front-only level
 BACK_CELLS = {"clk_buf", "sampler_slice", "demux", "monitor_clock", "monitor_slice", "monitor_capture"}
 SAMPLERS = 4
-TRIM_CODES = (0, 8, -8)  # about 10 mV each way at typical, well inside the search
+TRIM_CODES = (0, 8, -8)  # the monitor draw's step codes, about 10 mV each way at typical
 TRIM_BITS = 6
 PRESET = 0.04
-SEARCH_SPAN = 0.064
-SEARCH_STEPS = 9  # 0.25 mV
 MONITOR_LEVEL = ROOT / "spice/monitor_clock.sp"
 MONITOR_PORTS = ["ck0", "ck90", "ck180", "ck270", "mph0", "mph1", *[f"mdly{bit}" for bit in range(7)], "ckd",
                  "vdd", "vss"]
@@ -59,10 +58,13 @@ class Characterisation:
     strongarm_window: np.ndarray  # s, each StrongARM's integration window
     transimpedance_dbohm: dict  # AGC code to TIA with S2D at 100 MHz
     offsets: np.ndarray  # data samplers' trip points at trim code 0, V
-    trim_steps: np.ndarray  # V a code
+    trim_steps: np.ndarray  # V a code, secant from code 0
     delay_table: np.ndarray | None  # monitor clock delay by phase select and code, s
     operating_point: dict
     nodesets: list = field(default_factory=list)  # the whole lane's operating point at code 0
+    sampler_draws: dict = field(default_factory=dict)  # data sampler to its slice's drawn offsets, V
+    common_mode: float = 0.0  # sampler input, V
+    sampler_search_cpu_s: float = 0.0
 
 
 # LOG AND NETLIST PARSING
@@ -310,11 +312,6 @@ def large_signal(folder, vdd, probe):
 
 # SAMPLER TRIP POINTS
 
-def trim_levels(code, vdd):
-    unsigned = code % (1 << TRIM_BITS)
-    return [vdd if (unsigned >> bit) & 1 else 0.0 for bit in range(TRIM_BITS)]
-
-
 def preset_pulse(preset):
     """Half the preset on one side: held through the first clock edge, then 0 for the trial's edge."""
     return f"{preset / 2:g} 0 180p 10p 10p 1n 2n"
@@ -342,38 +339,6 @@ def search_prelude(title, levels, common_mode):
             f"Vpren pn cm PULSE({preset_pulse(-PRESET)})", ""]
 
 
-def sampler_deck(vdd, common_mode, devices, draws):
-    """Four slices, each with one lane sampler's drawn threshold offsets, searched in parallel by bisection.
-
-    Each run makes two decisions, a preset and then the trial input, and reads the second. Runs start from
-    zero (uic) with the first clock edge at 100 ps, by when every node has settled: an operating point of the
-    slices needs gmin stepping and would take three quarters of the search's time. A 2 ps step gives the same
-    trip points as 0.5 ps, and 5 ps moves them by up to 1 mV.
-    """
-    lines = search_prelude("METRA data samplers: trip point and trim step with the lane's drawn offsets",
-                           [ROOT / "spice/sampler.sp"], common_mode)
-    for k in range(SAMPLERS):
-        lines += [f"Vofsp{k} ap{k} pp dc 0", f"Rinp{k} ap{k} inp{k} 100",
-                  f"Vofsn{k} an{k} pn dc 0", f"Rinn{k} an{k} inn{k} 100",
-                  f"Rck{k} cks ckr{k} {lane.CLOCK_SOURCE_OHMS}", f"xcb{k} ckr{k} ckb{k} vdd vss clk_buf",
-                  *[f"Vt{k}_{bit} t{k}_{bit} 0 0" for bit in range(TRIM_BITS)],
-                  f"xs{k} inp{k} inn{k} ckb{k} {' '.join(f't{k}_{bit}' for bit in range(TRIM_BITS))} "
-                  f"q{k} qb{k} vdd vss sampler_slice", ""]
-
-    control = [".control", f"save {' '.join(f'v(q{k})' for k in range(SAMPLERS))}"]
-    for k in range(SAMPLERS):
-        control += [f"alter {delvt_name(path, f'xs{k}')} = {value:.6e}" for path, value in zip(devices, draws[k])]
-    for code, preset in searches():
-        for k in range(SAMPLERS):
-            control += [f"alter vt{k}_{bit} dc = {level}" for bit, level in enumerate(trim_levels(code, vdd))]
-        control += [f"alter @vprep[pulse] = [ {preset_pulse(preset)} ]",
-                    f"alter @vpren[pulse] = [ {preset_pulse(-preset)} ]"]
-        control += bisection(SAMPLERS, SEARCH_SPAN, SEARCH_STEPS, vdd)
-        for k in range(SAMPLERS):
-            control += [f"let trip = ($lo{k} + $hi{k})/2", f'echo "trip{k}_{trip_tag(preset, code)} = $&trip"']
-    return "\n".join(lines + control + [".endc", ".end", ""])
-
-
 def bisection(count, span, steps, vdd):
     """Control lines that search count slices' trips in parallel over +-span in steps halvings, each trial a
     preset and then the trial input; each slice's bounds are left in lo and hi."""
@@ -391,23 +356,29 @@ def bisection(count, span, steps, vdd):
     return control + ["end"]
 
 
-def trip_tag(preset, code):
-    return f"{'p' if preset > 0 else 'n'}{'p' if code >= 0 else 'm'}{abs(code)}"
-
-
 def samplers(folder, vdd, common_mode, devices, draws):
-    log = lane.run(folder, "samplers", sampler_deck(vdd, common_mode, devices, draws), [])
-    names = [f"trip{k}_{trip_tag(preset, code)}" for k in range(SAMPLERS) for code, preset in searches()]
-    values = figures(log, names)
-    trips = {(k, code, preset): values[f"trip{k}_{trip_tag(preset, code)}"]
-             for k in range(SAMPLERS) for code, preset in searches()}
-    offsets = np.array([(trips[k, 0, PRESET] + trips[k, 0, -PRESET]) / 2 for k in range(SAMPLERS)])
-    top, bottom = max(TRIM_CODES), min(TRIM_CODES)
-    steps = np.array([(trips[k, top, PRESET] - trips[k, bottom, PRESET]) / (top - bottom) for k in range(SAMPLERS)])
-    edge = SEARCH_SPAN * (1 - 2 ** -SEARCH_STEPS)
-    if any(abs(trip) >= edge for trip in trips.values()):
-        raise CharacteriseError(f"a sampler's trip point is at the edge of the search: {offsets * 1e3} mV at code 0")
-    return offsets, steps
+    """Each data sampler's trip point at code 0 and its trim step, searched as the offset bench searches its
+    draws: the offset after a 1, and the step a secant out to the code expected to trim it, through the
+    mean of the trips after a 1 and after a 0 there."""
+    from . import offset_bench
+
+    drawn = lane_samplers(devices, draws)
+    return offset_bench.characterise_samplers(offset_bench.Searcher(folder, vdd, common_mode), drawn)
+
+
+def lane_samplers(devices, draws):
+    """The lane's four data samplers with their drawn threshold offsets, in the offset bench's form."""
+    from . import offset_bench
+
+    if len(draws) != SAMPLERS:
+        raise CharacteriseError(f"{len(draws)} drawn samplers, not {SAMPLERS}")
+    drawn = []
+    for k in range(SAMPLERS):
+        values = np.asarray(draws[k], dtype=float)
+        if values.shape != (len(devices),) or not np.isfinite(values).all():
+            raise CharacteriseError(f"sampler {k} has {values.size} finite drawn values for {len(devices)} devices")
+        drawn.append(offset_bench.Sampler(0, k, "sampler_slice", list(devices), values))
+    return drawn
 
 
 # STRONGARM NOISE IN EVALUATION
@@ -648,7 +619,9 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
     if small["probe"] != large["probe"]:
         raise CharacteriseError(f"{probe} draws {small['probe']:.6g} in the lane and {large['probe']:.6g} in its "
                                 "front-only level, so the two decks do not share one mismatch draw")
+    started = child_cpu_seconds()
     offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"])
+    search_cpu = child_cpu_seconds() - started
     arm_noise, arm_windows = strongarm_noise(folder, vdd, large["common_mode"], paths, small["draws"])
 
     missing = monitor_cells()
@@ -668,7 +641,13 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         noise_input_rms=small["noise_input_rms"], noise_output_rms=small["noise_output_rms"],
         noise_output_whole_rms=small["noise_output_whole_rms"], strongarm_noise_rms=arm_noise,
         strongarm_window=arm_windows, transimpedance_dbohm=large["transimpedance"], offsets=offsets, trim_steps=steps, delay_table=table,
-        operating_point=small["operating_point"], nodesets=small["nodesets"])
+        operating_point=small["operating_point"], nodesets=small["nodesets"], sampler_draws=small["draws"],
+        common_mode=large["common_mode"], sampler_search_cpu_s=search_cpu)
+
+
+def child_cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def probe_device():

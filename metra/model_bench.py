@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import (characterise, delay_bench, lane, lane_scan, lane_seed, measure, model, monitor_capture, monitor_draw,
-               params, training)
+               offset_bench, params, training)
 from .lane import AMPLITUDE, UI
 
 SEARCH_UI = 1.0  # phases searched either side of the noise-free eye's centre
@@ -106,6 +106,7 @@ def model_figures(blocks, fitted):
         figures[f"strongarm{k}_window_ps"] = float(window) * 1e12
     for code, value in blocks.transimpedance_dbohm.items():
         figures[f"zt_agc{code}_dbohm"] = value
+    figures["sampler_search_cpu_s"] = blocks.sampler_search_cpu_s
     figures["delay_table_characterised"] = int(blocks.delay_table is not None)
     if blocks.delay_table is not None:
         row = blocks.delay_table[0]
@@ -198,6 +199,32 @@ def trimmed(blocks, fitted, codes):
                              jitter_rms=fitted.jitter_rms)
 
 
+def trim_residual_figures(trips):
+    """Each data sampler's trip after a 1 and after a 0 (samplers by the two presets, V) and its distance
+    from a trip at 0 V, the larger of the two, in mV."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (characterise.SAMPLERS, 2) or not np.isfinite(trips).all():
+        raise model.ModelError(f"the trips at the logic's codes must be {characterise.SAMPLERS} samplers by 2 "
+                               f"presets and finite, not {trips.shape}")
+    figures = {}
+    for k, (after_one, after_zero) in enumerate(trips * 1e3):
+        figures[f"sampler{k}_trip_after_one_mv"] = float(after_one)
+        figures[f"sampler{k}_trip_after_zero_mv"] = float(after_zero)
+        figures[f"sampler{k}_trim_distance_mv"] = float(max(abs(after_one), abs(after_zero)))
+    figures["trim_residual_mv"] = float(np.abs(trips).max() * 1e3)
+    return figures
+
+
+def trim_residuals(folder, vdd, blocks, codes):
+    """Trips of the transistor data samplers with the lane's draw at the logic's trim codes, each search
+    centred on the trip the model expects there."""
+    drawn = characterise.lane_samplers(characterise.slice_devices(), blocks.sampler_draws)
+    trims = np.array([codes[f"t{k}"] for k in range(characterise.SAMPLERS)])
+    expected = np.asarray(blocks.offsets) + trims * np.asarray(blocks.trim_steps)
+    searcher = offset_bench.Searcher(folder, vdd, blocks.common_mode)
+    return trim_residual_figures(offset_bench.residuals(searcher, drawn, trims, expected))
+
+
 def show_codes(codes):
     for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge", "codes_per_ui"]:
         if name in codes:
@@ -255,6 +282,9 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
+    residual_cpu = cpu_minutes()
+    residual = trim_residuals(folder, vdd, blocks, codes)
+    residual["trim_residual_cpu_s"] = (cpu_minutes() - residual_cpu) * 60
     # The clock deck runs at the lane's codes, so the seed is made again at them.
     seeds["codes"] = lane_seed.write(folder, codes)
     delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes, blocks.nodesets)
@@ -280,6 +310,7 @@ def lane_main(folder, vdd, first_bit):
     print(f"model_monitor_trim_step_mv = {drawn['trim_step_v'] * 1e3:.3f}")
     show({"model_" + name: value for name, value in capture_figures.items()})
     show_codes(codes)
+    show(residual)
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")
     print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")

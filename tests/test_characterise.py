@@ -131,12 +131,8 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
 
 # CODES
 
-def test_trim_and_agc_codes():
-    assert characterise.trim_levels(-32, 0.7) == [0, 0, 0, 0, 0, 0.7]
-    assert characterise.trim_levels(31, 0.7) == [0.7, 0.7, 0.7, 0.7, 0.7, 0]
+def test_agc_codes_and_monitor_searches():
     assert characterise.agc_levels(7, 0.7) == [0.7, 0.7, 0.7, 0]
-    assert characterise.trip_tag(0.04, -32) != characterise.trip_tag(-0.04, -32)
-    assert characterise.trip_tag(0.04, 8) != characterise.trip_tag(0.04, -8)
     assert (0, 0.04) in characterise.searches() and (0, -0.04) in characterise.searches()
 
 
