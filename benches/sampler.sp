@@ -145,11 +145,14 @@ foreach code 0 31 -32
     set trip_zero = "$&trip"
     set hysteresis = "$&spread"
   end
+  let memory = $trips[2] - $trips[1]
   if $code = 31
     set trip_top = "$&trip"
+    set memory_top = "$&memory"
   end
   if $code = -32
     set trip_bottom = "$&trip"
+    set memory_bottom = "$&memory"
   end
 end
 
@@ -232,6 +235,13 @@ echo "trim_neg_mv = $&negative"
 echo "offset_mv = $&offset"
 let hysteresis = 1e3*$hysteresis
 echo "hysteresis_mv = $&hysteresis"
+* Trip after a 0 less the trip after a 1, at the end codes
+let memory_pos = 1e3*$memory_top
+let memory_neg = 1e3*$memory_bottom
+let memory = max(abs(memory_pos), abs(memory_neg))
+echo "trim_memory_pos_mv = $&memory_pos"
+echo "trim_memory_neg_mv = $&memory_neg"
+echo "trim_memory_mv = $&memory"
 echo "cin_ff = $&input_cap"
 echo "cin_precharge_ff = $input_low"
 echo "cin_clk_ff = $clock_cap"

@@ -293,3 +293,48 @@ def test_arm_noise_deck_holds_the_nodes_and_senses_without_noise(monkeypatch, tm
     assert not any("xtrim" in line for line in lines)
     # Each noise analysis makes a spectrum plot and a total plot
     assert lines.index("setplot noise5") == lines.index("noise v(senp2,senn2) Vdiff dec 20 1e+06 1e+12") + 1
+
+
+# DATA SAMPLER TRIPS
+
+def test_lane_samplers_carry_each_slice_draw():
+    draws = {k: [0.001 * k, -0.002 * k] for k in range(4)}
+    drawn = characterise.lane_samplers(["xarm.n1", "xarm.n2"], draws)
+    assert [sampler.index for sampler in drawn] == [0, 1, 2, 3]
+    assert drawn[3].devices == ["xarm.n1", "xarm.n2"]
+    assert list(drawn[3].deltas) == pytest.approx([0.003, -0.006])
+
+
+@pytest.mark.parametrize("draws", [{k: [0.0, 0.0] for k in range(3)},
+                                   {k: [0.0] for k in range(4)},
+                                   {k: [0.0, float("nan")] for k in range(4)}])
+def test_lane_samplers_refuse_a_missing_or_garbled_draw(draws):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.lane_samplers(["xarm.n1", "xarm.n2"], draws)
+
+
+def test_trim_step_is_the_secant_to_the_expected_code_through_both_presets(monkeypatch):
+    from metra import offset_bench
+
+    # Samplers at +8, -6, +1 and -20 mV, 2 mV a code down and 4 mV a code up, with 1.5 mV of memory that
+    # lifts the trip after a 1 and lowers it after a 0 away from code 0.
+    offsets = np.array([0.008, -0.006, 0.001, -0.020])
+    calls = []
+
+    def search(self, name, slots, presets, span, steps):
+        calls.append((name, presets))
+        rows = []
+        for sampler, code, _ in slots:
+            trip = offsets[sampler.index] + code * (0.004 if code > 0 else 0.002)
+            memory = 0.0015 if code else 0.0
+            rows.append([trip + memory * (1 if preset > 0 else -1) for preset in presets])
+        return np.array(rows)
+
+    monkeypatch.setattr(offset_bench.Searcher, "search", search)
+    draws = {k: [0.0] for k in range(4)}
+    found, steps = characterise.samplers("/nokit", 0.7, 0.5, ["xarm.n1"], draws)
+    assert [name for name, _ in calls] == ["offsets", "steps"]
+    assert calls[0][1] == [characterise.PRESET]
+    assert calls[1][1] == [characterise.PRESET, -characterise.PRESET]
+    assert found == pytest.approx(offsets)
+    assert steps == pytest.approx([0.002, 0.004, 0.002, 0.004])

@@ -129,3 +129,45 @@ def test_model_figures_read_the_row_on_the_samplers_noise_and_keep_the_brick_wal
     # More noise, a worse rate: the row's figure is not the brick-wall one
     assert figures["ber_log10_100uapp"] != pytest.approx(figures["ber_log10_100uapp_input_referred"], abs=0.1)
     assert figures["ber_log10_100uapp"] > figures["ber_log10_100uapp_sampler_noise"]
+
+
+def test_trim_residual_takes_the_larger_distance_after_either_preset():
+    trips = np.array([[0.003, -0.002], [-0.0121, 0.001], [0.0005, 0.0045], [0.0, 0.0]])
+    figures = model_bench.trim_residual_figures(trips)
+    assert figures["sampler0_trip_after_one_mv"] == pytest.approx(3.0)
+    assert figures["sampler0_trip_after_zero_mv"] == pytest.approx(-2.0)
+    assert figures["sampler0_trim_distance_mv"] == pytest.approx(3.0)
+    assert figures["sampler1_trim_distance_mv"] == pytest.approx(12.1)
+    assert figures["sampler2_trim_distance_mv"] == pytest.approx(4.5)
+    assert figures["trim_residual_mv"] == pytest.approx(12.1)
+    assert model_bench.trim_residual_figures(-trips)["trim_residual_mv"] == pytest.approx(12.1)
+
+
+@pytest.mark.parametrize("trips", [np.zeros((4, 1)), np.zeros((3, 2)), np.array([[0.0, np.nan]] * 4)])
+def test_trim_residual_refuses_a_missing_or_garbled_search(trips):
+    with pytest.raises(model_bench.model.ModelError):
+        model_bench.trim_residual_figures(trips)
+
+
+def test_trim_residual_searches_about_the_trip_the_model_expects(monkeypatch):
+    from types import SimpleNamespace
+
+    from metra import characterise, offset_bench
+
+    taken = {}
+
+    def residuals(searcher, drawn, trims, expected):
+        taken.update(trims=list(trims), expected=list(expected), common_mode=searcher.common_mode,
+                     samplers=[sampler.index for sampler in drawn])
+        return np.array([[0.001, -0.001]] * 4)
+
+    monkeypatch.setattr(characterise, "slice_devices", lambda: ["xarm.n1"])
+    monkeypatch.setattr(offset_bench, "residuals", residuals)
+    blocks = SimpleNamespace(offsets=np.array([0.010, -0.008, 0.0, 0.004]), trim_steps=np.array([0.002, 0.004, 0.003, 0.002]),
+                             sampler_draws={k: [0.0] for k in range(4)}, common_mode=0.45)
+    codes = {"t0": -5, "t1": 2, "t2": 0, "t3": -2}
+    figures = model_bench.trim_residuals("/nokit", 0.7, blocks, codes)
+    assert taken["trims"] == [-5, 2, 0, -2]
+    assert taken["expected"] == pytest.approx([0.0, 0.0, 0.0, 0.0])
+    assert taken["common_mode"] == 0.45 and taken["samplers"] == [0, 1, 2, 3]
+    assert figures["trim_residual_mv"] == pytest.approx(1.0)
