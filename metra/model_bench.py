@@ -311,6 +311,8 @@ def lane_main(folder, vdd, first_bit):
     show({"model_" + name: value for name, value in capture_figures.items()})
     show_codes(codes)
     show(residual)
+    # The logic trims to the sampler input's level at zero input, not to 0 V
+    print(f"model_sampler_rest_mv = {float(fitted.limiter(np.array([0.0]))[0]) * 1e3:.3f}")
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")
     print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")
