@@ -199,30 +199,37 @@ def trimmed(blocks, fitted, codes):
                              jitter_rms=fitted.jitter_rms)
 
 
-def trim_residual_figures(trips):
-    """Each data sampler's trip after a 1 and after a 0 (samplers by the two presets, V) and its distance
-    from a trip at 0 V, the larger of the two, in mV."""
+def trim_residual_figures(trips, rest):
+    """Each data sampler's trip after a 1 and after a 0 (samplers by the two presets, V), its distance from
+    0 V and from the level rest that calibration trims to, each the larger of the two presets', in mV."""
     trips = np.asarray(trips, dtype=float)
     if trips.shape != (characterise.SAMPLERS, 2) or not np.isfinite(trips).all():
         raise model.ModelError(f"the trips at the logic's codes must be {characterise.SAMPLERS} samplers by 2 "
                                f"presets and finite, not {trips.shape}")
+    if not np.isfinite(rest):
+        raise model.ModelError(f"the sampler input's level at zero input is not finite: {rest}")
     figures = {}
-    for k, (after_one, after_zero) in enumerate(trips * 1e3):
-        figures[f"sampler{k}_trip_after_one_mv"] = float(after_one)
-        figures[f"sampler{k}_trip_after_zero_mv"] = float(after_zero)
-        figures[f"sampler{k}_trim_distance_mv"] = float(max(abs(after_one), abs(after_zero)))
+    for k, (after_one, after_zero) in enumerate(trips):
+        figures[f"sampler{k}_trip_after_one_mv"] = float(after_one) * 1e3
+        figures[f"sampler{k}_trip_after_zero_mv"] = float(after_zero) * 1e3
+        figures[f"sampler{k}_trim_distance_mv"] = float(max(abs(after_one), abs(after_zero))) * 1e3
+        figures[f"sampler{k}_trim_distance_rest_mv"] = float(max(abs(after_one - rest), abs(after_zero - rest))) * 1e3
     figures["trim_residual_mv"] = float(np.abs(trips).max() * 1e3)
+    figures["trim_residual_rest_mv"] = float(np.abs(trips - rest).max() * 1e3)
+    figures["sampler_rest_mv"] = float(rest) * 1e3
     return figures
 
 
-def trim_residuals(folder, vdd, blocks, codes):
+def trim_residuals(folder, vdd, blocks, fitted, codes):
     """Trips of the transistor data samplers with the lane's draw at the logic's trim codes, each search
     centred on the trip the model expects there."""
     drawn = characterise.lane_samplers(characterise.slice_devices(), blocks.sampler_draws)
     trims = np.array([codes[f"t{k}"] for k in range(characterise.SAMPLERS)])
     expected = np.asarray(blocks.offsets) + trims * np.asarray(blocks.trim_steps)
     searcher = offset_bench.Searcher(folder, vdd, blocks.common_mode)
-    return trim_residual_figures(offset_bench.residuals(searcher, drawn, trims, expected))
+    # Calibration sees the sampler input at its level with zero input, so that is what the logic trims to
+    rest = float(fitted.limiter(np.array([0.0]))[0])
+    return trim_residual_figures(offset_bench.residuals(searcher, drawn, trims, expected), rest)
 
 
 def show_codes(codes):
@@ -283,7 +290,7 @@ def lane_main(folder, vdd, first_bit):
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
     residual_cpu = cpu_minutes()
-    residual = trim_residuals(folder, vdd, blocks, codes)
+    residual = trim_residuals(folder, vdd, blocks, fitted, codes)
     residual["trim_residual_cpu_s"] = (cpu_minutes() - residual_cpu) * 60
     # The clock deck runs at the lane's codes, so the seed is made again at them.
     seeds["codes"] = lane_seed.write(folder, codes)
@@ -311,8 +318,6 @@ def lane_main(folder, vdd, first_bit):
     show({"model_" + name: value for name, value in capture_figures.items()})
     show_codes(codes)
     show(residual)
-    # The logic trims to the sampler input's level at zero input, not to 0 V
-    print(f"model_sampler_rest_mv = {float(fitted.limiter(np.array([0.0]))[0]) * 1e3:.3f}")
     print(f"logic_codes_per_ui = {found['codes_per_ui']}")
     print(f"phase_correction_ps = {found['phase_correction_s'] * 1e12:.2f}")
     print(f"model_eye_centre_ps = {(eye['centre'] * fitted.step - UI / 2) * 1e12:.2f}")

@@ -133,20 +133,32 @@ def test_model_figures_read_the_row_on_the_samplers_noise_and_keep_the_brick_wal
 
 def test_trim_residual_takes_the_larger_distance_after_either_preset():
     trips = np.array([[0.003, -0.002], [-0.0121, 0.001], [0.0005, 0.0045], [0.0, 0.0]])
-    figures = model_bench.trim_residual_figures(trips)
+    figures = model_bench.trim_residual_figures(trips, 0.0)
     assert figures["sampler0_trip_after_one_mv"] == pytest.approx(3.0)
     assert figures["sampler0_trip_after_zero_mv"] == pytest.approx(-2.0)
     assert figures["sampler0_trim_distance_mv"] == pytest.approx(3.0)
     assert figures["sampler1_trim_distance_mv"] == pytest.approx(12.1)
     assert figures["sampler2_trim_distance_mv"] == pytest.approx(4.5)
     assert figures["trim_residual_mv"] == pytest.approx(12.1)
-    assert model_bench.trim_residual_figures(-trips)["trim_residual_mv"] == pytest.approx(12.1)
+    assert model_bench.trim_residual_figures(-trips, 0.0)["trim_residual_mv"] == pytest.approx(12.1)
+
+
+def test_trim_residual_from_the_rest_level_keeps_its_sign():
+    trips = np.array([[0.013, 0.011], [0.0115, 0.0105], [0.0105, 0.010], [0.0125, 0.0115]])
+    figures = model_bench.trim_residual_figures(trips, 0.0129)
+    assert figures["trim_residual_mv"] == pytest.approx(13.0)
+    assert figures["sampler2_trim_distance_rest_mv"] == pytest.approx(2.9)
+    assert figures["trim_residual_rest_mv"] == pytest.approx(2.9)
+    assert figures["sampler_rest_mv"] == pytest.approx(12.9)
+    assert model_bench.trim_residual_figures(trips, -0.0129)["trim_residual_rest_mv"] == pytest.approx(25.9)
 
 
 @pytest.mark.parametrize("trips", [np.zeros((4, 1)), np.zeros((3, 2)), np.array([[0.0, np.nan]] * 4)])
 def test_trim_residual_refuses_a_missing_or_garbled_search(trips):
     with pytest.raises(model_bench.model.ModelError):
-        model_bench.trim_residual_figures(trips)
+        model_bench.trim_residual_figures(trips, 0.0)
+    with pytest.raises(model_bench.model.ModelError):
+        model_bench.trim_residual_figures(np.zeros((4, 2)), float("nan"))
 
 
 def test_trim_residual_searches_about_the_trip_the_model_expects(monkeypatch):
@@ -163,11 +175,14 @@ def test_trim_residual_searches_about_the_trip_the_model_expects(monkeypatch):
 
     monkeypatch.setattr(characterise, "slice_devices", lambda: ["xarm.n1"])
     monkeypatch.setattr(offset_bench, "residuals", residuals)
-    blocks = SimpleNamespace(offsets=np.array([0.010, -0.008, 0.0, 0.004]), trim_steps=np.array([0.002, 0.004, 0.003, 0.002]),
+    blocks = SimpleNamespace(offsets=np.array([0.010, -0.008, 0.0, 0.004]),
+                             trim_steps=np.array([0.002, 0.004, 0.003, 0.002]),
                              sampler_draws={k: [0.0] for k in range(4)}, common_mode=0.45)
+    fitted = SimpleNamespace(limiter=lambda current: np.full(len(current), 0.003))
     codes = {"t0": -5, "t1": 2, "t2": 0, "t3": -2}
-    figures = model_bench.trim_residuals("/nokit", 0.7, blocks, codes)
+    figures = model_bench.trim_residuals("/nokit", 0.7, blocks, fitted, codes)
     assert taken["trims"] == [-5, 2, 0, -2]
     assert taken["expected"] == pytest.approx([0.0, 0.0, 0.0, 0.0])
     assert taken["common_mode"] == 0.45 and taken["samplers"] == [0, 1, 2, 3]
     assert figures["trim_residual_mv"] == pytest.approx(1.0)
+    assert figures["trim_residual_rest_mv"] == pytest.approx(4.0)
