@@ -356,14 +356,14 @@ def bisection(count, span, steps, vdd):
     return control + ["end"]
 
 
-def samplers(folder, vdd, common_mode, devices, draws):
+def samplers(folder, vdd, common_mode, devices, draws, target=0.0):
     """Each data sampler's trip point at code 0 and its trim step, searched as the offset bench searches its
-    draws: the offset after a 1, and the step a secant out to the code expected to trim it, through the
-    mean of the trips after a 1 and after a 0 there."""
+    draws: the offset after a 1, and the step a secant out to the code expected to trim it to target, through
+    the mean of the trips after a 1 and after a 0 there."""
     from . import offset_bench
 
     drawn = lane_samplers(devices, draws)
-    return offset_bench.characterise_samplers(offset_bench.Searcher(folder, vdd, common_mode), drawn)
+    return offset_bench.characterise_samplers(offset_bench.Searcher(folder, vdd, common_mode), drawn, target)
 
 
 def lane_samplers(devices, draws):
@@ -620,7 +620,9 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         raise CharacteriseError(f"{probe} draws {small['probe']:.6g} in the lane and {large['probe']:.6g} in its "
                                 "front-only level, so the two decks do not share one mismatch draw")
     started = child_cpu_seconds()
-    offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"])
+    # Calibration trims to the sampler input's level at zero input, so the secant runs to the code for that
+    rest = float(np.interp(0.0, large["current"], large["output"]))
+    offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"], rest)
     search_cpu = child_cpu_seconds() - started
     arm_noise, arm_windows = strongarm_noise(folder, vdd, large["common_mode"], paths, small["draws"])
 

@@ -321,22 +321,22 @@ def monitor_centre(offset, code):
     return round(expected / cell) * cell
 
 
-def step_codes(offsets):
-    """Code expected to bring each trip point to zero, at least STEP_CODE from zero and inside the range."""
-    offsets = np.asarray(offsets, dtype=float)
-    codes = np.round(-offsets / np.where(offsets > 0, STEP_DOWN, STEP_UP))
+def step_codes(offsets, target=0.0):
+    """Code expected to bring each trip point to target, at least STEP_CODE from zero and inside the range."""
+    distance = np.asarray(offsets, dtype=float) - target
+    codes = np.round(-distance / np.where(distance > 0, STEP_DOWN, STEP_UP))
     codes = np.clip(codes, -(1 << (TRIM_BITS - 1)), (1 << (TRIM_BITS - 1)) - 1)
     small = np.abs(codes) < STEP_CODE
-    codes[small] = np.where(offsets[small] > 0, -STEP_CODE, STEP_CODE)
+    codes[small] = np.where(distance[small] > 0, -STEP_CODE, STEP_CODE)
     return codes.astype(int)
 
 
-def characterise_samplers(searcher, drawn):
+def characterise_samplers(searcher, drawn, target=0.0):
     """Trip point of each sampler at code 0 after the positive preset, and its trim step, a secant out to the
-    code expected to trim it through the mean of both presets there."""
+    code expected to trim it to target through the mean of both presets there."""
     offsets = searcher.search("offsets", [(sampler, 0, 0.0) for sampler in drawn], [PRESET],
                               OFFSET_SPAN, OFFSET_STEPS)[:, 0]
-    codes = step_codes(offsets)
+    codes = step_codes(offsets, target)
     monitors = [k for k, sampler in enumerate(drawn) if sampler.cell == "monitor_slice"]
     data = [k for k, sampler in enumerate(drawn) if sampler.cell != "monitor_slice"]
     moved = np.zeros((len(drawn), 2))

@@ -322,7 +322,7 @@ def test_trim_step_is_the_secant_to_the_expected_code_through_both_presets(monke
     calls = []
 
     def search(self, name, slots, presets, span, steps):
-        calls.append((name, presets))
+        calls.append((name, presets, [code for _, code, _ in slots]))
         rows = []
         for sampler, code, _ in slots:
             trip = offsets[sampler.index] + code * (0.004 if code > 0 else 0.002)
@@ -333,8 +333,15 @@ def test_trim_step_is_the_secant_to_the_expected_code_through_both_presets(monke
     monkeypatch.setattr(offset_bench.Searcher, "search", search)
     draws = {k: [0.0] for k in range(4)}
     found, steps = characterise.samplers("/nokit", 0.7, 0.5, ["xarm.n1"], draws)
-    assert [name for name, _ in calls] == ["offsets", "steps"]
+    assert [name for name, _, _ in calls] == ["offsets", "steps"]
+    assert calls[1][2] == [-4, 4, -4, 5]
     assert calls[0][1] == [characterise.PRESET]
     assert calls[1][1] == [characterise.PRESET, -characterise.PRESET]
     assert found == pytest.approx(offsets)
     assert steps == pytest.approx([0.002, 0.004, 0.002, 0.004])
+
+    # aimed 10 mV up, every secant runs up
+    calls.clear()
+    _, steps = characterise.samplers("/nokit", 0.7, 0.5, ["xarm.n1"], draws, target=0.010)
+    assert calls[1][2] == [4, 4, 4, 8]
+    assert steps == pytest.approx([0.004] * 4)

@@ -240,6 +240,13 @@ def test_step_codes_aim_at_zero_trip_and_keep_clear_of_code_zero():
     assert bench.expected_trip(-0.030, 8) == pytest.approx(0.002)
 
 
+def test_step_codes_aim_at_a_target_trip():
+    # 22 mV up is 6 codes of 4 mV, 10 mV up is kept at STEP_CODE, and 28 mV down is 14 codes of 2 mV
+    codes = bench.step_codes([-0.010, 0.002, 0.040], target=0.012)
+    assert codes.tolist() == [6, 4, -14]
+    assert bench.step_codes([-0.010], target=-0.012).tolist() == [-4]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_preset_figures_take_the_worst_in_either_order(order):
     trips = np.array([[0.001, 0.002], [-0.003, 0.004], [0.0, 0.0]])[:, ::order]
