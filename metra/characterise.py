@@ -57,7 +57,7 @@ class Characterisation:
     strongarm_noise_rms: np.ndarray  # V at the sampler input, each data sampler's StrongARM alone
     strongarm_window: np.ndarray  # s, each StrongARM's integration window
     transimpedance_dbohm: dict  # AGC code to TIA with S2D at 100 MHz
-    offsets: np.ndarray  # data samplers' trip points at trim code 0, V
+    offsets: np.ndarray  # data samplers' trip points at trim code 0 after a 1, V
     trim_steps: np.ndarray  # V a code, secant from code 0
     delay_table: np.ndarray | None  # monitor clock delay by phase select and code, s
     operating_point: dict
@@ -619,9 +619,9 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
     if small["probe"] != large["probe"]:
         raise CharacteriseError(f"{probe} draws {small['probe']:.6g} in the lane and {large['probe']:.6g} in its "
                                 "front-only level, so the two decks do not share one mismatch draw")
-    started = child_cpu_seconds()
     # Calibration trims to the sampler input's level at zero input, so the secant runs to the code for that
     rest = float(np.interp(0.0, large["current"], large["output"]))
+    started = child_cpu_seconds()
     offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"], rest)
     search_cpu = child_cpu_seconds() - started
     arm_noise, arm_windows = strongarm_noise(folder, vdd, large["common_mode"], paths, small["draws"])
