@@ -349,7 +349,13 @@ issues that build the parts; the rows below say which are closed and which are s
      - serious
      - Characterise the trims as the offset bench does; print each transistor sampler's trip at the
        logic's codes at every corner; mend the trim DAC's decision memory.
-     - Open, in the margin work (``offset-noise`` lists the memory).
+     - In part. The model's trim step is a secant to the code expected to trim each sampler, searched
+       after a 1 and after a 0 (the offset bench's own functions), and the lane bench searches each
+       transistor data sampler's trip at the logic's codes at every corner (row
+       ``lane_trim_residual``: 7.75, 13.13 and 9.38 mV at typical, slow and fast, at 91d9bdd). Slow
+       misses because calibration trims to the front end's 12.9 mV resting level; from that level the
+       worst is 2.9 mV. The sampler bench prints the trim DAC's decision memory (row
+       ``sampler_trim_memory``, 4.0 mV at slow); its plate drivers are not mended yet. Both listed.
    * - P5
      - The logic is about 15,000 cells, three times its job.
      - serious

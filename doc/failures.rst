@@ -270,6 +270,13 @@ Model
   whole-band noise at the sampler input and the StrongARM's own noise through the DC gain, -8.7 at
   slow and -11.4 at fast; the brick-wall figure stays for the stretch sensitivity row.
 
+- **The model's trim step was a straight line.** It was read between codes -8 and +8 after a 1
+  only, so at slow the logic's codes left the transistor samplers 11 to 14 mV from target (design
+  review finding P4). The step is now a secant to the code expected to trim each sampler to the level
+  calibration sees, searched after a 1 and after a 0 with the offset bench's functions. The lane's
+  residual at slow stayed at 13.1 mV, which the lane bench's new trip search shows to be the front
+  end's resting level at the sampler input (12.9 mV) rather than the step.
+
 Logic
 -----
 

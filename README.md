@@ -60,6 +60,8 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Logic bench's CPU time for the three corner models | at most 4 minutes | 1.96 minutes | | `logic` at bb53c9b | printed by the bench |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 4.55 mV, 150 | typical | `offset` | schematic with the logic's codes |
+| Each data sampler's transistor trip at the logic's codes, lane's draw, from 0 V at the sampler input | at most 10 mV | 13.1 mV, missed (7.75 typical, 9.38 fast; 2.9 from the resting level calibration trims to) | slow | `lane` at 91d9bdd | schematic with the logic's codes |
+| Trim DAC decision memory, trip after a 0 against after a 1, at codes +31 and -32 | at most 2 mV | 4.0 mV, missed | slow | `sampler` at 91d9bdd | schematic |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
 | TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
 | CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off, the flow and the four faults | at most 200 CPU minutes | 114.7 CPU minutes, 29.1 minutes of wall time on eight cores (77.5 and 15.2 at 66023ab, before the flow joined) | | `.ci/run` at commit 61d4eb0 | printed by the run |
