@@ -347,13 +347,19 @@ worst sampler, with that noise and jitter; a transient run proves no low error r
      - -9.5, -2.3, -3.5, -1.4
      - -9.8, -3.1, -5.3, -4.4
      -
-   * - Trim step (mV a code)
-     - 2.8 to 2.9
-     - 0.9 to 1.1
-     - 4.4 to 4.5
+   * - Trim step (mV a code), secant to the expected code after a 1 and after a 0 (lane runs at 91d9bdd)
+     - 4.25
+     - 2.1 to 2.4
+     - 6.1 to 6.4
      -
 
-The offsets are trip points against 0 V at the sampler input. Calibration runs with ``cal`` high, so
+The offsets are trip points at code 0 after a 1, against 0 V at the sampler input. Each trim step
+is a secant from code 0 to the code expected to trim the sampler to the level calibration sees,
+through the mean of the trips after a 1 and after a 0, as the offset bench reads it. After the logic
+has found its codes, the lane bench searches each transistor data sampler's trip at those codes
+(row ``lane_trim_residual``): 7.75, 13.13 and 9.38 mV from 0 V at typical, slow and fast, and 1.54,
+2.90 and 3.49 mV from the resting level that calibration trims to (6.21, 12.90 and 5.88 mV). The
+offsets are trip points against 0 V at the sampler input. Calibration runs with ``cal`` high, so
 the logic trims each sampler to the level the sampler input rests at with no signal (5.9 mV at fast,
 for example), and the error rate is read at those trims.
 
