@@ -358,8 +358,8 @@ is a secant from code 0 to the code expected to trim the sampler to the level ca
 through the mean of the trips after a 1 and after a 0, as the offset bench reads it. After the logic
 has found its codes, the lane bench searches each transistor data sampler's trip at those codes
 (row ``lane_trim_residual``): 7.75, 13.13 and 9.38 mV from 0 V at typical, slow and fast, and 1.54,
-2.90 and 3.49 mV from the resting level that calibration trims to (6.21, 12.90 and 5.88 mV). The
-offsets are trip points against 0 V at the sampler input. Calibration runs with ``cal`` high, so
+2.90 and 3.49 mV from the resting level that calibration trims to (6.21, 12.90 and 5.88 mV).
+Calibration runs with ``cal`` high, so
 the logic trims each sampler to the level the sampler input rests at with no signal (5.9 mV at fast,
 for example), and the error rate is read at those trims.
 
