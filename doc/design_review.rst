@@ -355,7 +355,8 @@ issues that build the parts; the rows below say which are closed and which are s
        ``lane_trim_residual``: 7.75, 13.13 and 9.38 mV at typical, slow and fast, at 91d9bdd). Slow
        misses because calibration trims to the front end's 12.9 mV resting level; from that level the
        worst is 2.9 mV. The sampler bench prints the trim DAC's decision memory (row
-       ``sampler_trim_memory``, 4.0 mV at slow); its plate drivers are not mended yet. Both listed.
+       ``sampler_trim_memory``, 4.49, 4.00 and 3.56 mV at typical, slow and fast in the clean-clone run
+       at c318f17); its plate drivers are not mended yet. Both listed.
    * - P5
      - The logic is about 15,000 cells, three times its job.
      - serious

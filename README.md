@@ -29,7 +29,7 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | The logic's eye scan on the model against the transistor lane: eye height, eye width, and 12 scan points read back on the transistor monitor fed with the lane's own sampler input | at most 20 %, at most 0.1 UI, at least 75 % of points agree | 1.9 % (433.7 against 425.7 mVppd), 0.062 UI, 100 % (12 of 12) | typical | `lane` | model and schematic |
 | Slow-loop drift over the sent bits | at most 1 mV | 0.013 mV | fast | `lane` | schematic |
 | Model eye at the sampler input, noise-free PRBS7 at 100 uApp | at least 60 mVppd and 0.55 UI | 190.7 mVppd, 0.828 UI | slow (height), fast (width) | `model` | model |
-| Model error rate at 100 uApp, best phase, worst sampler at the logic's trim, on the noise the samplers see (whole-band sampler-input noise and the StrongARM's own, through the DC gain) | at most 1e-12 | 1e-8.7 at slow and 1e-11.4 at fast, missed (1e-14.4 typical) | slow | `model` at 5eb4a0d | model, 5.06 to 5.56 uArms and 0.5 ps rms |
+| Model error rate at 100 uApp, best phase, worst sampler at the logic's trim, on the noise the samplers see (whole-band sampler-input noise and the StrongARM's own, through the DC gain) | at most 1e-12 | 1e-8.7 at slow and 1e-11.4 at fast, missed (1e-14.4 typical) | slow | `model` at 5eb4a0d, and CI at c318f17 | model, 5.06 to 5.56 uArms and 0.5 ps rms |
 | Model sensitivity at 1e-12 (stretch), on the input-referred noise to 19.2 GHz as the specification defines it | at most 60 uApp | 168 uApp (91 at typical; 125 at slow on the error rate's noise) | slow | `lane` (its model part) | model, 7.25 uArms and 0.5 ps rms |
 | Input-referred noise to 19.2 GHz, front end into CH1 (stretch) | at most 3.5 uArms | 4.41 uArms (4.03 at typical) | slow | `noise` | schematic |
 | TIA with S2D, transimpedance | at least 48 dBOhm | 49.76 dBOhm | slow | `tia` | schematic |
@@ -60,11 +60,11 @@ Every figure below comes from the schematic (transistors with junctions and esti
 | Logic bench's CPU time for the three corner models | at most 4 minutes | 1.96 minutes | | `logic` at bb53c9b | printed by the bench |
 | Logic outputs unknown after reset | none | 0 of 126 bits at 278 instants | | `reset` | RTL in Icarus |
 | Sampler offset after the logic's trim, 30 draws of five samplers | at most 10 mV, 150 samplers | 4.55 mV, 150 | typical | `offset` | schematic with the logic's codes |
-| Each data sampler's transistor trip at the logic's codes, lane's draw, from 0 V at the sampler input | at most 10 mV | 13.1 mV, missed (7.75 typical, 9.38 fast; 2.9 from the resting level calibration trims to) | slow | `lane` at 91d9bdd | schematic with the logic's codes |
-| Trim DAC decision memory, trip after a 0 against after a 1, at codes +31 and -32 | at most 2 mV | 4.0 mV, missed | slow | `sampler` at 91d9bdd | schematic |
+| Each data sampler's transistor trip at the logic's codes, lane's draw, from 0 V at the sampler input | at most 10 mV | 13.1 mV, missed (7.75 typical, 9.38 fast; 2.9 from the resting level calibration trims to) | slow | `lane` at 91d9bdd, and CI at c318f17 | schematic with the logic's codes |
+| Trim DAC decision memory, trip after a 0 against after a 1, at codes +31 and -32 | at most 2 mV | 4.49 mV, missed (4.00 slow, 3.56 fast) | typical | `sampler` | schematic |
 | TIA-stage eye width at 1 mApp with the logic's AGC code (1111) | at least 0.6 UI | 0.816 UI | slow | `overload` | schematic |
 | TIA input resistance at 1 mApp's AGC code, dark and at 1 mA mean | 20 to 30 ohm | 26.8 and 21.4 ohm | slow | `overload` | schematic |
-| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off, the flow and the four faults | at most 200 CPU minutes | 114.7 CPU minutes, 29.1 minutes of wall time on eight cores (77.5 and 15.2 at 66023ab, before the flow joined) | | `.ci/run` at commit 61d4eb0 | printed by the run |
+| CPU and wall time of the whole `.ci/run` on a clean clone, tests, sign-off, the flow and the four faults | at most 200 CPU minutes | 120.7 CPU minutes, 28.6 minutes of wall time on eight cores (114.7 and 29.1 at 61d4eb0; 77.5 and 15.2 at 66023ab, before the flow joined) | | `.ci/run` at commit c318f17 | printed by the run |
 
 The specification's rows are the PRBS7, sampler-input eye, energy, model agreement and model eye, TIA transimpedance and bandwidth, chain gain and bandwidth, and the monitor delay's span, monotonicity and step, with the two stretch rows of noise and sensitivity. The others are the project's own rows, from the plan and its reviews: they are printed in `signoff/*.toml` beside their benches. The lane carries one fixed mismatch draw, and runs on the trims, AGC code and sampling phase that the logic found on the model of its corner. The error rate is an estimate from the model: a transient run of some 200 bits proves no low error rate.
 
