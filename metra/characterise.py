@@ -1,7 +1,6 @@
 """Block characterisation at the corner, with the lane's own hierarchy and mismatch draw, for the fitted model."""
 
 import re
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -621,9 +620,9 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
                                 "front-only level, so the two decks do not share one mismatch draw")
     # Calibration trims to the sampler input's level at zero input, so the secant runs to the code for that
     rest = float(np.interp(0.0, large["current"], large["output"]))
-    started = child_cpu_seconds()
+    started = measure.cpu_seconds(own=False)
     offsets, steps = samplers(folder, vdd, large["common_mode"], paths, small["draws"], rest)
-    search_cpu = child_cpu_seconds() - started
+    search_cpu = measure.cpu_seconds(own=False) - started
     arm_noise, arm_windows = strongarm_noise(folder, vdd, large["common_mode"], paths, small["draws"])
 
     missing = monitor_cells()
@@ -646,10 +645,6 @@ def characterise(folder, vdd, report=print, with_delay_table=False):
         operating_point=small["operating_point"], nodesets=small["nodesets"], sampler_draws=small["draws"],
         common_mode=large["common_mode"], sampler_search_cpu_s=search_cpu)
 
-
-def child_cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 def probe_device():

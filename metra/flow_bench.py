@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
@@ -11,7 +10,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
-from . import characterise
+from . import characterise, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -270,8 +269,7 @@ def run(folder, flow=True):
     values = figures(folder, slack)
 
     # Every tool runs as a child of this process, so their CPU time adds up here.
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
+    values["cpu_minutes"] = measure.cpu_seconds(own=False) / 60
     values["wall_minutes"] = (time.monotonic() - start) / 60
     return values
 

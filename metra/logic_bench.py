@@ -2,14 +2,13 @@
 
 import argparse
 import os
-import resource
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from . import training
+from . import measure, training
 from .training import ROOT, TrainingError
 
 CORNERS = ["typical", "slow", "fast"]
@@ -122,12 +121,6 @@ def source_name(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def cpu_minutes():
-    """CPU time of every finished child process (iverilog and vvp), in minutes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60.0
-
-
 def figures(results):
     values = {"failures": sum(result["failures"] + result["assertions"] for result in results.values()),
               "cases": sum(result["cases"] for result in results.values()),
@@ -159,7 +152,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = args.out or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_")
-    start = cpu_minutes()
+    start = measure.cpu_seconds(own=False)
     try:
         results = run(folder, args.corners, args.params_dir, args.rtl)
     except (TrainingError, OSError) as error:
@@ -170,7 +163,7 @@ def main(argv=None):
         for line in result["failed"]:
             print(f"{corner}: {line}", file=sys.stderr)
     values = figures(results)
-    values["cpu_minutes"] = round(cpu_minutes() - start, 3)
+    values["cpu_minutes"] = round((measure.cpu_seconds(own=False) - start) / 60, 3)
     for name, value in values.items():
         print(f"{name} = {value}")
     return 0

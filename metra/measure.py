@@ -1,4 +1,5 @@
 import math
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,17 @@ import numpy as np
 
 class MeasureError(ValueError):
     pass
+
+
+# CPU TIME
+
+def cpu_seconds(own=True):
+    """User and system time of every finished child process (ngspice, Icarus, the flow's tools), and of
+    this process too unless own is False, s."""
+    used = [resource.getrusage(resource.RUSAGE_CHILDREN)]
+    if own:
+        used.append(resource.getrusage(resource.RUSAGE_SELF))
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
 # INPUT CHECKS

@@ -3,7 +3,6 @@ transistor lane sampled at the model's eye centre."""
 
 import argparse
 import importlib
-import resource
 import sys
 from pathlib import Path
 
@@ -122,12 +121,6 @@ def model_figures(blocks, fitted):
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def cpu_minutes():
-    """User and system time of this process and of every ngspice run it waited for."""
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 def show_methods():
@@ -289,9 +282,9 @@ def lane_main(folder, vdd, first_bit):
     codes = {name: found[name] for name in ["t0", "t1", "t2", "t3", "mtrim", "agc", "dsel", "mph", "mdly", "medge"]}
     latency = found["start_phase_steps"] * fitted.step - UI / 2 + found["phase_correction_s"]
     figures, eye = model_figures(blocks, trimmed(blocks, fitted, codes))
-    residual_cpu = cpu_minutes()
+    residual_cpu = measure.cpu_seconds()
     residual = trim_residuals(folder, vdd, blocks, fitted, codes)
-    residual["trim_residual_cpu_s"] = (cpu_minutes() - residual_cpu) * 60
+    residual["trim_residual_cpu_s"] = measure.cpu_seconds() - residual_cpu
     # The clock deck runs at the lane's codes, so the seed is made again at them.
     seeds["codes"] = lane_seed.write(folder, codes)
     delay, nodesets, clock_methods = lane.clock_delay(folder, vdd, codes, blocks.nodesets)
@@ -362,7 +355,7 @@ def main(argv=None):
             model_main(folder, vdd, args.delay_table, args.monitor, args.params_only)
         else:
             lane_main(folder, vdd, args.first_bit)
-        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        print(f"cpu_minutes = {measure.cpu_seconds() / 60:.2f}")
     except (lane.LaneError, measure.MeasureError, model.ModelError, params.ParamsError,
             delay_bench.DelayError, training.TrainingError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

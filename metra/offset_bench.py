@@ -1,5 +1,4 @@
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lane
+from . import characterise, lane, measure
 from .agc_sense import time_pwl
 from .characterise import CharacteriseError
 from .lane import PERIOD, ROOT, LaneError
@@ -473,11 +472,6 @@ def preset_figures(trips):
 
 # RUN
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     folder = Path(lane.setting("SIGNOFF_DIR"))
     vdd = float(lane.setting("SIGNOFF_VDD"))
@@ -506,7 +500,7 @@ def main():
     result["trim_mean"] = float(trims.mean())
     result["trim_largest"] = int(np.abs(trims).max())
     result["simulations"] = searcher.runs + 1
-    result["cpu_s"] = cpu_seconds()
+    result["cpu_s"] = measure.cpu_seconds()
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

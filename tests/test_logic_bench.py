@@ -1,6 +1,4 @@
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -52,13 +50,6 @@ def test_restart_instants_are_seeded_and_cover_every_step_at_every_corner():
         assert all(0 <= per_mille < 1000 for _, _, per_mille in instants[corner])
     assert logic_bench.restart_instants(seed=1) != instants
     assert logic_bench.restart_plusarg([(7, 7, 447), (10, 2, 5)]) == "+restarts=7:7:447,10:2:5"
-
-
-def test_cpu_minutes_count_finished_children():
-    start = logic_bench.cpu_minutes()
-    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
-    spent = logic_bench.cpu_minutes() - start
-    assert 0 < spent < 0.5
 
 
 def test_no_phase_correction_without_a_scan_result():

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -460,3 +463,17 @@ def test_worst_difference_refuses_a_window_outside_either_waveform():
         measure.worst_difference(time, time, time, time[:5], 0, 0.4e-9)
     with pytest.raises(measure.MeasureError, match="NaN"):
         measure.worst_difference(time, np.full(11, np.nan), time, time, 0, 0.4e-9)
+
+
+def test_cpu_seconds_count_finished_children():
+    start = measure.cpu_seconds(own=False)
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    spent = (measure.cpu_seconds(own=False) - start) / 60
+    assert 0 < spent < 0.5
+
+
+def test_cpu_seconds_count_this_process_as_well():
+    before = measure.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert measure.cpu_seconds() > before
+    assert measure.cpu_seconds() >= measure.cpu_seconds(own=False)

@@ -24,13 +24,6 @@ def test_bad_seed_is_refused(monkeypatch, seed):
     assert lane.LANE_MISMATCH_SEED == kept
 
 
-def test_cpu_minutes_count_waited_children():
-    import subprocess
-    before = model_bench.cpu_minutes()
-    subprocess.run(["python3", "-c", "sum(range(3_000_000))"], check=True)
-    assert model_bench.cpu_minutes() > before
-
-
 def test_threshold_entry_takes_the_pairs_and_the_lane_draw():
     transfer = {"pairs": [(0, -0.36), (128, 0.0), (255, 0.35)], "offset_mv": 9.0}
     entry = model_bench.threshold_entry(transfer, {"offset_v": 0.003, "trim_step_v": 0.005})
