@@ -446,14 +446,6 @@ def arm_window_deck(common_mode, paths, draws, data):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-def falling_crossing(time, value, level, after):
-    index = np.nonzero((value[1:] < level) & (value[:-1] >= level) & (time[1:] > after))[0]
-    if not index.size:
-        return None
-    i = index[0]
-    return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
-
-
 def integration_window(time, clock, outp, outn, vdd, after):
     """From the clock's first rise through vdd/2 later than after to the output common mode's fall by
     ARM_WINDOW_DROP of vdd, when the cross-coupled pair takes over from the input pair."""
@@ -465,9 +457,10 @@ def integration_window(time, clock, outp, outn, vdd, after):
     if not edges.size:
         raise CharacteriseError(f"the StrongARM's clock does not rise after {after * 1e12:.0f} ps")
     common = (np.asarray(outp, dtype=float) + np.asarray(outn, dtype=float)) / 2
-    end = falling_crossing(time, common, (1 - ARM_WINDOW_DROP) * vdd, edges[0])
-    if end is None:
-        raise CharacteriseError("the StrongARM's outputs do not fall after its clock edge")
+    try:
+        end = lane.first_crossing(time, common, (1 - ARM_WINDOW_DROP) * vdd, edges[0], rising=False)
+    except LaneError:
+        raise CharacteriseError("the StrongARM's outputs do not fall after its clock edge") from None
     return float(end - edges[0])
 
 
